@@ -1,0 +1,118 @@
+//! A closed ring of tie diffusion with contacts and Metal1: ptap in the substrate, ntap inside an NWell.
+
+use anyhow::{bail, Result};
+
+use crate::kit::Kit;
+use crate::views::{CellViews, Layout, Netlist, Nm, Rect};
+
+use super::mos::Polarity;
+
+#[derive(Debug, Clone)]
+pub struct GuardRing {
+    /// The devices it guards: ptap for N, ntap for P.
+    pub polarity: Polarity,
+    /// The free area inside the ring.
+    pub inner: Rect,
+    pub net: String,
+}
+
+impl GuardRing {
+    pub fn width(kit: &Kit) -> Result<Nm> {
+        Ok(kit.nm("Cnt_a")? + 2 * kit.nm("Cnt_c")?)
+    }
+
+    /// The four sides of the ring's diffusion, the top and bottom ones running across the corners.
+    pub fn sides(&self, kit: &Kit) -> Result<[Rect; 4]> {
+        let width = GuardRing::width(kit)?;
+        let i = self.inner;
+        let o = i.grow(width);
+        Ok([
+            Rect::new(o.x0, o.y0, o.x1, i.y0),
+            Rect::new(o.x0, i.y1, o.x1, o.y1),
+            Rect::new(o.x0, i.y0, i.x0, i.y1),
+            Rect::new(i.x1, i.y0, o.x1, i.y1),
+        ])
+    }
+
+    /// The outer edge of everything the ring draws, well included.
+    pub fn outline(&self, kit: &Kit) -> Result<Rect> {
+        let outer = self.inner.grow(GuardRing::width(kit)?);
+        Ok(match self.polarity {
+            Polarity::N => outer.grow(kit.nm("pSD_c1")?),
+            Polarity::P => outer.grow(kit.nm("NW_e")?),
+        })
+    }
+
+    pub fn draw(&self, kit: &Kit, layout: &mut Layout) -> Result<Rect> {
+        let width = GuardRing::width(kit)?;
+        let contact = kit.nm("Cnt_a")?;
+        let space = kit.nm("Cnt_b")?;
+        let enclosure = kit.nm("Cnt_c")?;
+        if self.inner.width() < contact || self.inner.height() < contact {
+            bail!("guard ring inner area {:?} is too small", self.inner);
+        }
+        let sides = self.sides(kit)?;
+        for side in &sides {
+            layout.add("Activ.drawing", *side);
+            layout.add("Metal1.drawing", *side);
+        }
+
+        // contacts along each side, the corners held by the horizontal sides
+        let pitch = contact + space;
+        for (index, side) in sides.iter().enumerate() {
+            let horizontal = index < 2;
+            let (start, length) = if horizontal {
+                (side.x0 + enclosure, side.width() - 2 * enclosure)
+            } else {
+                (side.y0 + space, side.height() - 2 * space)
+            };
+            let count = (length + space) / pitch;
+            if count < 1 {
+                continue;
+            }
+            let used = count * pitch - space;
+            let offset = start + (length - used) / 2;
+            let offset = offset - offset.rem_euclid(kit.grid());
+            for k in 0..count {
+                let along = offset + k * pitch;
+                let rect = if horizontal {
+                    Rect::new(along, side.y0 + enclosure, along + contact, side.y0 + enclosure + contact)
+                } else {
+                    Rect::new(side.x0 + enclosure, along, side.x0 + enclosure + contact, along + contact)
+                };
+                layout.add("Cont.drawing", rect);
+            }
+        }
+
+        let outer = self.inner.grow(width);
+        match self.polarity {
+            Polarity::N => {
+                let enclosure = kit.nm("pSD_c1")?;
+                for side in &sides {
+                    layout.add("pSD.drawing", side.grow(enclosure));
+                }
+            }
+            Polarity::P => {
+                layout.add("NWell.drawing", outer.grow(kit.nm("NW_e")?));
+            }
+        }
+        layout.pin(&self.net, "Metal1.drawing", sides[0]);
+        Ok(outer)
+    }
+}
+
+impl CellViews for GuardRing {
+    fn cell_name(&self) -> String {
+        format!("guard_ring_{}", if self.polarity == Polarity::N { "ptap" } else { "ntap" })
+    }
+
+    fn netlist(&self, _kit: &Kit) -> Result<Netlist> {
+        Ok(Netlist { name: self.cell_name(), ports: vec![self.net.clone()], devices: Vec::new() })
+    }
+
+    fn layout(&self, kit: &Kit) -> Result<Layout> {
+        let mut layout = Layout::default();
+        self.draw(kit, &mut layout)?;
+        Ok(layout)
+    }
+}

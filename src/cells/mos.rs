@@ -1,0 +1,396 @@
+//! Thick-oxide MOS devices: a row of gate fingers on one diffusion strip, and the single device built on it.
+
+use anyhow::{bail, Result};
+
+use crate::kit::Kit;
+use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
+
+use super::guard_ring::GuardRing;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    pub fn model(self) -> &'static str {
+        match self {
+            Polarity::N => "sg13_hv_nmos",
+            Polarity::P => "sg13_hv_pmos",
+        }
+    }
+
+    /// The shortest gate the kit allows for this thick-oxide device.
+    pub fn min_length(self, kit: &Kit) -> Result<Nm> {
+        kit.nm(match self {
+            Polarity::N => "Gat_a3",
+            Polarity::P => "Gat_a4",
+        })
+    }
+}
+
+/// Which side of the strip a gate finger is contacted on.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum GateContact {
+    Above,
+    Below,
+}
+
+/// Rule values that place fingers, contacts and straps, all in nm.
+#[derive(Debug, Clone)]
+pub struct RowRules {
+    pub contact: Nm,
+    pub contact_space: Nm,
+    pub activ_enclosure: Nm,
+    pub contact_to_gate: Nm,
+    pub poly_enclosure: Nm,
+    pub endcap: Nm,
+    pub metal1_space: Nm,
+    pub metal1_endcap: Nm,
+    pub via1: Nm,
+    pub via1_enclosure: Nm,
+    pub metal2_width: Nm,
+    pub metal2_space: Nm,
+    pub metal2_endcap: Nm,
+    pub source_extension: Nm,
+}
+
+impl RowRules {
+    pub fn from_kit(kit: &Kit) -> Result<RowRules> {
+        Ok(RowRules {
+            contact: kit.nm("Cnt_a")?,
+            contact_space: kit.nm("Cnt_b")?,
+            activ_enclosure: kit.nm("Cnt_c")?,
+            contact_to_gate: kit.nm("Cnt_f")?,
+            poly_enclosure: kit.nm("Cnt_d")?,
+            endcap: kit.nm("Gat_c")?,
+            metal1_space: kit.nm("M1_b")?,
+            metal1_endcap: kit.nm("M1_c1")?,
+            via1: kit.nm("V1_a")?,
+            via1_enclosure: kit.nm("V1_c")?,
+            metal2_width: kit.nm("Mn_a")?,
+            metal2_space: kit.nm("Mn_b")?,
+            metal2_endcap: kit.nm("Vn_c1")?,
+            source_extension: kit.nm("Act_c")?,
+        })
+    }
+
+    /// Width of a source or drain between two gates.
+    pub fn inner_diffusion(&self) -> Nm {
+        2 * self.contact_to_gate + self.contact
+    }
+
+    /// Width of the diffusion beyond the outermost gate.
+    pub fn end_diffusion(&self) -> Nm {
+        (self.activ_enclosure + self.contact + self.contact_to_gate).max(self.source_extension)
+    }
+
+    /// Width of the Metal1 strap over a contact column; it also lands a Via1.
+    pub fn column_width(&self) -> Nm {
+        (self.contact + 2 * self.metal1_endcap).max(self.via1 + 2 * self.via1_enclosure)
+    }
+
+    /// Gap between the diffusion edge and the gate contact, set by the Metal1 space to the columns.
+    pub fn gate_contact_gap(&self) -> Nm {
+        self.metal1_space - self.activ_enclosure + self.metal1_endcap
+    }
+
+    pub fn metal2_pitch(&self) -> Nm {
+        self.metal2_width + self.metal2_space
+    }
+}
+
+/// One diffusion strip: `gates.len()` fingers between `gates.len() + 1` diffusions.
+/// Nets are indices into the caller's net list.
+#[derive(Debug, Clone)]
+pub struct FingerRow {
+    pub finger_width: Nm,
+    pub length: Nm,
+    pub gates: Vec<(usize, GateContact)>,
+    pub diffusions: Vec<usize>,
+}
+
+/// What a drawn row offers to the cell that routes it.
+#[derive(Debug, Clone)]
+pub struct DrawnRow {
+    pub activ: Rect,
+    /// Metal1 column over each diffusion.
+    pub columns: Vec<Rect>,
+    /// Metal1 pad over each gate contact.
+    pub gate_pads: Vec<Rect>,
+    /// Gate poly of each finger, heads included.
+    pub gates: Vec<Rect>,
+}
+
+impl FingerRow {
+    pub fn draw(&self, rules: &RowRules, layout: &mut Layout) -> Result<DrawnRow> {
+        if self.diffusions.len() != self.gates.len() + 1 {
+            bail!("a row of {} gates needs {} diffusions", self.gates.len(), self.gates.len() + 1);
+        }
+        let r = rules;
+        if self.length < r.contact + 2 * r.poly_enclosure {
+            bail!("gate length {} nm is too short to hold a gate contact", self.length);
+        }
+        let end = r.end_diffusion();
+        let inner = r.inner_diffusion();
+        let fingers = self.gates.len() as Nm;
+        let total = 2 * end + fingers * self.length + (fingers - 1) * inner;
+        let w = self.finger_width;
+        let activ = Rect::new(0, 0, total, w);
+        layout.add("Activ.drawing", activ);
+
+        // source and drain contacts with their Metal1 columns
+        let pitch = r.contact + r.contact_space;
+        let span = w - 2 * r.activ_enclosure;
+        let count = (span + r.contact_space) / pitch;
+        if count < 1 {
+            bail!("finger width {w} nm cannot hold a contact");
+        }
+        let used = count * pitch - r.contact_space;
+        let first = r.activ_enclosure + (span - used) / 2;
+        let first = first - first.rem_euclid(5);
+        let mut columns = Vec::new();
+        for index in 0..self.diffusions.len() {
+            let x0 = if index == 0 {
+                r.activ_enclosure
+            } else {
+                end + index as Nm * self.length + (index as Nm - 1) * inner + r.contact_to_gate
+            };
+            for k in 0..count {
+                let y0 = first + k * pitch;
+                layout.add("Cont.drawing", Rect::new(x0, y0, x0 + r.contact, y0 + r.contact));
+            }
+            let cx = x0 + r.contact / 2;
+            let column = Rect::new(
+                cx - r.column_width() / 2,
+                first - r.metal1_endcap,
+                cx - r.column_width() / 2 + r.column_width(),
+                first + used + r.metal1_endcap,
+            );
+            layout.add("Metal1.drawing", column);
+            columns.push(column);
+        }
+
+        // gate fingers, each with its own contact head
+        let gap = r.gate_contact_gap().max(0);
+        let head = gap + r.contact + r.poly_enclosure;
+        let mut gates = Vec::new();
+        let mut gate_pads = Vec::new();
+        for (index, (_, side)) in self.gates.iter().enumerate() {
+            let x0 = end + index as Nm * (self.length + inner);
+            let x1 = x0 + self.length;
+            let poly = match side {
+                GateContact::Above => Rect::new(x0, -r.endcap, x1, w + head),
+                GateContact::Below => Rect::new(x0, -head, x1, w + r.endcap),
+            };
+            layout.add("GatPoly.drawing", poly);
+            gates.push(poly);
+            let cx = (x0 + x1) / 2;
+            let cy = match side {
+                GateContact::Above => w + gap + r.contact / 2,
+                GateContact::Below => -gap - r.contact / 2,
+            };
+            let contact = Rect::centred(cx, cy, r.contact, r.contact);
+            layout.add("Cont.drawing", contact);
+            let pad = contact.grow_xy(r.metal1_endcap, 0);
+            layout.add("Metal1.drawing", pad);
+            gate_pads.push(pad);
+        }
+        Ok(DrawnRow { activ, columns, gate_pads, gates })
+    }
+}
+
+/// Implants, well and thick-oxide marker around the devices of one polarity.
+pub fn device_layers(kit: &Kit, polarity: Polarity, activ: Rect, layout: &mut Layout) -> Result<Rect> {
+    let oxide = activ.grow_xy(kit.nm("TGO_a")?, kit.nm("TGO_c")?);
+    layout.add("ThickGateOx.drawing", oxide);
+    if polarity == Polarity::P {
+        let gate_enclosure = kit.nm("pSD_i1")?;
+        let implant = activ.grow_xy((gate_enclosure - RowRules::from_kit(kit)?.end_diffusion()).max(kit.nm("pSD_c")?), gate_enclosure);
+        layout.add("pSD.drawing", implant);
+        return Ok(oxide.union(&implant));
+    }
+    Ok(oxide)
+}
+
+/// Keep-out around a device region before its guard ring starts.
+pub fn ring_clearance(kit: &Kit) -> Result<Nm> {
+    Ok(kit.nm("TGO_c")? + kit.nm("TGO_b")?)
+}
+
+/// One thick-oxide transistor with optional end dummies, inside a tie ring.
+#[derive(Debug, Clone)]
+pub struct Mos {
+    pub name: String,
+    pub polarity: Polarity,
+    /// Total width over all fingers.
+    pub w: Nm,
+    pub l: Nm,
+    pub fingers: u32,
+    pub dummies: bool,
+}
+
+impl Mos {
+    fn check(&self, kit: &Kit) -> Result<Nm> {
+        if self.fingers == 0 {
+            bail!("{}: a device needs at least one finger", self.name);
+        }
+        if self.l < self.polarity.min_length(kit)? {
+            bail!("{}: L = {} nm is below the kit's minimum for {}", self.name, self.l, self.polarity.model());
+        }
+        let finger = self.w / self.fingers as Nm;
+        if finger * self.fingers as Nm != self.w || finger % kit.grid() != 0 {
+            bail!("{}: W = {} nm does not split into {} fingers on the grid", self.name, self.w, self.fingers);
+        }
+        Ok(finger)
+    }
+}
+
+impl CellViews for Mos {
+    fn cell_name(&self) -> String {
+        self.name.clone()
+    }
+
+    fn netlist(&self, kit: &Kit) -> Result<Netlist> {
+        self.check(kit)?;
+        let body = if self.polarity == Polarity::N { "vss" } else { "vdd" };
+        let mut devices = vec![Device {
+            name: "XM1".into(),
+            nets: vec!["d".into(), "g".into(), "s".into(), body.into()],
+            model: self.polarity.model().into(),
+            params: vec![
+                ("w".into(), microns(self.w)),
+                ("l".into(), microns(self.l)),
+                ("ng".into(), self.fingers.to_string()),
+                ("m".into(), "1".into()),
+            ],
+        }];
+        if self.dummies {
+            for index in 0..2 {
+                devices.push(Device {
+                    name: format!("XMD{}", index + 1),
+                    nets: vec!["s".into(), "s".into(), "s".into(), body.into()],
+                    model: self.polarity.model().into(),
+                    params: vec![
+                        ("w".into(), microns(self.w / self.fingers as Nm)),
+                        ("l".into(), microns(self.l)),
+                        ("ng".into(), "1".into()),
+                        ("m".into(), "1".into()),
+                    ],
+                });
+            }
+        }
+        Ok(Netlist { name: self.name.clone(), ports: vec!["d".into(), "g".into(), "s".into(), body.into()], devices })
+    }
+
+    fn layout(&self, kit: &Kit) -> Result<Layout> {
+        let finger = self.check(kit)?;
+        let (source, drain, gate) = (0, 1, 2);
+        let mut gates = Vec::new();
+        let mut diffusions = Vec::new();
+        if self.dummies {
+            gates.push((source, GateContact::Above));
+            diffusions.push(source);
+        }
+        diffusions.push(source);
+        for index in 0..self.fingers {
+            gates.push((gate, GateContact::Above));
+            diffusions.push(if index % 2 == 0 { drain } else { source });
+        }
+        if self.dummies {
+            gates.push((source, GateContact::Above));
+            diffusions.push(source);
+        }
+        let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions };
+        let names = ["s", "d", "g"];
+        let mut layout = Layout::default();
+        let drawn = route_row(kit, &row, &names, &mut layout)?;
+        let region = device_layers(kit, self.polarity, drawn.activ, &mut layout)?;
+        let body = if self.polarity == Polarity::N { "vss" } else { "vdd" };
+        let ring = GuardRing { polarity: self.polarity, inner: region.union(&drawn.activ.grow(ring_clearance(kit)?)), net: body.into() };
+        ring.draw(kit, &mut layout)?;
+        Ok(layout)
+    }
+}
+
+/// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
+/// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
+/// `names[i]` labels net i; a net whose name is empty gets no pin.
+pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout) -> Result<DrawnRow> {
+    let r = RowRules::from_kit(kit)?;
+    let drawn = row.draw(&r, layout)?;
+    let last = row.diffusions.len() - 1;
+
+    // Metal2 buses, one track per diffusion net, centred on the strip
+    let mut bus_nets: Vec<usize> = Vec::new();
+    for net in &row.diffusions {
+        if !bus_nets.contains(net) {
+            bus_nets.push(*net);
+        }
+    }
+    let pitch = r.metal2_pitch();
+    let column = &drawn.columns[0];
+    let needed = (bus_nets.len() as Nm - 1) * pitch + r.via1 + 2 * r.metal1_endcap;
+    if needed > column.height() {
+        bail!("finger width {} nm is too narrow for {} Metal2 tracks", row.finger_width, bus_nets.len());
+    }
+    let middle = (column.y0 + column.y1) / 2;
+    let base = middle - (bus_nets.len() as Nm - 1) * pitch / 2;
+    let base = base - base.rem_euclid(kit.grid());
+    for (track, net) in bus_nets.iter().enumerate() {
+        let cy = base + track as Nm * pitch;
+        let mut x0 = Nm::MAX;
+        let mut x1 = Nm::MIN;
+        for (index, diffusion) in row.diffusions.iter().enumerate() {
+            if diffusion == net {
+                let (cx, _) = drawn.columns[index].centre();
+                layout.add("Via1.drawing", Rect::centred(cx, cy, r.via1, r.via1));
+                x0 = x0.min(cx - r.via1 / 2 - r.metal2_endcap);
+                x1 = x1.max(cx + r.via1 / 2 + r.metal2_endcap);
+            }
+        }
+        // a bus over one column still needs the Metal2 minimum area
+        let shortest = kit.snap_up((kit.rule("Mn_d")? * 1e6).ceil() as Nm / r.metal2_width + 1);
+        if x1 - x0 < shortest {
+            let grow = kit.snap_up((shortest - (x1 - x0) + 1) / 2);
+            x0 -= grow;
+            x1 += grow;
+        }
+        let bus = Rect::new(x0, cy - r.metal2_width / 2, x1, cy - r.metal2_width / 2 + r.metal2_width);
+        layout.add("Metal2.drawing", bus);
+        if let Some(name) = names.get(*net).filter(|name| !name.is_empty()) {
+            layout.pin(name, "Metal2.drawing", bus);
+        }
+    }
+
+    // gate straps per net and side; dummies tie to their outer diffusion
+    let mut straps: Vec<(usize, GateContact, Rect)> = Vec::new();
+    for (index, (net, side)) in row.gates.iter().enumerate() {
+        let pad = drawn.gate_pads[index];
+        if row.diffusions.contains(net) {
+            let outer = if index == 0 { 0 } else if index == row.gates.len() - 1 { last } else {
+                bail!("dummy gate {index} is not at an end of the row");
+            };
+            let column = drawn.columns[outer];
+            let (y0, y1) = match side {
+                GateContact::Above => (column.y0, pad.y1),
+                GateContact::Below => (pad.y0, column.y1),
+            };
+            layout.add("Metal1.drawing", Rect::new(column.x0, y0, column.x1, y1));
+            layout.add("Metal1.drawing", pad.union(&Rect::new(column.x0, pad.y0, column.x1, pad.y1)));
+            continue;
+        }
+        match straps.iter_mut().find(|(n, s, _)| n == net && s == side) {
+            Some((_, _, strap)) => *strap = strap.union(&pad),
+            None => straps.push((*net, *side, pad)),
+        }
+    }
+    for (net, _, strap) in &straps {
+        layout.add("Metal1.drawing", *strap);
+        if let Some(name) = names.get(*net).filter(|name| !name.is_empty()) {
+            layout.pin(name, "Metal1.drawing", *strap);
+        }
+    }
+    Ok(drawn)
+}

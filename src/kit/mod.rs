@@ -1,0 +1,189 @@
+//! SG13G2 layer numbers and rule values, read from the kit at run time.
+
+use std::collections::HashMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+pub const KIT_NAME: &str = "ihp-sg13g2";
+
+const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
+const STREAM_MAP: &str = "libs.tech/klayout/tech/sg13g2.map";
+const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+
+/// A GDS layer and datatype pair.
+pub type GdsLayer = (i16, i16);
+
+#[derive(Debug, Clone)]
+pub struct Kit {
+    pub name: String,
+    pub root: PathBuf,
+    layers: HashMap<String, GdsLayer>,
+    rules: HashMap<String, f64>,
+    grid: i64,
+}
+
+impl Kit {
+    /// Opens the named kit under `$PDK_ROOT`.
+    pub fn open(name: &str) -> Result<Kit> {
+        let pdk_root = std::env::var_os("PDK_ROOT")
+            .filter(|value| !value.is_empty())
+            .ok_or_else(|| anyhow!("PDK_ROOT is not set; it must name the folder that holds {KIT_NAME}"))?;
+        Kit::open_at(Path::new(&pdk_root), name)
+    }
+
+    /// Opens the named kit under an explicit root folder.
+    pub fn open_at(pdk_root: &Path, name: &str) -> Result<Kit> {
+        if name != KIT_NAME {
+            bail!("unknown kit '{name}': praxsize supports only {KIT_NAME}");
+        }
+        let root = pdk_root.join(name);
+        if !root.is_dir() {
+            bail!("kit folder {} does not exist", root.display());
+        }
+        let layers = read_layer_properties(&root.join(LAYER_PROPERTIES))?;
+        check_stream_map(&root.join(STREAM_MAP), &layers)?;
+        let rules = read_rule_values(&root.join(RULE_VALUES))?;
+        let mut kit = Kit { name: name.to_string(), root, layers, rules, grid: 0 };
+        kit.grid = kit.nm("grid")?;
+        if kit.grid <= 0 {
+            bail!("{}: grid must be positive", kit.root.join(RULE_VALUES).display());
+        }
+        Ok(kit)
+    }
+
+    /// Replaces the rule values with those of another file (tests use edited copies).
+    pub fn with_rule_file(mut self, path: &Path) -> Result<Kit> {
+        self.rules = read_rule_values(path)?;
+        self.grid = self.nm("grid")?;
+        Ok(self)
+    }
+
+    /// GDS numbers of a layer such as "Metal1.drawing".
+    pub fn layer(&self, name: &str) -> Result<GdsLayer> {
+        self.layers
+            .get(name)
+            .copied()
+            .ok_or_else(|| anyhow!("layer {name} is not in {}", self.root.join(LAYER_PROPERTIES).display()))
+    }
+
+    /// A rule value in micrometres.
+    pub fn rule(&self, key: &str) -> Result<f64> {
+        self.rules
+            .get(key)
+            .copied()
+            .ok_or_else(|| anyhow!("rule {key} is not in {}", self.root.join(RULE_VALUES).display()))
+    }
+
+    /// A rule value in nanometres, rounded up to the manufacturing grid.
+    pub fn nm(&self, key: &str) -> Result<i64> {
+        let value = self.rule(key)?;
+        let nm = (value * 1000.0).round() as i64;
+        Ok(if self.grid > 0 { self.snap_up(nm) } else { nm })
+    }
+
+    pub fn grid(&self) -> i64 {
+        self.grid
+    }
+
+    pub fn snap_up(&self, nm: i64) -> i64 {
+        let grid = self.grid.max(1);
+        (nm + grid - 1).div_euclid(grid) * grid
+    }
+
+    pub fn model_library(&self, file: &str) -> PathBuf {
+        self.root.join("libs.tech/ngspice/models").join(file)
+    }
+}
+
+fn read_layer_properties(path: &Path) -> Result<HashMap<String, GdsLayer>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read layer table {}", path.display()))?;
+    let mut layers = HashMap::new();
+    for block in text.split("<properties>").skip(1) {
+        let name = tag(block, "name");
+        let source = tag(block, "source");
+        if let (Some(name), Some(source)) = (name, source) {
+            if name.is_empty() {
+                continue;
+            }
+            let numbers = parse_source(source)
+                .ok_or_else(|| anyhow!("{}: layer {name} has an unreadable source '{source}'", path.display()))?;
+            layers.entry(name.to_string()).or_insert(numbers);
+        }
+    }
+    if layers.is_empty() {
+        bail!("{}: no layers found", path.display());
+    }
+    Ok(layers)
+}
+
+fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {
+    let open = format!("<{name}>");
+    let close = format!("</{name}>");
+    let start = block.find(&open)? + open.len();
+    let end = block[start..].find(&close)? + start;
+    Some(block[start..end].trim())
+}
+
+fn parse_source(source: &str) -> Option<GdsLayer> {
+    let (layer, datatype) = source.split_once('/')?;
+    let datatype = datatype.split('@').next()?;
+    Some((layer.trim().parse().ok()?, datatype.trim().parse().ok()?))
+}
+
+/// The stream map holds the metal, pin and label layers; each must agree with the layer table.
+fn check_stream_map(path: &Path, layers: &HashMap<String, GdsLayer>) -> Result<()> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read stream map {}", path.display()))?;
+    let mut checked = 0;
+    for (number, line) in text.lines().enumerate() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('#') {
+            continue;
+        }
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() != 4 {
+            bail!("{}:{}: expected four columns, found '{line}'", path.display(), number + 1);
+        }
+        let numbers: (i16, i16) = match (words[2].parse(), words[3].parse()) {
+            (Ok(layer), Ok(datatype)) => (layer, datatype),
+            _ => bail!("{}:{}: unreadable layer numbers in '{line}'", path.display(), number + 1),
+        };
+        let purpose = match words[1] {
+            "NET,SPNET,PIN,LEFPIN,VIA" => "drawing",
+            "PIN,LEFPIN" => "pin",
+            _ => continue,
+        };
+        let name = format!("{}.{purpose}", words[0]);
+        if let Some(known) = layers.get(&name) {
+            if *known != numbers {
+                bail!("{}:{}: {name} is {:?} here but {:?} in the layer table", path.display(), number + 1, numbers, known);
+            }
+            checked += 1;
+        }
+    }
+    if checked == 0 {
+        bail!("{}: no metal layer matched the layer table", path.display());
+    }
+    Ok(())
+}
+
+fn read_rule_values(path: &Path) -> Result<HashMap<String, f64>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read rule file {}", path.display()))?;
+    let value: serde_json::Value =
+        serde_json::from_str(&text).with_context(|| format!("rule file {} is not valid JSON", path.display()))?;
+    let table = value
+        .get("drc_rules")
+        .and_then(|rules| rules.as_object())
+        .ok_or_else(|| anyhow!("rule file {} has no drc_rules table", path.display()))?;
+    let mut rules = HashMap::new();
+    for (key, value) in table {
+        // A few entries are text ("No value"); only numbers are rules we can use.
+        if let Some(number) = value.as_f64() {
+            rules.insert(key.clone(), number);
+        }
+    }
+    if rules.is_empty() {
+        bail!("rule file {} holds no numeric rules", path.display());
+    }
+    Ok(rules)
+}

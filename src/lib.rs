@@ -1,0 +1,4 @@
+pub mod blocks;
+pub mod cells;
+pub mod kit;
+pub mod views;

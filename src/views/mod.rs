@@ -1,0 +1,169 @@
+//! The three views every cell struct writes: netlist, GDS and LEF, plus the shared geometry.
+
+pub mod gds;
+pub mod lef;
+pub mod spice;
+
+use anyhow::{bail, Result};
+
+/// Nanometres, the database unit of every layout.
+pub type Nm = i64;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+pub struct Rect {
+    pub x0: Nm,
+    pub y0: Nm,
+    pub x1: Nm,
+    pub y1: Nm,
+}
+
+impl Rect {
+    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    pub fn centred(cx: Nm, cy: Nm, width: Nm, height: Nm) -> Rect {
+        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
+    }
+
+    pub fn width(&self) -> Nm {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> Nm {
+        self.y1 - self.y0
+    }
+
+    pub fn grow(&self, by: Nm) -> Rect {
+        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
+    }
+
+    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn union(&self, other: &Rect) -> Rect {
+        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
+    }
+
+    pub fn shift(&self, dx: Nm, dy: Nm) -> Rect {
+        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+    }
+
+    pub fn centre(&self) -> (Nm, Nm) {
+        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+    }
+}
+
+/// A drawn rectangle on a named kit layer such as "Metal1.drawing".
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Shape {
+    pub layer: &'static str,
+    pub rect: Rect,
+}
+
+/// A port: its name, the metal it sits on and the shape that carries it.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Pin {
+    pub name: String,
+    pub metal: &'static str,
+    pub rect: Rect,
+}
+
+#[derive(Debug, Clone, Default, PartialEq, Eq)]
+pub struct Layout {
+    pub shapes: Vec<Shape>,
+    pub pins: Vec<Pin>,
+}
+
+impl Layout {
+    pub fn add(&mut self, layer: &'static str, rect: Rect) {
+        self.shapes.push(Shape { layer, rect });
+    }
+
+    pub fn pin(&mut self, name: &str, metal: &'static str, rect: Rect) {
+        self.pins.push(Pin { name: name.to_string(), metal, rect });
+    }
+
+    /// Places another layout into this one, moved by (dx, dy); its pins are dropped.
+    pub fn place(&mut self, other: &Layout, dx: Nm, dy: Nm) {
+        for shape in &other.shapes {
+            self.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shift(dx, dy) });
+        }
+    }
+
+    /// Places another layout mirrored about the vertical axis x = 0, then moved.
+    pub fn place_mirrored(&mut self, other: &Layout, dx: Nm, dy: Nm) {
+        for shape in &other.shapes {
+            let r = shape.rect;
+            self.shapes.push(Shape { layer: shape.layer, rect: Rect::new(-r.x1 + dx, r.y0 + dy, -r.x0 + dx, r.y1 + dy) });
+        }
+    }
+
+    pub fn on(&self, layer: &str) -> impl Iterator<Item = &Rect> {
+        let layer = layer.to_string();
+        self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)
+    }
+
+    pub fn bbox(&self) -> Option<Rect> {
+        self.shapes.iter().map(|shape| shape.rect).reduce(|a, b| a.union(&b))
+    }
+
+    /// Every coordinate must sit on the kit's grid.
+    pub fn check_grid(&self, grid: Nm) -> Result<()> {
+        let rects = self.shapes.iter().map(|s| (s.layer, s.rect)).chain(self.pins.iter().map(|p| (p.metal, p.rect)));
+        for (layer, rect) in rects {
+            for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
+                if value.rem_euclid(grid) != 0 {
+                    bail!("{layer} shape {rect:?} is off the {grid} nm grid");
+                }
+            }
+        }
+        Ok(())
+    }
+}
+
+/// One device line of a netlist.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub nets: Vec<String>,
+    pub model: String,
+    pub params: Vec<(String, String)>,
+}
+
+#[derive(Debug, Clone, PartialEq, Default)]
+pub struct Netlist {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub devices: Vec<Device>,
+}
+
+/// Formats nanometres as a SPICE length in micrometres ("2.5u").
+pub fn microns(nm: Nm) -> String {
+    let text = format!("{:.3}", nm as f64 / 1000.0);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    format!("{text}u")
+}
+
+/// What every cell struct provides; the three views are written from these two.
+pub trait CellViews {
+    fn cell_name(&self) -> String;
+    fn netlist(&self, kit: &crate::kit::Kit) -> Result<Netlist>;
+    fn layout(&self, kit: &crate::kit::Kit) -> Result<Layout>;
+}
+
+/// Writes a file through a temporary neighbour, so a failed run leaves no half-written view.
+pub fn write_atomically(path: &std::path::Path, bytes: &[u8]) -> Result<()> {
+    use anyhow::Context;
+    if let Some(parent) = path.parent() {
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+    }
+    let temporary = path.with_extension(format!(
+        "{}.partial",
+        path.extension().and_then(|e| e.to_str()).unwrap_or("out")
+    ));
+    std::fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", temporary.display()))?;
+    std::fs::rename(&temporary, path).with_context(|| format!("cannot move {} into place", temporary.display()))?;
+    Ok(())
+}
