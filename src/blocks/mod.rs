@@ -95,7 +95,8 @@ pub fn emit(kit: &Kit, design: &Path, out: &Path) -> Result<Vec<PathBuf>> {
     for emitted in &cells {
         let name = emitted.cell.cell_name();
         let netlist = emitted.cell.netlist(kit).with_context(|| format!("netlist of {name}"))?;
-        let layout = emitted.cell.layout(kit).with_context(|| format!("layout of {name}"))?;
+        let mut layout = emitted.cell.layout(kit).with_context(|| format!("layout of {name}"))?;
+        layout.normalise();
         layout.check_grid(kit.grid()).with_context(|| format!("layout of {name}"))?;
         prepared.push((name, netlist, layout, &emitted.supplies));
     }

@@ -267,10 +267,12 @@ impl CellViews for Mos {
             ],
         }];
         if self.dummies {
-            for index in 0..2 {
+            // an odd finger count ends on a drain, and the right dummy ties to it
+            let right = if self.fingers % 2 == 1 { "d" } else { "s" };
+            for (index, net) in ["s", right].iter().enumerate() {
                 devices.push(Device {
                     name: format!("XMD{}", index + 1),
-                    nets: vec!["s".into(), "s".into(), "s".into(), body.into()],
+                    nets: vec![net.to_string(), net.to_string(), net.to_string(), body.into()],
                     model: self.polarity.model().into(),
                     params: vec![
                         ("w".into(), microns(self.w / self.fingers as Nm)),
@@ -299,8 +301,9 @@ impl CellViews for Mos {
             diffusions.push(if index % 2 == 0 { drain } else { source });
         }
         if self.dummies {
-            gates.push((source, GateContact::Above));
-            diffusions.push(source);
+            let neighbour = *diffusions.last().unwrap();
+            gates.push((neighbour, GateContact::Above));
+            diffusions.push(neighbour);
         }
         let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions };
         let names = ["s", "d", "g"];

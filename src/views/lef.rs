@@ -27,7 +27,10 @@ fn rect(r: &Rect, dx: Nm, dy: Nm) -> LefGeometry {
 /// `supplies` names the ports that are power or ground.
 pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result<LefLibrary> {
     let bbox = layout.bbox().ok_or_else(|| anyhow!("cell {name} has no shapes"))?;
-    let (dx, dy) = (bbox.x0, bbox.y0);
+    if (bbox.x0, bbox.y0) != (0, 0) {
+        bail!("cell {name} must start at the origin for its LEF; it starts at ({}, {})", bbox.x0, bbox.y0);
+    }
+    let (dx, dy) = (0, 0);
     let mut pins: BTreeMap<&str, Vec<(&str, Rect)>> = BTreeMap::new();
     for pin in &layout.pins {
         let metal = pin.metal.trim_end_matches(".drawing");

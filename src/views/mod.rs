@@ -100,6 +100,19 @@ impl Layout {
         }
     }
 
+    /// Moves everything so the bounding box starts at the origin, as LEF and GDS both expect.
+    pub fn normalise(&mut self) {
+        if let Some(bbox) = self.bbox() {
+            let (dx, dy) = (-bbox.x0, -bbox.y0);
+            for shape in &mut self.shapes {
+                shape.rect = shape.rect.shift(dx, dy);
+            }
+            for pin in &mut self.pins {
+                pin.rect = pin.rect.shift(dx, dy);
+            }
+        }
+    }
+
     pub fn on(&self, layer: &str) -> impl Iterator<Item = &Rect> {
         let layer = layer.to_string();
         self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)

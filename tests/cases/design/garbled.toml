@@ -1,0 +1,4 @@
+[[pair]]
+name = "pair_n"
+polarity = "n"
+w_um = "ten"

@@ -1,0 +1,6 @@
+[[pair]]
+name = "pair_x"
+polarity = "q"
+w_um = 10.0
+l_um = 1.0
+fingers = 4
