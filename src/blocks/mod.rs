@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
 use crate::cells::cap_array::CapArray;
-use crate::cells::{Pair, Polarity};
+use crate::cells::{Mos, Pair, Polarity};
 use crate::kit::Kit;
 use crate::views::{self, CellViews, Nm};
 
@@ -14,9 +14,23 @@ use crate::views::{self, CellViews, Nm};
 #[serde(deny_unknown_fields)]
 pub struct DesignFile {
     #[serde(default)]
+    pub mos: Vec<MosEntry>,
+    #[serde(default)]
     pub pair: Vec<PairEntry>,
     #[serde(default)]
     pub cap_array: Vec<CapArrayEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosEntry {
+    pub name: String,
+    pub polarity: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+    #[serde(default)]
+    pub dummies: bool,
 }
 
 #[derive(Debug, Deserialize)]
@@ -60,6 +74,21 @@ pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
     let design: DesignFile =
         toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
     let mut cells: Vec<Emitted> = Vec::new();
+    for entry in &design.mos {
+        let polarity = polarity(&entry.polarity).with_context(|| format!("{}: mos {}", path.display(), entry.name))?;
+        let supplies = vec![(if polarity == Polarity::N { "vss" } else { "vdd" }, polarity == Polarity::N)];
+        cells.push(Emitted {
+            cell: Box::new(Mos {
+                name: entry.name.clone(),
+                polarity,
+                w: to_nm(entry.w_um),
+                l: to_nm(entry.l_um),
+                fingers: entry.fingers,
+                dummies: entry.dummies,
+            }),
+            supplies,
+        });
+    }
     for entry in &design.pair {
         let polarity = polarity(&entry.polarity).with_context(|| format!("{}: pair {}", path.display(), entry.name))?;
         let supplies = vec![(if polarity == Polarity::N { "vss" } else { "vdd" }, polarity == Polarity::N)];
