@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use praxsize::cells::mos::{FingerRow, RowRules};
+use praxsize::cells::mos::RowRules;
 use praxsize::cells::{GuardRing, Mos, Pair, Polarity};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::{CellViews, Layout, Rect};
@@ -10,21 +10,7 @@ fn kit() -> Kit {
 }
 
 fn pair(polarity: Polarity, w: i64, fingers: u32) -> Pair {
-    Pair { name: "pair".into(), polarity, w, l: 1000, fingers }
-}
-
-fn overlap(a: &Rect, b: &Rect) -> Option<Rect> {
-    let r = Rect { x0: a.x0.max(b.x0), y0: a.y0.max(b.y0), x1: a.x1.min(b.x1), y1: a.y1.min(b.y1) };
-    (r.x0 < r.x1 && r.y0 < r.y1).then_some(r)
-}
-
-/// Channel rectangles of each gate net, from the drawn poly and diffusion.
-fn channels(kit: &Kit, pair: &Pair) -> Vec<(usize, Rect)> {
-    let finger = pair.w / pair.fingers as i64;
-    let row: FingerRow = pair.row(finger);
-    let mut layout = Layout::default();
-    let drawn = row.draw(&RowRules::from_kit(kit).unwrap(), &mut layout).unwrap();
-    row.gates.iter().zip(&drawn.gates).map(|((net, _), poly)| (*net, overlap(poly, &drawn.activ).unwrap())).collect()
+    Pair { name: "pair".into(), polarity, w, l: 1000, fingers, rows: 1 }
 }
 
 #[test]
@@ -33,6 +19,7 @@ fn every_shape_is_on_the_grid() {
     let cells: Vec<Box<dyn CellViews>> = vec![
         Box::new(pair(Polarity::N, 10_000, 4)),
         Box::new(pair(Polarity::P, 12_000, 8)),
+        Box::new(Pair { rows: 2, ..pair(Polarity::N, 20_000, 8) }),
         Box::new(Mos { name: "m".into(), polarity: Polarity::N, w: 7_500, l: 450, fingers: 3, dummies: true }),
         Box::new(Mos { name: "m".into(), polarity: Polarity::P, w: 2_000, l: 400, fingers: 1, dummies: false }),
         Box::new(GuardRing { polarity: Polarity::P, inner: Rect::new(0, 0, 3_005, 2_015), net: "vdd".into() }),
@@ -50,21 +37,30 @@ fn every_shape_is_on_the_grid() {
 #[test]
 fn pair_devices_have_equal_drawn_size_and_one_centroid() {
     let kit = kit();
-    for fingers in [4, 8] {
-        let pair = pair(Polarity::N, 2_500 * fingers as i64, fingers);
-        let gates = channels(&kit, &pair);
+    for (fingers, rows) in [(4, 1), (8, 1), (8, 2), (16, 2)] {
+        let pair = Pair { rows, ..pair(Polarity::N, 2_500 * fingers as i64, fingers) };
+        let gates = pair.channels(&kit).unwrap();
         let (ga, gb) = (0, 1);
         for net in [ga, gb] {
             let own: Vec<&Rect> = gates.iter().filter(|(n, _)| *n == net).map(|(_, r)| r).collect();
             assert_eq!(own.len(), fingers as usize);
             assert!(own.iter().all(|r| r.width() == pair.l && r.height() == pair.w / fingers as i64));
         }
-        let centroid = |net: usize| -> i64 {
-            let xs: Vec<i64> = gates.iter().filter(|(n, _)| *n == net).map(|(_, r)| r.x0 + r.x1).collect();
-            xs.iter().sum::<i64>() / xs.len() as i64
+        let centroid = |net: usize| -> (i64, i64) {
+            let own: Vec<&Rect> = gates.iter().filter(|(n, _)| *n == net).map(|(_, r)| r).collect();
+            let x: i64 = own.iter().map(|r| r.x0 + r.x1).sum();
+            let y: i64 = own.iter().map(|r| r.y0 + r.y1).sum();
+            (x / own.len() as i64, y / own.len() as i64)
         };
-        assert_eq!(centroid(ga), centroid(gb), "{fingers} fingers");
+        assert_eq!(centroid(ga), centroid(gb), "{fingers} fingers in {rows} rows");
     }
+}
+
+#[test]
+fn second_row_is_cross_coupled() {
+    let p = Pair { rows: 2, ..pair(Polarity::P, 20_000, 8) };
+    assert_eq!(p.units(0), ['A', 'B', 'B', 'A']);
+    assert_eq!(p.units(1), ['B', 'A', 'A', 'B']);
 }
 
 #[test]
@@ -92,6 +88,10 @@ fn pair_refuses_fingers_that_break_the_centroid() {
     for fingers in [0, 2, 6] {
         assert!(pair(Polarity::N, 12_000, fingers).layout(&kit).is_err(), "{fingers} fingers");
     }
+    let uneven_rows = Pair { rows: 2, ..pair(Polarity::N, 12_000, 4) };
+    assert!(uneven_rows.layout(&kit).is_err(), "4 fingers cannot fill two ABBA rows");
+    let three_rows = Pair { rows: 3, ..pair(Polarity::N, 24_000, 12) };
+    assert!(three_rows.netlist(&kit).is_err());
     let short = Pair { l: 400, ..pair(Polarity::N, 10_000, 4) };
     assert!(short.netlist(&kit).is_err(), "0.4 um is below the thick-oxide nmos minimum");
     let off_grid = pair(Polarity::N, 10_002, 4);
@@ -113,7 +113,7 @@ fn a_changed_rule_value_moves_the_drawn_spacing() {
     let pad_bottom = |kit: &Kit| {
         let p = pair(Polarity::N, 10_000, 4);
         let mut layout = Layout::default();
-        let drawn = p.row(2_500).draw(&RowRules::from_kit(kit).unwrap(), &mut layout).unwrap();
+        let drawn = p.row(2_500, 0).draw(&RowRules::from_kit(kit).unwrap(), &mut layout).unwrap();
         drawn.gate_pads[1].y0 - drawn.activ.y1
     };
     assert_eq!(pad_bottom(&wider) - pad_bottom(&kit), 100);

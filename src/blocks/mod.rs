@@ -41,6 +41,12 @@ pub struct PairEntry {
     pub w_um: f64,
     pub l_um: f64,
     pub fingers: u32,
+    #[serde(default = "one_row")]
+    pub rows: u32,
+}
+
+fn one_row() -> u32 {
+    1
 }
 
 #[derive(Debug, Deserialize)]
@@ -99,6 +105,7 @@ pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
                 w: to_nm(entry.w_um),
                 l: to_nm(entry.l_um),
                 fingers: entry.fingers,
+                rows: entry.rows,
             }),
             supplies,
         });

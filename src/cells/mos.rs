@@ -308,7 +308,7 @@ impl CellViews for Mos {
         let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions };
         let names = ["s", "d", "g"];
         let mut layout = Layout::default();
-        let drawn = route_row(kit, &row, &names, &mut layout)?;
+        let drawn = route_row(kit, &row, &names, &mut layout)?.drawn;
         let region = device_layers(kit, self.polarity, drawn.activ, &mut layout)?;
         let body = if self.polarity == Polarity::N { "vss" } else { "vdd" };
         let ring = GuardRing { polarity: self.polarity, inner: region.union(&drawn.activ.grow(ring_clearance(kit)?)), net: body.into() };
@@ -320,7 +320,15 @@ impl CellViews for Mos {
 /// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
 /// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
 /// `names[i]` labels net i; a net whose name is empty gets no pin.
-pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout) -> Result<DrawnRow> {
+/// A routed row: the drawn row, its Metal2 bus per diffusion net and its Metal1 strap per gate net and side.
+#[derive(Debug, Clone)]
+pub struct RoutedRow {
+    pub drawn: DrawnRow,
+    pub buses: Vec<(usize, Rect)>,
+    pub straps: Vec<(usize, GateContact, Rect)>,
+}
+
+pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout) -> Result<RoutedRow> {
     let r = RowRules::from_kit(kit)?;
     let drawn = row.draw(&r, layout)?;
     let last = row.diffusions.len() - 1;
@@ -341,6 +349,7 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
     let middle = (column.y0 + column.y1) / 2;
     let base = middle - (bus_nets.len() as Nm - 1) * pitch / 2;
     let base = base - base.rem_euclid(kit.grid());
+    let mut buses = Vec::new();
     for (track, net) in bus_nets.iter().enumerate() {
         let cy = base + track as Nm * pitch;
         let mut x0 = Nm::MAX;
@@ -362,6 +371,7 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
         }
         let bus = Rect::new(x0, cy - r.metal2_width / 2, x1, cy - r.metal2_width / 2 + r.metal2_width);
         layout.add("Metal2.drawing", bus);
+        buses.push((*net, bus));
         if let Some(name) = names.get(*net).filter(|name| !name.is_empty()) {
             layout.pin(name, "Metal2.drawing", bus);
         }
@@ -395,5 +405,5 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
             layout.pin(name, "Metal1.drawing", *strap);
         }
     }
-    Ok(drawn)
+    Ok(RoutedRow { drawn, buses, straps })
 }
