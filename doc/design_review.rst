@@ -1,0 +1,142 @@
+Design review
+=============
+
+Each row below is a way in which the plan for the class-AB amplifier and the 10 MHz switched-capacitor
+biquad could have missed its specification, with the fix taken and the test or run that covers it.
+Cases 1 to 11 come from the design review of the plan, and cases 12 and 13 from a second review. A case
+whose covering part is not built yet stays open in the sign-off's pending list under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 26 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - **1** Settling was budgeted at the typical corner. At ss, 2.7 V, 125 C with ``cap_wcs``, gm/ID at
+       a fixed current is 0.82 of its 27 C value and Cc is 10% larger. The unity-gain frequency then
+       drops from 75 to 56 MHz and 0.1% settling takes about 45 ns against the 40 ns limit. The yield
+       at 125 C could then not exceed 0.5.
+     - high
+     - Unity-gain frequency and slew are sized at ss, 2.7 V, 125 C with ``cap_wcs`` (about 100 MHz at
+       tt), and the phase margin is checked at ff, 3.6 V, -40 C.
+     - The predicted settling at that corner in the sizing report, and the ``settling`` and
+       ``mc_yield`` rows at all 27 points and both temperatures. Not built yet
+       (``unbuilt:sizing:classab_opamp``, ``unbuilt:cell:classab_opamp``).
+   * - **2** Slew was counted with both tails driving one side. Each pair steers only half its tail
+       into a side, and two 12.7 uA tails therefore give 12.7 uA per side and 15.8 ns of slewing instead of 8 ns.
+     - high
+     - Slew per side is (It,n + It,p)/(2 Cc), which puts each tail at about 28 uA.
+     - Hand-model slew rate against the slew rate of the ``sc`` bench at one point. Not built yet
+       (``unbuilt:sizing:hand_model``, ``unbuilt:cell:classab_opamp``).
+   * - **3** Cascoded-Miller compensation was treated as a plain Miller pole split. With a cascode gmc
+       of 0.19 mS the non-dominant poles form a pair with a Q near 5.8. The probe then reads 73 deg of
+       phase margin while the gain margin is 3.3 dB and 0.1% settling needs about 95 ns.
+     - high
+     - The hand model includes the cascode source node (gmc and Cx) and sizing holds the pair's Q at
+       0.7 or below. The loop bench also prints the gain margin and the closed-loop peaking.
+     - Hand-model pole pair against an ngspice AC run at one point, and the loop bench figures beside
+       the ``phase_margin`` row. Not built yet (``unbuilt:sizing:hand_model``,
+       ``unbuilt:cell:classab_opamp``).
+   * - **4** The common-mode loop could not be probed. The averaging network sat inside the cell with
+       no port between the outputs and the sense. Because ``signoff`` simulates the extracted cell as
+       it is, a probe at ``outp`` and ``outn`` breaks only the outer path.
+     - high
+     - The amplifier gets the sense inputs ``senp`` and ``senn``, tied to the outputs in the biquad.
+       The loop bench inserts the common-mode probe between them and the outputs.
+     - The ``cm_phase_margin`` row, and a bench test showing that the common-mode probe leaves the
+       differential phase margin unchanged. Not built yet (``unbuilt:cell:classab_opamp``).
+   * - **5** The resistive averager had no reference. Nothing compared the averaged node with ``vcm``,
+       and the output common mode would follow the threshold of M24 and M30, which moves by about
+       0.25 V over temperature against the 25 mV ``cm_error`` limit.
+     - high
+     - A differential error amplifier compares the averaged node with ``vcm`` and sets the two control
+       levels of the floating current sources. Its pole is part of the common-mode loop budget.
+     - The ``cm_error`` row, and a DC bench case that moves ``vcm`` by 0.2 V and checks that the
+       output common mode follows within the limit. Not built yet (``unbuilt:cell:classab_opamp``).
+   * - **6** The averager's loading was judged at the wrong corner. At ff and 125 C with ``rhigh`` at
+       ``bcs`` the resistors are 0.6 of typical. A network that costs 3 dB at tt then costs 4.6 dB and
+       the gain at the ends of the swing falls to about 67 dB. The switched-capacitor fallback would
+       leave the DC and AC benches with no DC path at the sense node.
+     - medium
+     - The resistors are sized at ff, 2.7 V, 125 C to at least four times the output resistance (a
+       loss under 2 dB), and the switched-capacitor fallback is dropped.
+     - The ``dc_gain`` row at ff and 125 C, and the averaging loss at that corner in the sizing
+       report. Not built yet (``unbuilt:sizing:classab_opamp``, ``unbuilt:cell:classab_opamp``).
+   * - **7** The gm/ID tables could not answer the 2.7 V operating points. VDS had no point between
+       0.1 and 0.74 V, where the tails and folding sources sit. VSB had three lines and no
+       interpolation, while the nmos pair sits at 0.35 V and the floating class-AB device near 1.0 V,
+       on the top line.
+     - high
+     - VDS in 50 mV steps up to 0.6 V, VSB from 0 to 1.5 V in 0.25 V steps, and interpolation in
+       both.
+     - Unit tests of the lookup (a VSB of 0.35 V lands between the 0.25 and 0.5 V answers, a VDS
+       beyond the grid is refused) and one table point against a direct ngspice operating point.
+       Carried by the tables, not built yet (``unbuilt:tables:sg13_hv``).
+   * - **8** Planted faults clashed with the build. Rebuilt with ``make``, ``outputs_shorted`` stops
+       in the LVS step of klayout-pex before ``signoff`` judges it, which is a crash and not a catch.
+       A Cc cut made before sizing lets sizing cut gm1 as well, so the unity-gain frequency and the
+       phase margin do not move.
+     - high
+     - Faults are planted after sizing, in the code that emits the views. Layout faults rebuild with
+       ``praxsize emit`` alone, and specification faults re-emit and re-extract only
+       ``classab_opamp``.
+     - The six fault entries of every ``signoff run``. ``guard_ring_dropped`` and
+       ``spacing_narrowed`` exist now and are built with ``make emit`` only, never with extraction.
+       The three specification faults come with the amplifier and ``outputs_shorted`` with its
+       layout, not built yet (``unbuilt:fault:cc_third``, ``unbuilt:fault:classab_widened``,
+       ``unbuilt:fault:cmfb_sense_open``, ``unbuilt:fault:outputs_shorted``).
+   * - **9** The CI budget did not close. The three specification faults each need a rebuild with
+       extraction and 27 reruns, about 17 to 20 min against the 8 min allowed, and the table grid
+       implied 3,888 ngspice runs instead of 2,000.
+     - high
+     - Faults are budgeted at 16 min and the tables at 216 processes with nested sweeps, for 55 min
+       in total on two cores. One fault copy is timed end to end before its line is trusted.
+     - The step times of each CI run with the machine's core count, entered in the CI times table.
+       
+   * - **10** A Monte Carlo sample that never settles voids the run. Its ``when`` measure finds no
+       crossing, ``meets`` is not printed, and ``mc_yield`` fails whole even when 39 of 40 samples
+       pass.
+     - medium
+     - ``meets`` is computed from measures that always return and is printed as 0 in every other
+       case. Settling prints the phase length when the band is never entered, and crossing measures
+       are listed under ``may_fail``.
+     - A bench test on a copy with Cc ten times too small, which must print ``meets = 0`` and a finite
+       settling figure. Not built yet (``unbuilt:cell:classab_opamp``).
+   * - **11** ``thd_db`` is negative and has only a maximum, which ``signoff`` reads as met by sign.
+     - low
+     - The ``thd`` bench lists ``thd_db`` under ``as_printed``.
+     - The ``thd`` stretch row prints its figure. Not built yet (``unbuilt:cell:sc_biquad``).
+   * - **12** (second review) Phase margin was sized and measured in the integrating phase only. With
+       CA at 0.8 pF and C1 + C2 at 0.5 pF, about 0.15 pF at the amplifier input gives the feedback
+       factor of 0.55. In the other phase C1 and C2 leave the virtual ground while ``en`` stays high
+       and CA keeps the loop closed, so the factor rises to 0.8/0.95 = 0.84 and the loop gain by
+       3.7 dB.
+
+       ``OMP_NUM_THREADS=1 ngspice -b doc/review/pm_two_phases.sp`` confirms the case. A two-pole
+       macro with 55.0 deg at a factor of 0.552 has 46.5 deg at 0.842, a little below the 47 to 49 deg
+       the case estimated. A macro with a non-dominant pair of Q = 4 reads 55.0 deg with 3.0 dB of
+       gain margin at 0.552. At 0.842 its probe reads 33.5 deg at the first crossover while the gain
+       margin is -0.68 dB, so the loop is unstable.
+     - high
+     - Not built yet. The loop bench emits the capacitor networks of both clock phases for both
+       integrators, sizing uses the highest feedback factor, and ``pm_dm_deg`` reports the lowest
+       margin.
+     - The loop bench on the biquad's networks, not built yet (``unbuilt:cell:classab_opamp``,
+       ``unbuilt:cell:sc_biquad``). Open as ``miss:review:pm_both_phases``.
+   * - **13** (second review) The settling error had no defined reference. Against the ideal 1 V step
+       the band is 1 mV, and a few millivolts of input offset fail a Monte Carlo sample that settles
+       fast. Against the sample's own value at the end of the 50 ns phase, a 0.5% tail with a 50 ns
+       time constant is mostly hidden, because the bench sees only the part that decays within the
+       phase.
+
+       ``OMP_NUM_THREADS=1 ngspice -b doc/review/settle_reference.sp`` confirms the case with a 3 ns
+       main time constant. Against the value at 50 ns the step settles in 29.3 ns and the error at
+       40 ns reads 0.041%, a pass. Against the value after 1 us it settles in 80.5 ns, and the true
+       error is 0.225% at 40 ns and 0.184% at 50 ns, a miss.
+     - high
+     - Not built yet. Settling and yield measure the error against the same sample's fully settled
+       value, taken from an identical step held for about 1 us.
+     - The ``sc`` and ``yield`` benches, not built yet (``unbuilt:cell:classab_opamp``,
+       ``unbuilt:cell:sc_biquad``). Open as ``miss:review:settle_reference``.
