@@ -94,7 +94,7 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - Faults are budgeted at 16 min and the tables at 216 processes with nested sweeps, for 55 min
        in total on two cores. One fault copy is timed end to end before its line is trusted.
      - The step times of each CI run with the machine's core count, entered in the CI times table.
-       
+
    * - **10** A Monte Carlo sample that never settles voids the run. Its ``when`` measure finds no
        crossing, ``meets`` is not printed, and ``mc_yield`` fails whole even when 39 of 40 samples
        pass.
