@@ -8,7 +8,7 @@ DESIGN ?= design/first_cells.toml
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p
 
-.PHONY: all emit praxsize test guard-rings check signoff clean
+.PHONY: all emit praxsize test guard-rings lef check signoff clean
 
 all: emit
 
@@ -25,6 +25,10 @@ test: praxsize
 # checks the GDS already built, so a planted fault's copy judges its own views
 guard-rings:
 	$(PYTHON_EXE) rules/guard_rings.py $(GUARDED:%=build/gds/%.gds)
+
+# refresh the committed abstracts after a cell changes
+lef: emit
+	cp build/lef/*.lef lef/
 
 signoff:
 	signoff run signoff/sc_biquad.toml
