@@ -61,11 +61,12 @@ pub fn to_nm(um: f64) -> Nm {
     (um * 1000.0).round() as Nm
 }
 
-fn polarity(text: &str) -> Result<Polarity> {
+/// The polarity of an entry and the body supply its tie ring carries.
+fn polarity(path: &Path, kind: &str, name: &str, text: &str) -> Result<(Polarity, Vec<(&'static str, bool)>)> {
     match text {
-        "n" => Ok(Polarity::N),
-        "p" => Ok(Polarity::P),
-        other => bail!("polarity must be \"n\" or \"p\", not \"{other}\""),
+        "n" => Ok((Polarity::N, vec![("vss", true)])),
+        "p" => Ok((Polarity::P, vec![("vdd", false)])),
+        other => bail!("{}: {kind} {name}: polarity must be \"n\" or \"p\", not \"{other}\"", path.display()),
     }
 }
 
@@ -81,8 +82,7 @@ pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
         toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
     let mut cells: Vec<Emitted> = Vec::new();
     for entry in &design.mos {
-        let polarity = polarity(&entry.polarity).with_context(|| format!("{}: mos {}", path.display(), entry.name))?;
-        let supplies = vec![(if polarity == Polarity::N { "vss" } else { "vdd" }, polarity == Polarity::N)];
+        let (polarity, supplies) = polarity(path, "mos", &entry.name, &entry.polarity)?;
         cells.push(Emitted {
             cell: Box::new(Mos {
                 name: entry.name.clone(),
@@ -96,8 +96,7 @@ pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
         });
     }
     for entry in &design.pair {
-        let polarity = polarity(&entry.polarity).with_context(|| format!("{}: pair {}", path.display(), entry.name))?;
-        let supplies = vec![(if polarity == Polarity::N { "vss" } else { "vdd" }, polarity == Polarity::N)];
+        let (polarity, supplies) = polarity(path, "pair", &entry.name, &entry.polarity)?;
         cells.push(Emitted {
             cell: Box::new(Pair {
                 name: entry.name.clone(),
