@@ -10,8 +10,12 @@ What exists today are the first drawn cells, listed in `design/first_cells.toml`
 | Cell | Struct | What it holds |
 |---|---|---|
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring |
-| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors of one integrator half, 50 fF `cap_cmim` units in common centroid with a ring of dummy units |
+| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring |
+
+A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
+`PDK=ihp-sg13g2 ngspice -b doc/figures/cap_unit.sp` at commit 4ff8c2a, which also prints the hand value from
+the model card's area and perimeter terms (1.5 fF/um2 and 0.04 fF/um), and the two agree.
 
 The sizes are placeholders until the sizing step exists. What is not built yet is listed in
 `signoff/pending`.
