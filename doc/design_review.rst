@@ -114,7 +114,7 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        and CA keeps the loop closed, so the factor rises to 0.8/0.95 = 0.84 and the loop gain by
        3.7 dB.
 
-       ``OMP_NUM_THREADS=1 ngspice -b doc/review/pm_two_phases.sp`` confirms the case. A two-pole
+       ``OMP_NUM_THREADS=1 ngspice -b doc/review/pm_two_phases.sp`` (decks of 507f92c) confirms the case. A two-pole
        macro with 55.0 deg at a factor of 0.552 has 46.5 deg at 0.842, a little below the 47 to 49 deg
        the case estimated. A macro with a non-dominant pair of Q = 4 reads 55.0 deg with 3.0 dB of
        gain margin at 0.552. At 0.842 its probe reads 33.5 deg at the first crossover while the gain
@@ -131,7 +131,7 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        time constant is mostly hidden, because the bench sees only the part that decays within the
        phase.
 
-       ``OMP_NUM_THREADS=1 ngspice -b doc/review/settle_reference.sp`` confirms the case with a 3 ns
+       ``OMP_NUM_THREADS=1 ngspice -b doc/review/settle_reference.sp`` (decks of 507f92c) confirms the case with a 3 ns
        main time constant. Against the value at 50 ns the step settles in 29.3 ns and the error at
        40 ns reads 0.041%, a pass. Against the value after 1 us it settles in 80.5 ns, and the true
        error is 0.225% at 40 ns and 0.184% at 50 ns, a miss.

@@ -17,4 +17,4 @@ The first reference passes the step and the second shows the miss.
 | `pm_two_phases.sp` | `OMP_NUM_THREADS=1 ngspice -b doc/review/pm_two_phases.sp` | `beta_integrate = 0.551724`, `beta_sample = 0.842105`, `pm_integrate_deg = 54.9987`, `pm_sample_deg = 46.5488`, `pm_pair_integrate_deg = 54.9711`, `gm_pair_integrate_db = 2.99368`, `pm_pair_sample_deg = 33.5489`, `gm_pair_sample_db = -0.679212` |
 | `settle_reference.sp` | `OMP_NUM_THREADS=1 ngspice -b doc/review/settle_reference.sp` | `settle_phase_end_ns = 29.3044`, `settle_settled_ns = 80.4724`, `error_40ns_phase_end_pct = 0.0408779`, `error_40ns_settled_pct = 0.224828`, `error_50ns_settled_pct = 0.183947` |
 
-Both commands are run from the top of the repository.
+Both commands are run from the top of the repository, on the decks as committed in 507f92c.
