@@ -6,8 +6,9 @@ Each row is one run of `.ci/run` on a fresh clone with an empty HOME. The two-co
 | Commit | Cores | Install | make check | Whole run |
 |---|---|---|---|---|
 | be3daa9 | 2 | 3 s | 123 s | 126 s |
+| dd8d3be | 2 | 3 s | 127 s | 130 s |
 
-The sign-off's own check times in that run were: drc 19 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
-and faults 32 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
+The sign-off's own check times in the last run were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
+and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
 60 minute line, because only the first drawn cells exist yet. Install is short because the machine already
 has every tool and the crates download in seconds.
