@@ -55,7 +55,7 @@ fn refuses_a_rule_file_without_its_table() {
     assert!(error.contains("rules.json") && error.contains("drc_rules"), "{error}");
 }
 
-fn praxsize(args: &[&str], _folder: &Path) -> std::process::Output {
+fn praxsize(args: &[&str]) -> std::process::Output {
     Command::new(env!("CARGO_BIN_EXE_praxsize"))
         .args(args)
         .current_dir(env!("CARGO_MANIFEST_DIR"))
@@ -83,7 +83,7 @@ fn emit_stops_without_pdk_root_and_writes_nothing() {
 fn emit_refuses_nokit_and_writes_nothing() {
     let out = tempfile::tempdir().unwrap();
     let build = out.path().join("build");
-    let result = praxsize(&["--kit", "nokit", "emit", "--out", build.to_str().unwrap()], out.path());
+    let result = praxsize(&["--kit", "nokit", "emit", "--out", build.to_str().unwrap()]);
     assert!(!result.status.success());
     assert!(String::from_utf8_lossy(&result.stderr).contains("unknown kit 'nokit'"));
     assert!(!build.exists());
@@ -95,7 +95,7 @@ fn emit_refuses_garbled_design_files_and_writes_nothing() {
         let out = tempfile::tempdir().unwrap();
         let build = out.path().join("build");
         let design = cases().join("design").join(case);
-        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()], out.path());
+        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
         let stderr = String::from_utf8_lossy(&result.stderr);
         assert!(!result.status.success(), "{case} was accepted");
         assert!(stderr.contains(case), "{case}: {stderr}");

@@ -61,13 +61,14 @@ pub fn to_nm(um: f64) -> Nm {
     (um * 1000.0).round() as Nm
 }
 
-/// The polarity of an entry and the body supply its tie ring carries.
+/// The polarity of an entry and the body supply its tie ring carries (true for ground).
 fn polarity(path: &Path, kind: &str, name: &str, text: &str) -> Result<(Polarity, Vec<(&'static str, bool)>)> {
-    match text {
-        "n" => Ok((Polarity::N, vec![("vss", true)])),
-        "p" => Ok((Polarity::P, vec![("vdd", false)])),
+    let polarity = match text {
+        "n" => Polarity::N,
+        "p" => Polarity::P,
         other => bail!("{}: {kind} {name}: polarity must be \"n\" or \"p\", not \"{other}\"", path.display()),
-    }
+    };
+    Ok((polarity, vec![(polarity.body(), polarity == Polarity::N)]))
 }
 
 /// A cell to emit, with the ports that are supplies (true for ground).

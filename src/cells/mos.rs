@@ -21,6 +21,14 @@ impl Polarity {
         }
     }
 
+    /// The supply the body ties to through the guard ring.
+    pub fn body(self) -> &'static str {
+        match self {
+            Polarity::N => "vss",
+            Polarity::P => "vdd",
+        }
+    }
+
     /// The shortest gate the kit allows for this thick-oxide device.
     pub fn min_length(self, kit: &Kit) -> Result<Nm> {
         kit.nm(match self {
@@ -231,19 +239,24 @@ pub struct Mos {
     pub dummies: bool,
 }
 
+/// Width of one finger of a device of total width `w`, after the kit's length and grid checks.
+pub fn finger_width(kit: &Kit, name: &str, polarity: Polarity, w: Nm, l: Nm, fingers: u32) -> Result<Nm> {
+    if fingers == 0 {
+        bail!("{name}: a device needs at least one finger");
+    }
+    if l < polarity.min_length(kit)? {
+        bail!("{name}: L = {l} nm is below the kit's minimum for {}", polarity.model());
+    }
+    let finger = w / fingers as Nm;
+    if finger * fingers as Nm != w || finger % kit.grid() != 0 {
+        bail!("{name}: W = {w} nm does not split into {fingers} fingers on the grid");
+    }
+    Ok(finger)
+}
+
 impl Mos {
     fn check(&self, kit: &Kit) -> Result<Nm> {
-        if self.fingers == 0 {
-            bail!("{}: a device needs at least one finger", self.name);
-        }
-        if self.l < self.polarity.min_length(kit)? {
-            bail!("{}: L = {} nm is below the kit's minimum for {}", self.name, self.l, self.polarity.model());
-        }
-        let finger = self.w / self.fingers as Nm;
-        if finger * self.fingers as Nm != self.w || finger % kit.grid() != 0 {
-            bail!("{}: W = {} nm does not split into {} fingers on the grid", self.name, self.w, self.fingers);
-        }
-        Ok(finger)
+        finger_width(kit, &self.name, self.polarity, self.w, self.l, self.fingers)
     }
 }
 
@@ -254,7 +267,7 @@ impl CellViews for Mos {
 
     fn netlist(&self, kit: &Kit) -> Result<Netlist> {
         self.check(kit)?;
-        let body = if self.polarity == Polarity::N { "vss" } else { "vdd" };
+        let body = self.polarity.body();
         let mut devices = vec![Device {
             name: "XM1".into(),
             nets: vec!["d".into(), "g".into(), "s".into(), body.into()],
@@ -310,16 +323,13 @@ impl CellViews for Mos {
         let mut layout = Layout::default();
         let drawn = route_row(kit, &row, &names, &mut layout)?.drawn;
         let region = device_layers(kit, self.polarity, drawn.activ, &mut layout)?;
-        let body = if self.polarity == Polarity::N { "vss" } else { "vdd" };
+        let body = self.polarity.body();
         let ring = GuardRing { polarity: self.polarity, inner: region.union(&drawn.activ.grow(ring_clearance(kit)?)), net: body.into() };
         ring.draw(kit, &mut layout)?;
         Ok(layout)
     }
 }
 
-/// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
-/// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
-/// `names[i]` labels net i; a net whose name is empty gets no pin.
 /// A routed row: the drawn row, its Metal2 bus per diffusion net and its Metal1 strap per gate net and side.
 #[derive(Debug, Clone)]
 pub struct RoutedRow {
@@ -328,6 +338,9 @@ pub struct RoutedRow {
     pub straps: Vec<(usize, GateContact, Rect)>,
 }
 
+/// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
+/// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
+/// `names[i]` labels net i; a net whose name is empty gets no pin.
 pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout) -> Result<RoutedRow> {
     let r = RowRules::from_kit(kit)?;
     let drawn = row.draw(&r, layout)?;

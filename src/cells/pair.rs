@@ -7,7 +7,7 @@ use crate::kit::Kit;
 use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
 
 use super::guard_ring::GuardRing;
-use super::mos::{device_layers, ring_clearance, route_row, FingerRow, GateContact, Polarity, RowRules};
+use super::mos::{device_layers, finger_width, ring_clearance, route_row, FingerRow, GateContact, Polarity, RowRules};
 
 #[derive(Debug, Clone)]
 pub struct Pair {
@@ -30,18 +30,11 @@ const DB: usize = 3;
 const S: usize = 4;
 
 impl Pair {
-    pub fn body(&self) -> &'static str {
-        match self.polarity {
-            Polarity::N => "vss",
-            Polarity::P => "vdd",
-        }
-    }
-
     fn finger_width(&self, kit: &Kit) -> Result<Nm> {
         if !(1..=2).contains(&self.rows) {
             bail!("{}: a pair is drawn in one or two rows, not {}", self.name, self.rows);
         }
-        if self.fingers == 0 || self.fingers % (4 * self.rows) != 0 {
+        if self.fingers % (4 * self.rows) != 0 {
             bail!(
                 "{}: {} fingers per device do not form ABBA units in {} rows; use a multiple of {}",
                 self.name,
@@ -50,14 +43,7 @@ impl Pair {
                 4 * self.rows
             );
         }
-        if self.l < self.polarity.min_length(kit)? {
-            bail!("{}: L = {} nm is below the kit's minimum for {}", self.name, self.l, self.polarity.model());
-        }
-        let finger = self.w / self.fingers as Nm;
-        if finger * self.fingers as Nm != self.w || finger % kit.grid() != 0 {
-            bail!("{}: W = {} nm does not split into {} fingers on the grid", self.name, self.w, self.fingers);
-        }
-        Ok(finger)
+        finger_width(kit, &self.name, self.polarity, self.w, self.l, self.fingers)
     }
 
     /// The order of two-finger units along a row: A B B A repeated, and B A A B in the second row.
@@ -119,7 +105,7 @@ impl CellViews for Pair {
 
     fn netlist(&self, kit: &Kit) -> Result<Netlist> {
         let finger = self.finger_width(kit)?;
-        let body = self.body();
+        let body = self.polarity.body();
         let model = self.polarity.model();
         let device = |name: String, d: &str, g: &str, s: &str, w: Nm, fingers: u32| Device {
             name,
@@ -165,7 +151,7 @@ impl CellViews for Pair {
         let ring = GuardRing {
             polarity: self.polarity,
             inner: region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?)),
-            net: self.body().to_string(),
+            net: self.polarity.body().to_string(),
         };
         ring.draw(kit, &mut layout)?;
         Ok(layout)

@@ -17,11 +17,8 @@ fn decimal(nm: Nm) -> LefDecimal {
     LefDecimal::new(nm, 3)
 }
 
-fn rect(r: &Rect, dx: Nm, dy: Nm) -> LefGeometry {
-    LefGeometry::Shape(LefShape::Rect(
-        LefPoint::new(decimal(r.x0 - dx), decimal(r.y0 - dy)),
-        LefPoint::new(decimal(r.x1 - dx), decimal(r.y1 - dy)),
-    ))
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1))))
 }
 
 /// `supplies` names the ports that are power or ground.
@@ -30,7 +27,6 @@ pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result
     if (bbox.x0, bbox.y0) != (0, 0) {
         bail!("cell {name} must start at the origin for its LEF; it starts at ({}, {})", bbox.x0, bbox.y0);
     }
-    let (dx, dy) = (0, 0);
     let mut pins: BTreeMap<&str, Vec<(&str, Rect)>> = BTreeMap::new();
     for pin in &layout.pins {
         let metal = pin.metal.trim_end_matches(".drawing");
@@ -43,7 +39,7 @@ pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result
     for (pin_name, shapes) in &pins {
         let mut layers: BTreeMap<&str, Vec<LefGeometry>> = BTreeMap::new();
         for (metal, r) in shapes {
-            layers.entry(metal).or_default().push(rect(r, dx, dy));
+            layers.entry(metal).or_default().push(rect(r));
         }
         let supply = supplies.iter().find(|(port, _)| port == pin_name).map(|(_, ground)| *ground);
         lef_pins.push(LefPin {
@@ -71,7 +67,7 @@ pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result
     let mut obstructions = Vec::new();
     for metal in METALS {
         let geometries: Vec<LefGeometry> =
-            layout.on(&format!("{metal}.drawing")).map(|r| rect(r, dx, dy)).collect();
+            layout.on(&format!("{metal}.drawing")).map(|r| rect(r)).collect();
         if !geometries.is_empty() {
             obstructions.push(LefLayerGeometries { layer_name: metal.to_string(), geometries, ..Default::default() });
         }
