@@ -7,6 +7,7 @@ Each row is one run of `.ci/run` on a fresh clone with an empty HOME. The two-co
 |---|---|---|---|---|
 | be3daa9 | 2 | 3 s | 123 s | 126 s |
 | dd8d3be | 2 | 3 s | 127 s | 130 s |
+| 6200c31 | 2 | 3 s | 122 s | 125 s |
 
 The sign-off's own check times in the last run were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
