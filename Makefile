@@ -4,21 +4,40 @@ PYTHON_EXE ?= python3
 CARGO ?= cargo
 PRAXSIZE := target/debug/praxsize
 DESIGN ?= design/first_cells.toml
+TABLES := build/tables
+MILLER := tests/cases/miller_opamp
 
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p
 
-.PHONY: all emit praxsize test guard-rings lef check signoff clean
+.PHONY: all tables tables-timing hand-model emit praxsize test guard-rings lef check signoff clean
 
-all: emit
+all: tables emit
 
 praxsize:
 	$(CARGO) build --locked
 
+# gm/ID tables; a table whose header still matches is reused
+tables: praxsize
+	$(PRAXSIZE) tables --out $(TABLES)
+
+# one worker against every core this shell may use, on the same grid, each from scratch
+tables-timing: praxsize
+	@for jobs in 1 $$(nproc); do \
+		start=$$(date +%s); \
+		$(PRAXSIZE) tables --force -j $$jobs --out build/tables-timing/j$$jobs 2>/dev/null || exit 1; \
+		echo "tables with $$jobs of $$(nproc) cores: $$(( $$(date +%s) - start )) s"; \
+	done
+
+# hand model and square law against the bench of the lecture's two-stage Miller op-amp
+hand-model: tables
+	$(PRAXSIZE) miller --design $(MILLER)/design.toml --bench $(MILLER)/miller_opamp.sp --out build/miller
+
 emit: praxsize
 	$(PRAXSIZE) emit --design $(DESIGN) --out build
 
-test: praxsize
+# the table and hand-model tests read the built tables
+test: tables
 	$(CARGO) test --locked
 	$(PYTHON_EXE) -m unittest discover -s tests -p 'test_*.py'
 

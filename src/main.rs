@@ -1,8 +1,12 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
+use anyhow::bail;
 use clap::{Parser, Subcommand};
+use praxsize::gmid::{self, table, Bias, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
+use praxsize::sizing::gain::gain_requirement;
+use praxsize::sizing::miller::{self, MillerDesign};
 
 #[derive(Parser)]
 #[command(name = "praxsize", about = "gm/ID sizing and typed cell views on IHP SG13G2")]
@@ -23,6 +27,75 @@ enum Command {
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
+    /// Sweep the thick-oxide devices in ngspice and write the gm/ID tables
+    Tables {
+        #[arg(long, default_value = "build/tables")]
+        out: PathBuf,
+        /// Workers, each running one ngspice process (default: the cores this process may use)
+        #[arg(short = 'j', long)]
+        jobs: Option<usize>,
+        #[arg(long, default_value = "ngspice")]
+        ngspice: String,
+        /// Only these devices (nmos, pmos)
+        #[arg(long = "device")]
+        devices: Vec<String>,
+        /// Only these corners (tt, ss, ff)
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        /// Only these temperatures in C (-40, 27, 125)
+        #[arg(long = "temp", allow_negative_numbers = true)]
+        temperatures: Vec<i32>,
+        /// Sweep again even where a matching table exists
+        #[arg(long)]
+        force: bool,
+    },
+    /// Look up one operating point in the tables
+    Lookup {
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long)]
+        device: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(long, default_value_t = 27, allow_negative_numbers = true)]
+        temp: i32,
+        #[arg(long)]
+        l_um: f64,
+        #[arg(long)]
+        vds: f64,
+        #[arg(long, default_value_t = 0.0)]
+        vsb: f64,
+        #[arg(long)]
+        gm_id: Option<f64>,
+        #[arg(long)]
+        vgs: Option<f64>,
+        /// Drain current per um of width, in A
+        #[arg(long)]
+        id_per_um: Option<f64>,
+    },
+    /// Print the least op-amp DC gain for a closed-loop gain, feedback factor and accuracy
+    GainReq {
+        #[arg(long)]
+        gain: f64,
+        #[arg(long)]
+        beta: f64,
+        #[arg(long)]
+        bits: u32,
+    },
+    /// Size the two-stage Miller op-amp from the tables and compare the hand model with ngspice
+    Miller {
+        #[arg(long)]
+        design: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/miller")]
+        out: PathBuf,
+        /// Bench deck to run at tt, 27 C and ss, 125 C
+        #[arg(long)]
+        bench: Option<PathBuf>,
+        #[arg(long, default_value = "ngspice")]
+        ngspice: String,
+    },
 }
 
 fn run(cli: Cli) -> anyhow::Result<()> {
@@ -32,6 +105,67 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             let written = praxsize::blocks::emit(&kit, &design, &out)?;
             for path in written {
                 println!("wrote {}", path.display());
+            }
+        }
+        Command::Tables { out, jobs, ngspice, devices, corners, temperatures, force } => {
+            let mut options = gmid::run::Options::new(&out);
+            if let Some(jobs) = jobs {
+                options.workers = jobs;
+            }
+            options.ngspice = ngspice;
+            options.force = force;
+            if !devices.is_empty() {
+                options.devices = devices.iter().map(|text| table::parse_device(text)).collect::<anyhow::Result<_>>()?;
+            }
+            if !corners.is_empty() {
+                options.corners = corners.iter().map(|text| gmid::Corner::parse(text)).collect::<anyhow::Result<_>>()?;
+            }
+            if !temperatures.is_empty() {
+                options.temperatures = temperatures;
+            }
+            eprintln!("tables: {} workers, into {}", options.workers, out.display());
+            let done = gmid::run::build(&kit, &options, |line| eprintln!("{line}"))?;
+            println!("tables: {} ready in {}", done.len(), out.display());
+        }
+        Command::Lookup { tables, device, corner, temp, l_um, vds, vsb, gm_id, vgs, id_per_um } => {
+            let bias = match (gm_id, vgs, id_per_um) {
+                (Some(value), None, None) => Bias::GmId(value),
+                (None, Some(value), None) => Bias::Vgs(value),
+                (None, None, Some(value)) => Bias::IdPerUm(value),
+                _ => bail!("give exactly one of --gm-id, --vgs and --id-per-um"),
+            };
+            let device = table::parse_device(&device)?;
+            let corner = gmid::Corner::parse(&corner)?;
+            let point = Tables::open(&tables, &kit)?.lookup(device, corner, temp, l_um, vds, vsb, bias)?;
+            println!("device   {} at {}, {temp} C", device.model(), corner.name());
+            println!("L        {l_um} um, VDS {vds} V, VSB {vsb} V");
+            println!("VGS      {:.4} V", point.vgs);
+            println!("ID/W     {:.4e} A/um", point.id_per_um);
+            println!("gm/ID    {:.3} /V", point.gm_id);
+            println!("gds/ID   {:.4} /V", point.gds_id);
+            println!("gm/gds   {:.1}", point.gm_gds);
+            println!("fT       {:.4e} Hz", point.ft_hz);
+            println!("VDSsat   {:.4} V", point.vdsat);
+            println!("Vth      {:.4} V", point.vth);
+        }
+        Command::GainReq { gain, beta, bits } => {
+            println!("{}", gain_requirement(gain, beta, bits)?);
+        }
+        Command::Miller { design, tables, out, bench, ngspice } => {
+            let design = MillerDesign::read(&design)?;
+            let tables = Tables::open(&tables, &kit)?;
+            let sizing = miller::size(&tables, &design)?;
+            for device in &sizing.devices {
+                println!("{}  W = {} um  L = {} um  ng = {}", device.name, device.w_um, device.l_um, device.fingers);
+            }
+            println!("Cc = {:.3} pF, IREF = {:.3} uA", sizing.cc_f * 1e12, sizing.iref_a * 1e6);
+            let params = out.join("sizing.param");
+            praxsize::views::write_atomically(&params, miller::params(&sizing).as_bytes())?;
+            println!("wrote {}", params.display());
+            if let Some(deck) = bench {
+                let points = [(gmid::Corner::Tt, 27), (gmid::Corner::Ss, 125)];
+                let rows = miller::compare(&tables, &kit.root, &deck, &sizing, &points, &out, &ngspice)?;
+                print!("{}", miller::table(&rows));
             }
         }
     }

@@ -7,7 +7,7 @@ use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
 
 use super::guard_ring::GuardRing;
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub enum Polarity {
     N,
     P,
