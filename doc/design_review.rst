@@ -28,8 +28,10 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        into a side, and two 12.7 uA tails therefore give 12.7 uA per side and 15.8 ns of slewing instead of 8 ns.
      - high
      - Slew per side is (It,n + It,p)/(2 Cc), which puts each tail at about 28 uA.
-     - Hand-model slew rate against the slew rate of the ``sc`` bench at one point. Not built yet
-       (``unbuilt:sizing:hand_model``, ``unbuilt:cell:classab_opamp``).
+     - Hand-model slew rate against the slew rate of the ``sc`` bench at one point. The hand model
+       exists and its I/Cc was held against the bench of the lecture's Miller op-amp (9 to 10% above
+       it, ``tests/miller_opamp.rs``). The ``sc`` bench comes with the amplifier
+       (``unbuilt:cell:classab_opamp``).
    * - **3** Cascoded-Miller compensation was treated as a plain Miller pole split. With a cascode gmc
        of 0.19 mS the non-dominant poles form a pair with a Q near 5.8. The probe then reads 73 deg of
        phase margin while the gain margin is 3.3 dB and 0.1% settling needs about 95 ns.
@@ -37,8 +39,9 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - The hand model includes the cascode source node (gmc and Cx) and sizing holds the pair's Q at
        0.7 or below. The loop bench also prints the gain margin and the closed-loop peaking.
      - Hand-model pole pair against an ngspice AC run at one point, and the loop bench figures beside
-       the ``phase_margin`` row. Not built yet (``unbuilt:sizing:hand_model``,
-       ``unbuilt:cell:classab_opamp``).
+       the ``phase_margin`` row. The pair's w0 and Q agree with ngspice ``.pz`` on controlled-source
+       networks at Q = 1.1 and 1.8 (``tests/hand_model.rs``). The comparison on the amplifier and the
+       loop bench come with the amplifier (``unbuilt:cell:classab_opamp``).
    * - **4** The common-mode loop could not be probed. The averaging network sat inside the cell with
        no port between the outputs and the sense. Because ``signoff`` simulates the extracted cell as
        it is, a probe at ``outp`` and ``outn`` breaks only the outer path.
@@ -71,9 +74,10 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - high
      - VDS in 50 mV steps up to 0.6 V, VSB from 0 to 1.5 V in 0.25 V steps, and interpolation in
        both.
-     - Unit tests of the lookup (a VSB of 0.35 V lands between the 0.25 and 0.5 V answers, a VDS
-       beyond the grid is refused) and one table point against a direct ngspice operating point.
-       Carried by the tables, not built yet (``unbuilt:tables:sg13_hv``).
+     - Unit tests of the lookup (a VSB of 0.35 V lands between the 0.25 and 0.5 V answers, a query
+       just past each grid edge is refused) and one table point against a direct ngspice operating
+       point, in ``tests/gmid.rs``. The point agrees to five digits for 10 um fingers and misses for
+       1 um fingers (``miss:tables:narrow_fingers``).
    * - **8** Planted faults clashed with the build. Rebuilt with ``make``, ``outputs_shorted`` stops
        in the LVS step of klayout-pex before ``signoff`` judges it, which is a crash and not a catch.
        A Cc cut made before sizing lets sizing cut gm1 as well, so the unity-gain frequency and the

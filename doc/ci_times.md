@@ -1,6 +1,6 @@
 # CI times
 
-Each row is one run of `.ci/run` on a fresh clone with an empty HOME. The two-core rows were run under
+Each row of the first table is one run of `.ci/run` on a fresh clone with an empty HOME. The two-core rows were run under
 `taskset -c 0,1` on the eight-core development machine, so they stand in for the two-core CI budget.
 
 | Commit | Cores | Install | make check | Whole run |
@@ -13,3 +13,18 @@ The sign-off's own check times in the last run were: drc 16 s, lvs 7 s, pex 7 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
 60 minute line, because only the first drawn cells exist yet. Install is short because the machine already
 has every tool and the crates download in seconds.
+
+## Table build
+
+`make tables-timing` builds the whole table grid from scratch twice in one run, first with one worker and
+then with one worker per usable core. Run under `taskset -c 0,1` at commit 258be98:
+
+| Workers | Cores | Time |
+|---|---|---|
+| 1 | 2 | 164 s |
+| 2 | 2 | 100 s |
+
+Two workers are 1.64 times as fast as one. Each ngspice run takes 8 to 10 s alone on a core and 10.5 to
+11.5 s when the other core runs one too, so the two workers lose about 15% to each other. An earlier
+build under the same conditions took 97 s. Both are over the 1.5 minute line of the plan's budget, which
+stands in the pending list as `miss:tables:build_time`.
