@@ -23,10 +23,11 @@ tables: praxsize
 
 # one worker against every core this shell may use, on the same grid, each from scratch
 tables-timing: praxsize
-	@for jobs in 1 $$(nproc); do \
+	@cores=$$(env -u OMP_NUM_THREADS nproc); \
+	for jobs in 1 $$cores; do \
 		start=$$(date +%s); \
 		$(PRAXSIZE) tables --force -j $$jobs --out build/tables-timing/j$$jobs 2>/dev/null || exit 1; \
-		echo "tables with $$jobs of $$(nproc) cores: $$(( $$(date +%s) - start )) s"; \
+		echo "tables with $$jobs of $$cores cores: $$(( $$(date +%s) - start )) s"; \
 	done
 
 # hand model and square law against the bench of the lecture's two-stage Miller op-amp

@@ -99,6 +99,11 @@ enum Command {
 }
 
 fn run(cli: Cli) -> anyhow::Result<()> {
+    // the gain requirement is arithmetic and needs no kit
+    if let Command::GainReq { gain, beta, bits } = cli.command {
+        println!("{}", gain_requirement(gain, beta, bits)?);
+        return Ok(());
+    }
     let kit = Kit::open(&cli.kit)?;
     match cli.command {
         Command::Emit { design, out } => {
@@ -148,9 +153,7 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             println!("VDSsat   {:.4} V", point.vdsat);
             println!("Vth      {:.4} V", point.vth);
         }
-        Command::GainReq { gain, beta, bits } => {
-            println!("{}", gain_requirement(gain, beta, bits)?);
-        }
+        Command::GainReq { .. } => unreachable!("answered before the kit is opened"),
         Command::Miller { design, tables, out, bench, ngspice } => {
             let design = MillerDesign::read(&design)?;
             let tables = Tables::open(&tables, &kit)?;

@@ -129,3 +129,20 @@ fn garbled_measurement_fails_and_names_the_deck() {
         assert!(error.contains("deck.sp") && error.contains("not a number"), "{error}");
     }
 }
+
+#[test]
+fn the_command_prints_the_paper_figure_and_refuses_a_bad_beta() {
+    let run = |beta: &str| {
+        Command::new(env!("CARGO_BIN_EXE_praxsize"))
+            .args(["gain-req", "--gain", "4", "--beta", beta, "--bits", "10"])
+            .env_remove("PDK_ROOT")
+            .output()
+            .unwrap()
+    };
+    let output = run("0.2");
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success() && stdout.starts_with("gain requirement: 74.2 dB (A >= 5115"), "{stdout}");
+    let output = run("1.5");
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("feedback factor"), "{stderr}");
+}

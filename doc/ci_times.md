@@ -3,13 +3,17 @@
 Each row of the first table is one run of `.ci/run` on a fresh clone with an empty HOME. The two-core rows were run under
 `taskset -c 0,1` on the eight-core development machine, so they stand in for the two-core CI budget.
 
-| Commit | Cores | Install | make check | Whole run |
-|---|---|---|---|---|
-| be3daa9 | 2 | 3 s | 123 s | 126 s |
-| dd8d3be | 2 | 3 s | 127 s | 130 s |
-| 6200c31 | 2 | 3 s | 122 s | 125 s |
+| Commit | Cores | Install | Tables | make check | Whole run |
+|---|---|---|---|---|---|
+| be3daa9 | 2 | 3 s | no step | 123 s | 126 s |
+| dd8d3be | 2 | 3 s | no step | 127 s | 130 s |
+| 6200c31 | 2 | 3 s | no step | 122 s | 125 s |
+| 58ac695 | 2 | 4 s | 180 s | 141 s | 325 s |
 
-The sign-off's own check times in the last run were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
+From 58ac695 on, the tables step also compiles praxsize (86 s of the 180 s on two cores); the sweep itself
+took 94 s. `make check` then reuses the tables and compiles the tests.
+
+The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
 60 minute line, because only the first drawn cells exist yet. Install is short because the machine already
 has every tool and the crates download in seconds.
@@ -26,5 +30,6 @@ then with one worker per usable core. Run under `taskset -c 0,1` at commit 258be
 
 Two workers are 1.64 times as fast as one. Each ngspice run takes 8 to 10 s alone on a core and 10.5 to
 11.5 s when the other core runs one too, so the two workers lose about 15% to each other. An earlier
-build under the same conditions took 97 s. Both are over the 1.5 minute line of the plan's budget, which
-stands in the pending list as `miss:tables:build_time`.
+build under the same conditions took 97 s, and the clean-clone CI run at 58ac695 swept in 94 s. All are
+over the 1.5 minute line of the plan's budget, which stands in the pending list as
+`miss:tables:build_time`.
