@@ -9,9 +9,10 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | dd8d3be | 2 | 3 s | no step | 127 s | 130 s |
 | 6200c31 | 2 | 3 s | no step | 122 s | 125 s |
 | 58ac695 | 2 | 4 s | 180 s | 141 s | 325 s |
+| d39e68f | 2 | 3 s | 175 s | 121 s | 299 s |
 
-From 58ac695 on, the tables step also compiles praxsize (86 s of the 180 s on two cores); the sweep itself
-took 94 s. `make check` then reuses the tables and compiles the tests.
+From 58ac695 on, the tables step also compiles praxsize (86 s of the 180 s on two cores at 58ac695, 77 s
+of 175 s at d39e68f); the sweep itself took 94 and 97 s. `make check` then reuses the tables and compiles the tests.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
