@@ -167,7 +167,7 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             println!("wrote {}", params.display());
             if let Some(deck) = bench {
                 let points = [(gmid::Corner::Tt, 27), (gmid::Corner::Ss, 125)];
-                let rows = miller::compare(&tables, &kit.root, &deck, &sizing, &points, &out, &ngspice)?;
+                let rows = miller::compare(&tables, &kit, &deck, &sizing, &points, &out, &ngspice)?;
                 print!("{}", miller::table(&rows));
             }
         }

@@ -191,8 +191,7 @@ fn a_matching_table_is_reused_without_a_sweep() {
 fn direct_point(device: Polarity, w_um: f64, fingers: u32, l_um: f64, vgs: f64, vds: f64, vsb: f64) -> [f64; 6] {
     let kit = kit();
     let folder = tempfile::tempdir().unwrap();
-    let init = std::fs::read_to_string(kit.root.join("libs.tech/ngspice/.spiceinit")).unwrap();
-    std::fs::write(folder.path().join(".spiceinit"), format!("{init}\nset num_threads=1\n")).unwrap();
+    kit.write_spiceinit(folder.path()).unwrap();
     let sign = if device == Polarity::N { 1.0 } else { -1.0 };
     let name = format!("@n.xm1.n{}", device.model());
     let deck = format!(

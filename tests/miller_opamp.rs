@@ -21,7 +21,7 @@ fn hand_model_predictions_against_the_bench_at_tt_and_ss_125() {
     let sizing = miller::size(&tables, &design).unwrap();
     let folder = tempfile::tempdir().unwrap();
     let points = [(Corner::Tt, 27), (Corner::Ss, 125)];
-    let rows = miller::compare(&tables, &kit.root, &case.join("miller_opamp.sp"), &sizing, &points, folder.path(), "ngspice").unwrap();
+    let rows = miller::compare(&tables, &kit, &case.join("miller_opamp.sp"), &sizing, &points, folder.path(), "ngspice").unwrap();
     print!("{}", miller::table(&rows));
 
     // tolerances that a factor of 2, a lost pole or a swapped sign would break

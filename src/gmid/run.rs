@@ -23,7 +23,6 @@ const MODEL_FILES: [&str; 4] = [
     "libs.tech/ngspice/models/sg13g2_moshv_parm.lib",
     "libs.tech/ngspice/osdi/psp103.osdi",
 ];
-const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
 
 #[derive(Debug, Clone)]
 pub struct Options {
@@ -140,8 +139,6 @@ pub fn ngspice_version(ngspice: &str) -> Result<String> {
 pub fn build(kit: &Kit, options: &Options, mut progress: impl FnMut(&str) + Send) -> Result<Vec<(Job, Outcome)>> {
     ensure!(options.workers >= 1, "at least one worker is needed");
     let provenance = Provenance::of(kit, &options.ngspice)?;
-    let spiceinit = kit.root.join(SPICEINIT);
-    let spiceinit = std::fs::read_to_string(&spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
     let mut grids = HashMap::new();
     for device in &options.devices {
         grids.insert(*device, Grid::plan(kit, *device)?);
@@ -171,7 +168,7 @@ pub fn build(kit: &Kit, options: &Options, mut progress: impl FnMut(&str) + Send
                 let Some(job) = queue.lock().unwrap().pop() else { return };
                 let grid = &grids[&job.device];
                 let begun = Instant::now();
-                match run_job(&job, grid, &provenance, &spiceinit, options) {
+                match run_job(kit, &job, grid, &provenance, options) {
                     Ok(outcome) => {
                         let mut finished = done.lock().unwrap();
                         finished.push((job.clone(), outcome));
@@ -199,7 +196,7 @@ pub fn build(kit: &Kit, options: &Options, mut progress: impl FnMut(&str) + Send
     Ok(done.into_inner().unwrap())
 }
 
-fn run_job(job: &Job, grid: &Grid, provenance: &Provenance, spiceinit: &str, options: &Options) -> Result<Outcome> {
+fn run_job(kit: &Kit, job: &Job, grid: &Grid, provenance: &Provenance, options: &Options) -> Result<Outcome> {
     let deck = deck::text(job.device, job.corner, job.temp_c, grid);
     let expected = provenance.header(job, grid, &deck);
     let target = table::path(&options.out, job.device, job.corner, job.temp_c);
@@ -219,10 +216,7 @@ fn run_job(job: &Job, grid: &Grid, provenance: &Provenance, spiceinit: &str, opt
         std::fs::remove_dir_all(&folder).with_context(|| format!("cannot clear {}", folder.display()))?;
     }
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    // ngspice's device loop takes two OpenMP threads unless num_threads is set before the
-    // netlist is read, whatever OMP_NUM_THREADS says, so the kit's file gets one more line
-    let init = format!("{spiceinit}\nset num_threads=1\n");
-    std::fs::write(folder.join(".spiceinit"), init)?;
+    kit.write_spiceinit(&folder)?;
     std::fs::write(folder.join("sweep.sp"), &deck)?;
     let log_path = folder.join("ngspice.log");
     let log = std::fs::File::create(&log_path)?;

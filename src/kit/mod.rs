@@ -10,6 +10,7 @@ pub const KIT_NAME: &str = "ihp-sg13g2";
 const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
 const STREAM_MAP: &str = "libs.tech/klayout/tech/sg13g2.map";
 const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
 
 /// A GDS layer and datatype pair.
 pub type GdsLayer = (i16, i16);
@@ -89,6 +90,16 @@ impl Kit {
     pub fn snap_up(&self, nm: i64) -> i64 {
         let grid = self.grid.max(1);
         (nm + grid - 1).div_euclid(grid) * grid
+    }
+
+    /// Copies the kit's .spiceinit into a folder where ngspice will run.
+    pub fn write_spiceinit(&self, folder: &Path) -> Result<()> {
+        let source = self.root.join(SPICEINIT);
+        let text = std::fs::read_to_string(&source).with_context(|| format!("cannot read {}", source.display()))?;
+        // ngspice's device loop takes two OpenMP threads unless num_threads is set before the
+        // netlist is read, whatever OMP_NUM_THREADS says, so the copy gets one more line
+        let target = folder.join(".spiceinit");
+        std::fs::write(&target, format!("{text}\nset num_threads=1\n")).with_context(|| format!("cannot write {}", target.display()))
     }
 
     pub fn model_library(&self, file: &str) -> PathBuf {

@@ -14,6 +14,7 @@ use serde::Deserialize;
 
 use crate::cells::Polarity;
 use crate::gmid::{Bias, Corner, Point, Tables};
+use crate::kit::Kit;
 
 use super::hand::{self, TwoStage};
 
@@ -112,7 +113,7 @@ fn device(name: &'static str, polarity: Polarity, w_um: f64, l_um: f64) -> Resul
     Ok(Device { name, polarity, w_um, l_um, fingers })
 }
 
-/// Operating points of the devices that carry signal, with the first-stage node voltages.
+/// Operating points of the devices that carry signal.
 #[derive(Debug, Clone, Copy)]
 pub struct Operating {
     pub q1: Point,
@@ -120,10 +121,6 @@ pub struct Operating {
     pub q5: Point,
     pub q6: Point,
     pub q7: Point,
-    /// Source of the input pair.
-    pub tail: f64,
-    /// Gate and drain of Q3, also node 1 at balance.
-    pub mirror: f64,
 }
 
 /// Solves the bias: Q3's VDS is its own VGS, the pair's source sits a VGS above vcm with its
@@ -150,7 +147,7 @@ fn operating(tables: &Tables, corner: Corner, temp_c: i32, vdd: f64, vcm: f64, l
     let q5 = tables.lookup(Polarity::P, corner, temp_c, l_um.source, vdd - tail, 0.0, bias5).context("Q5")?;
     let q6 = tables.lookup(Polarity::N, corner, temp_c, l_um.load, vcm, 0.0, bias6).context("Q6")?;
     let q7 = tables.lookup(Polarity::P, corner, temp_c, l_um.source, vdd - vcm, 0.0, bias7).context("Q7")?;
-    Ok(Operating { q1, q3, q5, q6, q7, tail, mirror })
+    Ok(Operating { q1, q3, q5, q6, q7 })
 }
 
 /// Sizes the op-amp at the design's corner and temperature.
@@ -211,9 +208,6 @@ pub struct Prediction {
     pub gm_id: Figures,
     /// None where an input or second-stage device has under 50 mV of overdrive, where the square law does not hold.
     pub square_law: Option<Figures>,
-    /// The textbook gm1 / Cc, for reference beside the model's crossover.
-    pub gm1_over_cc_hz: f64,
-    pub operating: Operating,
 }
 
 /// The small-signal values at a corner, with the mirror currents the sizing gives.
@@ -256,7 +250,7 @@ pub fn predict(tables: &Tables, sizing: &MillerSizing, corner: Corner, temp_c: i
     } else {
         None
     };
-    Ok(Prediction { gm_id, square_law, gm1_over_cc_hz: gm1 / (2.0 * PI * sizing.cc_f), operating: point })
+    Ok(Prediction { gm_id, square_law })
 }
 
 /// The .param lines the bench includes.
@@ -311,12 +305,10 @@ pub fn parse_results(text: &str, deck: &Path) -> Result<Measured> {
 }
 
 /// Runs the bench deck on the sizing at one corner, in its own folder.
-pub fn bench(kit_root: &Path, deck: &Path, sizing: &MillerSizing, corner: Corner, temp_c: i32, folder: &Path, ngspice: &str) -> Result<Measured> {
+pub fn bench(kit: &Kit, deck: &Path, sizing: &MillerSizing, corner: Corner, temp_c: i32, folder: &Path, ngspice: &str) -> Result<Measured> {
     let deck = deck.canonicalize().with_context(|| format!("bench deck {} is missing", deck.display()))?;
     std::fs::create_dir_all(folder).with_context(|| format!("cannot create {}", folder.display()))?;
-    let spiceinit = kit_root.join("libs.tech/ngspice/.spiceinit");
-    let init = std::fs::read_to_string(&spiceinit).with_context(|| format!("cannot read {}", spiceinit.display()))?;
-    std::fs::write(folder.join(".spiceinit"), format!("{init}\nset num_threads=1\n"))?;
+    kit.write_spiceinit(folder)?;
     std::fs::write(folder.join("sizing.param"), params(sizing))?;
     let top = format!(
         "* two-stage Miller op-amp at {}, {temp_c} C (written by praxsize miller)\n.lib cornerMOShv.lib {}\n.temp {temp_c}\n.include sizing.param\n.include {}\n.end\n",
@@ -351,7 +343,7 @@ pub struct Comparison {
 
 pub fn compare(
     tables: &Tables,
-    kit_root: &Path,
+    kit: &Kit,
     deck: &Path,
     sizing: &MillerSizing,
     points: &[(Corner, i32)],
@@ -362,7 +354,7 @@ pub fn compare(
     for (corner, temp_c) in points {
         let prediction = predict(tables, sizing, *corner, *temp_c)?;
         let folder: PathBuf = out.join(format!("{}_{}", corner.name(), crate::gmid::table::temperature_tag(*temp_c)));
-        let measured = bench(kit_root, deck, sizing, *corner, *temp_c, &folder, ngspice)?;
+        let measured = bench(kit, deck, sizing, *corner, *temp_c, &folder, ngspice)?;
         rows.push(Comparison { corner: *corner, temp_c: *temp_c, prediction, measured });
     }
     Ok(rows)
