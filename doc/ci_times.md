@@ -10,9 +10,10 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 6200c31 | 2 | 3 s | no step | 122 s | 125 s |
 | 58ac695 | 2 | 4 s | 180 s | 141 s | 325 s |
 | d39e68f | 2 | 3 s | 175 s | 121 s | 299 s |
+| e41db1b | 2 | 3 s | 171 s | 134 s | 308 s |
 
-From 58ac695 on, the tables step also compiles praxsize (86 s of the 180 s on two cores at 58ac695, 77 s
-of 175 s at d39e68f); the sweep itself took 94 and 97 s. `make check` then reuses the tables and compiles the tests.
+From 58ac695 on, the tables step also compiles praxsize (77 to 86 s on two cores), and the sweep itself
+took 94, 97 and 90 s in the three runs. `make check` then reuses the tables and compiles the tests.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
@@ -31,6 +32,6 @@ then with one worker per usable core. Run under `taskset -c 0,1` at commit 258be
 
 Two workers are 1.64 times as fast as one. Each ngspice run takes 8 to 10 s alone on a core and 10.5 to
 11.5 s when the other core runs one too, so the two workers lose about 15% to each other. An earlier
-build under the same conditions took 97 s, and the clean-clone CI run at 58ac695 swept in 94 s. All are
-over the 1.5 minute line of the plan's budget, which stands in the pending list as
+build under the same conditions took 97 s, and the clean-clone CI runs swept in 90 to 97 s. That is at
+or over the 1.5 minute line of the plan's budget, which stands in the pending list as
 `miss:tables:build_time`.
