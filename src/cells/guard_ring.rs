@@ -5,7 +5,7 @@ use anyhow::{bail, Result};
 use crate::kit::Kit;
 use crate::views::{CellViews, Layout, Netlist, Nm, Rect};
 
-use super::mos::Polarity;
+use super::polarity::Polarity;
 
 #[derive(Debug, Clone)]
 pub struct GuardRing {

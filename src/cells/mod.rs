@@ -4,7 +4,9 @@ pub mod cap_array;
 pub mod guard_ring;
 pub mod mos;
 pub mod pair;
+pub mod polarity;
 
 pub use guard_ring::GuardRing;
-pub use mos::{Mos, Polarity};
+pub use mos::Mos;
+pub use polarity::Polarity;
 pub use pair::Pair;

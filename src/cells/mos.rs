@@ -6,37 +6,7 @@ use crate::kit::Kit;
 use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
 
 use super::guard_ring::GuardRing;
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
-pub enum Polarity {
-    N,
-    P,
-}
-
-impl Polarity {
-    pub fn model(self) -> &'static str {
-        match self {
-            Polarity::N => "sg13_hv_nmos",
-            Polarity::P => "sg13_hv_pmos",
-        }
-    }
-
-    /// The supply the body ties to through the guard ring.
-    pub fn body(self) -> &'static str {
-        match self {
-            Polarity::N => "vss",
-            Polarity::P => "vdd",
-        }
-    }
-
-    /// The shortest gate the kit allows for this thick-oxide device.
-    pub fn min_length(self, kit: &Kit) -> Result<Nm> {
-        kit.nm(match self {
-            Polarity::N => "Gat_a3",
-            Polarity::P => "Gat_a4",
-        })
-    }
-}
+use super::polarity::Polarity;
 
 /// Which side of the strip a gate finger is contacted on.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]

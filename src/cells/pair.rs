@@ -7,7 +7,8 @@ use crate::kit::Kit;
 use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
 
 use super::guard_ring::GuardRing;
-use super::mos::{device_layers, finger_width, ring_clearance, route_row, FingerRow, GateContact, Polarity, RowRules};
+use super::mos::{device_layers, finger_width, ring_clearance, route_row, FingerRow, GateContact, RowRules};
+use super::polarity::Polarity;
 
 #[derive(Debug, Clone)]
 pub struct Pair {
