@@ -23,7 +23,7 @@ tables: praxsize
 
 # one worker against every core this shell may use, on the same grid, each from scratch
 tables-timing: praxsize
-	@cores=$$(env -u OMP_NUM_THREADS nproc); \
+	@cores=$$(.ci/usable-cores); \
 	for jobs in 1 $$cores; do \
 		start=$$(date +%s); \
 		$(PRAXSIZE) tables --force -j $$jobs --out build/tables-timing/j$$jobs 2>/dev/null || exit 1; \

@@ -66,7 +66,7 @@ such rule.
 
 | Tool | Use |
 |---|---|
-| Rust (cargo) | praxsize; crates gds21 and lef21 at 3.0.0-pre.2, the versions crates.io serves |
+| Rust (cargo) | praxsize; crates gds21 and lef21 at 3.0.0-pre.2, the versions the crate registry serves |
 | IHP SG13G2 under `$PDK_ROOT` | layer table `sg13g2.lyp`, stream map `sg13g2.map`, rule values `sg13g2_tech_default.json`, models |
 | `signoff` | sign-off |
 | KLayout Python module (`$PYTHON_EXE`) | own guard-ring check |
