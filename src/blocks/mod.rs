@@ -54,6 +54,7 @@ fn one_row() -> u32 {
 pub struct CapArrayEntry {
     pub name: String,
     pub units: Vec<u32>,
+    pub roles: Vec<String>,
     pub unit_um: f64,
 }
 
@@ -112,7 +113,12 @@ pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
     }
     for entry in &design.cap_array {
         cells.push(Emitted {
-            cell: Box::new(CapArray::new(&entry.name, &entry.units, to_nm(entry.unit_um))),
+            cell: Box::new(CapArray {
+                name: entry.name.clone(),
+                units: entry.units.clone(),
+                roles: entry.roles.clone(),
+                unit: to_nm(entry.unit_um),
+            }),
             supplies: vec![("vss", true)],
         });
     }

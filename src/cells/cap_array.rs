@@ -1,4 +1,4 @@
-//! Common-centroid array of cap_cmim units with a ring of dummy units.
+//! Common-centroid array of cap_cmim units in a ring of dummy units, every plate inside a grounded Metal5 mesh.
 
 use anyhow::{bail, Result};
 
@@ -10,11 +10,11 @@ pub struct CapArray {
     pub name: String,
     /// Units of A and of B.
     pub units: Vec<u32>,
+    /// What A and B are in the circuit ("cint", "cin"); the ports are named after them.
+    pub roles: Vec<String>,
     /// Side of one square MIM unit.
     pub unit: Nm,
 }
-
-pub const PORTS: [&str; 5] = ["a_top", "a_bot", "b_top", "b_bot", "vss"];
 
 /// What one unit position holds.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -22,6 +22,14 @@ pub enum Slot {
     A,
     B,
     Dummy,
+}
+
+/// A drawn shape and the net it belongs to.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Wire {
+    pub net: String,
+    pub layer: &'static str,
+    pub rect: Rect,
 }
 
 /// Unit positions as `slots[column][row]`, row 0 at the bottom. B fills the centre column of the core and A the
@@ -62,20 +70,6 @@ impl Placement {
         found
     }
 
-    /// The signal a core column carries: B in the centre, A elsewhere.
-    fn signal(&self, column: usize) -> Slot {
-        if column == self.centre() {
-            Slot::B
-        } else {
-            Slot::A
-        }
-    }
-
-    /// A columns whose strap reaches down to the A bar; the others hang off their inner neighbour.
-    fn reaches_bar(&self, column: usize) -> bool {
-        self.at(column, 1) == Slot::A
-    }
-
     /// Rendered map, top row first.
     pub fn map(&self) -> String {
         let mut text = String::new();
@@ -94,9 +88,51 @@ impl Placement {
     }
 }
 
+
 impl CapArray {
-    pub fn new(name: &str, units: &[u32], unit: Nm) -> CapArray {
-        CapArray { name: name.to_string(), units: units.to_vec(), unit }
+    pub fn new(name: &str, units: &[u32], roles: &[&str], unit: Nm) -> CapArray {
+        CapArray { name: name.to_string(), units: units.to_vec(), roles: roles.iter().map(|r| r.to_string()).collect(), unit }
+    }
+
+    fn role(&self, slot: Slot) -> Result<&str> {
+        let index = match slot {
+            Slot::A => 0,
+            Slot::B => 1,
+            Slot::Dummy => bail!("{}: dummies have no role", self.name),
+        };
+        let valid = |role: &str| {
+            role.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
+                && role.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+                && role != "vss"
+        };
+        match &self.roles[..] {
+            [a, b] if a != b && valid(a) && valid(b) => Ok(&self.roles[index]),
+            _ => bail!(
+                "{}: roles must name the two capacitors with distinct identifiers other than vss, not {:?}",
+                self.name,
+                self.roles
+            ),
+        }
+    }
+
+    /// Top-plate net of A or B, or vss for a dummy.
+    pub fn top(&self, slot: Slot) -> Result<String> {
+        Ok(match slot {
+            Slot::Dummy => "vss".to_string(),
+            _ => format!("{}_top", self.role(slot)?),
+        })
+    }
+
+    /// Bottom-plate net of A or B, or vss for a dummy.
+    pub fn bottom(&self, slot: Slot) -> Result<String> {
+        Ok(match slot {
+            Slot::Dummy => "vss".to_string(),
+            _ => format!("{}_bot", self.role(slot)?),
+        })
+    }
+
+    pub fn ports(&self) -> Result<Vec<String>> {
+        Ok(vec![self.top(Slot::A)?, self.bottom(Slot::A)?, self.top(Slot::B)?, self.bottom(Slot::B)?, "vss".to_string()])
     }
 
     pub fn placement(&self) -> Result<Placement> {
@@ -104,6 +140,9 @@ impl CapArray {
             [a, b] if a > 0 && b > 0 => (a as usize, b as usize),
             _ => bail!("{}: an array holds two capacitors of one unit or more, not {:?}", self.name, self.units),
         };
+        if b < 2 {
+            bail!("{}: B needs at least two units, so its column can reach its exit lines between units", self.name);
+        }
         let height = b;
         let side = a.div_ceil(2 * height);
         let spare = 2 * side * height - a;
@@ -116,10 +155,10 @@ impl CapArray {
         }
         let corner = spare / 4;
         if corner > 0 && side < 2 {
-            bail!("{}: spare corners in the only A column on each side would cut it from the A bar", self.name);
+            bail!("{}: spare corners in the only A column on each side would cut it from its exit line", self.name);
         }
-        if 2 * corner >= height {
-            bail!("{}: {corner} spare units per corner leave no A unit in the outermost columns", self.name);
+        if height < 2 * corner + 2 {
+            bail!("{}: {corner} spare units per corner leave fewer than two A units in the outermost columns", self.name);
         }
 
         let columns = 2 * side + 3;
@@ -154,6 +193,221 @@ impl CapArray {
         }
         Ok(units)
     }
+
+    /// Bottom plate (the Metal5 under each MIM) of every unit, in the order of `units`.
+    pub fn plates(&self, kit: &Kit) -> Result<Vec<(Slot, Rect)>> {
+        let g = Geometry::new(kit, self.unit)?;
+        Ok(self.units(kit)?.into_iter().map(|(slot, mim)| (slot, mim.grow(g.plate))).collect())
+    }
+
+    /// The vertical TopMetal2 lines between columns: column k's right-hand gap carries this top-plate slot.
+    fn gap_slot(&self, placement: &Placement, gap: usize) -> Slot {
+        let centre = placement.centre();
+        let last = placement.columns() - 1;
+        let side = (placement.columns() - 3) / 2;
+        if gap + 1 == centre || gap == centre {
+            Slot::B
+        } else if (gap == 0 || gap + 1 == last) && side > 1 {
+            Slot::Dummy
+        } else {
+            Slot::A
+        }
+    }
+
+    /// Every drawn shape with its net.
+    pub fn wiring(&self, kit: &Kit) -> Result<Vec<Wire>> {
+        Ok(self.draw(kit)?.0)
+    }
+
+    /// The drawn shapes, and the shapes among them that are pins.
+    fn draw(&self, kit: &Kit) -> Result<(Vec<Wire>, Vec<Wire>)> {
+        let placement = self.placement()?;
+        let g = Geometry::new(kit, self.unit)?;
+        let mut wires = Vec::new();
+        let mut pins = Vec::new();
+        let mut add = |net: &str, layer: &'static str, rect: Rect| wires.push(Wire { net: net.to_string(), layer, rect });
+        let columns = placement.columns();
+        let rows = placement.rows();
+        let last = columns - 1;
+        let top = rows - 1;
+        let vss = "vss";
+        let top_net = |column: usize, row: usize| self.top(placement.at(column, row));
+
+        // units: MIM on its own Metal5 plate, TopMetal1 pad with Vmim, one TopVia2 in the middle
+        for column in 0..columns {
+            for row in 0..rows {
+                let slot = placement.at(column, row);
+                let (top_plate, bottom_plate) = (self.top(slot)?, self.bottom(slot)?);
+                let mim = g.mim(column, row);
+                add(&top_plate, "MIM.drawing", mim);
+                add(&bottom_plate, "Metal5.drawing", mim.grow(g.plate));
+                let pad = mim.grow(-g.pad_inset);
+                add(&top_plate, "TopMetal1.drawing", pad);
+                for via in via_array("Vmim.drawing", pad.grow(-g.vmim_enclosure), g.vmim, g.vmim_space, g.grid)? {
+                    add(&top_plate, "Vmim.drawing", via);
+                }
+                let (cx, cy) = g.centre(column, row);
+                add(&top_plate, "TopVia2.drawing", g.square(cx, cy, g.top_via2));
+            }
+        }
+
+        // grounded Metal5 mesh between the plates and a frame around them; the mesh lines are narrow and centred,
+        // so the plates keep a wide space to them and little capacitance
+        let plates = g.mim(0, 0).union(&g.mim(last, top)).grow(g.plate);
+        let inner = plates.grow(g.shield_space);
+        let outer = plates.grow(g.shield_space + g.band);
+        add(vss, "Metal5.drawing", Rect::new(outer.x0, outer.y0, outer.x1, inner.y0));
+        add(vss, "Metal5.drawing", Rect::new(outer.x0, inner.y1, outer.x1, outer.y1));
+        for band in [Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), Rect::new(inner.x1, inner.y0, outer.x1, inner.y1)] {
+            add(vss, "Metal5.drawing", band);
+            pins.push(Wire { net: vss.to_string(), layer: "Metal5.drawing", rect: band });
+        }
+        for gap in 0..last {
+            let x0 = g.gap(gap).0 + g.shield_space;
+            add(vss, "Metal5.drawing", Rect::new(x0, inner.y0, x0 + g.shield, inner.y1));
+        }
+        for gap in 0..top {
+            let y0 = g.gap(gap).0 + g.shield_space;
+            add(vss, "Metal5.drawing", Rect::new(inner.x0, y0, inner.x1, y0 + g.shield));
+        }
+
+        // dummy top plates of the ring rows drop onto the frame through TopMetal1 stacks beyond the array
+        let south = g.stack_centre_below();
+        let north = g.span(&placement) - south;
+        for column in 0..columns {
+            let (cx, _) = g.centre(column, 0);
+            for (row, cy) in [(0, south), (top, north)] {
+                let landing = g.square(cx, cy, g.landing);
+                add(vss, "TopMetal1.drawing", landing);
+                add(vss, "TopVia1.drawing", g.square(cx, cy, g.top_via1));
+                add(vss, "TopVia2.drawing", g.square(cx, cy, g.top_via2));
+                let plate = g.mim(column, row).grow(g.plate);
+                let reach = g.square(cx, cy, g.top_via2).grow(g.cover);
+                let (y0, y1) = if row == 0 { (reach.y0, plate.y0) } else { (plate.y1, reach.y1) };
+                add(vss, "TopMetal2.drawing", Rect::new(cx - g.strap / 2, y0, cx - g.strap / 2 + g.strap, y1));
+            }
+        }
+        let stack_reach = g.square(0, south, g.top_via2).grow(g.cover).y0;
+
+        // every unit carries the same TopMetal2 strap over its plate, joined to a like neighbour across the gap
+        for column in 0..columns {
+            let (cx, _) = g.centre(column, 0);
+            let (x0, x1) = (cx - g.strap / 2, cx - g.strap / 2 + g.strap);
+            for row in 0..rows {
+                let plate = g.mim(column, row).grow(g.plate);
+                add(&top_net(column, row)?, "TopMetal2.drawing", Rect::new(x0, plate.y0, x1, plate.y1));
+                if row < top && top_net(column, row)? == top_net(column, row + 1)? {
+                    let (y0, y1) = g.gap(row);
+                    add(&top_net(column, row)?, "TopMetal2.drawing", Rect::new(x0, y0, x1, y1));
+                }
+            }
+        }
+
+        // exit lines in the gaps between columns, outside every plate; A's lines meet in a bar below the array
+        let a_bar_y1 = stack_reach - g.strap_space;
+        let a_bar_y0 = a_bar_y1 - g.strap;
+        let north_edge = g.span(&placement) - stack_reach;
+        let mut a_lines = Vec::new();
+        for gap in 0..last {
+            let slot = self.gap_slot(&placement, gap);
+            let (x0, x1) = g.line(gap);
+            let (y0, y1) = match slot {
+                Slot::Dummy => (plates.y0, plates.y1),
+                Slot::B => (plates.y0, north_edge),
+                Slot::A => (a_bar_y0, north_edge),
+            };
+            let line = Rect::new(x0, y0, x1, y1);
+            add(&self.top(slot)?, "TopMetal2.drawing", line);
+            if slot != Slot::Dummy {
+                pins.push(Wire { net: self.top(slot)?, layer: "TopMetal2.drawing", rect: line });
+            }
+            if slot == Slot::A {
+                a_lines.push(line);
+            }
+
+            // jumpers from a column to its gap line wherever the column runs on across a gap row
+            for row in 0..top {
+                for column in [gap, gap + 1] {
+                    let (here, above) = (placement.at(column, row), placement.at(column, row + 1));
+                    if here != slot || above != slot {
+                        continue;
+                    }
+                    let (cx, _) = g.centre(column, 0);
+                    let (y0, y1) = g.gap(row);
+                    let jumper = if column == gap {
+                        Rect::new(cx - g.strap / 2, y0, x1, y1)
+                    } else {
+                        Rect::new(x0, y0, cx - g.strap / 2 + g.strap, y1)
+                    };
+                    add(&self.top(slot)?, "TopMetal2.drawing", jumper);
+                }
+            }
+        }
+        let (Some(first), Some(end)) = (a_lines.first(), a_lines.last()) else {
+            bail!("{}: no exit line for A", self.name);
+        };
+        add(&self.top(Slot::A)?, "TopMetal2.drawing", Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1));
+
+        // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column
+        let centre = placement.centre();
+        let south_edge = a_bar_y0 - g.track;
+        for column in 0..columns {
+            for row in 0..rows {
+                let slot = placement.at(column, row);
+                let (x0, x1) = g.track(column, slot != Slot::Dummy);
+                let mim = g.mim(column, row);
+                for via in via_array("Via4.drawing", Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap), g.via, g.via_space, g.grid)? {
+                    add(&self.bottom(slot)?, "Via4.drawing", via);
+                }
+            }
+        }
+
+        // Metal4 tracks under every unit; dummy tracks rise into the frame, A drops onto a Metal3 bar at the south edge
+        let band = Rect::new(outer.x0, outer.y0, outer.x1, inner.y0);
+        let mut a_bar: Option<Rect> = None;
+        for column in 0..columns {
+            let ring = column == 0 || column == last;
+            for signal in [true, false] {
+                let (x0, x1) = g.track(column, signal);
+                let slot = if !signal || ring { Slot::Dummy } else if column == centre { Slot::B } else { Slot::A };
+                let net = self.bottom(slot)?;
+                if slot == Slot::Dummy {
+                    // down to the south edge, so a dummy track also runs between the exit stubs
+                    add(&net, "Metal4.drawing", Rect::new(x0, south_edge, x1, plates.y1));
+                } else {
+                    // the stub below the frame is the exit; the rest runs under the units
+                    let exit = Rect::new(x0, south_edge, x1, band.y0);
+                    add(&net, "Metal4.drawing", exit);
+                    add(&net, "Metal4.drawing", Rect::new(x0, band.y0, x1, plates.y1));
+                    if slot == Slot::B {
+                        pins.push(Wire { net: net.clone(), layer: "Metal4.drawing", rect: exit });
+                    }
+                }
+                match slot {
+                    Slot::Dummy => {
+                        let landing = Rect::new(x0, band.y0, x1, band.y1).grow(-g.endcap);
+                        for via in via_array("Via4.drawing", landing, g.via, g.via_space, g.grid)? {
+                            add(vss, "Via4.drawing", via);
+                        }
+                    }
+                    Slot::A => {
+                        let landing = Rect::new(x0, south_edge, x1, a_bar_y0);
+                        for via in via_array("Via3.drawing", landing.grow(-g.endcap), g.via, g.via_space, g.grid)? {
+                            add(&net, "Via3.drawing", via);
+                        }
+                        a_bar = Some(a_bar.map_or(landing, |bar| bar.union(&landing)));
+                    }
+                    Slot::B => {}
+                }
+            }
+        }
+        let Some(a_bar) = a_bar else {
+            bail!("{}: no A column", self.name);
+        };
+        add(&self.bottom(Slot::A)?, "Metal3.drawing", a_bar);
+        pins.push(Wire { net: self.bottom(Slot::A)?, layer: "Metal3.drawing", rect: a_bar });
+        Ok((wires, pins))
+    }
 }
 
 /// Rule values and the sizes built on them, in nm.
@@ -167,19 +421,19 @@ struct Geometry {
     vmim_space: Nm,
     vmim_enclosure: Nm,
     top_via1: Nm,
-    top_via1_plate: Nm,
     landing: Nm,
     landing_space: Nm,
     landing_to_mim: Nm,
     top_via2: Nm,
-    top_via2_pad: Nm,
     cover: Nm,
     strap: Nm,
     strap_space: Nm,
     via: Nm,
     via_space: Nm,
     endcap: Nm,
-    metal_space: Nm,
+    shield: Nm,
+    shield_space: Nm,
+    band: Nm,
     track: Nm,
 }
 
@@ -196,23 +450,29 @@ impl Geometry {
             bail!("a {unit} nm unit exceeds the largest MIM area of one device");
         }
 
-        // pitch: MIM space, wide Metal5 space between plates, TopMetal1 space between pads
         let plate = kit.nm("Mim_c")?;
         let pad_inset = kit.nm("Mim_d")?;
         let landing_space = kit.nm("TM1_b")?;
         let metal_space = kit.nm("Mn_e")?;
-        let pitch =
-            (unit + kit.nm("Mim_b")?).max(unit + 2 * plate + metal_space).max(unit - 2 * pad_inset + landing_space);
+        let strap = kit.nm("TM2_a")?;
+        let strap_space = kit.nm("TM2_b")?;
+        let shield = kit.nm("Mn_a")?;
+
+        // pitch: a TopMetal2 line and a Metal5 shield fit between two plates, and a line clears the straps
+        let pitch = (unit + kit.nm("Mim_b")?)
+            .max(unit + 2 * plate + strap.max(2 * metal_space + shield))
+            .max(2 * (strap + strap_space))
+            .max(unit - 2 * pad_inset + landing_space);
 
         let top_via1 = kit.nm("TV1_a")?;
+        let top_via1_plate = kit.nm("TV1_c")?;
         let vmim_enclosure = kit.nm("TV1_d")?;
         let top_via2 = kit.nm("TV2_a")?;
         let top_via2_pad = kit.nm("TV2_c")?;
-        let strap = kit.nm("TM2_a")?;
         let cover = kit.snap_up((strap - top_via2 + 1) / 2).max(kit.nm("TV2_d")?);
         let landing = kit.nm("TM1_a")?.max(top_via2 + 2 * top_via2_pad).max(top_via1 + 2 * vmim_enclosure);
 
-        // Via3 and Via4 keep the large-array space everywhere, and a Metal4 track holds two of them across.
+        // Via3 and Via4 keep the large-array space everywhere, and a Metal4 track holds two of them across
         let via = kit.nm("Vn_a")?;
         let via_space = kit.nm("Vn_b1")?;
         let endcap = kit.nm("Vn_c1")?;
@@ -221,35 +481,41 @@ impl Geometry {
         let mut g = Geometry {
             grid,
             unit,
-            pitch,
+            pitch: kit.snap_up(pitch),
             plate,
             pad_inset,
             vmim: top_via1,
             vmim_space: kit.nm("TV1_b")?,
             vmim_enclosure,
             top_via1,
-            top_via1_plate: kit.nm("TV1_c")?,
             landing,
             landing_space,
             landing_to_mim: kit.nm("Mim_e")?,
             top_via2,
-            top_via2_pad,
             cover,
             strap,
-            strap_space: kit.nm("TM2_b")?,
+            strap_space,
             via,
             via_space,
             endcap,
-            metal_space,
+            shield,
+            shield_space: 0,
+            band: 0,
             track,
         };
-        if g.window_high() < g.window_low() {
+        if unit - 2 * pad_inset < top_via2 + 2 * top_via2_pad {
             bail!("a {unit} nm unit cannot hold a TopVia2 on its TopMetal1 pad");
         }
 
-        // small units also need the rows apart far enough for the A bar between the ring and the core
-        let bar = g.ring_top() + 2 * g.strap_space + g.strap - (g.window_middle() - g.cover);
-        g.pitch = kit.snap_up(g.pitch.max(bar));
+        // the frame reaches out under the TopVia1 of the ring stacks
+        let stack = g.stack_centre_below();
+        let reach = -(stack - top_via1 / 2 - top_via1_plate);
+        let (x0, x1) = g.gap(0);
+        g.shield_space = g.snap((x1 - x0 - shield) / 2);
+        if g.shield_space < metal_space {
+            bail!("a {unit} nm unit leaves no room for a shield between its plates");
+        }
+        g.band = kit.snap_up(reach - plate - g.shield_space).max(shield);
         Ok(g)
     }
 
@@ -271,22 +537,22 @@ impl Geometry {
         Rect::new(x, y, x + self.unit, y + self.unit)
     }
 
-    /// Lowest, middle and highest offset of a TopVia2 corner inside its unit.
-    fn window_low(&self) -> Nm {
-        self.pad_inset + self.top_via2_pad
+    fn centre(&self, column: usize, row: usize) -> (Nm, Nm) {
+        let (x, y) = self.origin(column, row);
+        (self.snap(x + self.unit / 2), self.snap(y + self.unit / 2))
     }
 
-    fn window_middle(&self) -> Nm {
-        self.snap((self.unit - self.top_via2) / 2)
+    /// The free space between plate `index` and the next one, along either axis.
+    fn gap(&self, index: usize) -> (Nm, Nm) {
+        let (x, _) = self.origin(index, 0);
+        (x + self.unit + self.plate, x + self.pitch - self.plate)
     }
 
-    fn window_high(&self) -> Nm {
-        self.unit - self.window_low() - self.top_via2
-    }
-
-    /// Top edge of the dummy TopMetal2 along the bottom ring, over the row's own origin.
-    fn ring_top(&self) -> Nm {
-        self.window_low() + self.top_via2 + self.cover
+    /// A TopMetal2 line centred in the gap right of `column`.
+    fn line(&self, column: usize) -> (Nm, Nm) {
+        let (x0, x1) = self.gap(column);
+        let start = self.snap((x0 + x1 - self.strap) / 2);
+        (start, start + self.strap)
     }
 
     /// Height of the MIMs of the whole array, which also gives the point mirror y -> span - y.
@@ -294,38 +560,10 @@ impl Geometry {
         (placement.rows() as Nm - 1) * self.pitch + self.unit
     }
 
-    /// Left edge of a TopMetal2 line centred on the gap right of `column`.
-    fn gap_line(&self, column: usize) -> Nm {
-        let (x, _) = self.origin(column, 0);
-        self.snap(x + self.unit + (self.pitch - self.unit) / 2 - self.strap / 2)
-    }
-
-    /// The TopVia2 of a unit. Ring vias sit towards the outside, clear of the signal bars, and the two dummies
-    /// beside each exit line keep theirs away from it.
-    fn top_via(&self, placement: &Placement, column: usize, row: usize) -> Rect {
-        let (low, middle, high) = (self.window_low(), self.window_middle(), self.window_high());
-        let centre = placement.centre();
-        let top = placement.rows() - 1;
-        let dx = match row {
-            0 if column + 1 == centre => low,
-            0 if column == centre => high,
-            r if r == top && column == centre => low,
-            r if r == top && column == centre + 1 => high,
-            _ => middle,
-        };
-        let dy = if row == 0 {
-            low
-        } else if row == top {
-            high
-        } else {
-            middle
-        };
-        let (x, y) = self.origin(column, row);
-        Rect::new(x + dx, y + dy, x + dx + self.top_via2, y + dy + self.top_via2)
-    }
-
-    fn top_cover(&self, placement: &Placement, column: usize, row: usize) -> Rect {
-        self.top_via(placement, column, row).grow(self.cover)
+    /// Centre of a ring stack below row 0: its TopMetal1 landing keeps clear of the MIM and of the unit pads.
+    fn stack_centre_below(&self) -> Nm {
+        let landing_top = (-self.landing_to_mim).min(self.pad_inset - self.landing_space);
+        self.snap(landing_top - self.landing / 2)
     }
 
     /// The Metal4 track under a column that carries its signal units or its dummies.
@@ -337,8 +575,8 @@ impl Geometry {
     }
 }
 
-/// Fills `region` with a centred array of square vias; fails if not even one fits.
-fn via_array(layout: &mut Layout, layer: &'static str, region: Rect, size: Nm, space: Nm, grid: Nm) -> Result<()> {
+/// A centred array of square vias filling `region`; fails if not even one fits.
+fn via_array(layer: &'static str, region: Rect, size: Nm, space: Nm, grid: Nm) -> Result<Vec<Rect>> {
     let count = |length: Nm| ((length + space) / (size + space)).max(0);
     let (across, along) = (count(region.width()), count(region.height()));
     if across < 1 || along < 1 {
@@ -350,14 +588,15 @@ fn via_array(layout: &mut Layout, layer: &'static str, region: Rect, size: Nm, s
     };
     let x0 = start(region.x0, region.width(), across);
     let y0 = start(region.y0, region.height(), along);
+    let mut vias = Vec::new();
     for i in 0..across {
         for j in 0..along {
             let x = x0 + i * (size + space);
             let y = y0 + j * (size + space);
-            layout.add(layer, Rect::new(x, y, x + size, y + size));
+            vias.push(Rect::new(x, y, x + size, y + size));
         }
     }
-    Ok(())
+    Ok(vias)
 }
 
 impl CellViews for CapArray {
@@ -375,195 +614,45 @@ impl CellViews for CapArray {
         let mut counts = [0; 3];
         let mut devices = Vec::new();
         for (slot, _) in units {
-            let (index, letter, top, bottom) = match slot {
-                Slot::A => (0, 'A', "a_top", "a_bot"),
-                Slot::B => (1, 'B', "b_top", "b_bot"),
-                Slot::Dummy => (2, 'D', "vss", "vss"),
+            let (index, letter) = match slot {
+                Slot::A => (0, 'A'),
+                Slot::B => (1, 'B'),
+                Slot::Dummy => (2, 'D'),
             };
             counts[index] += 1;
             devices.push(Device {
                 name: format!("XC{letter}{}", counts[index]),
-                nets: vec![top.to_string(), bottom.to_string()],
+                nets: vec![self.top(slot)?, self.bottom(slot)?],
                 model: "cap_cmim".to_string(),
                 params: size.clone(),
             });
         }
-        Ok(Netlist { name: self.name.clone(), ports: PORTS.iter().map(|p| p.to_string()).collect(), devices })
+        Ok(Netlist { name: self.name.clone(), ports: self.ports()?, devices })
     }
 
+    /// Top plates leave at the north edge, toward the amplifier's input, on TopMetal2; bottom plates leave at
+    /// the south edge on Metal3 (A) and Metal4 (B); vss is the Metal5 frame on the west and east edges.
     fn layout(&self, kit: &Kit) -> Result<Layout> {
-        let placement = self.placement()?;
-        let g = Geometry::new(kit, self.unit)?;
+        let (wires, pins) = self.draw(kit)?;
         let mut layout = Layout::default();
-        let columns = placement.columns();
-        let rows = placement.rows();
-        let centre = placement.centre();
-        let last = columns - 1;
-        let top = rows - 1;
-        let span = g.span(&placement);
-
-        // units: MIM on its own Metal5 plate, TopMetal1 pad with Vmim, one TopVia2. The pad must stay inside its
-        // MIM (MIM.e checks TopMetal1 against every MIM edge), so each top plate leaves upwards through TopVia2.
-        for column in 0..columns {
-            for row in 0..rows {
-                let mim = g.mim(column, row);
-                layout.add("MIM.drawing", mim);
-                layout.add("Metal5.drawing", mim.grow(g.plate));
-                let pad = mim.grow(-g.pad_inset);
-                layout.add("TopMetal1.drawing", pad);
-                via_array(&mut layout, "Vmim.drawing", pad.grow(-g.vmim_enclosure), g.vmim, g.vmim_space, g.grid)?;
-                layout.add("TopVia2.drawing", g.top_via(&placement, column, row));
-            }
+        for wire in &wires {
+            layout.add(wire.layer, wire.rect);
         }
-
-        // vss stacks below both ring columns, each dropping one half of the dummy TopMetal2 onto its corner plate
-        let landing_y1 = (-g.landing_to_mim).min(g.pad_inset - g.landing_space);
-        let mut stack_covers = Vec::new();
-        let mut bottom = -g.plate;
-        for column in [0, last] {
-            let (x, _) = g.origin(column, 0);
-            let x0 = g.snap(x + g.unit / 2 - g.landing / 2);
-            let landing = Rect::new(x0, landing_y1 - g.landing, x0 + g.landing, landing_y1);
-            let (cx, cy) = landing.centre();
-            let via2 = g.square(cx, cy, g.top_via2);
-            let via1 = g.square(cx, cy, g.top_via1);
-            let stub = via1.grow(g.top_via1_plate);
-            layout.add("TopMetal1.drawing", landing);
-            layout.add("TopVia2.drawing", via2);
-            layout.add("TopVia1.drawing", via1);
-            layout.add("Metal5.drawing", Rect::new(stub.x0, stub.y0, stub.x1, 0));
-            stack_covers.push((column, via2.grow(g.cover)));
-            bottom = bottom.min(via2.grow(g.cover).y0).min(landing.y0);
-        }
-        let top_edge = span - bottom;
-
-        // A bar between the bottom ring and the core, B bar its mirror image at the top
-        let lowest = g.ring_top() + g.strap_space;
-        let highest = g.pitch + g.window_middle() - g.cover - g.strap_space;
-        if highest - lowest < g.strap {
-            bail!("{}: no room for the A bar between the ring and the core at a {} nm pitch", self.name, g.pitch);
-        }
-        let bar_y0 = g.snap((lowest + highest - g.strap) / 2);
-        let bar_columns: Vec<usize> = (1..last).filter(|&c| c != centre && placement.reaches_bar(c)).collect();
-        let (Some(&left), Some(&right)) = (bar_columns.first(), bar_columns.last()) else {
-            bail!("{}: no A column reaches the A bar", self.name);
+        let Some(outline) = layout.bbox() else {
+            bail!("{}: nothing drawn", self.name);
         };
-        let a_bar = Rect::new(
-            g.top_cover(&placement, left, 1).x0,
-            bar_y0,
-            g.top_cover(&placement, right, 1).x1,
-            bar_y0 + g.strap,
-        );
-        let a_exit_x = g.gap_line(centre - 1);
-        let b_exit_x = g.gap_line(centre);
-        let b_bar = Rect::new(
-            g.top_cover(&placement, centre, top - 1).x0,
-            span - a_bar.y1,
-            b_exit_x + g.strap,
-            span - a_bar.y0,
-        );
-        layout.add("TopMetal2.drawing", a_bar);
-        layout.add("TopMetal2.drawing", b_bar);
-
-        // exit lines and top-plate pins
-        let a_exit = Rect::new(a_exit_x, bottom, a_exit_x + g.strap, a_bar.y1);
-        let b_exit = Rect::new(b_exit_x, b_bar.y0, b_exit_x + g.strap, top_edge);
-        layout.add("TopMetal2.drawing", a_exit);
-        layout.add("TopMetal2.drawing", b_exit);
-        layout.pin("a_top", "TopMetal2.drawing", Rect::new(a_exit.x0, bottom, a_exit.x1, -g.plate));
-        layout.pin("b_top", "TopMetal2.drawing", Rect::new(b_exit.x0, span + g.plate, b_exit.x1, top_edge));
-
-        // signal straps; the outermost A columns, short of the bar, hang off their inner neighbours
-        for column in 1..last {
-            let signal = placement.signal(column);
-            let Some(mut strap) = (0..rows)
-                .filter(|&row| placement.at(column, row) == signal)
-                .map(|row| g.top_cover(&placement, column, row))
-                .reduce(|a, b| a.union(&b))
-            else {
-                continue;
-            };
-            if signal == Slot::B {
-                strap = strap.union(&Rect::new(strap.x0, strap.y0, strap.x1, b_bar.y1));
-            } else if placement.reaches_bar(column) {
-                strap = strap.union(&Rect::new(strap.x0, a_bar.y0, strap.x1, strap.y1));
-            } else {
-                let inner = if column < centre { column + 1 } else { column - 1 };
-                for row in (1..top).filter(|&row| placement.at(column, row) == Slot::A) {
-                    let jumper = g.top_cover(&placement, column, row).union(&g.top_cover(&placement, inner, row));
-                    layout.add("TopMetal2.drawing", jumper);
-                }
+        for pin in &pins {
+            let r = pin.rect;
+            if r.x0 != outline.x0 && r.y0 != outline.y0 && r.x1 != outline.x1 && r.y1 != outline.y1 {
+                bail!("{}: pin {} at {r:?} does not reach the cell edge", self.name, pin.net);
             }
-            layout.add("TopMetal2.drawing", strap);
+            layout.pin(&pin.net, pin.layer, r);
         }
-
-        // dummy top plates: ring columns down to their stacks, ring rows split by the exit lines, spare corners
-        for (column, cover) in &stack_covers {
-            let strap = (0..rows).map(|row| g.top_cover(&placement, *column, row)).fold(*cover, |a, b| a.union(&b));
-            layout.add("TopMetal2.drawing", strap);
-        }
-        for (row, split) in [(0, centre - 1), (top, centre)] {
-            for (from, to) in [(0, split), (split + 1, last)] {
-                let segment = (from..=to)
-                    .map(|column| g.top_cover(&placement, column, row))
-                    .reduce(|a, b| a.union(&b))
-                    .expect("a ring segment spans at least one column");
-                layout.add("TopMetal2.drawing", segment);
+        for port in self.ports()? {
+            if !layout.pins.iter().any(|pin| pin.name == port) {
+                bail!("{}: port {port} has no pin", self.name);
             }
         }
-        for (column, row) in placement.positions(Slot::Dummy) {
-            if column == 0 || column == last || row == 0 || row == top {
-                continue;
-            }
-            let side = if column < centre { 0 } else { last };
-            let piece = g.top_cover(&placement, column, row).union(&g.top_cover(&placement, side, row));
-            layout.add("TopMetal2.drawing", piece);
-        }
-
-        // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column
-        for column in 0..columns {
-            for row in 0..rows {
-                let (x0, x1) = g.track(column, placement.at(column, row) != Slot::Dummy);
-                let mim = g.mim(column, row);
-                let region = Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap);
-                via_array(&mut layout, "Via4.drawing", region, g.via, g.via_space, g.grid)?;
-            }
-        }
-
-        // Metal4 tracks: A drops onto a Metal3 bar below the array, the dummies run on to a Metal4 bar below that
-        let a_bottom_y = (-g.plate - g.track, -g.plate);
-        let vss_y = (a_bottom_y.0 - g.metal_space - g.track, a_bottom_y.0 - g.metal_space);
-        let mut a_bottom: Option<Rect> = None;
-        for column in 0..columns {
-            let (x0, x1) = g.track(column, false);
-            layout.add("Metal4.drawing", Rect::new(x0, vss_y.0, x1, g.mim(column, top).y1));
-            if column == 0 || column == last {
-                continue;
-            }
-            let signal = placement.signal(column);
-            let signal_rows: Vec<usize> = (0..rows).filter(|&row| placement.at(column, row) == signal).collect();
-            let (Some(&low), Some(&high)) = (signal_rows.first(), signal_rows.last()) else {
-                continue;
-            };
-            let (x0, x1) = g.track(column, true);
-            if signal == Slot::B {
-                layout.add("Metal4.drawing", Rect::new(x0, g.mim(column, low).y0, x1, top_edge));
-                layout.pin("b_bot", "Metal4.drawing", Rect::new(x0, span + g.plate, x1, top_edge));
-                continue;
-            }
-            layout.add("Metal4.drawing", Rect::new(x0, a_bottom_y.0, x1, g.mim(column, high).y1));
-            let landing = Rect::new(x0, a_bottom_y.0, x1, a_bottom_y.1);
-            via_array(&mut layout, "Via3.drawing", landing.grow(-g.endcap), g.via, g.via_space, g.grid)?;
-            a_bottom = Some(a_bottom.map_or(landing, |bar| bar.union(&landing)));
-        }
-        let Some(a_bottom) = a_bottom else {
-            bail!("{}: no A column", self.name);
-        };
-        layout.add("Metal3.drawing", a_bottom);
-        layout.pin("a_bot", "Metal3.drawing", a_bottom);
-        let vss_bar = Rect::new(g.track(0, false).0, vss_y.0, g.track(last, false).1, vss_y.1);
-        layout.add("Metal4.drawing", vss_bar);
-        layout.pin("vss", "Metal4.drawing", vss_bar);
         Ok(layout)
     }
 }
@@ -577,7 +666,7 @@ mod tests {
     }
 
     fn cap_int() -> CapArray {
-        CapArray::new("cap_int", &[16, 5], 5800)
+        CapArray::new("cap_int", &[16, 5], &["cint", "cin"], 5800)
     }
 
     #[test]
@@ -635,10 +724,10 @@ d d d d d d d
     #[test]
     fn netlist_has_signal_units_top_plate_first_and_dummies_on_vss() {
         let netlist = cap_int().netlist(&kit()).unwrap();
-        assert_eq!(netlist.ports, PORTS);
+        assert_eq!(netlist.ports, ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]);
         let with = |nets: [&str; 2]| netlist.devices.iter().filter(|d| d.nets == nets).count();
-        assert_eq!(with(["a_top", "a_bot"]), 16);
-        assert_eq!(with(["b_top", "b_bot"]), 5);
+        assert_eq!(with(["cint_top", "cint_bot"]), 16);
+        assert_eq!(with(["cin_top", "cin_bot"]), 5);
         for device in &netlist.devices {
             assert_eq!(device.model, "cap_cmim");
             if device.name.starts_with("XCD") {
@@ -658,7 +747,7 @@ d d d d d d d
     fn unplaceable_counts_are_refused() {
         let kit = kit();
         for units in [&[16, 3][..], &[8, 8], &[16], &[0, 5]] {
-            let array = CapArray::new("odd", units, 5800);
+            let array = CapArray::new("odd", units, &["cint", "cin"], 5800);
             assert!(array.placement().is_err(), "{units:?}");
             assert!(array.layout(&kit).is_err(), "{units:?}");
             assert!(array.netlist(&kit).is_err(), "{units:?}");
