@@ -132,3 +132,21 @@ fn mos_netlist_carries_its_size_and_dummies() {
     let short = Mos { l: 300, ..mos };
     assert!(short.layout(&kit).is_err());
 }
+
+#[test]
+fn a_size_off_the_grid_or_below_the_minimum_is_refused_by_field() {
+    let kit = kit();
+    let mos = Mos { name: "m".into(), polarity: Polarity::N, w: 6_000, l: 500, fingers: 2, dummies: false };
+    let cases = [
+        (Mos { l: 502, ..mos.clone() }, "L = 502 nm is off the 5 nm grid"),
+        (Mos { w: 200, ..mos.clone() }, "below the kit minimum of 150 nm (Act_a)"),
+        (Mos { l: 400, ..mos.clone() }, "L = 400 nm is below the kit minimum of 450 nm"),
+    ];
+    for (cell, expected) in cases {
+        for error in [cell.netlist(&kit).map(|_| ()).unwrap_err(), cell.layout(&kit).map(|_| ()).unwrap_err()] {
+            assert!(error.to_string().contains(expected), "'{expected}' not in '{error}'");
+        }
+    }
+    let narrow = pair(Polarity::P, 400, 4);
+    assert!(narrow.netlist(&kit).unwrap_err().to_string().contains("(Act_a)"));
+}

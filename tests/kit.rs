@@ -1,7 +1,9 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use praxsize::cells::{Mos, Pair, Polarity};
 use praxsize::kit::{Kit, KIT_NAME};
+use praxsize::views::CellViews;
 
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("tests need PDK_ROOT"))
@@ -99,6 +101,183 @@ fn emit_refuses_garbled_design_files_and_writes_nothing() {
         let stderr = String::from_utf8_lossy(&result.stderr);
         assert!(!result.status.success(), "{case} was accepted");
         assert!(stderr.contains(case), "{case}: {stderr}");
+        assert!(!build.exists(), "{case} left files behind");
+    }
+}
+
+fn kit() -> Kit {
+    Kit::open_at(&pdk_root(), KIT_NAME).unwrap()
+}
+
+/// The kit's own rule file with one entry changed, or removed when `value` is None.
+fn rule_copy(kit: &Kit, folder: &Path, key: &str, value: Option<serde_json::Value>) -> PathBuf {
+    let original = kit.root.join("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json");
+    let mut rules: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(original).unwrap()).unwrap();
+    let table = rules["drc_rules"].as_object_mut().unwrap();
+    match value {
+        Some(value) => table.insert(key.to_string(), value),
+        None => table.remove(key),
+    };
+    let path = folder.join("edited_rules.json");
+    std::fs::write(&path, rules.to_string()).unwrap();
+    path
+}
+
+/// Errors from drawing a single device and a pair with the given kit.
+fn drawing_errors(kit: &Kit) -> Vec<(&'static str, String)> {
+    let mos = Mos { name: "m".into(), polarity: Polarity::N, w: 6_000, l: 500, fingers: 2, dummies: true };
+    let pair = Pair { name: "pair".into(), polarity: Polarity::P, w: 10_000, l: 1_000, fingers: 4, rows: 1 };
+    let results = [("mos", mos.layout(kit).map(|_| ())), ("pair", pair.layout(kit).map(|_| ()))];
+    results.into_iter().map(|(cell, result)| (cell, result.err().map(|e| format!("{e:#}")).unwrap_or_default())).collect()
+}
+
+#[test]
+fn refuses_a_rule_that_is_zero_or_negative_and_names_the_file_read() {
+    let kit = kit();
+    for value in [-0.16, 0.0] {
+        let folder = tempfile::tempdir().unwrap();
+        let path = rule_copy(&kit, folder.path(), "Cnt_b", Some(serde_json::json!(value)));
+        let edited = kit.clone().with_rule_file(&path).unwrap();
+        for (cell, error) in drawing_errors(&edited) {
+            assert!(error.contains("Cnt_b") && error.contains(path.to_str().unwrap()), "Cnt_b = {value}, {cell}: '{error}'");
+        }
+    }
+}
+
+#[test]
+fn refuses_a_grid_that_is_not_positive() {
+    let kit = kit();
+    for value in [0.0, -0.005] {
+        let folder = tempfile::tempdir().unwrap();
+        let path = rule_copy(&kit, folder.path(), "grid", Some(serde_json::json!(value)));
+        let error = format!("{:#}", kit.clone().with_rule_file(&path).unwrap_err());
+        assert!(error.contains("grid") && error.contains(path.to_str().unwrap()), "grid = {value}: {error}");
+    }
+}
+
+#[test]
+fn a_rule_given_as_text_is_malformed_and_an_absent_one_missing() {
+    let kit = kit();
+    let folder = tempfile::tempdir().unwrap();
+    let path = rule_copy(&kit, folder.path(), "Cnt_b", Some(serde_json::json!("No value")));
+    let edited = kit.clone().with_rule_file(&path).unwrap();
+    for (cell, error) in drawing_errors(&edited) {
+        let named = error.contains("Cnt_b") && error.contains("No value") && error.contains(path.to_str().unwrap());
+        assert!(named && error.contains("malformed") && !error.contains("missing"), "{cell}: '{error}'");
+    }
+
+    let path = rule_copy(&kit, folder.path(), "Cnt_b", None);
+    let edited = kit.clone().with_rule_file(&path).unwrap();
+    for (cell, error) in drawing_errors(&edited) {
+        let named = error.contains("Cnt_b") && error.contains(path.to_str().unwrap());
+        assert!(named && error.contains("missing") && !error.contains("malformed"), "{cell}: '{error}'");
+    }
+}
+
+#[test]
+fn emit_refuses_a_design_without_cells_and_writes_nothing() {
+    for case in ["empty.toml", "comments_only.toml"] {
+        let out = tempfile::tempdir().unwrap();
+        let build = out.path().join("build");
+        let design = cases().join("design").join(case);
+        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert!(!result.status.success(), "{case} was accepted");
+        assert!(stderr.contains(case) && stderr.contains("lists no cells"), "{case}: {stderr}");
+        assert!(!build.exists(), "{case} left files behind");
+    }
+}
+
+/// Every file under a folder with its bytes, by path relative to the folder.
+fn snapshot(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
+    let mut files = Vec::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(next) = pending.pop() {
+        for entry in std::fs::read_dir(&next).unwrap() {
+            let path = entry.unwrap().path();
+            if path.is_dir() {
+                pending.push(path);
+            } else {
+                files.push((path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap()));
+            }
+        }
+    }
+    files.sort();
+    files
+}
+
+fn two_devices(first_w_um: f64) -> String {
+    format!(
+        "[[mos]]\nname = \"first\"\npolarity = \"n\"\nw_um = {first_w_um:.1}\nl_um = 0.5\nfingers = 2\n\n\
+         [[mos]]\nname = \"second\"\npolarity = \"p\"\nw_um = 4.0\nl_um = 0.5\nfingers = 2\n"
+    )
+}
+
+#[test]
+fn emit_replaces_every_view_or_none() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = folder.path().join("design.toml");
+    let out = folder.path().join("out");
+    let emit = || praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", out.to_str().unwrap()]);
+    std::fs::write(&design, two_devices(4.0)).unwrap();
+    assert!(emit().status.success());
+    let before = snapshot(&out);
+    assert_eq!(before.len(), 6);
+
+    // a target that cannot be replaced, found only after the first cell would have been written
+    let blocked = out.join("lef/second.lef");
+    std::fs::remove_file(&blocked).unwrap();
+    std::fs::create_dir(&blocked).unwrap();
+    std::fs::write(&design, two_devices(6.0)).unwrap();
+    let result = emit();
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success(), "a blocked target was accepted");
+    assert!(stderr.contains("second.lef"), "{stderr}");
+    assert!(blocked.is_dir() && std::fs::read_dir(&blocked).unwrap().next().is_none());
+    let kept: Vec<_> = before.iter().filter(|(path, _)| !path.ends_with("second.lef")).cloned().collect();
+    let now = snapshot(&out);
+    let paths = |files: &[(PathBuf, Vec<u8>)]| files.iter().map(|(path, _)| path.clone()).collect::<Vec<_>>();
+    assert_eq!(paths(&now), paths(&kept), "files were added or removed");
+    for ((path, bytes), (_, earlier)) in now.iter().zip(&kept) {
+        assert!(bytes == earlier, "{} changed", path.display());
+    }
+    assert!(!out.join(".staging").exists());
+
+    // once the target is free again every view is replaced, and nothing else is left
+    std::fs::remove_dir(&blocked).unwrap();
+    assert!(emit().status.success());
+    let after = snapshot(&out);
+    assert_eq!(paths(&after), paths(&before));
+    assert!(after.iter().zip(&before).any(|((_, new), (_, old))| new != old), "the wider device changed no view");
+}
+
+#[test]
+fn emit_names_the_entry_and_field_of_a_bad_size() {
+    let expectations = [
+        ("length_off_grid.toml", ["mos m1", "l_um = 0.5004", "off the 5 nm grid"]),
+        ("width_off_grid.toml", ["pair p1", "w_um = 10.0025", "off the 5 nm grid"]),
+        ("unit_off_grid.toml", ["cap_array c1", "unit_um = 5.8004", "off the 5 nm grid"]),
+        ("narrow_width.toml", ["mos m1", "w_um = 0.4", "minimum of 0.15 um (Act_a)"]),
+        ("short_length.toml", ["mos m1", "l_um = 0.4", "minimum of 0.45 um"]),
+        ("duplicate_name.toml", ["twin", "named twice", "mos and pair"]),
+    ];
+    let kit = kit();
+    for (case, expected) in expectations {
+        let design = cases().join("design").join(case);
+        let error = praxsize::blocks::read_design(&kit, &design).err().unwrap_or_else(|| panic!("{case} was read"));
+        let error = format!("{error:#}");
+        for text in expected.iter().chain([&case]) {
+            assert!(error.contains(text), "{case}: '{text}' not in '{error}'");
+        }
+
+        let out = tempfile::tempdir().unwrap();
+        let build = out.path().join("build");
+        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
+        let stderr = String::from_utf8_lossy(&result.stderr);
+        assert!(!result.status.success(), "{case} was accepted");
+        for text in expected.iter().chain([&case]) {
+            assert!(stderr.contains(text), "{case}: '{text}' not in '{stderr}'");
+        }
         assert!(!build.exists(), "{case} left files behind");
     }
 }

@@ -1,5 +1,6 @@
 //! Blocks and the design file that lists the cells to emit.
 
+use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
@@ -8,7 +9,7 @@ use serde::Deserialize;
 use crate::cells::cap_array::CapArray;
 use crate::cells::{Mos, Pair, Polarity};
 use crate::kit::Kit;
-use crate::views::{self, CellViews, Nm};
+use crate::views::{self, CellViews, Nm, Staging};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -57,16 +58,47 @@ pub struct CapArrayEntry {
     pub unit_um: f64,
 }
 
-pub fn to_nm(um: f64) -> Nm {
-    (um * 1000.0).round() as Nm
+/// A size in um as nm. A size finer than the grid is refused rather than rounded.
+fn size(kit: &Kit, entry: &str, field: &str, um: f64) -> Result<Nm> {
+    let grid = kit.grid();
+    let steps = um * 1000.0 / grid as f64;
+    // the tolerance only absorbs the binary form of decimal sizes such as 5.8
+    if !steps.is_finite() || (steps - steps.round()).abs() > 1e-6 {
+        bail!("{entry}: {field} = {um} is off the {grid} nm grid");
+    }
+    if steps.round() < 1.0 {
+        bail!("{entry}: {field} = {um} must be positive");
+    }
+    Ok(steps.round() as Nm * grid)
+}
+
+/// Width and length of a device entry, checked against the kit minimums.
+fn device_size(kit: &Kit, entry: &str, polarity: Polarity, w_um: f64, l_um: f64, fingers: u32) -> Result<(Nm, Nm)> {
+    let w = size(kit, entry, "w_um", w_um)?;
+    let l = size(kit, entry, "l_um", l_um)?;
+    let shortest = polarity.min_length(kit)?;
+    if l < shortest {
+        bail!("{entry}: l_um = {l_um} is below the kit minimum of {} um for {}", shortest as f64 / 1000.0, polarity.model());
+    }
+    let narrowest = kit.nm("Act_a")?;
+    if fingers == 1 && w < narrowest {
+        bail!("{entry}: w_um = {w_um} is below the kit minimum of {} um (Act_a)", narrowest as f64 / 1000.0);
+    }
+    if fingers > 1 && w < narrowest * fingers as Nm {
+        bail!(
+            "{entry}: w_um = {w_um} over {fingers} fingers leaves each finger below the kit minimum of {} um (Act_a)",
+            narrowest as f64 / 1000.0
+        );
+    }
+    Ok((w, l))
 }
 
 /// The polarity of an entry and the body supply its tie ring carries (true for ground).
-fn polarity(path: &Path, kind: &str, name: &str, text: &str) -> Result<(Polarity, Vec<(&'static str, bool)>)> {
+fn polarity(entry: &str, text: &str) -> Result<(Polarity, Vec<(&'static str, bool)>)> {
     let polarity = match text {
         "n" => Polarity::N,
         "p" => Polarity::P,
-        other => bail!("{}: {kind} {name}: polarity must be \"n\" or \"p\", not \"{other}\"", path.display()),
+        other => bail!("{entry}: polarity must be \"n\" or \"p\", not \"{other}\""),
     };
     Ok((polarity, vec![(polarity.body(), polarity == Polarity::N)]))
 }
@@ -77,56 +109,54 @@ pub struct Emitted {
     pub supplies: Vec<(&'static str, bool)>,
 }
 
-pub fn read_design(path: &Path) -> Result<Vec<Emitted>> {
+pub fn read_design(kit: &Kit, path: &Path) -> Result<Vec<Emitted>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read design file {}", path.display()))?;
     let design: DesignFile =
         toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
+    if design.mos.is_empty() && design.pair.is_empty() && design.cap_array.is_empty() {
+        bail!("design file {} lists no cells", path.display());
+    }
+    cells(kit, &design).with_context(|| format!("design file {}", path.display()))
+}
+
+fn cells(kit: &Kit, design: &DesignFile) -> Result<Vec<Emitted>> {
+    // names first, so a repeated name is reported before any size
+    let entries = design.mos.iter().map(|entry| ("mos", &entry.name));
+    let entries = entries.chain(design.pair.iter().map(|entry| ("pair", &entry.name)));
+    let entries = entries.chain(design.cap_array.iter().map(|entry| ("cap_array", &entry.name)));
+    let mut kinds: HashMap<&String, &str> = HashMap::new();
+    for (kind, name) in entries {
+        if let Some(first) = kinds.insert(name, kind) {
+            bail!("cell {name} is named twice ({first} and {kind})");
+        }
+    }
+
     let mut cells: Vec<Emitted> = Vec::new();
     for entry in &design.mos {
-        let (polarity, supplies) = polarity(path, "mos", &entry.name, &entry.polarity)?;
-        cells.push(Emitted {
-            cell: Box::new(Mos {
-                name: entry.name.clone(),
-                polarity,
-                w: to_nm(entry.w_um),
-                l: to_nm(entry.l_um),
-                fingers: entry.fingers,
-                dummies: entry.dummies,
-            }),
-            supplies,
-        });
+        let label = format!("mos {}", entry.name);
+        let (polarity, supplies) = polarity(&label, &entry.polarity)?;
+        let (w, l) = device_size(kit, &label, polarity, entry.w_um, entry.l_um, entry.fingers)?;
+        let mos = Mos { name: entry.name.clone(), polarity, w, l, fingers: entry.fingers, dummies: entry.dummies };
+        cells.push(Emitted { cell: Box::new(mos), supplies });
     }
     for entry in &design.pair {
-        let (polarity, supplies) = polarity(path, "pair", &entry.name, &entry.polarity)?;
-        cells.push(Emitted {
-            cell: Box::new(Pair {
-                name: entry.name.clone(),
-                polarity,
-                w: to_nm(entry.w_um),
-                l: to_nm(entry.l_um),
-                fingers: entry.fingers,
-                rows: entry.rows,
-            }),
-            supplies,
-        });
+        let label = format!("pair {}", entry.name);
+        let (polarity, supplies) = polarity(&label, &entry.polarity)?;
+        let (w, l) = device_size(kit, &label, polarity, entry.w_um, entry.l_um, entry.fingers)?;
+        let pair = Pair { name: entry.name.clone(), polarity, w, l, fingers: entry.fingers, rows: entry.rows };
+        cells.push(Emitted { cell: Box::new(pair), supplies });
     }
     for entry in &design.cap_array {
-        cells.push(Emitted {
-            cell: Box::new(CapArray::new(&entry.name, &entry.units, to_nm(entry.unit_um))),
-            supplies: vec![("vss", true)],
-        });
-    }
-    let mut names: Vec<String> = cells.iter().map(|c| c.cell.cell_name()).collect();
-    names.sort();
-    if names.windows(2).any(|pair| pair[0] == pair[1]) {
-        bail!("design file {} names a cell twice", path.display());
+        let unit = size(kit, &format!("cap_array {}", entry.name), "unit_um", entry.unit_um)?;
+        cells.push(Emitted { cell: Box::new(CapArray::new(&entry.name, &entry.units, unit)), supplies: vec![("vss", true)] });
     }
     Ok(cells)
 }
 
-/// Writes the netlist, GDS and LEF of every cell; each cell is checked whole before any file is written.
+/// Writes the netlist, GDS and LEF of every cell. Every cell is checked whole and every view written
+/// into a staging folder before any view in `out` is replaced, so a failed run leaves the earlier views.
 pub fn emit(kit: &Kit, design: &Path, out: &Path) -> Result<Vec<PathBuf>> {
-    let cells = read_design(design)?;
+    let cells = read_design(kit, design)?;
     let mut prepared = Vec::new();
     for emitted in &cells {
         let name = emitted.cell.cell_name();
@@ -136,15 +166,12 @@ pub fn emit(kit: &Kit, design: &Path, out: &Path) -> Result<Vec<PathBuf>> {
         layout.check_grid(kit.grid()).with_context(|| format!("layout of {name}"))?;
         prepared.push((name, netlist, layout, &emitted.supplies));
     }
-    let mut written = Vec::new();
+
+    let mut staging = Staging::new(out)?;
     for (name, netlist, layout, supplies) in prepared {
-        let spice = out.join("spice").join(format!("{name}.spice"));
-        let gds = out.join("gds").join(format!("{name}.gds"));
-        let lef = out.join("lef").join(format!("{name}.lef"));
-        views::spice::write(&netlist, &spice)?;
-        views::gds::write(kit, &name, &layout, &gds)?;
-        views::lef::write(&name, &layout, supplies, &lef)?;
-        written.extend([spice, gds, lef]);
+        views::spice::write(&netlist, &staging.path(format!("spice/{name}.spice")))?;
+        views::gds::write(kit, &name, &layout, &staging.path(format!("gds/{name}.gds")))?;
+        views::lef::write(&name, &layout, supplies, &staging.path(format!("lef/{name}.lef")))?;
     }
-    Ok(written)
+    staging.commit()
 }

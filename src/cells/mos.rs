@@ -209,17 +209,26 @@ pub struct Mos {
     pub dummies: bool,
 }
 
-/// Width of one finger of a device of total width `w`, after the kit's length and grid checks.
+/// Width of one finger of a device of total width `w`, after the kit's grid, length and width checks.
 pub fn finger_width(kit: &Kit, name: &str, polarity: Polarity, w: Nm, l: Nm, fingers: u32) -> Result<Nm> {
     if fingers == 0 {
         bail!("{name}: a device needs at least one finger");
     }
-    if l < polarity.min_length(kit)? {
-        bail!("{name}: L = {l} nm is below the kit's minimum for {}", polarity.model());
+    let grid = kit.grid();
+    if l.rem_euclid(grid) != 0 {
+        bail!("{name}: L = {l} nm is off the {grid} nm grid");
+    }
+    let shortest = polarity.min_length(kit)?;
+    if l < shortest {
+        bail!("{name}: L = {l} nm is below the kit minimum of {shortest} nm for {}", polarity.model());
     }
     let finger = w / fingers as Nm;
-    if finger * fingers as Nm != w || finger % kit.grid() != 0 {
-        bail!("{name}: W = {w} nm does not split into {fingers} fingers on the grid");
+    if finger * fingers as Nm != w || finger.rem_euclid(grid) != 0 {
+        bail!("{name}: W = {w} nm does not split into {fingers} fingers on the {grid} nm grid");
+    }
+    let narrowest = kit.nm("Act_a")?;
+    if finger < narrowest {
+        bail!("{name}: W = {w} nm gives {finger} nm fingers, below the kit minimum of {narrowest} nm (Act_a)");
     }
     Ok(finger)
 }

@@ -15,12 +15,20 @@ const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
 /// A GDS layer and datatype pair.
 pub type GdsLayer = (i16, i16);
 
+/// An entry of the rule file. The kit holds a few entries as text ("No value").
+#[derive(Debug, Clone)]
+enum RuleValue {
+    Number(f64),
+    Text(String),
+}
+
 #[derive(Debug, Clone)]
 pub struct Kit {
     pub name: String,
     pub root: PathBuf,
     layers: HashMap<String, GdsLayer>,
-    rules: HashMap<String, f64>,
+    rules: HashMap<String, RuleValue>,
+    rule_file: PathBuf,
     grid: i64,
 }
 
@@ -44,18 +52,19 @@ impl Kit {
         }
         let layers = read_layer_properties(&root.join(LAYER_PROPERTIES))?;
         check_stream_map(&root.join(STREAM_MAP), &layers)?;
-        let rules = read_rule_values(&root.join(RULE_VALUES))?;
-        let mut kit = Kit { name: name.to_string(), root, layers, rules, grid: 0 };
+        let rule_file = root.join(RULE_VALUES);
+        let rules = read_rule_values(&rule_file)?;
+        let mut kit = Kit { name: name.to_string(), root, layers, rules, rule_file, grid: 0 };
         kit.grid = kit.nm("grid")?;
-        if kit.grid <= 0 {
-            bail!("{}: grid must be positive", kit.root.join(RULE_VALUES).display());
-        }
         Ok(kit)
     }
 
     /// Replaces the rule values with those of another file (tests use edited copies).
     pub fn with_rule_file(mut self, path: &Path) -> Result<Kit> {
         self.rules = read_rule_values(path)?;
+        self.rule_file = path.to_path_buf();
+        // the new grid is read unrounded, not snapped to the old one
+        self.grid = 0;
         self.grid = self.nm("grid")?;
         Ok(self)
     }
@@ -68,18 +77,27 @@ impl Kit {
             .ok_or_else(|| anyhow!("layer {name} is not in {}", self.root.join(LAYER_PROPERTIES).display()))
     }
 
-    /// A rule value in micrometres.
+    /// A rule value in micrometres. Every rule the cells read is a width, space, extension or area,
+    /// so zero and negative values are refused along with text and absent keys.
     pub fn rule(&self, key: &str) -> Result<f64> {
-        self.rules
-            .get(key)
-            .copied()
-            .ok_or_else(|| anyhow!("rule {key} is not in {}", self.root.join(RULE_VALUES).display()))
+        let file = self.rule_file.display();
+        match self.rules.get(key) {
+            None => bail!("rule {key} is missing from {file}"),
+            Some(RuleValue::Text(text)) => bail!("rule {key} in {file} is malformed: '{text}' is not a number"),
+            Some(RuleValue::Number(value)) if !(value.is_finite() && *value > 0.0) => {
+                bail!("rule {key} in {file} is {value}, but it must be positive")
+            }
+            Some(RuleValue::Number(value)) => Ok(*value),
+        }
     }
 
     /// A rule value in nanometres, rounded up to the manufacturing grid.
     pub fn nm(&self, key: &str) -> Result<i64> {
         let value = self.rule(key)?;
         let nm = (value * 1000.0).round() as i64;
+        if nm <= 0 {
+            bail!("rule {key} in {} is {value} um, less than one nm", self.rule_file.display());
+        }
         Ok(if self.grid > 0 { self.snap_up(nm) } else { nm })
     }
 
@@ -178,7 +196,7 @@ fn check_stream_map(path: &Path, layers: &HashMap<String, GdsLayer>) -> Result<(
     Ok(())
 }
 
-fn read_rule_values(path: &Path) -> Result<HashMap<String, f64>> {
+fn read_rule_values(path: &Path) -> Result<HashMap<String, RuleValue>> {
     let text = std::fs::read_to_string(path).with_context(|| format!("cannot read rule file {}", path.display()))?;
     let value: serde_json::Value =
         serde_json::from_str(&text).with_context(|| format!("rule file {} is not valid JSON", path.display()))?;
@@ -188,12 +206,13 @@ fn read_rule_values(path: &Path) -> Result<HashMap<String, f64>> {
         .ok_or_else(|| anyhow!("rule file {} has no drc_rules table", path.display()))?;
     let mut rules = HashMap::new();
     for (key, value) in table {
-        // A few entries are text ("No value"); only numbers are rules we can use.
-        if let Some(number) = value.as_f64() {
-            rules.insert(key.clone(), number);
-        }
+        let value = match value {
+            serde_json::Value::String(text) => RuleValue::Text(text.clone()),
+            other => other.as_f64().map(RuleValue::Number).unwrap_or_else(|| RuleValue::Text(other.to_string())),
+        };
+        rules.insert(key.clone(), value);
     }
-    if rules.is_empty() {
+    if !rules.values().any(|value| matches!(value, RuleValue::Number(_))) {
         bail!("rule file {} holds no numeric rules", path.display());
     }
     Ok(rules)

@@ -1,0 +1,6 @@
+[[mos]]
+name = "m1"
+polarity = "p"
+w_um = 0.4
+l_um = 0.5
+fingers = 4

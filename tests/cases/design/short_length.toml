@@ -1,0 +1,6 @@
+[[mos]]
+name = "m1"
+polarity = "n"
+w_um = 2.0
+l_um = 0.4
+fingers = 1

@@ -1,0 +1,4 @@
+[[cap_array]]
+name = "c1"
+units = [16, 5]
+unit_um = 5.8004
