@@ -1,0 +1,5 @@
+[[cap_array]]
+name = "c1"
+units = [16, 5]
+roles = ["cint", "cin"]
+unit_um = 5.8004
