@@ -10,12 +10,17 @@ What exists today are the first drawn cells, listed in `design/first_cells.toml`
 | Cell | Struct | What it holds |
 |---|---|---|
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring |
-| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units |
+| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
 `PDK=ihp-sg13g2 ngspice -b doc/figures/cap_unit.sp` at commit 4ff8c2a, which also prints the hand value from
 the model card's area and perimeter terms (1.5 fF/um2 and 0.04 fF/um), and the two agree.
+
+Sizes in the design file are in micrometres and must fall on the kit's 5 nm grid; a size off the grid, below
+the kit's minimum or a name used twice is refused with the entry and the field. `praxsize emit` writes every
+view into `OUT/.staging` first and moves them into place only when all are written, so a failed run leaves
+the earlier views as they were.
 
 The sizes are placeholders until the sizing step exists. What is not built yet is listed in
 `signoff/pending`.
@@ -83,7 +88,7 @@ calls `make check` and prints `signoff/pending`.
 | `src/kit/` | SG13G2 layer numbers and rule values, read from `$PDK_ROOT` at run time |
 | `src/gmid/` | sweep decks, the ngspice runner, table files and lookups |
 | `src/sizing/` | gain requirement, hand model, the Miller op-amp example |
-| `src/cells/` | `Mos`, `GuardRing`, `Pair`, `CapArray` |
+| `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `CapArray` |
 | `src/blocks/` | the design file reader and `praxsize emit` |
 | `src/views/` | SPICE, GDS and LEF writers and the shared geometry |
 | `design/` | cell sizes and design targets |
