@@ -132,3 +132,187 @@ fn mos_netlist_carries_its_size_and_dummies() {
     let short = Mos { l: 300, ..mos };
     assert!(short.layout(&kit).is_err());
 }
+
+fn drawn_pair(polarity: Polarity) -> Pair {
+    Pair { name: "pair".into(), polarity, w: 20_000, l: 1000, fingers: 8, rows: 2 }
+}
+
+fn drawn_mos(polarity: Polarity) -> Mos {
+    match polarity {
+        Polarity::N => Mos { name: "mos".into(), polarity, w: 9_000, l: 500, fingers: 3, dummies: true },
+        Polarity::P => Mos { name: "mos".into(), polarity, w: 6_000, l: 400, fingers: 2, dummies: false },
+    }
+}
+
+fn metal3_pins(layout: &Layout, name: &str) -> Vec<Rect> {
+    layout.pins.iter().filter(|pin| pin.name == name && pin.metal == "Metal3.drawing").map(|pin| pin.rect).collect()
+}
+
+fn riser(layout: &Layout, name: &str) -> Rect {
+    let found = metal3_pins(layout, name);
+    assert_eq!(found.len(), 1, "{name} should have one Metal3 riser, not {found:?}");
+    found[0]
+}
+
+/// The cell outline; a cell drawn without one is judged by its bounding box.
+fn outline(layout: &Layout) -> Rect {
+    layout.on("prBoundary.drawing").next().copied().or(layout.bbox()).unwrap()
+}
+
+#[test]
+fn pair_risers_are_mirror_images() {
+    let kit = kit();
+    for polarity in [Polarity::N, Polarity::P] {
+        let pair = drawn_pair(polarity);
+        let layout = pair.layout(&kit).unwrap();
+        let channels = pair.channels(&kit).unwrap();
+        let left = channels.iter().map(|(_, r)| r.x0).min().unwrap();
+        let right = channels.iter().map(|(_, r)| r.x1).max().unwrap();
+        for (a, b) in [("ga", "gb"), ("da", "db")] {
+            let (ra, rb) = (riser(&layout, a), riser(&layout, b));
+            assert_eq!((ra.y0, ra.y1, ra.width()), (rb.y0, rb.y1, rb.width()), "{a} and {b} differ in span or width");
+            assert_eq!(ra.x0 - left, right - rb.x1, "{a} and {b} are not mirrored about the pair's axis");
+            assert!(ra.x1 < left && rb.x0 > right, "{a} belongs left of the devices and {b} right of them");
+        }
+    }
+}
+
+#[test]
+fn source_riser_lies_between_each_gate_and_its_drain() {
+    let kit = kit();
+    let layout = drawn_pair(Polarity::N).layout(&kit).unwrap();
+    let sources = metal3_pins(&layout, "s");
+    for (gate, drain) in [("ga", "da"), ("gb", "db")] {
+        let (g, d) = (riser(&layout, gate), riser(&layout, drain));
+        let (from, to) = (g.x1.min(d.x1), g.x0.max(d.x0));
+        assert!(sources.iter().any(|s| s.x0 > from && s.x1 < to), "no s riser between {gate} and {drain}");
+    }
+}
+
+#[test]
+fn metal3_pins_reach_the_outline_on_their_own_edge() {
+    let kit = kit();
+    let (pair_south, pair_north) = (&["ga", "gb"][..], &["da", "db", "s"][..]);
+    let (mos_south, mos_north) = (&["g"][..], &["d", "s"][..]);
+    let cells = [
+        (drawn_pair(Polarity::N).layout(&kit).unwrap(), pair_south, pair_north),
+        (drawn_pair(Polarity::P).layout(&kit).unwrap(), pair_south, pair_north),
+        (drawn_mos(Polarity::N).layout(&kit).unwrap(), mos_south, mos_north),
+        (drawn_mos(Polarity::P).layout(&kit).unwrap(), mos_south, mos_north),
+    ];
+    for (layout, south, north) in cells {
+        let edge = outline(&layout);
+        for (names, reaches) in [(south, edge.y0), (north, edge.y1)] {
+            for name in names {
+                let pins = metal3_pins(&layout, name);
+                assert!(!pins.is_empty(), "{name} has no Metal3 pin");
+                for pin in pins {
+                    assert!(pin.y0 == reaches || pin.y1 == reaches, "{name} pin {pin:?} stops short of the edge at y = {reaches}");
+                    assert!(edge.x0 <= pin.x0 && pin.x1 <= edge.x1 && edge.y0 <= pin.y0 && pin.y1 <= edge.y1);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn pair_lef_repeats_no_pin_as_an_obstruction() {
+    use lef21::{LefGeometry, LefShape};
+    let kit = kit();
+    let corners = |geometry: &LefGeometry| match geometry {
+        LefGeometry::Shape(LefShape::Rect(a, b)) => (a.x, a.y, b.x, b.y),
+        other => panic!("unexpected LEF geometry {other:?}"),
+    };
+    for (polarity, body) in [(Polarity::N, ("vss", true)), (Polarity::P, ("vdd", false))] {
+        let mut layout = drawn_pair(polarity).layout(&kit).unwrap();
+        layout.normalise();
+        let library = praxsize::views::lef::library("pair", &layout, &[body]).unwrap();
+        let cell = &library.macros[0];
+        let mut pins = Vec::new();
+        for pin in &cell.pins {
+            for layer in pin.ports.iter().flat_map(|port| &port.layers) {
+                pins.extend(layer.geometries.iter().map(|g| (layer.layer_name.clone(), corners(g))));
+            }
+        }
+        assert!(!pins.is_empty());
+        for layer in &cell.obs {
+            for geometry in &layer.geometries {
+                let o = corners(geometry);
+                let inside = |p: &(_, _, _, _)| p.0 <= o.0 && p.1 <= o.1 && o.2 <= p.2 && o.3 <= p.3;
+                assert!(
+                    !pins.iter().any(|(metal, p)| *metal == layer.layer_name && inside(p)),
+                    "OBS {} {o:?} repeats a pin",
+                    layer.layer_name
+                );
+            }
+        }
+    }
+}
+
+/// Least Euclidean gap, squared, between two sets of rectangles; 0 where any two touch or overlap.
+fn least_gap(a: &[Rect], b: &[Rect]) -> Option<i64> {
+    let gap = |p: &Rect, q: &Rect| {
+        let dx = (q.x0 - p.x1).max(p.x0 - q.x1).max(0);
+        let dy = (q.y0 - p.y1).max(p.y0 - q.y1).max(0);
+        dx * dx + dy * dy
+    };
+    a.iter().flat_map(|p| b.iter().map(move |q| gap(p, q))).min()
+}
+
+#[test]
+fn ring_cells_abut_in_every_pairing() {
+    let kit = kit();
+    let near = Rect::new(0, 0, 100, 100);
+    let far = Rect::new(-900, 0, -800, 100);
+    let probe = [Rect::new(300, 0, 400, 100)];
+    assert_eq!(least_gap(&[near, far], &probe), Some(200 * 200));
+    assert_eq!(least_gap(&[far, near], &probe), Some(200 * 200));
+
+    let cells: Vec<(&str, Layout)> = vec![
+        ("pair_n", drawn_pair(Polarity::N).layout(&kit).unwrap()),
+        ("pair_p", drawn_pair(Polarity::P).layout(&kit).unwrap()),
+        ("mos_n", drawn_mos(Polarity::N).layout(&kit).unwrap()),
+        ("mos_p", drawn_mos(Polarity::P).layout(&kit).unwrap()),
+    ];
+    let layers = |layout: &Layout, name: &str| -> Vec<Rect> {
+        let nwell: Vec<Rect> = layout.on("NWell.drawing").copied().collect();
+        let psd: Vec<Rect> = layout.on("pSD.drawing").copied().collect();
+        let in_well = |r: &Rect| least_gap(&[*r], &nwell) == Some(0);
+        let in_implant = |r: &Rect| psd.iter().any(|p| p.x0 <= r.x0 && p.y0 <= r.y0 && r.x1 <= p.x1 && r.y1 <= p.y1);
+        let activ = layout.on("Activ.drawing").copied();
+        match name {
+            "ptap" => activ.filter(|r| in_implant(r) && !in_well(r)).collect(),
+            "ntap" => activ.filter(|r| in_well(r) && !in_implant(r)).collect(),
+            layer => layout.on(layer).copied().collect(),
+        }
+    };
+    let rules = [
+        ("NW_b", "NWell.drawing", "NWell.drawing"),
+        ("NW_f", "NWell.drawing", "ptap"),
+        ("pSD_b", "pSD.drawing", "pSD.drawing"),
+        ("pSD_d1", "pSD.drawing", "ntap"),
+        ("Act_b", "Activ.drawing", "Activ.drawing"),
+        ("M1_b", "Metal1.drawing", "Metal1.drawing"),
+    ];
+    for (first_name, first) in &cells {
+        for (second_name, second) in &cells {
+            let (a, b) = (outline(first), outline(second));
+            for (side, dx, dy) in [("east", a.x1 - b.x0, a.y0 - b.y0), ("north", a.x0 - b.x0, a.y1 - b.y0)] {
+                let mut moved = Layout::default();
+                moved.place(second, dx, dy);
+                for (rule, one, other) in rules {
+                    let space = kit.nm(rule).unwrap();
+                    for (x, y) in [(one, other), (other, one)] {
+                        if let Some(gap) = least_gap(&layers(first, x), &layers(&moved, y)) {
+                            assert!(
+                                gap >= space * space,
+                                "{second_name} {side} of {first_name}: {x} to {y} is {:.0} nm, {rule} asks {space} nm",
+                                (gap as f64).sqrt()
+                            );
+                        }
+                    }
+                }
+            }
+        }
+    }
+}

@@ -43,6 +43,25 @@ impl GuardRing {
         })
     }
 
+    /// Room between the ring's outermost layer and the cell outline. Each cell keeps half of every
+    /// space that its ring layers need from a neighbour's ring layers, so any two ring cells of
+    /// either polarity can be placed edge to edge.
+    pub fn margin(kit: &Kit, polarity: Polarity) -> Result<Nm> {
+        let half = |key: &str| -> Result<Nm> { Ok(kit.snap_up((kit.nm(key)? + 1) / 2)) };
+        let (outer, tie_inset, tie_rules) = match polarity {
+            // pSD outermost; the ptap Activ and its Metal1 sit pSD.c1 further in
+            Polarity::N => (half("pSD_b")?.max(half("pSD_d1")?), kit.nm("pSD_c1")?, [half("NW_f")?, half("Act_b")?, half("M1_b")?]),
+            // NWell outermost; the ntap Activ and its Metal1 sit NW.e further in
+            Polarity::P => (half("NW_b")?.max(half("NW_f")?), kit.nm("NW_e")?, [half("pSD_d1")?, half("Act_b")?, half("M1_b")?]),
+        };
+        Ok(tie_rules.iter().fold(outer, |margin, rule| margin.max(rule - tie_inset)))
+    }
+
+    /// The cell outline around a ring: its outer layers grown by the margin.
+    pub fn boundary(&self, kit: &Kit) -> Result<Rect> {
+        Ok(self.outline(kit)?.grow(GuardRing::margin(kit, self.polarity)?))
+    }
+
     pub fn draw(&self, kit: &Kit, layout: &mut Layout) -> Result<Rect> {
         let width = GuardRing::width(kit)?;
         let contact = kit.nm("Cnt_a")?;
@@ -112,6 +131,7 @@ impl CellViews for GuardRing {
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let mut layout = Layout::default();
+        layout.add("prBoundary.drawing", self.boundary(kit)?);
         self.draw(kit, &mut layout)?;
         Ok(layout)
     }

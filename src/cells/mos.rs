@@ -87,6 +87,8 @@ pub struct FingerRow {
     pub length: Nm,
     pub gates: Vec<(usize, GateContact)>,
     pub diffusions: Vec<usize>,
+    /// Metal2 track order from the bottom up; nets left out follow in the order they appear.
+    pub tracks: Vec<usize>,
 }
 
 /// What a drawn row offers to the cell that routes it.
@@ -288,13 +290,29 @@ impl CellViews for Mos {
             gates.push((neighbour, GateContact::Above));
             diffusions.push(neighbour);
         }
-        let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions };
+        let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions, tracks: Vec::new() };
         let names = ["s", "d", "g"];
         let mut layout = Layout::default();
-        let drawn = route_row(kit, &row, &names, &mut layout)?.drawn;
-        let region = device_layers(kit, self.polarity, drawn.activ, &mut layout)?;
+        let routed = route_row(kit, &row, &["", "", ""], &mut layout)?;
+        let activ = routed.drawn.activ;
+
+        // the gate leaves at the south edge, source and drain at the north edge
+        let pitch = riser_pitch(kit)?;
+        let risers = [
+            Riser { net: gate, x: activ.x0 - 2 * pitch, edge: Edge::South },
+            Riser { net: source, x: activ.x0 - pitch, edge: Edge::North },
+            Riser { net: drain, x: activ.x1 + pitch, edge: Edge::North },
+        ];
+        let cores = draw_risers(kit, &[(routed, 0)], &risers, &mut layout)?;
+        let extent = cores.iter().fold(layout.bbox().unwrap_or(activ), |extent, core| extent.union(core));
+
+        let region = device_layers(kit, self.polarity, activ, &mut layout)?;
         let body = self.polarity.body();
-        let ring = GuardRing { polarity: self.polarity, inner: region.union(&drawn.activ.grow(ring_clearance(kit)?)), net: body.into() };
+        let inner = region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?));
+        let ring = GuardRing { polarity: self.polarity, inner, net: body.into() };
+        let outline = ring.boundary(kit)?;
+        layout.add("prBoundary.drawing", outline);
+        finish_risers(&risers, &cores, outline, &names, &mut layout);
         ring.draw(kit, &mut layout)?;
         Ok(layout)
     }
@@ -317,7 +335,7 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
     let last = row.diffusions.len() - 1;
 
     // Metal2 buses, one track per diffusion net, centred on the strip
-    let mut bus_nets: Vec<usize> = Vec::new();
+    let mut bus_nets: Vec<usize> = row.tracks.iter().copied().filter(|net| row.diffusions.contains(net)).collect();
     for net in &row.diffusions {
         if !bus_nets.contains(net) {
             bus_nets.push(*net);
@@ -389,4 +407,91 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
         }
     }
     Ok(RoutedRow { drawn, buses, straps })
+}
+
+/// The cell edge a riser runs to.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Edge {
+    North,
+    South,
+}
+
+/// A vertical Metal3 line that gathers one net of the placed rows and becomes its pin.
+#[derive(Debug, Clone, Copy)]
+pub struct Riser {
+    pub net: usize,
+    /// Centre line.
+    pub x: Nm,
+    pub edge: Edge,
+}
+
+/// Centre-to-centre distance of neighbouring risers.
+pub fn riser_pitch(kit: &Kit) -> Result<Nm> {
+    Ok(kit.snap_up(kit.nm("Vn_a")? + 2 * kit.nm("Vn_c1")? + kit.nm("Mn_b")? + kit.nm("Mn_e")?))
+}
+
+/// Joins every bus and gate strap of the placed rows to the riser of its net: a bus runs on in
+/// Metal2 to its riser, a strap climbs to Metal2 at the end facing its riser. Returns the part of
+/// each riser between its lowest and highest via; every riser gets the same span, so risers placed
+/// as mirror images keep equal length.
+pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout: &mut Layout) -> Result<Vec<Rect>> {
+    let via = kit.nm("Vn_a")?;
+    let via1 = kit.nm("V1_a")?;
+    let endcap = kit.nm("Vn_c1")?;
+    let width = kit.nm("Mn_a")?;
+    let enclosure = kit.nm("V1_c")?;
+    let cap = kit.nm("V1_c1")?;
+    let landing = kit.snap_up(via1 + 2 * cap);
+    let mut levels = Vec::new();
+    for riser in risers {
+        let x = riser.x;
+        let mut found = false;
+        for (routed, offset) in rows {
+            for (_, bus) in routed.buses.iter().filter(|(net, _)| *net == riser.net) {
+                let bus = bus.shift(0, *offset);
+                let (_, cy) = bus.centre();
+                let cy = cy - cy.rem_euclid(kit.grid());
+                layout.add("Metal2.drawing", Rect::new(bus.x0.min(x - via / 2 - endcap), bus.y0, bus.x1.max(x + via / 2 + endcap), bus.y1));
+                layout.add("Via2.drawing", Rect::centred(x, cy, via, via));
+                levels.push(cy);
+                found = true;
+            }
+            for (_, side, strap) in routed.straps.iter().filter(|(net, _, _)| *net == riser.net) {
+                // A dummy tie may sit beyond the strap's end, so the strap climbs inside its own
+                // span; the landing grows only away from the diffusion to keep the column space.
+                let strap = strap.shift(0, *offset);
+                let xv = if x < strap.centre().0 { strap.x0 + landing / 2 } else { strap.x1 - landing / 2 };
+                let (y0, y1, cy) = match side {
+                    GateContact::Above => (strap.y0, strap.y0 + enclosure + via1 + cap, strap.y0 + enclosure + via1 / 2),
+                    GateContact::Below => (strap.y1 - enclosure - via1 - cap, strap.y1, strap.y1 - enclosure - via1 / 2),
+                };
+                let cy = cy - cy.rem_euclid(kit.grid());
+                layout.add("Metal1.drawing", Rect::new(xv - landing / 2, y0, xv + landing / 2, y1));
+                layout.add("Via1.drawing", Rect::centred(xv, cy, via1, via1));
+                let (x0, x1) = if x < xv { (x - via / 2 - endcap, xv + via1 / 2 + endcap) } else { (xv - via1 / 2 - endcap, x + via / 2 + endcap) };
+                layout.add("Metal2.drawing", Rect::new(x0, cy - width / 2, x1, cy - width / 2 + width));
+                layout.add("Via2.drawing", Rect::centred(x, cy, via, via));
+                levels.push(cy);
+                found = true;
+            }
+        }
+        if !found {
+            bail!("riser at x = {x} nm meets no bus or strap of net {}", riser.net);
+        }
+    }
+    let low = levels.iter().min().copied().unwrap_or(0) - via / 2 - endcap;
+    let high = levels.iter().max().copied().unwrap_or(0) + via / 2 + endcap;
+    Ok(risers.iter().map(|riser| Rect::new(riser.x - width / 2, low, riser.x - width / 2 + width, high)).collect())
+}
+
+/// Runs each riser from its span to its edge of the outline and makes it the pin of its net.
+pub fn finish_risers(risers: &[Riser], cores: &[Rect], outline: Rect, names: &[&str], layout: &mut Layout) {
+    for (riser, core) in risers.iter().zip(cores) {
+        let line = match riser.edge {
+            Edge::North => Rect::new(core.x0, core.y0, core.x1, outline.y1),
+            Edge::South => Rect::new(core.x0, outline.y0, core.x1, core.y1),
+        };
+        layout.add("Metal3.drawing", line);
+        layout.pin(names[riser.net], "Metal3.drawing", line);
+    }
 }

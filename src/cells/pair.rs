@@ -1,5 +1,7 @@
 //! Common-centroid differential pair: ABBA units of two fingers around a shared source, a dummy
 //! finger at each row end and a tie ring around the whole. Two rows are cross-coupled (ABBA over BAAB).
+//! Both halves reach their pins the same way: each gate and each drain climbs to a Metal3 riser on its
+//! own side, and the risers of one half are the mirror image of the other's.
 
 use anyhow::{bail, Result};
 
@@ -7,7 +9,10 @@ use crate::kit::Kit;
 use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
 
 use super::guard_ring::GuardRing;
-use super::mos::{device_layers, finger_width, ring_clearance, route_row, FingerRow, GateContact, RowRules};
+use super::mos::{
+    device_layers, draw_risers, finish_risers, finger_width, ring_clearance, riser_pitch, route_row, Edge, FingerRow, GateContact, Riser,
+    RowRules,
+};
 use super::polarity::Polarity;
 
 #[derive(Debug, Clone)]
@@ -53,32 +58,52 @@ impl Pair {
         (0..self.fingers / self.rows).map(|unit| if unit % 4 == 0 || unit % 4 == 3 { first } else { second }).collect()
     }
 
-    /// Gates and diffusions of one row, with nets indexed as in PORTS. The second row is flipped,
-    /// so its A gates are contacted from below, facing the first row's; dummies are always contacted
-    /// from above, so no two gate heads meet between the rows.
+    /// Gates and diffusions of one row, with nets indexed as in PORTS. Every row contacts its A gates
+    /// from above and its B gates from below, so each gate net has one strap between the rows and one
+    /// outside them. Dummies are contacted on the outer side of their row.
     pub fn row(&self, finger: Nm, row: u32) -> FingerRow {
-        let (upper, lower) = if row % 2 == 0 { (GateContact::Above, GateContact::Below) } else { (GateContact::Below, GateContact::Above) };
-        let mut gates = vec![(S, GateContact::Above)];
+        let dummy = if self.rows == 2 && row == 0 { GateContact::Below } else { GateContact::Above };
+        let mut gates = vec![(S, dummy)];
         let mut diffusions = vec![S, S];
         for unit in self.units(row) {
-            let (gate, drain, side) = if unit == 'A' { (GA, DA, upper) } else { (GB, DB, lower) };
+            let (gate, drain, side) = if unit == 'A' { (GA, DA, GateContact::Above) } else { (GB, DB, GateContact::Below) };
             gates.push((gate, side));
             diffusions.push(drain);
             gates.push((gate, side));
             diffusions.push(S);
         }
-        gates.push((S, GateContact::Above));
+        gates.push((S, dummy));
         diffusions.push(S);
-        FingerRow { finger_width: finger, length: self.l, gates, diffusions }
+        // the source track between the two drain tracks
+        FingerRow { finger_width: finger, length: self.l, gates, diffusions, tracks: vec![DA, S, DB] }
     }
 
-    /// Vertical offset of the second row: its gate heads and the shared A strap must clear the first row's.
+    /// Vertical offset of the second row. The lower row's A gate heads face the upper row's B gate
+    /// heads, and each of the two straps between them carries a Via1 landing.
     pub fn row_pitch(&self, kit: &Kit, finger: Nm) -> Result<Nm> {
         let r = RowRules::from_kit(kit)?;
         let head = r.gate_contact_gap() + r.contact + r.poly_enclosure;
-        let poly = head + r.endcap + kit.nm("Gat_b1")?;
-        let metal = 2 * (r.gate_contact_gap() + r.contact) + r.metal1_space;
+        let poly = 2 * head + kit.nm("Gat_b")?.max(kit.nm("Gat_b1")?);
+        let landing = kit.nm("V1_c")? + r.via1 + kit.nm("V1_c1")? - r.contact;
+        let metal = 2 * (r.gate_contact_gap() + r.contact) + landing + r.metal1_space;
         Ok(kit.snap_up(finger + poly.max(metal)))
+    }
+
+    /// Metal3 risers beside the rows, as mirror images about the pair's axis: from the outside in
+    /// `ga`, `s`, `da` on the left and `gb`, `s`, `db` on the right, so the source lies between each
+    /// gate and its drain. Gates leave at the south edge toward the input stage, drains and source at
+    /// the north edge toward the cascode.
+    pub fn risers(&self, kit: &Kit, activ: Rect) -> Result<[Riser; 6]> {
+        let pitch = riser_pitch(kit)?;
+        let (left, right) = (activ.x0 - pitch, activ.x1 + pitch);
+        Ok([
+            Riser { net: GA, x: left - 2 * pitch, edge: Edge::South },
+            Riser { net: S, x: left - pitch, edge: Edge::North },
+            Riser { net: DA, x: left, edge: Edge::North },
+            Riser { net: DB, x: right, edge: Edge::North },
+            Riser { net: S, x: right + pitch, edge: Edge::North },
+            Riser { net: GB, x: right + 2 * pitch, edge: Edge::South },
+        ])
     }
 
     /// Channel of every gate finger as (net, rectangle), both rows placed.
@@ -134,101 +159,26 @@ impl CellViews for Pair {
         let mut routed = Vec::new();
         for row in 0..self.rows {
             let mut part = Layout::default();
-            let result = route_row(kit, &self.row(finger, row), &PORTS, &mut part)?;
+            let result = route_row(kit, &self.row(finger, row), &[""; 5], &mut part)?;
             let offset = row as Nm * self.row_pitch(kit, finger)?;
             layout.place(&part, 0, offset);
-            for pin in &part.pins {
-                layout.pin(&pin.name, pin.metal, pin.rect.shift(0, offset));
-            }
             routed.push((result, offset));
         }
-        let mut activ = routed[0].0.drawn.activ;
-        let mut extent = layout.bbox().unwrap_or(activ);
-        if self.rows == 2 {
-            activ = activ.union(&routed[1].0.drawn.activ.shift(0, routed[1].1));
-            extent = join_rows(kit, &routed, &mut layout)?;
-        }
+        let activ = routed.iter().map(|(result, offset)| result.drawn.activ.shift(0, *offset)).reduce(|a, b| a.union(&b)).unwrap();
+        let risers = self.risers(kit, activ)?;
+        let cores = draw_risers(kit, &routed, &risers, &mut layout)?;
+        let extent = cores.iter().fold(layout.bbox().unwrap_or(activ), |extent, core| extent.union(core));
+
         let region = device_layers(kit, self.polarity, activ, &mut layout)?;
         let ring = GuardRing {
             polarity: self.polarity,
             inner: region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?)),
             net: self.polarity.body().to_string(),
         };
+        let outline = ring.boundary(kit)?;
+        layout.add("prBoundary.drawing", outline);
+        finish_risers(&risers, &cores, outline, &PORTS, &mut layout);
         ring.draw(kit, &mut layout)?;
         Ok(layout)
     }
-}
-
-/// Joins two placed rows: one Metal1 strap for the A gates between them, and Metal3 lines at the row
-/// ends for the source and drain buses and the two outer B gate straps. Returns the routed extent.
-fn join_rows(kit: &Kit, routed: &[(super::mos::RoutedRow, Nm)], layout: &mut Layout) -> Result<Rect> {
-    let via = kit.nm("Vn_a")?;
-    let via1 = kit.nm("V1_a")?;
-    let endcap = kit.nm("Vn_c1")?;
-    let width = kit.nm("Mn_a")?;
-    let pitch = kit.snap_up(via + 2 * endcap + kit.nm("Mn_b")? + kit.nm("Mn_e")?);
-    let strap = |row: usize, net: usize| -> Result<Rect> {
-        let (routed, offset) = &routed[row];
-        routed
-            .straps
-            .iter()
-            .find(|(n, _, _)| *n == net)
-            .map(|(_, _, r)| r.shift(0, *offset))
-            .ok_or_else(|| anyhow::anyhow!("row {row} has no strap for gate net {net}"))
-    };
-    let bus = |row: usize, net: usize| -> Result<Rect> {
-        let (routed, offset) = &routed[row];
-        routed
-            .buses
-            .iter()
-            .find(|(n, _)| *n == net)
-            .map(|(_, r)| r.shift(0, *offset))
-            .ok_or_else(|| anyhow::anyhow!("row {row} has no bus for net {net}"))
-    };
-
-    // shared A gate strap between the rows
-    let lower = strap(0, GA)?;
-    let upper = strap(1, GA)?;
-    let bridge = Rect::new(upper.x0.max(lower.x0), lower.y0, upper.x1.min(lower.x1), upper.y1);
-    layout.add("Metal1.drawing", bridge);
-
-    // Metal3 lines beyond the row ends
-    let activ = routed[0].0.drawn.activ;
-    let start = kit.snap_up(pitch);
-    let lines = [(S, activ.x0 - start), (DA, activ.x0 - start - pitch), (DB, activ.x1 + start), (GB, activ.x1 + start + pitch)];
-    let mut extent = layout.bbox().unwrap_or(activ);
-    for (net, x) in lines {
-        let ends: Vec<Rect> = if net == GB { vec![strap(0, GB)?, strap(1, GB)?] } else { vec![bus(0, net)?, bus(1, net)?] };
-        let mut ys = Vec::new();
-        for (row, end) in ends.iter().enumerate() {
-            let (_, cy) = end.centre();
-            let mut cy = cy - cy.rem_euclid(kit.grid());
-            if net == GB {
-                // The strap is Metal1 and a dummy tie may sit beyond its end, so it climbs to Metal2
-                // inside its span; the landing grows only away from the diffusion to keep the column space.
-                let enclosure = kit.nm("V1_c")?;
-                let cap = kit.nm("V1_c1")?;
-                let landing = kit.snap_up(via1 + 2 * cap);
-                let xv = end.x1 - landing / 2;
-                let (y0, y1) = if row == 0 {
-                    (end.y1 - enclosure - via1 - cap, end.y1)
-                } else {
-                    (end.y0, end.y0 + enclosure + via1 + cap)
-                };
-                cy = if row == 0 { end.y1 - enclosure - via1 / 2 } else { end.y0 + enclosure + via1 / 2 };
-                cy -= cy.rem_euclid(kit.grid());
-                layout.add("Metal1.drawing", Rect::new(xv - landing / 2, y0, xv + landing / 2, y1));
-                layout.add("Via1.drawing", Rect::centred(xv, cy, via1, via1));
-                layout.add("Metal2.drawing", Rect::new(xv - via1 / 2 - endcap, cy - width / 2, x + via / 2 + endcap, cy - width / 2 + width));
-            } else {
-                layout.add("Metal2.drawing", Rect::new(end.x0.min(x - via / 2 - endcap), end.y0, end.x1.max(x + via / 2 + endcap), end.y1));
-            }
-            layout.add("Via2.drawing", Rect::centred(x, cy, via, via));
-            ys.push(cy);
-        }
-        let line = Rect::new(x - width / 2, ys[0] - via / 2 - endcap, x - width / 2 + width, ys[1] + via / 2 + endcap);
-        layout.add("Metal3.drawing", line);
-        extent = extent.union(&line.grow(endcap));
-    }
-    Ok(extent)
 }

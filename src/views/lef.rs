@@ -1,4 +1,4 @@
-//! LEF abstract through lef21: size, a pin per port on its metal, and every metal shape as an obstruction.
+//! LEF abstract through lef21: size, a pin per port on its metal, and every other metal shape as an obstruction.
 
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -64,10 +64,12 @@ pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result
             ..Default::default()
         });
     }
+    // a shape that a pin already covers on its own metal is not repeated as an obstruction
     let mut obstructions = Vec::new();
     for metal in METALS {
-        let geometries: Vec<LefGeometry> =
-            layout.on(&format!("{metal}.drawing")).map(|r| rect(r)).collect();
+        let layer = format!("{metal}.drawing");
+        let covered = |r: &Rect| layout.pins.iter().any(|pin| pin.metal == layer && pin.rect.contains(r));
+        let geometries: Vec<LefGeometry> = layout.on(&layer).filter(|r| !covered(r)).map(rect).collect();
         if !geometries.is_empty() {
             obstructions.push(LefLayerGeometries { layer_name: metal.to_string(), geometries, ..Default::default() });
         }

@@ -53,6 +53,11 @@ impl Rect {
     pub fn centre(&self) -> (Nm, Nm) {
         ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
     }
+
+    /// True when `other` lies wholly inside this rectangle, edges included.
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
+    }
 }
 
 /// A drawn rectangle on a named kit layer such as "Metal1.drawing".
