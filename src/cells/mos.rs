@@ -302,7 +302,7 @@ impl CellViews for Mos {
         let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions, tracks: Vec::new() };
         let names = ["s", "d", "g"];
         let mut layout = Layout::default();
-        let routed = route_row(kit, &row, &["", "", ""], &mut layout)?;
+        let routed = route_row(kit, &row, &mut layout)?;
         let activ = routed.drawn.activ;
 
         // the gate leaves at the south edge, source and drain at the north edge
@@ -337,8 +337,8 @@ pub struct RoutedRow {
 
 /// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
 /// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
-/// `names[i]` labels net i; a net whose name is empty gets no pin.
-pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout) -> Result<RoutedRow> {
+/// Pins are left to the caller, which brings the nets out on risers.
+pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<RoutedRow> {
     let r = RowRules::from_kit(kit)?;
     let drawn = row.draw(&r, layout)?;
     let last = row.diffusions.len() - 1;
@@ -382,9 +382,6 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
         let bus = Rect::new(x0, cy - r.metal2_width / 2, x1, cy - r.metal2_width / 2 + r.metal2_width);
         layout.add("Metal2.drawing", bus);
         buses.push((*net, bus));
-        if let Some(name) = names.get(*net).filter(|name| !name.is_empty()) {
-            layout.pin(name, "Metal2.drawing", bus);
-        }
     }
 
     // gate straps per net and side; dummies tie to their outer diffusion
@@ -409,11 +406,8 @@ pub fn route_row(kit: &Kit, row: &FingerRow, names: &[&str], layout: &mut Layout
             None => straps.push((*net, *side, pad)),
         }
     }
-    for (net, _, strap) in &straps {
+    for (_, _, strap) in &straps {
         layout.add("Metal1.drawing", *strap);
-        if let Some(name) = names.get(*net).filter(|name| !name.is_empty()) {
-            layout.pin(name, "Metal1.drawing", *strap);
-        }
     }
     Ok(RoutedRow { drawn, buses, straps })
 }

@@ -159,7 +159,7 @@ impl CellViews for Pair {
         let mut routed = Vec::new();
         for row in 0..self.rows {
             let mut part = Layout::default();
-            let result = route_row(kit, &self.row(finger, row), &[""; 5], &mut part)?;
+            let result = route_row(kit, &self.row(finger, row), &mut part)?;
             let offset = row as Nm * self.row_pitch(kit, finger)?;
             layout.place(&part, 0, offset);
             routed.push((result, offset));
