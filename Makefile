@@ -3,6 +3,9 @@
 PYTHON_EXE ?= python3
 CARGO ?= cargo
 PRAXSIZE := target/debug/praxsize
+
+# A fault copy must build its own binary, which a shared target folder would hide.
+unexport CARGO_TARGET_DIR
 DESIGN ?= design/first_cells.toml
 TABLES := build/tables
 MILLER := tests/cases/miller_opamp

@@ -65,12 +65,12 @@ margin (NW.f, pSD.d1, Act.b and M1.b, each halved) are met with room to spare. T
 `ring_cells_abut_in_every_pairing` places every pairing of the four ring cells east and north of each
 other and checks these spaces on the drawn shapes.
 
-We also ran the kit's KLayout decks on an assembly of all 16 east pairings. Before this change it gave
-8 NW.f and 22 Act.b errors. Now it is clean, provided the two vdd rings of a p|p pairing are joined,
-as the block routing will do. Left on different nets, the wells fall under the net-aware rules NW.b1
-(1.8 um), NBL.c and NBL.d instead. Cells
-placed north of each other meet pin to pin on Metal3, and unaligned pins give M3.b errors there, so we
-place these cells side by side or leave a routing channel above them.
+An assembly of all 16 east pairings, drawn once for this note and not committed, was run through the
+kit's KLayout decks. Before this change it gave 8 NW.f and 22 Act.b errors. Now it is clean, provided the
+two vdd rings of a p|p pairing are joined, as the block routing will do. Left on different nets, the
+wells fall under the net-aware rules NW.b1 (1.8 um), NBL.c and NBL.d instead. Cells placed north of each
+other meet pin to pin on Metal3, and unaligned pins give M3.b errors there, so we place these cells side
+by side or leave a routing channel above them.
 
 ## Extracted wiring capacitance
 
