@@ -9,9 +9,9 @@ What exists today are the first drawn cells, listed in `design/first_cells.toml`
 
 | Cell | Struct | What it holds |
 |---|---|---|
-| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring |
+| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; mirrored Metal3 risers are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
 | `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
-| `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring |
+| `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
 `PDK=ihp-sg13g2 ngspice -b doc/figures/cap_unit.sp` at commit 4ff8c2a, which also prints the hand value from
