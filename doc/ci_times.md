@@ -11,9 +11,12 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 58ac695 | 2 | 4 s | 180 s | 141 s | 325 s |
 | d39e68f | 2 | 3 s | 175 s | 121 s | 299 s |
 | e41db1b | 2 | 3 s | 171 s | 134 s | 308 s |
+| 948a9ad | 2 | 3 s | 222 s | 159 s | 384 s |
 
-From 58ac695 on, the tables step also compiles praxsize (77 to 86 s on two cores), and the sweep itself
-took 94, 97 and 90 s in the three runs. `make check` then reuses the tables and compiles the tests.
+From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
+took 94, 97, 90 and 124 s in the four runs. `make check` then reuses the tables and compiles the tests.
+At 948a9ad the sign-off's faults check took 77 s for its two fault copies, drc 26 s and lvs and pex 10 s
+each.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
