@@ -12,12 +12,28 @@ fn cap_int() -> CapArray {
     CapArray::new("cap_int", &[16, 5], &["cint", "cin"], 5800)
 }
 
+/// cap_int, an array with one A column a side (its outer gap lines carry A) and one with three.
+fn arrays() -> Vec<CapArray> {
+    vec![
+        cap_int(),
+        CapArray::new("side_one", &[8, 4], &["cint", "cin"], 5800),
+        CapArray::new("side_three", &[30, 5], &["cint", "cin"], 5800),
+    ]
+}
+
 /// Area of the union of `rects` inside `window`, by coordinate compression.
 fn covered(rects: &[Rect], window: Rect) -> i64 {
     let clipped: Vec<Rect> = rects
         .iter()
         .filter(|r| r.x0 < window.x1 && r.x1 > window.x0 && r.y0 < window.y1 && r.y1 > window.y0)
-        .map(|r| Rect::new(r.x0.max(window.x0), r.y0.max(window.y0), r.x1.min(window.x1), r.y1.min(window.y1)))
+        .map(|r| {
+            Rect::new(
+                r.x0.max(window.x0),
+                r.y0.max(window.y0),
+                r.x1.min(window.x1),
+                r.y1.min(window.y1),
+            )
+        })
         .collect();
     let mut xs: Vec<i64> = clipped.iter().flat_map(|r| [r.x0, r.x1]).collect();
     let mut ys: Vec<i64> = clipped.iter().flat_map(|r| [r.y0, r.y1]).collect();
@@ -28,7 +44,10 @@ fn covered(rects: &[Rect], window: Rect) -> i64 {
     let mut area = 0;
     for x in xs.windows(2) {
         for y in ys.windows(2) {
-            if clipped.iter().any(|r| r.x0 <= x[0] && r.x1 >= x[1] && r.y0 <= y[0] && r.y1 >= y[1]) {
+            if clipped
+                .iter()
+                .any(|r| r.x0 <= x[0] && r.x1 >= x[1] && r.y0 <= y[0] && r.y1 >= y[1])
+            {
                 area += (x[1] - x[0]) * (y[1] - y[0]);
             }
         }
@@ -53,9 +72,25 @@ fn sidewall(kit: &Kit, metal: &str) -> impl Fn(f64) -> f64 {
 
 /// Sidewall coupling in fF between shapes of two nets on one layer that face each other with no third shape
 /// between them: facing length times the sidewall value at their spacing, counted up to `reach` nm apart.
-fn unshielded_coupling(wires: &[Wire], layer: &str, nets: (&str, &str), reach: i64, sidewall: &dyn Fn(f64) -> f64) -> f64 {
-    let on = |net: &str| -> Vec<Rect> { wires.iter().filter(|w| w.layer == layer && w.net == net).map(|w| w.rect).collect() };
-    let others: Vec<Rect> = wires.iter().filter(|w| w.layer == layer && w.net != nets.0 && w.net != nets.1).map(|w| w.rect).collect();
+fn unshielded_coupling(
+    wires: &[Wire],
+    layer: &str,
+    nets: (&str, &str),
+    reach: i64,
+    sidewall: &dyn Fn(f64) -> f64,
+) -> f64 {
+    let on = |net: &str| -> Vec<Rect> {
+        wires
+            .iter()
+            .filter(|w| w.layer == layer && w.net == net)
+            .map(|w| w.rect)
+            .collect()
+    };
+    let others: Vec<Rect> = wires
+        .iter()
+        .filter(|w| w.layer == layer && w.net != nets.0 && w.net != nets.1)
+        .map(|w| w.rect)
+        .collect();
     let mut total = 0.0;
     for a in on(nets.0) {
         for b in on(nets.1) {
@@ -70,12 +105,28 @@ fn unshielded_coupling(wires: &[Wire], layer: &str, nets: (&str, &str), reach: i
                 if hi <= lo || spacing <= 0 || spacing > reach {
                     continue;
                 }
-                let between = if across_x { Rect::new(gap0, lo, gap1, hi) } else { Rect::new(lo, gap0, hi, gap1) };
+                let between = if across_x {
+                    Rect::new(gap0, lo, gap1, hi)
+                } else {
+                    Rect::new(lo, gap0, hi, gap1)
+                };
                 // a third shape inside the gap hides the part of the facing length it spans
                 let blocked: Vec<Rect> = others
                     .iter()
-                    .filter(|r| if across_x { r.x0 < gap1 && r.x1 > gap0 } else { r.y0 < gap1 && r.y1 > gap0 })
-                    .map(|r| if across_x { Rect::new(gap0, r.y0, gap1, r.y1) } else { Rect::new(r.x0, gap0, r.x1, gap1) })
+                    .filter(|r| {
+                        if across_x {
+                            r.x0 < gap1 && r.x1 > gap0
+                        } else {
+                            r.y0 < gap1 && r.y1 > gap0
+                        }
+                    })
+                    .map(|r| {
+                        if across_x {
+                            Rect::new(gap0, r.y0, gap1, r.y1)
+                        } else {
+                            Rect::new(r.x0, gap0, r.x1, gap1)
+                        }
+                    })
                     .collect();
                 let open = (between.width() * between.height() - covered(&blocked, between)) / spacing;
                 total += open as f64 / 1000.0 * sidewall(spacing as f64 / 1000.0) / 1000.0;
@@ -88,21 +139,34 @@ fn unshielded_coupling(wires: &[Wire], layer: &str, nets: (&str, &str), reach: i
 #[test]
 fn the_two_capacitors_see_no_open_sidewall_between_them() {
     let kit = kit();
-    let array = cap_int();
-    let wires = array.wiring(&kit).unwrap();
-    let plates = ("cint_bot", "cin_bot");
-    for (layer, metal) in [("Metal5.drawing", "metal5"), ("Metal4.drawing", "metal4"), ("Metal3.drawing", "metal3")] {
-        let open = unshielded_coupling(&wires, layer, plates, 10_000, &sidewall(&kit, metal));
-        assert!(open < 0.01, "{layer}: {open:.3} fF of open sidewall between the bottom plates");
-    }
+    for array in arrays() {
+        let wires = array.wiring(&kit).unwrap();
+        let plates = ("cint_bot", "cin_bot");
+        for (layer, metal) in [
+            ("Metal5.drawing", "metal5"),
+            ("Metal4.drawing", "metal4"),
+            ("Metal3.drawing", "metal3"),
+        ] {
+            let open = unshielded_coupling(&wires, layer, plates, 10_000, &sidewall(&kit, metal));
+            assert!(
+                open < 0.01,
+                "{}: {layer}: {open:.3} fF of open sidewall between the bottom plates",
+                array.name
+            );
+        }
 
-    // the plates of A and B also keep 2 um apart
-    let bottom: Vec<(Slot, Rect)> = array.plates(&kit).unwrap();
-    for (_, a) in bottom.iter().filter(|(s, _)| *s == Slot::A) {
-        for (_, b) in bottom.iter().filter(|(s, _)| *s == Slot::B) {
-            let dx = (a.x0 - b.x1).max(b.x0 - a.x1);
-            let dy = (a.y0 - b.y1).max(b.y0 - a.y1);
-            assert!(dx.max(dy) >= 2_000, "plates {a:?} and {b:?} are {} nm apart", dx.max(dy));
+        // the plates of A and B also keep 2 um apart
+        let bottom: Vec<(Slot, Rect)> = array.plates(&kit).unwrap();
+        for (_, a) in bottom.iter().filter(|(s, _)| *s == Slot::A) {
+            for (_, b) in bottom.iter().filter(|(s, _)| *s == Slot::B) {
+                let dx = (a.x0 - b.x1).max(b.x0 - a.x1);
+                let dy = (a.y0 - b.y1).max(b.y0 - a.y1);
+                assert!(
+                    dx.max(dy) >= 2_000,
+                    "plates {a:?} and {b:?} are {} nm apart",
+                    dx.max(dy)
+                );
+            }
         }
     }
 }
@@ -111,10 +175,17 @@ fn the_two_capacitors_see_no_open_sidewall_between_them() {
 fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
     let kit = kit();
     let sidewall = sidewall(&kit, "metal5");
-    let wire = |net: &str, rect: Rect| Wire { net: net.into(), layer: "Metal5.drawing", rect };
+    let wire = |net: &str, rect: Rect| Wire {
+        net: net.into(),
+        layer: "Metal5.drawing",
+        rect,
+    };
 
     // 70 um facing at 0.24 um, the first array's edge, reads about 14.2 fF
-    let open = vec![wire("a", Rect::new(0, 0, 1_000, 70_000)), wire("b", Rect::new(1_240, 0, 2_240, 70_000))];
+    let open = vec![
+        wire("a", Rect::new(0, 0, 1_000, 70_000)),
+        wire("b", Rect::new(1_240, 0, 2_240, 70_000)),
+    ];
     let bound = unshielded_coupling(&open, "Metal5.drawing", ("a", "b"), 10_000, &sidewall);
     assert!((bound - 14.25).abs() < 0.1, "{bound}");
     let swapped = unshielded_coupling(&open, "Metal5.drawing", ("b", "a"), 10_000, &sidewall);
@@ -134,16 +205,30 @@ fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
 #[test]
 fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
     let kit = kit();
-    let array = cap_int();
-    let layout = array.layout(&kit).unwrap();
-    for layer in ["TopMetal2.drawing", "TopMetal1.drawing", "TopVia2.drawing", "Metal4.drawing"] {
-        let shapes: Vec<Rect> = layout.on(layer).copied().collect();
-        let areas: Vec<(Slot, Rect, i64)> =
-            array.plates(&kit).unwrap().into_iter().map(|(slot, plate)| (slot, plate, covered(&shapes, plate))).collect();
-        let (_, _, first) = areas[0];
-        assert!(first > 0, "{layer}: nothing over the first plate");
-        for (slot, plate, area) in &areas {
-            assert_eq!(*area, first, "{layer} over the {slot:?} unit at {plate:?}");
+    for array in arrays() {
+        let layout = array.layout(&kit).unwrap();
+        for layer in [
+            "TopMetal2.drawing",
+            "TopMetal1.drawing",
+            "TopVia2.drawing",
+            "Metal4.drawing",
+        ] {
+            let shapes: Vec<Rect> = layout.on(layer).copied().collect();
+            let areas: Vec<(Slot, Rect, i64)> = array
+                .plates(&kit)
+                .unwrap()
+                .into_iter()
+                .map(|(slot, plate)| (slot, plate, covered(&shapes, plate)))
+                .collect();
+            let (_, _, first) = areas[0];
+            assert!(first > 0, "{layer}: nothing over the first plate");
+            for (slot, plate, area) in &areas {
+                assert_eq!(
+                    *area, first,
+                    "{}: {layer} over the {slot:?} unit at {plate:?}",
+                    array.name
+                );
+            }
         }
     }
 }
@@ -151,37 +236,59 @@ fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
 #[test]
 fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
     let kit = kit();
-    let array = cap_int();
-    let layout = array.layout(&kit).unwrap();
-    let outline = layout.bbox().unwrap();
-    assert_eq!(array.ports().unwrap(), ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]);
-    for port in ["cint_top", "cin_top"] {
-        let pins: Vec<_> = layout.pins.iter().filter(|p| p.name == port).collect();
-        assert!(!pins.is_empty(), "{port}");
-        assert!(pins.iter().all(|p| p.rect.y1 == outline.y1 && p.metal == "TopMetal2.drawing"), "{port} leaves north");
-    }
-    for port in ["cint_bot", "cin_bot"] {
-        let pins: Vec<_> = layout.pins.iter().filter(|p| p.name == port).collect();
-        assert!(!pins.is_empty(), "{port}");
-        assert!(pins.iter().all(|p| p.rect.y0 == outline.y0), "{port} leaves south");
-    }
-    let vss: Vec<_> = layout.pins.iter().filter(|p| p.name == "vss").collect();
-    assert!(vss.iter().any(|p| p.rect.x0 == outline.x0) && vss.iter().any(|p| p.rect.x1 == outline.x1));
+    for array in arrays() {
+        let layout = array.layout(&kit).unwrap();
+        let outline = layout.bbox().unwrap();
+        assert_eq!(
+            array.ports().unwrap(),
+            ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]
+        );
+        for port in ["cint_top", "cin_top"] {
+            let pins: Vec<_> = layout.pins.iter().filter(|p| p.name == port).collect();
+            assert!(!pins.is_empty(), "{port}");
+            assert!(
+                pins.iter()
+                    .all(|p| p.rect.y1 == outline.y1 && p.metal == "TopMetal2.drawing"),
+                "{port} leaves north"
+            );
+        }
+        for port in ["cint_bot", "cin_bot"] {
+            let pins: Vec<_> = layout.pins.iter().filter(|p| p.name == port).collect();
+            assert!(!pins.is_empty(), "{port}");
+            assert!(pins.iter().all(|p| p.rect.y0 == outline.y0), "{port} leaves south");
+        }
+        let vss: Vec<_> = layout.pins.iter().filter(|p| p.name == "vss").collect();
+        assert!(vss.iter().any(|p| p.rect.x0 == outline.x0) && vss.iter().any(|p| p.rect.x1 == outline.x1));
 
-    // the two top-plate exits of each capacitor mirror each other about the array's axis
-    let axis = outline.x0 + outline.x1;
-    for port in ["cint_top", "cin_top"] {
-        let mut xs: Vec<(i64, i64)> = layout.pins.iter().filter(|p| p.name == port).map(|p| (p.rect.x0, p.rect.x1)).collect();
-        xs.sort();
-        assert_eq!(xs.len(), 2, "{port}");
-        assert_eq!(xs[0].0 + xs[1].1, axis, "{port}");
+        // each capacitor's top-plate exits come in pairs mirrored about the array's axis
+        let axis = outline.x0 + outline.x1;
+        for port in ["cint_top", "cin_top"] {
+            let mut xs: Vec<(i64, i64)> = layout
+                .pins
+                .iter()
+                .filter(|p| p.name == port)
+                .map(|p| (p.rect.x0, p.rect.x1))
+                .collect();
+            xs.sort();
+            assert!(!xs.is_empty() && xs.len() % 2 == 0, "{}: {port} has {} exits", array.name, xs.len());
+            for (left, right) in xs.iter().zip(xs.iter().rev()) {
+                assert_eq!(left.0 + right.1, axis, "{}: {port}", array.name);
+            }
+        }
     }
 }
 
 #[test]
 fn roles_must_be_two_distinct_names() {
     let kit = kit();
-    for roles in [&["cint", "cint"][..], &["cint"], &["cint", "vss"], &["", "cin"], &["c int", "cin"], &["1c", "cin"]] {
+    for roles in [
+        &["cint", "cint"][..],
+        &["cint"],
+        &["cint", "vss"],
+        &["", "cin"],
+        &["c int", "cin"],
+        &["1c", "cin"],
+    ] {
         let array = CapArray::new("cap", &[16, 5], roles, 5800);
         let error = array.netlist(&kit).unwrap_err().to_string();
         assert!(error.contains("roles"), "{roles:?}: {error}");

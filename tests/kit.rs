@@ -91,17 +91,22 @@ fn emit_refuses_nokit_and_writes_nothing() {
     assert!(!build.exists());
 }
 
+/// Emits a design case into a fresh folder; it must fail, name the case and `expected`, and write nothing.
+fn emit_refuses(case: &str, expected: &str) {
+    let out = tempfile::tempdir().unwrap();
+    let build = out.path().join("build");
+    let design = cases().join("design").join(case);
+    let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&result.stderr);
+    assert!(!result.status.success(), "{case} was accepted");
+    assert!(stderr.contains(case) && stderr.contains(expected), "{case}: {stderr}");
+    assert!(!build.exists(), "{case} left files behind");
+}
+
 #[test]
 fn emit_refuses_garbled_design_files_and_writes_nothing() {
     for case in ["garbled.toml", "wrong_polarity.toml", "missing.toml", "cap_without_roles.toml", "cap_same_roles.toml"] {
-        let out = tempfile::tempdir().unwrap();
-        let build = out.path().join("build");
-        let design = cases().join("design").join(case);
-        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert!(!result.status.success(), "{case} was accepted");
-        assert!(stderr.contains(case), "{case}: {stderr}");
-        assert!(!build.exists(), "{case} left files behind");
+        emit_refuses(case, "");
     }
 }
 
@@ -177,14 +182,7 @@ fn a_rule_given_as_text_is_malformed_and_an_absent_one_missing() {
 #[test]
 fn emit_refuses_a_design_without_cells_and_writes_nothing() {
     for case in ["empty.toml", "comments_only.toml"] {
-        let out = tempfile::tempdir().unwrap();
-        let build = out.path().join("build");
-        let design = cases().join("design").join(case);
-        let result = praxsize(&["emit", "--design", design.to_str().unwrap(), "--out", build.to_str().unwrap()]);
-        let stderr = String::from_utf8_lossy(&result.stderr);
-        assert!(!result.status.success(), "{case} was accepted");
-        assert!(stderr.contains(case) && stderr.contains("lists no cells"), "{case}: {stderr}");
-        assert!(!build.exists(), "{case} left files behind");
+        emit_refuses(case, "lists no cells");
     }
 }
 
