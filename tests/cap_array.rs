@@ -2,7 +2,8 @@ use std::path::PathBuf;
 
 use praxsize::cells::cap_array::{CapArray, Slot, Wire};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::views::{CellViews, Rect};
+use praxsize::kit::layers::{Layer, Metal};
+use praxsize::views::{Cell, CellViews, Rect};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -74,7 +75,7 @@ fn sidewall(kit: &Kit, metal: &str) -> impl Fn(f64) -> f64 {
 /// between them: facing length times the sidewall value at their spacing, counted up to `reach` nm apart.
 fn unshielded_coupling(
     wires: &[Wire],
-    layer: &str,
+    layer: Layer,
     nets: (&str, &str),
     reach: i64,
     sidewall: &dyn Fn(f64) -> f64,
@@ -143,9 +144,9 @@ fn the_two_capacitors_see_no_open_sidewall_between_them() {
         let wires = array.wiring(&kit).unwrap();
         let plates = ("cint_bot", "cin_bot");
         for (layer, metal) in [
-            ("Metal5.drawing", "metal5"),
-            ("Metal4.drawing", "metal4"),
-            ("Metal3.drawing", "metal3"),
+            (Layer::Metal5, "metal5"),
+            (Layer::Metal4, "metal4"),
+            (Layer::Metal3, "metal3"),
         ] {
             let open = unshielded_coupling(&wires, layer, plates, 10_000, &sidewall(&kit, metal));
             assert!(
@@ -177,7 +178,7 @@ fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
     let sidewall = sidewall(&kit, "metal5");
     let wire = |net: &str, rect: Rect| Wire {
         net: net.into(),
-        layer: "Metal5.drawing",
+        layer: Layer::Metal5,
         rect,
     };
 
@@ -186,19 +187,19 @@ fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
         wire("a", Rect::new(0, 0, 1_000, 70_000)),
         wire("b", Rect::new(1_240, 0, 2_240, 70_000)),
     ];
-    let bound = unshielded_coupling(&open, "Metal5.drawing", ("a", "b"), 10_000, &sidewall);
+    let bound = unshielded_coupling(&open, Layer::Metal5, ("a", "b"), 10_000, &sidewall);
     assert!((bound - 14.25).abs() < 0.1, "{bound}");
-    let swapped = unshielded_coupling(&open, "Metal5.drawing", ("b", "a"), 10_000, &sidewall);
+    let swapped = unshielded_coupling(&open, Layer::Metal5, ("b", "a"), 10_000, &sidewall);
     assert!((swapped - bound).abs() < 1e-9);
 
     let mut shielded = open.clone();
     shielded.push(wire("vss", Rect::new(1_020, -100, 1_220, 70_100)));
-    assert!(unshielded_coupling(&shielded, "Metal5.drawing", ("a", "b"), 10_000, &sidewall) < 1e-9);
+    assert!(unshielded_coupling(&shielded, Layer::Metal5, ("a", "b"), 10_000, &sidewall) < 1e-9);
 
     // a shield that stops halfway leaves half the coupling
     let mut half = open.clone();
     half.push(wire("vss", Rect::new(1_020, 0, 1_220, 35_000)));
-    let rest = unshielded_coupling(&half, "Metal5.drawing", ("a", "b"), 10_000, &sidewall);
+    let rest = unshielded_coupling(&half, Layer::Metal5, ("a", "b"), 10_000, &sidewall);
     assert!((rest - bound / 2.0).abs() < 0.05, "{rest}");
 }
 
@@ -208,10 +209,10 @@ fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
     for array in arrays() {
         let layout = array.layout(&kit).unwrap();
         for layer in [
-            "TopMetal2.drawing",
-            "TopMetal1.drawing",
-            "TopVia2.drawing",
-            "Metal4.drawing",
+            Layer::TopMetal2,
+            Layer::TopMetal1,
+            Layer::TopVia2,
+            Layer::Metal4,
         ] {
             let shapes: Vec<Rect> = layout.on(layer).copied().collect();
             let areas: Vec<(Slot, Rect, i64)> = array
@@ -240,7 +241,7 @@ fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
         let layout = array.layout(&kit).unwrap();
         let outline = layout.bbox().unwrap();
         assert_eq!(
-            array.ports().unwrap(),
+            Cell::leaf(&kit, &array).unwrap().port_names(),
             ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]
         );
         for port in ["cint_top", "cin_top"] {
@@ -248,7 +249,7 @@ fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
             assert!(!pins.is_empty(), "{port}");
             assert!(
                 pins.iter()
-                    .all(|p| p.rect.y1 == outline.y1 && p.metal == "TopMetal2.drawing"),
+                    .all(|p| p.rect.y1 == outline.y1 && p.metal == Metal::TopMetal2),
                 "{port} leaves north"
             );
         }
@@ -290,7 +291,7 @@ fn roles_must_be_two_distinct_names() {
         &["1c", "cin"],
     ] {
         let array = CapArray::new("cap", &[16, 5], roles, 5800);
-        let error = array.netlist(&kit).unwrap_err().to_string();
+        let error = array.devices(&kit).unwrap_err().to_string();
         assert!(error.contains("roles"), "{roles:?}: {error}");
         assert!(array.layout(&kit).is_err(), "{roles:?}");
     }

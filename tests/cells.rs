@@ -1,9 +1,9 @@
 use std::path::PathBuf;
 
-use praxsize::cells::mos::RowRules;
 use praxsize::cells::{GuardRing, Mos, Pair, Polarity};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::views::{CellViews, Layout, Rect};
+use praxsize::kit::layers::{Layer, Metal};
+use praxsize::views::{Cell, CellViews, Layout, Rect, Transform};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -27,9 +27,8 @@ fn every_shape_is_on_the_grid() {
     for cell in cells {
         let layout = cell.layout(&kit).unwrap();
         layout.check_grid(kit.grid()).unwrap();
-        let mut moved = layout.clone();
-        moved.normalise();
-        moved.check_grid(kit.grid()).unwrap();
+        let moved = Cell::leaf(&kit, cell.as_ref()).unwrap();
+        moved.layout.check_grid(kit.grid()).unwrap();
         assert_eq!(moved.bbox().map(|b| (b.x0, b.y0)), Some((0, 0)));
     }
 }
@@ -40,13 +39,13 @@ fn pair_devices_have_equal_drawn_size_and_one_centroid() {
     for (fingers, rows) in [(4, 1), (8, 1), (8, 2), (16, 2)] {
         let pair = Pair { rows, ..pair(Polarity::N, 2_500 * fingers as i64, fingers) };
         let gates = pair.channels(&kit).unwrap();
-        let (ga, gb) = (0, 1);
+        let (ga, gb) = ("ga", "gb");
         for net in [ga, gb] {
             let own: Vec<&Rect> = gates.iter().filter(|(n, _)| *n == net).map(|(_, r)| r).collect();
             assert_eq!(own.len(), fingers as usize);
             assert!(own.iter().all(|r| r.width() == pair.l && r.height() == pair.w / fingers as i64));
         }
-        let centroid = |net: usize| -> (i64, i64) {
+        let centroid = |net: &str| -> (i64, i64) {
             let own: Vec<&Rect> = gates.iter().filter(|(n, _)| *n == net).map(|(_, r)| r).collect();
             let x: i64 = own.iter().map(|r| r.x0 + r.x1).sum();
             let y: i64 = own.iter().map(|r| r.y0 + r.y1).sum();
@@ -68,17 +67,17 @@ fn pair_netlist_and_layout_follow_the_same_struct() {
     let kit = kit();
     let narrow = pair(Polarity::P, 8_000, 4);
     let wide = pair(Polarity::P, 12_000, 4);
-    let width_of = |p: &Pair| p.netlist(&kit).unwrap().devices[0].params[0].1.clone();
+    let width_of = |p: &Pair| p.devices(&kit).unwrap()[0].params[0].1.clone();
     assert_eq!(width_of(&narrow), "8u");
     assert_eq!(width_of(&wide), "12u");
-    let activ_height = |p: &Pair| p.layout(&kit).unwrap().on("Activ.drawing").next().unwrap().height();
+    let activ_height = |p: &Pair| p.layout(&kit).unwrap().on(Layer::Activ).next().unwrap().height();
     assert_eq!(activ_height(&narrow), 2_000);
     assert_eq!(activ_height(&wide), 3_000);
-    let netlist = narrow.netlist(&kit).unwrap();
-    assert_eq!(netlist.ports, ["ga", "gb", "da", "db", "s", "vdd"]);
+    let cell = Cell::leaf(&kit, &narrow).unwrap();
+    assert_eq!(cell.port_names(), ["ga", "gb", "da", "db", "s", "vdd"]);
     let pins: Vec<String> = narrow.layout(&kit).unwrap().pins.iter().map(|p| p.name.clone()).collect();
-    for port in &netlist.ports {
-        assert!(pins.contains(port), "port {port} has no pin");
+    for port in cell.port_names() {
+        assert!(pins.iter().any(|pin| pin == port), "port {port} has no pin");
     }
 }
 
@@ -91,11 +90,11 @@ fn pair_refuses_fingers_that_break_the_centroid() {
     let uneven_rows = Pair { rows: 2, ..pair(Polarity::N, 12_000, 4) };
     assert!(uneven_rows.layout(&kit).is_err(), "4 fingers cannot fill two ABBA rows");
     let three_rows = Pair { rows: 3, ..pair(Polarity::N, 24_000, 12) };
-    assert!(three_rows.netlist(&kit).is_err());
+    assert!(three_rows.devices(&kit).is_err());
     let short = Pair { l: 400, ..pair(Polarity::N, 10_000, 4) };
-    assert!(short.netlist(&kit).is_err(), "0.4 um is below the thick-oxide nmos minimum");
+    assert!(short.devices(&kit).is_err(), "0.4 um is below the thick-oxide nmos minimum");
     let off_grid = pair(Polarity::N, 10_002, 4);
-    assert!(off_grid.netlist(&kit).is_err());
+    assert!(off_grid.devices(&kit).is_err());
 }
 
 #[test]
@@ -113,7 +112,7 @@ fn a_changed_rule_value_moves_the_drawn_spacing() {
     let pad_bottom = |kit: &Kit| {
         let p = pair(Polarity::N, 10_000, 4);
         let mut layout = Layout::default();
-        let drawn = p.row(2_500, 0).draw(&RowRules::from_kit(kit).unwrap(), &mut layout).unwrap();
+        let drawn = p.row(2_500, 0).draw(kit, &mut layout).unwrap();
         drawn.gate_pads[1].y0 - drawn.activ.y1
     };
     assert_eq!(pad_bottom(&wider) - pad_bottom(&kit), 100);
@@ -123,12 +122,12 @@ fn a_changed_rule_value_moves_the_drawn_spacing() {
 fn mos_netlist_carries_its_size_and_dummies() {
     let kit = kit();
     let mos = Mos { name: "m".into(), polarity: Polarity::N, w: 6_000, l: 500, fingers: 2, dummies: true };
-    let netlist = mos.netlist(&kit).unwrap();
-    assert_eq!(netlist.devices.len(), 3);
-    assert_eq!(netlist.devices[0].params[..3], [("w".into(), "6u".into()), ("l".into(), "0.5u".into()), ("ng".into(), "2".into())]);
-    assert!(netlist.devices[1..].iter().all(|d| d.nets[..3].iter().all(|n| n == "s")));
+    let devices = mos.devices(&kit).unwrap();
+    assert_eq!(devices.len(), 3);
+    assert_eq!(devices[0].params[..3], [("w".into(), "6u".into()), ("l".into(), "0.5u".into()), ("ng".into(), "2".into())]);
+    assert!(devices[1..].iter().all(|d| d.nets[..3].iter().all(|n| n == "s")));
     let odd = Mos { fingers: 3, w: 6_000, ..mos.clone() };
-    assert_eq!(odd.netlist(&kit).unwrap().devices[2].nets[..3], ["d", "d", "d"]);
+    assert_eq!(odd.devices(&kit).unwrap()[2].nets[..3], ["d", "d", "d"]);
     let short = Mos { l: 300, ..mos };
     assert!(short.layout(&kit).is_err());
 }
@@ -143,12 +142,12 @@ fn a_size_off_the_grid_or_below_the_minimum_is_refused_by_field() {
         (Mos { l: 400, ..mos.clone() }, "L = 400 nm is below the kit minimum of 450 nm"),
     ];
     for (cell, expected) in cases {
-        for error in [cell.netlist(&kit).map(|_| ()).unwrap_err(), cell.layout(&kit).map(|_| ()).unwrap_err()] {
+        for error in [cell.devices(&kit).map(|_| ()).unwrap_err(), cell.layout(&kit).map(|_| ()).unwrap_err()] {
             assert!(error.to_string().contains(expected), "'{expected}' not in '{error}'");
         }
     }
     let narrow = pair(Polarity::P, 400, 4);
-    assert!(narrow.netlist(&kit).unwrap_err().to_string().contains("(Act_a)"));
+    assert!(narrow.devices(&kit).unwrap_err().to_string().contains("(Act_a)"));
 }
 
 fn drawn_pair(polarity: Polarity) -> Pair {
@@ -163,7 +162,7 @@ fn drawn_mos(polarity: Polarity) -> Mos {
 }
 
 fn metal3_pins(layout: &Layout, name: &str) -> Vec<Rect> {
-    layout.pins.iter().filter(|pin| pin.name == name && pin.metal == "Metal3.drawing").map(|pin| pin.rect).collect()
+    layout.pins.iter().filter(|pin| pin.name == name && pin.metal == Metal::Metal3).map(|pin| pin.rect).collect()
 }
 
 fn riser(layout: &Layout, name: &str) -> Rect {
@@ -174,7 +173,7 @@ fn riser(layout: &Layout, name: &str) -> Rect {
 
 /// The cell outline; a cell drawn without one is judged by its bounding box.
 fn outline(layout: &Layout) -> Rect {
-    layout.on("prBoundary.drawing").next().copied().or(layout.bbox()).unwrap()
+    layout.on(Layer::PrBoundary).next().copied().or(layout.bbox()).unwrap()
 }
 
 #[test]
@@ -241,10 +240,9 @@ fn pair_lef_repeats_no_pin_as_an_obstruction() {
         LefGeometry::Shape(LefShape::Rect(a, b)) => (a.x, a.y, b.x, b.y),
         other => panic!("unexpected LEF geometry {other:?}"),
     };
-    for (polarity, body) in [(Polarity::N, ("vss", true)), (Polarity::P, ("vdd", false))] {
-        let mut layout = drawn_pair(polarity).layout(&kit).unwrap();
-        layout.normalise();
-        let library = praxsize::views::lef::library("pair", &layout, &[body]).unwrap();
+    for polarity in [Polarity::N, Polarity::P] {
+        let cell = Cell::leaf(&kit, &drawn_pair(polarity)).unwrap();
+        let library = praxsize::views::lef::library(&cell).unwrap();
         let cell = &library.macros[0];
         let mut pins = Vec::new();
         for pin in &cell.pins {
@@ -292,39 +290,46 @@ fn ring_cells_abut_in_every_pairing() {
         ("mos_n", drawn_mos(Polarity::N).layout(&kit).unwrap()),
         ("mos_p", drawn_mos(Polarity::P).layout(&kit).unwrap()),
     ];
-    let layers = |layout: &Layout, name: &str| -> Vec<Rect> {
-        let nwell: Vec<Rect> = layout.on("NWell.drawing").copied().collect();
-        let psd: Vec<Rect> = layout.on("pSD.drawing").copied().collect();
+    // a layer, or the ties of one kind: ptap is Activ in pSD outside the well, ntap Activ in the well
+    #[derive(Debug, Clone, Copy)]
+    enum Of {
+        Layer(Layer),
+        Ptap,
+        Ntap,
+    }
+    let layers = |layout: &Layout, of: Of| -> Vec<Rect> {
+        let nwell: Vec<Rect> = layout.on(Layer::NWell).copied().collect();
+        let psd: Vec<Rect> = layout.on(Layer::PSd).copied().collect();
         let in_well = |r: &Rect| least_gap(&[*r], &nwell) == Some(0);
         let in_implant = |r: &Rect| psd.iter().any(|p| p.x0 <= r.x0 && p.y0 <= r.y0 && r.x1 <= p.x1 && r.y1 <= p.y1);
-        let activ = layout.on("Activ.drawing").copied();
-        match name {
-            "ptap" => activ.filter(|r| in_implant(r) && !in_well(r)).collect(),
-            "ntap" => activ.filter(|r| in_well(r) && !in_implant(r)).collect(),
-            layer => layout.on(layer).copied().collect(),
+        let activ = layout.on(Layer::Activ).copied();
+        match of {
+            Of::Ptap => activ.filter(|r| in_implant(r) && !in_well(r)).collect(),
+            Of::Ntap => activ.filter(|r| in_well(r) && !in_implant(r)).collect(),
+            Of::Layer(layer) => layout.on(layer).copied().collect(),
         }
     };
     let rules = [
-        ("NW_b", "NWell.drawing", "NWell.drawing"),
-        ("NW_f", "NWell.drawing", "ptap"),
-        ("pSD_b", "pSD.drawing", "pSD.drawing"),
-        ("pSD_d1", "pSD.drawing", "ntap"),
-        ("Act_b", "Activ.drawing", "Activ.drawing"),
-        ("M1_b", "Metal1.drawing", "Metal1.drawing"),
+        ("NW_b", Of::Layer(Layer::NWell), Of::Layer(Layer::NWell)),
+        ("NW_f", Of::Layer(Layer::NWell), Of::Ptap),
+        ("pSD_b", Of::Layer(Layer::PSd), Of::Layer(Layer::PSd)),
+        ("pSD_d1", Of::Layer(Layer::PSd), Of::Ntap),
+        ("Act_b", Of::Layer(Layer::Activ), Of::Layer(Layer::Activ)),
+        ("M1_b", Of::Layer(Layer::Metal1), Of::Layer(Layer::Metal1)),
     ];
     for (first_name, first) in &cells {
         for (second_name, second) in &cells {
             let (a, b) = (outline(first), outline(second));
             for (side, dx, dy) in [("east", a.x1 - b.x0, a.y0 - b.y0), ("north", a.x0 - b.x0, a.y1 - b.y0)] {
                 let mut moved = Layout::default();
-                moved.place(second, dx, dy);
+                moved.absorb(second, &Transform::translate(dx, dy));
                 for (rule, one, other) in rules {
                     let space = kit.nm(rule).unwrap();
                     for (x, y) in [(one, other), (other, one)] {
                         if let Some(gap) = least_gap(&layers(first, x), &layers(&moved, y)) {
                             assert!(
                                 gap >= space * space,
-                                "{second_name} {side} of {first_name}: {x} to {y} is {:.0} nm, {rule} asks {space} nm",
+                                "{second_name} {side} of {first_name}: {x:?} to {y:?} is {:.0} nm, {rule} asks {space} nm",
                                 (gap as f64).sqrt()
                             );
                         }

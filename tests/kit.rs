@@ -2,6 +2,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use praxsize::cells::{Mos, Pair, Polarity};
+use praxsize::kit::layers::{Layer, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::CellViews;
 
@@ -16,12 +17,13 @@ fn cases() -> PathBuf {
 #[test]
 fn opens_the_kit_and_reads_layers_and_rules() {
     let kit = Kit::open_at(&pdk_root(), KIT_NAME).unwrap();
-    assert_eq!(kit.layer("Activ.drawing").unwrap(), (1, 0));
-    assert_eq!(kit.layer("Metal1.text").unwrap(), (8, 25));
-    assert_eq!(kit.layer("TopMetal1.pin").unwrap(), (126, 2));
+    assert_eq!(kit.layer(Layer::Activ, Purpose::Drawing).unwrap(), (1, 0));
+    assert_eq!(kit.layer(Layer::Metal1, Purpose::Text).unwrap(), (8, 25));
+    assert_eq!(kit.layer(Layer::TopMetal1, Purpose::Pin).unwrap(), (126, 2));
     assert_eq!(kit.nm("M1_b").unwrap(), 180);
     assert_eq!(kit.grid(), 5);
-    assert!(kit.layer("NoSuchLayer.drawing").is_err());
+    // a layer with no pin purpose in the table
+    assert!(kit.layer(Layer::Cont, Purpose::Pin).is_err());
     let error = kit.nm("No_such_rule").unwrap_err().to_string();
     assert!(error.contains("sg13g2_tech_default.json"), "{error}");
 }
@@ -206,8 +208,8 @@ fn snapshot(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
 
 fn two_devices(first_w_um: f64) -> String {
     format!(
-        "[[mos]]\nname = \"first\"\npolarity = \"n\"\nw_um = {first_w_um:.1}\nl_um = 0.5\nfingers = 2\n\n\
-         [[mos]]\nname = \"second\"\npolarity = \"p\"\nw_um = 4.0\nl_um = 0.5\nfingers = 2\n"
+        "[[cell]]\nkind = \"mos\"\nname = \"first\"\npolarity = \"n\"\nw_um = {first_w_um:.1}\nl_um = 0.5\nfingers = 2\n\n\
+         [[cell]]\nkind = \"mos\"\nname = \"second\"\npolarity = \"p\"\nw_um = 4.0\nl_um = 0.5\nfingers = 2\n"
     )
 }
 

@@ -2,8 +2,10 @@
 
 use anyhow::{bail, Result};
 
+use crate::kit::layers::{Cut, Layer, Metal};
 use crate::kit::Kit;
-use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
+use crate::route::{landing, via_stack, CutArray};
+use crate::views::{microns, CellViews, Device, Layout, Nm, Pin, Port, Rect};
 
 #[derive(Debug, Clone)]
 pub struct CapArray {
@@ -28,7 +30,7 @@ pub enum Slot {
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Wire {
     pub net: String,
-    pub layer: &'static str,
+    pub layer: Layer,
     pub rect: Rect,
 }
 
@@ -131,9 +133,6 @@ impl CapArray {
         })
     }
 
-    pub fn ports(&self) -> Result<Vec<String>> {
-        Ok(vec![self.top(Slot::A)?, self.bottom(Slot::A)?, self.top(Slot::B)?, self.bottom(Slot::B)?, "vss".to_string()])
-    }
 
     pub fn placement(&self) -> Result<Placement> {
         let (a, b) = match self.units[..] {
@@ -220,12 +219,16 @@ impl CapArray {
     }
 
     /// The drawn shapes, and the shapes among them that are pins.
-    fn draw(&self, kit: &Kit) -> Result<(Vec<Wire>, Vec<Wire>)> {
+    fn draw(&self, kit: &Kit) -> Result<(Vec<Wire>, Vec<Pin>)> {
         let placement = self.placement()?;
         let g = Geometry::new(kit, self.unit)?;
+        let vmims = CutArray::new(kit, Cut::Vmim)?;
+        let top_via2 = CutArray::new(kit, Cut::TopVia2)?;
+        let via4s = CutArray::new(kit, Cut::Via4)?.spaced(g.via_space)?;
+        let via3s = CutArray::new(kit, Cut::Via3)?.spaced(g.via_space)?;
         let mut wires = Vec::new();
         let mut pins = Vec::new();
-        let mut add = |net: &str, layer: &'static str, rect: Rect| wires.push(Wire { net: net.to_string(), layer, rect });
+        let mut add = |net: &str, layer: Layer, rect: Rect| wires.push(Wire { net: net.to_string(), layer, rect });
         let columns = placement.columns();
         let rows = placement.rows();
         let last = columns - 1;
@@ -239,15 +242,15 @@ impl CapArray {
                 let slot = placement.at(column, row);
                 let (top_plate, bottom_plate) = (self.top(slot)?, self.bottom(slot)?);
                 let mim = g.mim(column, row);
-                add(&top_plate, "MIM.drawing", mim);
-                add(&bottom_plate, "Metal5.drawing", mim.grow(g.plate));
+                add(&top_plate, Layer::Mim, mim);
+                add(&bottom_plate, Layer::Metal5, mim.grow(g.plate));
                 let pad = mim.grow(-g.pad_inset);
-                add(&top_plate, "TopMetal1.drawing", pad);
-                for via in via_array("Vmim.drawing", pad.grow(-g.vmim_enclosure), g.vmim, g.vmim_space, g.grid)? {
-                    add(&top_plate, "Vmim.drawing", via);
+                add(&top_plate, Layer::TopMetal1, pad);
+                for via in vmims.fill_some(pad.grow(-g.vmim_enclosure))? {
+                    add(&top_plate, Layer::Vmim, via);
                 }
                 let (cx, cy) = g.centre(column, row);
-                add(&top_plate, "TopVia2.drawing", g.square(cx, cy, g.top_via2));
+                add(&top_plate, Layer::TopVia2, top_via2.one(cx, cy));
             }
         }
 
@@ -256,19 +259,19 @@ impl CapArray {
         let plates = g.mim(0, 0).union(&g.mim(last, top)).grow(g.plate);
         let inner = plates.grow(g.shield_space);
         let outer = plates.grow(g.shield_space + g.band);
-        add(vss, "Metal5.drawing", Rect::new(outer.x0, outer.y0, outer.x1, inner.y0));
-        add(vss, "Metal5.drawing", Rect::new(outer.x0, inner.y1, outer.x1, outer.y1));
+        add(vss, Layer::Metal5, Rect::new(outer.x0, outer.y0, outer.x1, inner.y0));
+        add(vss, Layer::Metal5, Rect::new(outer.x0, inner.y1, outer.x1, outer.y1));
         for band in [Rect::new(outer.x0, inner.y0, inner.x0, inner.y1), Rect::new(inner.x1, inner.y0, outer.x1, inner.y1)] {
-            add(vss, "Metal5.drawing", band);
-            pins.push(Wire { net: vss.to_string(), layer: "Metal5.drawing", rect: band });
+            add(vss, Layer::Metal5, band);
+            pins.push(Pin { name: vss.to_string(), metal: Metal::Metal5, rect: band });
         }
         for gap in 0..last {
             let x0 = g.gap(gap).0 + g.shield_space;
-            add(vss, "Metal5.drawing", Rect::new(x0, inner.y0, x0 + g.shield, inner.y1));
+            add(vss, Layer::Metal5, Rect::new(x0, inner.y0, x0 + g.shield, inner.y1));
         }
         for gap in 0..top {
             let y0 = g.gap(gap).0 + g.shield_space;
-            add(vss, "Metal5.drawing", Rect::new(inner.x0, y0, inner.x1, y0 + g.shield));
+            add(vss, Layer::Metal5, Rect::new(inner.x0, y0, inner.x1, y0 + g.shield));
         }
 
         // dummy top plates of the ring rows drop onto the frame through TopMetal1 stacks beyond the array
@@ -277,17 +280,16 @@ impl CapArray {
         for column in 0..columns {
             let (cx, _) = g.centre(column, 0);
             for (row, cy) in [(0, south), (top, north)] {
-                let landing = g.square(cx, cy, g.landing);
-                add(vss, "TopMetal1.drawing", landing);
-                add(vss, "TopVia1.drawing", g.square(cx, cy, g.top_via1));
-                add(vss, "TopVia2.drawing", g.square(cx, cy, g.top_via2));
+                for shape in via_stack(kit, Metal::Metal5, Metal::TopMetal2, cx, cy)? {
+                    add(vss, shape.layer, shape.rect);
+                }
                 let plate = g.mim(column, row).grow(g.plate);
-                let reach = g.square(cx, cy, g.top_via2).grow(g.cover);
+                let reach = top_via2.one(cx, cy).grow(g.cover);
                 let (y0, y1) = if row == 0 { (reach.y0, plate.y0) } else { (plate.y1, reach.y1) };
-                add(vss, "TopMetal2.drawing", Rect::new(cx - g.strap / 2, y0, cx - g.strap / 2 + g.strap, y1));
+                add(vss, Layer::TopMetal2, Rect::new(cx - g.strap / 2, y0, cx - g.strap / 2 + g.strap, y1));
             }
         }
-        let stack_reach = g.square(0, south, g.top_via2).grow(g.cover).y0;
+        let stack_reach = top_via2.one(0, south).grow(g.cover).y0;
 
         // every unit carries the same TopMetal2 strap over its plate, joined to a like neighbour across the gap
         for column in 0..columns {
@@ -295,10 +297,10 @@ impl CapArray {
             let (x0, x1) = (cx - g.strap / 2, cx - g.strap / 2 + g.strap);
             for row in 0..rows {
                 let plate = g.mim(column, row).grow(g.plate);
-                add(&top_net(column, row)?, "TopMetal2.drawing", Rect::new(x0, plate.y0, x1, plate.y1));
+                add(&top_net(column, row)?, Layer::TopMetal2, Rect::new(x0, plate.y0, x1, plate.y1));
                 if row < top && top_net(column, row)? == top_net(column, row + 1)? {
                     let (y0, y1) = g.gap(row);
-                    add(&top_net(column, row)?, "TopMetal2.drawing", Rect::new(x0, y0, x1, y1));
+                    add(&top_net(column, row)?, Layer::TopMetal2, Rect::new(x0, y0, x1, y1));
                 }
             }
         }
@@ -317,9 +319,9 @@ impl CapArray {
                 Slot::A => (a_bar_y0, north_edge),
             };
             let line = Rect::new(x0, y0, x1, y1);
-            add(&self.top(slot)?, "TopMetal2.drawing", line);
+            add(&self.top(slot)?, Layer::TopMetal2, line);
             if slot != Slot::Dummy {
-                pins.push(Wire { net: self.top(slot)?, layer: "TopMetal2.drawing", rect: line });
+                pins.push(Pin { name: self.top(slot)?, metal: Metal::TopMetal2, rect: line });
             }
             if slot == Slot::A {
                 a_lines.push(line);
@@ -339,14 +341,14 @@ impl CapArray {
                     } else {
                         Rect::new(x0, y0, cx - g.strap / 2 + g.strap, y1)
                     };
-                    add(&self.top(slot)?, "TopMetal2.drawing", jumper);
+                    add(&self.top(slot)?, Layer::TopMetal2, jumper);
                 }
             }
         }
         let (Some(first), Some(end)) = (a_lines.first(), a_lines.last()) else {
             bail!("{}: no exit line for A", self.name);
         };
-        add(&self.top(Slot::A)?, "TopMetal2.drawing", Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1));
+        add(&self.top(Slot::A)?, Layer::TopMetal2, Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1));
 
         // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column
         let centre = placement.centre();
@@ -356,8 +358,8 @@ impl CapArray {
                 let slot = placement.at(column, row);
                 let (x0, x1) = g.track(column, slot != Slot::Dummy);
                 let mim = g.mim(column, row);
-                for via in via_array("Via4.drawing", Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap), g.via, g.via_space, g.grid)? {
-                    add(&self.bottom(slot)?, "Via4.drawing", via);
+                for via in via4s.fill_some(Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap))? {
+                    add(&self.bottom(slot)?, Layer::Via4, via);
                 }
             }
         }
@@ -373,27 +375,27 @@ impl CapArray {
                 let net = self.bottom(slot)?;
                 if slot == Slot::Dummy {
                     // down to the south edge, so a dummy track also runs between the exit stubs
-                    add(&net, "Metal4.drawing", Rect::new(x0, south_edge, x1, plates.y1));
+                    add(&net, Layer::Metal4, Rect::new(x0, south_edge, x1, plates.y1));
                 } else {
                     // the stub below the frame is the exit; the rest runs under the units
                     let exit = Rect::new(x0, south_edge, x1, band.y0);
-                    add(&net, "Metal4.drawing", exit);
-                    add(&net, "Metal4.drawing", Rect::new(x0, band.y0, x1, plates.y1));
+                    add(&net, Layer::Metal4, exit);
+                    add(&net, Layer::Metal4, Rect::new(x0, band.y0, x1, plates.y1));
                     if slot == Slot::B {
-                        pins.push(Wire { net: net.clone(), layer: "Metal4.drawing", rect: exit });
+                        pins.push(Pin { name: net.clone(), metal: Metal::Metal4, rect: exit });
                     }
                 }
                 match slot {
                     Slot::Dummy => {
                         let landing = Rect::new(x0, band.y0, x1, band.y1).grow(-g.endcap);
-                        for via in via_array("Via4.drawing", landing, g.via, g.via_space, g.grid)? {
-                            add(vss, "Via4.drawing", via);
+                        for via in via4s.fill_some(landing)? {
+                            add(vss, Layer::Via4, via);
                         }
                     }
                     Slot::A => {
                         let landing = Rect::new(x0, south_edge, x1, a_bar_y0);
-                        for via in via_array("Via3.drawing", landing.grow(-g.endcap), g.via, g.via_space, g.grid)? {
-                            add(&net, "Via3.drawing", via);
+                        for via in via3s.fill_some(landing.grow(-g.endcap))? {
+                            add(&net, Layer::Via3, via);
                         }
                         a_bar = Some(a_bar.map_or(landing, |bar| bar.union(&landing)));
                     }
@@ -404,31 +406,26 @@ impl CapArray {
         let Some(a_bar) = a_bar else {
             bail!("{}: no A column", self.name);
         };
-        add(&self.bottom(Slot::A)?, "Metal3.drawing", a_bar);
-        pins.push(Wire { net: self.bottom(Slot::A)?, layer: "Metal3.drawing", rect: a_bar });
+        add(&self.bottom(Slot::A)?, Layer::Metal3, a_bar);
+        pins.push(Pin { name: self.bottom(Slot::A)?, metal: Metal::Metal3, rect: a_bar });
         Ok((wires, pins))
     }
 }
 
 /// Rule values and the sizes built on them, in nm.
-struct Geometry {
-    grid: Nm,
+struct Geometry<'k> {
+    kit: &'k Kit,
     unit: Nm,
     pitch: Nm,
     plate: Nm,
     pad_inset: Nm,
-    vmim: Nm,
-    vmim_space: Nm,
     vmim_enclosure: Nm,
-    top_via1: Nm,
     landing: Nm,
     landing_space: Nm,
     landing_to_mim: Nm,
-    top_via2: Nm,
     cover: Nm,
     strap: Nm,
     strap_space: Nm,
-    via: Nm,
     via_space: Nm,
     endcap: Nm,
     shield: Nm,
@@ -437,8 +434,8 @@ struct Geometry {
     track: Nm,
 }
 
-impl Geometry {
-    fn new(kit: &Kit, unit: Nm) -> Result<Geometry> {
+impl<'k> Geometry<'k> {
+    fn new(kit: &'k Kit, unit: Nm) -> Result<Geometry<'k>> {
         let grid = kit.grid();
         if unit % grid != 0 {
             bail!("unit side {unit} nm is off the {grid} nm grid");
@@ -464,13 +461,13 @@ impl Geometry {
             .max(2 * (strap + strap_space))
             .max(unit - 2 * pad_inset + landing_space);
 
-        let top_via1 = kit.nm("TV1_a")?;
-        let top_via1_plate = kit.nm("TV1_c")?;
-        let vmim_enclosure = kit.nm("TV1_d")?;
-        let top_via2 = kit.nm("TV2_a")?;
-        let top_via2_pad = kit.nm("TV2_c")?;
-        let cover = kit.snap_up((strap - top_via2 + 1) / 2).max(kit.nm("TV2_d")?);
-        let landing = kit.nm("TM1_a")?.max(top_via2 + 2 * top_via2_pad).max(top_via1 + 2 * vmim_enclosure);
+        let top_via1 = CutArray::new(kit, Cut::TopVia1)?;
+        let top_via1_plate = top_via1.enclosure(true)?;
+        let vmim_enclosure = CutArray::new(kit, Cut::Vmim)?.enclosure(false)?;
+        let top_via2 = CutArray::new(kit, Cut::TopVia2)?;
+        let cover = kit.snap_up((strap - top_via2.size + 1) / 2).max(top_via2.enclosure(false)?);
+        // the TopMetal1 landing of a ring stack, from Metal5 up to TopMetal2
+        let landing = landing(kit, Metal::TopMetal1, Some(Cut::TopVia1), Some(Cut::TopVia2))?;
 
         // Via3 and Via4 keep the large-array space everywhere, and a Metal4 track holds two of them across
         let via = kit.nm("Vn_a")?;
@@ -479,23 +476,18 @@ impl Geometry {
         let track = kit.snap_up(2 * via + via_space + 2 * endcap).max(kit.nm("Mn_a")?);
 
         let mut g = Geometry {
-            grid,
+            kit,
             unit,
             pitch: kit.snap_up(pitch),
             plate,
             pad_inset,
-            vmim: top_via1,
-            vmim_space: kit.nm("TV1_b")?,
             vmim_enclosure,
-            top_via1,
             landing,
             landing_space,
             landing_to_mim: kit.nm("Mim_e")?,
-            top_via2,
             cover,
             strap,
             strap_space,
-            via,
             via_space,
             endcap,
             shield,
@@ -503,13 +495,13 @@ impl Geometry {
             band: 0,
             track,
         };
-        if unit - 2 * pad_inset < top_via2 + 2 * top_via2_pad {
+        if unit - 2 * pad_inset < top_via2.enclosed(true)? {
             bail!("a {unit} nm unit cannot hold a TopVia2 on its TopMetal1 pad");
         }
 
         // the frame reaches out under the TopVia1 of the ring stacks
         let stack = g.stack_centre_below();
-        let reach = -(stack - top_via1 / 2 - top_via1_plate);
+        let reach = -(stack - top_via1.size / 2 - top_via1_plate);
         let (x0, x1) = g.gap(0);
         g.shield_space = g.snap((x1 - x0 - shield) / 2);
         if g.shield_space < metal_space {
@@ -520,12 +512,7 @@ impl Geometry {
     }
 
     fn snap(&self, value: Nm) -> Nm {
-        value - value.rem_euclid(self.grid)
-    }
-
-    fn square(&self, cx: Nm, cy: Nm, side: Nm) -> Rect {
-        let (x0, y0) = (self.snap(cx - side / 2), self.snap(cy - side / 2));
-        Rect::new(x0, y0, x0 + side, y0 + side)
+        self.kit.snap_down(value)
     }
 
     fn origin(&self, column: usize, row: usize) -> (Nm, Nm) {
@@ -575,36 +562,18 @@ impl Geometry {
     }
 }
 
-/// A centred array of square vias filling `region`; fails if not even one fits.
-fn via_array(layer: &'static str, region: Rect, size: Nm, space: Nm, grid: Nm) -> Result<Vec<Rect>> {
-    let count = |length: Nm| ((length + space) / (size + space)).max(0);
-    let (across, along) = (count(region.width()), count(region.height()));
-    if across < 1 || along < 1 {
-        bail!("{layer}: no via fits in {region:?}");
-    }
-    let start = |origin: Nm, length: Nm, n: Nm| {
-        let first = origin + (length - n * (size + space) + space) / 2;
-        first - first.rem_euclid(grid)
-    };
-    let x0 = start(region.x0, region.width(), across);
-    let y0 = start(region.y0, region.height(), along);
-    let mut vias = Vec::new();
-    for i in 0..across {
-        for j in 0..along {
-            let x = x0 + i * (size + space);
-            let y = y0 + j * (size + space);
-            vias.push(Rect::new(x, y, x + size, y + size));
-        }
-    }
-    Ok(vias)
-}
-
 impl CellViews for CapArray {
     fn cell_name(&self) -> String {
         self.name.clone()
     }
 
-    fn netlist(&self, kit: &Kit) -> Result<Netlist> {
+    /// Both plates of both capacitors pass signals either way; vss holds the dummies and the shield.
+    fn ports(&self) -> Result<Vec<Port>> {
+        let plates = [self.top(Slot::A)?, self.bottom(Slot::A)?, self.top(Slot::B)?, self.bottom(Slot::B)?];
+        Ok(plates.iter().map(|plate| Port::inout(plate)).chain([Port::ground("vss")]).collect())
+    }
+
+    fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         let units = self.units(kit)?;
         let size = vec![
             ("w".to_string(), microns(self.unit)),
@@ -627,7 +596,7 @@ impl CellViews for CapArray {
                 params: size.clone(),
             });
         }
-        Ok(Netlist { name: self.name.clone(), ports: self.ports()?, devices })
+        Ok(devices)
     }
 
     /// Top plates leave at the north edge, toward the amplifier's input, on TopMetal2; bottom plates leave at
@@ -641,17 +610,12 @@ impl CellViews for CapArray {
         let Some(outline) = layout.bbox() else {
             bail!("{}: nothing drawn", self.name);
         };
-        for pin in &pins {
+        for pin in pins {
             let r = pin.rect;
             if r.x0 != outline.x0 && r.y0 != outline.y0 && r.x1 != outline.x1 && r.y1 != outline.y1 {
-                bail!("{}: pin {} at {r:?} does not reach the cell edge", self.name, pin.net);
+                bail!("{}: pin {} at {r:?} does not reach the cell edge", self.name, pin.name);
             }
-            layout.pin(&pin.net, pin.layer, r);
-        }
-        for port in self.ports()? {
-            if !layout.pins.iter().any(|pin| pin.name == port) {
-                bail!("{}: port {port} has no pin", self.name);
-            }
+            layout.pins.push(pin);
         }
         Ok(layout)
     }
@@ -660,6 +624,7 @@ impl CellViews for CapArray {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::views::Cell;
 
     fn kit() -> Kit {
         Kit::open("ihp-sg13g2").expect("the kit opens under $PDK_ROOT")
@@ -675,7 +640,7 @@ mod tests {
         let array = cap_int();
         let units = array.units(&kit).unwrap();
         let layout = array.layout(&kit).unwrap();
-        let mut drawn: Vec<Rect> = layout.on("MIM.drawing").copied().collect();
+        let mut drawn: Vec<Rect> = layout.on(Layer::Mim).copied().collect();
         let mut listed: Vec<Rect> = units.iter().map(|(_, rect)| *rect).collect();
         drawn.sort_by_key(|r| (r.x0, r.y0));
         listed.sort_by_key(|r| (r.x0, r.y0));
@@ -723,8 +688,8 @@ d d d d d d d
 
     #[test]
     fn netlist_has_signal_units_top_plate_first_and_dummies_on_vss() {
-        let netlist = cap_int().netlist(&kit()).unwrap();
-        assert_eq!(netlist.ports, ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]);
+        let netlist = Cell::leaf(&kit(), &cap_int()).unwrap();
+        assert_eq!(netlist.port_names(), ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]);
         let with = |nets: [&str; 2]| netlist.devices.iter().filter(|d| d.nets == nets).count();
         assert_eq!(with(["cint_top", "cint_bot"]), 16);
         assert_eq!(with(["cin_top", "cin_bot"]), 5);
@@ -750,7 +715,7 @@ d d d d d d d
             let array = CapArray::new("odd", units, &["cint", "cin"], 5800);
             assert!(array.placement().is_err(), "{units:?}");
             assert!(array.layout(&kit).is_err(), "{units:?}");
-            assert!(array.netlist(&kit).is_err(), "{units:?}");
+            assert!(array.devices(&kit).is_err(), "{units:?}");
         }
     }
 }

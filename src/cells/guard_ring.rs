@@ -2,8 +2,10 @@
 
 use anyhow::{bail, Result};
 
+use crate::kit::layers::{Cut, Layer, Metal};
 use crate::kit::Kit;
-use crate::views::{CellViews, Layout, Netlist, Nm, Rect};
+use crate::route::CutArray;
+use crate::views::{CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::polarity::Polarity;
 
@@ -64,42 +66,28 @@ impl GuardRing {
 
     pub fn draw(&self, kit: &Kit, layout: &mut Layout) -> Result<Rect> {
         let width = GuardRing::width(kit)?;
-        let contact = kit.nm("Cnt_a")?;
-        let space = kit.nm("Cnt_b")?;
+        let contacts = CutArray::new(kit, Cut::Cont)?;
+        let (contact, space) = (contacts.size, contacts.space);
         let enclosure = kit.nm("Cnt_c")?;
         if self.inner.width() < contact || self.inner.height() < contact {
             bail!("guard ring inner area {:?} is too small", self.inner);
         }
         let sides = self.sides(kit)?;
         for side in &sides {
-            layout.add("Activ.drawing", *side);
-            layout.add("Metal1.drawing", *side);
+            layout.add(Layer::Activ, *side);
+            layout.add(Layer::Metal1, *side);
         }
 
-        // contacts along each side, the corners held by the horizontal sides
-        let pitch = contact + space;
+        // contacts along each side, the corners held by the horizontal sides; the vertical sides keep
+        // a contact space from the corners' contacts
         for (index, side) in sides.iter().enumerate() {
-            let horizontal = index < 2;
-            let (start, length) = if horizontal {
-                (side.x0 + enclosure, side.width() - 2 * enclosure)
+            let region = if index < 2 {
+                Rect::new(side.x0 + enclosure, side.y0 + enclosure, side.x1 - enclosure, side.y0 + enclosure + contact)
             } else {
-                (side.y0 + space, side.height() - 2 * space)
+                Rect::new(side.x0 + enclosure, side.y0 + space, side.x0 + enclosure + contact, side.y1 - space)
             };
-            let count = (length + space) / pitch;
-            if count < 1 {
-                continue;
-            }
-            let used = count * pitch - space;
-            let offset = start + (length - used) / 2;
-            let offset = offset - offset.rem_euclid(kit.grid());
-            for k in 0..count {
-                let along = offset + k * pitch;
-                let rect = if horizontal {
-                    Rect::new(along, side.y0 + enclosure, along + contact, side.y0 + enclosure + contact)
-                } else {
-                    Rect::new(side.x0 + enclosure, along, side.x0 + enclosure + contact, along + contact)
-                };
-                layout.add("Cont.drawing", rect);
+            for cut in contacts.fill(region) {
+                layout.add(Layer::Cont, cut);
             }
         }
 
@@ -108,14 +96,14 @@ impl GuardRing {
             Polarity::N => {
                 let enclosure = kit.nm("pSD_c1")?;
                 for side in &sides {
-                    layout.add("pSD.drawing", side.grow(enclosure));
+                    layout.add(Layer::PSd, side.grow(enclosure));
                 }
             }
             Polarity::P => {
-                layout.add("NWell.drawing", outer.grow(kit.nm("NW_e")?));
+                layout.add(Layer::NWell, outer.grow(kit.nm("NW_e")?));
             }
         }
-        layout.pin(&self.net, "Metal1.drawing", sides[0]);
+        layout.pin(&self.net, Metal::Metal1, sides[0]);
         Ok(outer)
     }
 }
@@ -125,13 +113,21 @@ impl CellViews for GuardRing {
         format!("guard_ring_{}", if self.polarity == Polarity::N { "ptap" } else { "ntap" })
     }
 
-    fn netlist(&self, _kit: &Kit) -> Result<Netlist> {
-        Ok(Netlist { name: self.cell_name(), ports: vec![self.net.clone()], devices: Vec::new() })
+    /// The ring's supply: ground around n devices, power around p devices.
+    fn ports(&self) -> Result<Vec<Port>> {
+        Ok(vec![match self.polarity {
+            Polarity::N => Port::ground(&self.net),
+            Polarity::P => Port::power(&self.net),
+        }])
+    }
+
+    fn devices(&self, _kit: &Kit) -> Result<Vec<Device>> {
+        Ok(Vec::new())
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let mut layout = Layout::default();
-        layout.add("prBoundary.drawing", self.boundary(kit)?);
+        layout.add(Layer::PrBoundary, self.boundary(kit)?);
         self.draw(kit, &mut layout)?;
         Ok(layout)
     }

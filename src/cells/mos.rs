@@ -2,8 +2,10 @@
 
 use anyhow::{bail, Result};
 
+use crate::kit::layers::{Cut, Layer, Metal};
 use crate::kit::Kit;
-use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
+use crate::route::{Axis, CutArray, Tracks};
+use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
 use super::polarity::Polarity;
@@ -79,16 +81,15 @@ impl RowRules {
     }
 }
 
-/// One diffusion strip: `gates.len()` fingers between `gates.len() + 1` diffusions.
-/// Nets are indices into the caller's net list.
+/// One diffusion strip: `gates.len()` fingers between `gates.len() + 1` diffusions, each on a named net.
 #[derive(Debug, Clone)]
 pub struct FingerRow {
     pub finger_width: Nm,
     pub length: Nm,
-    pub gates: Vec<(usize, GateContact)>,
-    pub diffusions: Vec<usize>,
+    pub gates: Vec<(String, GateContact)>,
+    pub diffusions: Vec<String>,
     /// Metal2 track order from the bottom up; nets left out follow in the order they appear.
-    pub tracks: Vec<usize>,
+    pub tracks: Vec<String>,
 }
 
 /// What a drawn row offers to the cell that routes it.
@@ -103,12 +104,18 @@ pub struct DrawnRow {
     pub gates: Vec<Rect>,
 }
 
+/// Named nets from plain names.
+pub fn nets(names: &[&str]) -> Vec<String> {
+    names.iter().map(|name| name.to_string()).collect()
+}
+
 impl FingerRow {
-    pub fn draw(&self, rules: &RowRules, layout: &mut Layout) -> Result<DrawnRow> {
+    pub fn draw(&self, kit: &Kit, layout: &mut Layout) -> Result<DrawnRow> {
         if self.diffusions.len() != self.gates.len() + 1 {
             bail!("a row of {} gates needs {} diffusions", self.gates.len(), self.gates.len() + 1);
         }
-        let r = rules;
+        let r = &RowRules::from_kit(kit)?;
+        let contacts = CutArray::new(kit, Cut::Cont)?;
         if self.length < r.contact + 2 * r.poly_enclosure {
             bail!("gate length {} nm is too short to hold a gate contact", self.length);
         }
@@ -118,18 +125,9 @@ impl FingerRow {
         let total = 2 * end + fingers * self.length + (fingers - 1) * inner;
         let w = self.finger_width;
         let activ = Rect::new(0, 0, total, w);
-        layout.add("Activ.drawing", activ);
+        layout.add(Layer::Activ, activ);
 
         // source and drain contacts with their Metal1 columns
-        let pitch = r.contact + r.contact_space;
-        let span = w - 2 * r.activ_enclosure;
-        let count = (span + r.contact_space) / pitch;
-        if count < 1 {
-            bail!("finger width {w} nm cannot hold a contact");
-        }
-        let used = count * pitch - r.contact_space;
-        let first = r.activ_enclosure + (span - used) / 2;
-        let first = first - first.rem_euclid(5);
         let mut columns = Vec::new();
         for index in 0..self.diffusions.len() {
             let x0 = if index == 0 {
@@ -137,18 +135,22 @@ impl FingerRow {
             } else {
                 end + index as Nm * self.length + (index as Nm - 1) * inner + r.contact_to_gate
             };
-            for k in 0..count {
-                let y0 = first + k * pitch;
-                layout.add("Cont.drawing", Rect::new(x0, y0, x0 + r.contact, y0 + r.contact));
+            let cuts = contacts.fill(Rect::new(x0, r.activ_enclosure, x0 + r.contact, w - r.activ_enclosure));
+            let (Some(first), Some(last)) = (cuts.first(), cuts.last()) else {
+                bail!("finger width {w} nm cannot hold a contact");
+            };
+            let (y0, y1) = (first.y0, last.y1);
+            for cut in &cuts {
+                layout.add(Layer::Cont, *cut);
             }
             let cx = x0 + r.contact / 2;
             let column = Rect::new(
                 cx - r.column_width() / 2,
-                first - r.metal1_endcap,
+                y0 - r.metal1_endcap,
                 cx - r.column_width() / 2 + r.column_width(),
-                first + used + r.metal1_endcap,
+                y1 + r.metal1_endcap,
             );
-            layout.add("Metal1.drawing", column);
+            layout.add(Layer::Metal1, column);
             columns.push(column);
         }
 
@@ -164,17 +166,17 @@ impl FingerRow {
                 GateContact::Above => Rect::new(x0, -r.endcap, x1, w + head),
                 GateContact::Below => Rect::new(x0, -head, x1, w + r.endcap),
             };
-            layout.add("GatPoly.drawing", poly);
+            layout.add(Layer::GatPoly, poly);
             gates.push(poly);
             let cx = (x0 + x1) / 2;
             let cy = match side {
                 GateContact::Above => w + gap + r.contact / 2,
                 GateContact::Below => -gap - r.contact / 2,
             };
-            let contact = Rect::centred(cx, cy, r.contact, r.contact);
-            layout.add("Cont.drawing", contact);
+            let contact = contacts.one(cx, cy);
+            layout.add(Layer::Cont, contact);
             let pad = contact.grow_xy(r.metal1_endcap, 0);
-            layout.add("Metal1.drawing", pad);
+            layout.add(Layer::Metal1, pad);
             gate_pads.push(pad);
         }
         Ok(DrawnRow { activ, columns, gate_pads, gates })
@@ -184,11 +186,11 @@ impl FingerRow {
 /// Implants, well and thick-oxide marker around the devices of one polarity.
 pub fn device_layers(kit: &Kit, polarity: Polarity, activ: Rect, layout: &mut Layout) -> Result<Rect> {
     let oxide = activ.grow_xy(kit.nm("TGO_a")?, kit.nm("TGO_c")?);
-    layout.add("ThickGateOx.drawing", oxide);
+    layout.add(Layer::ThickGateOx, oxide);
     if polarity == Polarity::P {
         let gate_enclosure = kit.nm("pSD_i1")?;
         let implant = activ.grow_xy((gate_enclosure - RowRules::from_kit(kit)?.end_diffusion()).max(kit.nm("pSD_c")?), gate_enclosure);
-        layout.add("pSD.drawing", implant);
+        layout.add(Layer::PSd, implant);
         return Ok(oxide.union(&implant));
     }
     Ok(oxide)
@@ -246,7 +248,12 @@ impl CellViews for Mos {
         self.name.clone()
     }
 
-    fn netlist(&self, kit: &Kit) -> Result<Netlist> {
+    /// Drain out, gate in, source both ways, and the body supply.
+    fn ports(&self) -> Result<Vec<Port>> {
+        Ok(vec![Port::output("d"), Port::input("g"), Port::inout("s"), self.polarity.body_port()])
+    }
+
+    fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         self.check(kit)?;
         let body = self.polarity.body();
         let mut devices = vec![Device {
@@ -277,40 +284,44 @@ impl CellViews for Mos {
                 });
             }
         }
-        Ok(Netlist { name: self.name.clone(), ports: vec!["d".into(), "g".into(), "s".into(), body.into()], devices })
+        Ok(devices)
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let finger = self.check(kit)?;
-        let (source, drain, gate) = (0, 1, 2);
         let mut gates = Vec::new();
         let mut diffusions = Vec::new();
         if self.dummies {
-            gates.push((source, GateContact::Above));
-            diffusions.push(source);
+            gates.push(("s", GateContact::Above));
+            diffusions.push("s");
         }
-        diffusions.push(source);
+        diffusions.push("s");
         for index in 0..self.fingers {
-            gates.push((gate, GateContact::Above));
-            diffusions.push(if index % 2 == 0 { drain } else { source });
+            gates.push(("g", GateContact::Above));
+            diffusions.push(if index % 2 == 0 { "d" } else { "s" });
         }
         if self.dummies {
             let neighbour = *diffusions.last().unwrap();
             gates.push((neighbour, GateContact::Above));
             diffusions.push(neighbour);
         }
-        let row = FingerRow { finger_width: finger, length: self.l, gates, diffusions, tracks: Vec::new() };
-        let names = ["s", "d", "g"];
+        let row = FingerRow {
+            finger_width: finger,
+            length: self.l,
+            gates: gates.into_iter().map(|(net, side)| (net.to_string(), side)).collect(),
+            diffusions: nets(&diffusions),
+            tracks: Vec::new(),
+        };
         let mut layout = Layout::default();
         let routed = route_row(kit, &row, &mut layout)?;
         let activ = routed.drawn.activ;
 
         // the gate leaves at the south edge, source and drain at the north edge
-        let pitch = riser_pitch(kit)?;
+        let (left, right) = (riser_tracks(kit)?.at(activ.x0), riser_tracks(kit)?.at(activ.x1));
         let risers = [
-            Riser { net: gate, x: activ.x0 - 2 * pitch, edge: Edge::South },
-            Riser { net: source, x: activ.x0 - pitch, edge: Edge::North },
-            Riser { net: drain, x: activ.x1 + pitch, edge: Edge::North },
+            Riser::new("g", left.centre(-2), Edge::South),
+            Riser::new("s", left.centre(-1), Edge::North),
+            Riser::new("d", right.centre(1), Edge::North),
         ];
         let cores = draw_risers(kit, &[(routed, 0)], &risers, &mut layout)?;
         let extent = cores.iter().fold(layout.bbox().unwrap_or(activ), |extent, core| extent.union(core));
@@ -320,8 +331,8 @@ impl CellViews for Mos {
         let inner = region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?));
         let ring = GuardRing { polarity: self.polarity, inner, net: body.into() };
         let outline = ring.boundary(kit)?;
-        layout.add("prBoundary.drawing", outline);
-        finish_risers(&risers, &cores, outline, &names, &mut layout);
+        layout.add(Layer::PrBoundary, outline);
+        finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
         Ok(layout)
     }
@@ -331,8 +342,8 @@ impl CellViews for Mos {
 #[derive(Debug, Clone)]
 pub struct RoutedRow {
     pub drawn: DrawnRow,
-    pub buses: Vec<(usize, Rect)>,
-    pub straps: Vec<(usize, GateContact, Rect)>,
+    pub buses: Vec<(String, Rect)>,
+    pub straps: Vec<(String, GateContact, Rect)>,
 }
 
 /// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
@@ -340,34 +351,33 @@ pub struct RoutedRow {
 /// Pins are left to the caller, which brings the nets out on risers.
 pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<RoutedRow> {
     let r = RowRules::from_kit(kit)?;
-    let drawn = row.draw(&r, layout)?;
+    let drawn = row.draw(kit, layout)?;
     let last = row.diffusions.len() - 1;
+    let via1 = CutArray::new(kit, Cut::Via1)?;
 
     // Metal2 buses, one track per diffusion net, centred on the strip
-    let mut bus_nets: Vec<usize> = row.tracks.iter().copied().filter(|net| row.diffusions.contains(net)).collect();
+    let mut bus_nets: Vec<&String> = row.tracks.iter().filter(|net| row.diffusions.contains(net)).collect();
     for net in &row.diffusions {
-        if !bus_nets.contains(net) {
-            bus_nets.push(*net);
+        if !bus_nets.contains(&net) {
+            bus_nets.push(net);
         }
     }
-    let pitch = r.metal2_pitch();
     let column = &drawn.columns[0];
-    let needed = (bus_nets.len() as Nm - 1) * pitch + r.via1 + 2 * r.metal1_endcap;
+    let tracks = Tracks::new(kit, Metal::Metal2, Axis::Horizontal)?;
+    let needed = (bus_nets.len() as Nm - 1) * tracks.pitch + r.via1 + 2 * r.metal1_endcap;
     if needed > column.height() {
         bail!("finger width {} nm is too narrow for {} Metal2 tracks", row.finger_width, bus_nets.len());
     }
-    let middle = (column.y0 + column.y1) / 2;
-    let base = middle - (bus_nets.len() as Nm - 1) * pitch / 2;
-    let base = base - base.rem_euclid(kit.grid());
+    let tracks = tracks.centred(kit, column.centre().1, bus_nets.len());
     let mut buses = Vec::new();
     for (track, net) in bus_nets.iter().enumerate() {
-        let cy = base + track as Nm * pitch;
+        let cy = tracks.centre(track as i64);
         let mut x0 = Nm::MAX;
         let mut x1 = Nm::MIN;
         for (index, diffusion) in row.diffusions.iter().enumerate() {
-            if diffusion == net {
+            if diffusion == *net {
                 let (cx, _) = drawn.columns[index].centre();
-                layout.add("Via1.drawing", Rect::centred(cx, cy, r.via1, r.via1));
+                layout.add(Layer::Via1, via1.one(cx, cy));
                 x0 = x0.min(cx - r.via1 / 2 - r.metal2_endcap);
                 x1 = x1.max(cx + r.via1 / 2 + r.metal2_endcap);
             }
@@ -379,35 +389,38 @@ pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<Rout
             x0 -= grow;
             x1 += grow;
         }
-        let bus = Rect::new(x0, cy - r.metal2_width / 2, x1, cy - r.metal2_width / 2 + r.metal2_width);
-        layout.add("Metal2.drawing", bus);
-        buses.push((*net, bus));
+        let bus = tracks.line(track as i64, x0, x1);
+        layout.add(Layer::Metal2, bus);
+        buses.push((net.to_string(), bus));
     }
 
     // gate straps per net and side; dummies tie to their outer diffusion
-    let mut straps: Vec<(usize, GateContact, Rect)> = Vec::new();
+    let mut straps: Vec<(String, GateContact, Rect)> = Vec::new();
     for (index, (net, side)) in row.gates.iter().enumerate() {
         let pad = drawn.gate_pads[index];
         if row.diffusions.contains(net) {
             let outer = if index == 0 { 0 } else if index == row.gates.len() - 1 { last } else {
-                bail!("dummy gate {index} is not at an end of the row");
+                bail!("dummy gate {index} on {net} is not at an end of the row");
             };
+            if row.diffusions[outer] != *net {
+                bail!("dummy gate {index} on {net} sits beside a diffusion on {}", row.diffusions[outer]);
+            }
             let column = drawn.columns[outer];
             let (y0, y1) = match side {
                 GateContact::Above => (column.y0, pad.y1),
                 GateContact::Below => (pad.y0, column.y1),
             };
-            layout.add("Metal1.drawing", Rect::new(column.x0, y0, column.x1, y1));
-            layout.add("Metal1.drawing", pad.union(&Rect::new(column.x0, pad.y0, column.x1, pad.y1)));
+            layout.add(Layer::Metal1, Rect::new(column.x0, y0, column.x1, y1));
+            layout.add(Layer::Metal1, pad.union(&Rect::new(column.x0, pad.y0, column.x1, pad.y1)));
             continue;
         }
         match straps.iter_mut().find(|(n, s, _)| n == net && s == side) {
             Some((_, _, strap)) => *strap = strap.union(&pad),
-            None => straps.push((*net, *side, pad)),
+            None => straps.push((net.clone(), *side, pad)),
         }
     }
     for (_, _, strap) in &straps {
-        layout.add("Metal1.drawing", *strap);
+        layout.add(Layer::Metal1, *strap);
     }
     Ok(RoutedRow { drawn, buses, straps })
 }
@@ -420,17 +433,27 @@ pub enum Edge {
 }
 
 /// A vertical Metal3 line that gathers one net of the placed rows and becomes its pin.
-#[derive(Debug, Clone, Copy)]
+#[derive(Debug, Clone)]
 pub struct Riser {
-    pub net: usize,
+    pub net: String,
     /// Centre line.
     pub x: Nm,
     pub edge: Edge,
 }
 
-/// Centre-to-centre distance of neighbouring risers.
-pub fn riser_pitch(kit: &Kit) -> Result<Nm> {
-    Ok(kit.snap_up(kit.nm("Vn_a")? + 2 * kit.nm("Vn_c1")? + kit.nm("Mn_b")? + kit.nm("Mn_e")?))
+impl Riser {
+    pub fn new(net: &str, x: Nm, edge: Edge) -> Riser {
+        Riser { net: net.to_string(), x, edge }
+    }
+}
+
+/// Vertical Metal3 tracks for risers. Their pitch holds a Via2 landing (Vn.a and two Vn.c1) with the
+/// plain and the wide-line Metal2 space (Mn.b and Mn.e) to the next; the margin over the least pitch
+/// is the one the risers were first drawn with (748d35d).
+pub fn riser_tracks(kit: &Kit) -> Result<Tracks> {
+    let landing = CutArray::new(kit, Cut::Via2)?.enclosed(true)?;
+    let pitch = kit.snap_up(landing + kit.nm("Mn_b")? + kit.nm("Mn_e")?);
+    Tracks::new(kit, Metal::Metal3, Axis::Vertical)?.with_pitch(pitch)
 }
 
 /// Joins every bus and gate strap of the placed rows to the riser of its net: a bus runs on in
@@ -438,13 +461,14 @@ pub fn riser_pitch(kit: &Kit) -> Result<Nm> {
 /// each riser between its lowest and highest via; every riser gets the same span, so risers placed
 /// as mirror images keep equal length.
 pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout: &mut Layout) -> Result<Vec<Rect>> {
-    let via = kit.nm("Vn_a")?;
-    let via1 = kit.nm("V1_a")?;
-    let endcap = kit.nm("Vn_c1")?;
+    let via2 = CutArray::new(kit, Cut::Via2)?;
+    let via1 = CutArray::new(kit, Cut::Via1)?;
+    let (via, endcap) = (via2.size, kit.nm("Vn_c1")?);
+    let tracks = riser_tracks(kit)?;
     let width = kit.nm("Mn_a")?;
     let enclosure = kit.nm("V1_c")?;
     let cap = kit.nm("V1_c1")?;
-    let landing = kit.snap_up(via1 + 2 * cap);
+    let landing = kit.snap_up(via1.enclosed(true)?.max(via1.enclosed(false)?));
     let mut levels = Vec::new();
     for riser in risers {
         let x = riser.x;
@@ -452,10 +476,9 @@ pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout
         for (routed, offset) in rows {
             for (_, bus) in routed.buses.iter().filter(|(net, _)| *net == riser.net) {
                 let bus = bus.shift(0, *offset);
-                let (_, cy) = bus.centre();
-                let cy = cy - cy.rem_euclid(kit.grid());
-                layout.add("Metal2.drawing", Rect::new(bus.x0.min(x - via / 2 - endcap), bus.y0, bus.x1.max(x + via / 2 + endcap), bus.y1));
-                layout.add("Via2.drawing", Rect::centred(x, cy, via, via));
+                let cy = kit.snap_down(bus.centre().1);
+                layout.add(Layer::Metal2, Rect::new(bus.x0.min(x - via / 2 - endcap), bus.y0, bus.x1.max(x + via / 2 + endcap), bus.y1));
+                layout.add(Layer::Via2, via2.one(x, cy));
                 levels.push(cy);
                 found = true;
             }
@@ -465,15 +488,15 @@ pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout
                 let strap = strap.shift(0, *offset);
                 let xv = if x < strap.centre().0 { strap.x0 + landing / 2 } else { strap.x1 - landing / 2 };
                 let (y0, y1, cy) = match side {
-                    GateContact::Above => (strap.y0, strap.y0 + enclosure + via1 + cap, strap.y0 + enclosure + via1 / 2),
-                    GateContact::Below => (strap.y1 - enclosure - via1 - cap, strap.y1, strap.y1 - enclosure - via1 / 2),
+                    GateContact::Above => (strap.y0, strap.y0 + enclosure + via1.size + cap, strap.y0 + enclosure + via1.size / 2),
+                    GateContact::Below => (strap.y1 - enclosure - via1.size - cap, strap.y1, strap.y1 - enclosure - via1.size / 2),
                 };
-                let cy = cy - cy.rem_euclid(kit.grid());
-                layout.add("Metal1.drawing", Rect::new(xv - landing / 2, y0, xv + landing / 2, y1));
-                layout.add("Via1.drawing", Rect::centred(xv, cy, via1, via1));
-                let (x0, x1) = if x < xv { (x - via / 2 - endcap, xv + via1 / 2 + endcap) } else { (xv - via1 / 2 - endcap, x + via / 2 + endcap) };
-                layout.add("Metal2.drawing", Rect::new(x0, cy - width / 2, x1, cy - width / 2 + width));
-                layout.add("Via2.drawing", Rect::centred(x, cy, via, via));
+                let cy = kit.snap_down(cy);
+                layout.add(Layer::Metal1, Rect::new(xv - landing / 2, y0, xv + landing / 2, y1));
+                layout.add(Layer::Via1, via1.one(xv, cy));
+                let (x0, x1) = if x < xv { (x - via / 2 - endcap, xv + via1.size / 2 + endcap) } else { (xv - via1.size / 2 - endcap, x + via / 2 + endcap) };
+                layout.add(Layer::Metal2, Rect::new(x0, cy - width / 2, x1, cy - width / 2 + width));
+                layout.add(Layer::Via2, via2.one(x, cy));
                 levels.push(cy);
                 found = true;
             }
@@ -484,17 +507,17 @@ pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout
     }
     let low = levels.iter().min().copied().unwrap_or(0) - via / 2 - endcap;
     let high = levels.iter().max().copied().unwrap_or(0) + via / 2 + endcap;
-    Ok(risers.iter().map(|riser| Rect::new(riser.x - width / 2, low, riser.x - width / 2 + width, high)).collect())
+    Ok(risers.iter().map(|riser| tracks.at(riser.x).line(0, low, high)).collect())
 }
 
 /// Runs each riser from its span to its edge of the outline and makes it the pin of its net.
-pub fn finish_risers(risers: &[Riser], cores: &[Rect], outline: Rect, names: &[&str], layout: &mut Layout) {
+pub fn finish_risers(risers: &[Riser], cores: &[Rect], outline: Rect, layout: &mut Layout) {
     for (riser, core) in risers.iter().zip(cores) {
         let line = match riser.edge {
             Edge::North => Rect::new(core.x0, core.y0, core.x1, outline.y1),
             Edge::South => Rect::new(core.x0, outline.y0, core.x1, core.y1),
         };
-        layout.add("Metal3.drawing", line);
-        layout.pin(names[riser.net], "Metal3.drawing", line);
+        layout.add(Layer::Metal3, line);
+        layout.pin(&riser.net, Metal::Metal3, line);
     }
 }

@@ -5,13 +5,15 @@
 
 use anyhow::{bail, Result};
 
+use crate::geom::Transform;
+use crate::kit::layers::Layer;
 use crate::kit::Kit;
-use crate::views::{microns, CellViews, Device, Layout, Netlist, Nm, Rect};
+use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
 use super::mos::{
-    device_layers, draw_risers, finish_risers, finger_width, ring_clearance, riser_pitch, route_row, Edge, FingerRow, GateContact, Riser,
-    RowRules,
+    device_layers, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact,
+    Riser, RowRules,
 };
 use super::polarity::Polarity;
 
@@ -28,12 +30,11 @@ pub struct Pair {
     pub rows: u32,
 }
 
-pub const PORTS: [&str; 5] = ["ga", "gb", "da", "db", "s"];
-const GA: usize = 0;
-const GB: usize = 1;
-const DA: usize = 2;
-const DB: usize = 3;
-const S: usize = 4;
+const GA: &str = "ga";
+const GB: &str = "gb";
+const DA: &str = "da";
+const DB: &str = "db";
+const S: &str = "s";
 
 impl Pair {
     fn finger_width(&self, kit: &Kit) -> Result<Nm> {
@@ -58,24 +59,24 @@ impl Pair {
         (0..self.fingers / self.rows).map(|unit| if unit % 4 == 0 || unit % 4 == 3 { first } else { second }).collect()
     }
 
-    /// Gates and diffusions of one row, with nets indexed as in PORTS. Every row contacts its A gates
+    /// Gates and diffusions of one row, on the pair's named nets. Every row contacts its A gates
     /// from above and its B gates from below, so each gate net has one strap between the rows and one
     /// outside them. Dummies are contacted on the outer side of their row.
     pub fn row(&self, finger: Nm, row: u32) -> FingerRow {
         let dummy = if self.rows == 2 && row == 0 { GateContact::Below } else { GateContact::Above };
-        let mut gates = vec![(S, dummy)];
+        let mut gates = vec![(S.to_string(), dummy)];
         let mut diffusions = vec![S, S];
         for unit in self.units(row) {
             let (gate, drain, side) = if unit == 'A' { (GA, DA, GateContact::Above) } else { (GB, DB, GateContact::Below) };
-            gates.push((gate, side));
+            gates.push((gate.to_string(), side));
             diffusions.push(drain);
-            gates.push((gate, side));
+            gates.push((gate.to_string(), side));
             diffusions.push(S);
         }
-        gates.push((S, dummy));
+        gates.push((S.to_string(), dummy));
         diffusions.push(S);
         // the source track between the two drain tracks
-        FingerRow { finger_width: finger, length: self.l, gates, diffusions, tracks: vec![DA, S, DB] }
+        FingerRow { finger_width: finger, length: self.l, gates, diffusions: nets(&diffusions), tracks: nets(&[DA, S, DB]) }
     }
 
     /// Vertical offset of the second row. The lower row's A gate heads face the upper row's B gate
@@ -94,30 +95,28 @@ impl Pair {
     /// gate and its drain. Gates leave at the south edge toward the input stage, drains and source at
     /// the north edge toward the cascode.
     pub fn risers(&self, kit: &Kit, activ: Rect) -> Result<[Riser; 6]> {
-        let pitch = riser_pitch(kit)?;
-        let (left, right) = (activ.x0 - pitch, activ.x1 + pitch);
+        let (left, right) = (riser_tracks(kit)?.at(activ.x0), riser_tracks(kit)?.at(activ.x1));
         Ok([
-            Riser { net: GA, x: left - 2 * pitch, edge: Edge::South },
-            Riser { net: S, x: left - pitch, edge: Edge::North },
-            Riser { net: DA, x: left, edge: Edge::North },
-            Riser { net: DB, x: right, edge: Edge::North },
-            Riser { net: S, x: right + pitch, edge: Edge::North },
-            Riser { net: GB, x: right + 2 * pitch, edge: Edge::South },
+            Riser::new(GA, left.centre(-3), Edge::South),
+            Riser::new(S, left.centre(-2), Edge::North),
+            Riser::new(DA, left.centre(-1), Edge::North),
+            Riser::new(DB, right.centre(1), Edge::North),
+            Riser::new(S, right.centre(2), Edge::North),
+            Riser::new(GB, right.centre(3), Edge::South),
         ])
     }
 
     /// Channel of every gate finger as (net, rectangle), both rows placed.
-    pub fn channels(&self, kit: &Kit) -> Result<Vec<(usize, Rect)>> {
+    pub fn channels(&self, kit: &Kit) -> Result<Vec<(String, Rect)>> {
         let finger = self.finger_width(kit)?;
-        let r = RowRules::from_kit(kit)?;
         let mut found = Vec::new();
         for row in 0..self.rows {
             let offset = row as Nm * self.row_pitch(kit, finger)?;
             let fingers = self.row(finger, row);
-            let drawn = fingers.draw(&r, &mut Layout::default())?;
+            let drawn = fingers.draw(kit, &mut Layout::default())?;
             for ((net, _), poly) in fingers.gates.iter().zip(&drawn.gates) {
                 let channel = Rect::new(poly.x0, drawn.activ.y0, poly.x1, drawn.activ.y1);
-                found.push((*net, channel.shift(0, offset)));
+                found.push((net.clone(), channel.shift(0, offset)));
             }
         }
         Ok(found)
@@ -129,7 +128,12 @@ impl CellViews for Pair {
         self.name.clone()
     }
 
-    fn netlist(&self, kit: &Kit) -> Result<Netlist> {
+    /// Gates in, drains out, the shared source both ways, and the body supply.
+    fn ports(&self) -> Result<Vec<Port>> {
+        Ok(vec![Port::input(GA), Port::input(GB), Port::output(DA), Port::output(DB), Port::inout(S), self.polarity.body_port()])
+    }
+
+    fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         let finger = self.finger_width(kit)?;
         let body = self.polarity.body();
         let model = self.polarity.model();
@@ -145,12 +149,12 @@ impl CellViews for Pair {
             ],
         };
         let mut devices =
-            vec![device("XMA".into(), "da", "ga", "s", self.w, self.fingers), device("XMB".into(), "db", "gb", "s", self.w, self.fingers)];
+            vec![device("XMA".into(), DA, GA, S, self.w, self.fingers), device("XMB".into(), DB, GB, S, self.w, self.fingers)];
         for row in 0..self.rows {
-            devices.push(device(format!("XMDL{row}"), "s", "s", "s", finger, 1));
-            devices.push(device(format!("XMDR{row}"), "s", "s", "s", finger, 1));
+            devices.push(device(format!("XMDL{row}"), S, S, S, finger, 1));
+            devices.push(device(format!("XMDR{row}"), S, S, S, finger, 1));
         }
-        Ok(Netlist { name: self.name.clone(), ports: PORTS.iter().map(|p| p.to_string()).chain([body.to_string()]).collect(), devices })
+        Ok(devices)
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
@@ -161,7 +165,7 @@ impl CellViews for Pair {
             let mut part = Layout::default();
             let result = route_row(kit, &self.row(finger, row), &mut part)?;
             let offset = row as Nm * self.row_pitch(kit, finger)?;
-            layout.place(&part, 0, offset);
+            layout.absorb(&part, &Transform::translate(0, offset));
             routed.push((result, offset));
         }
         let activ = routed.iter().map(|(result, offset)| result.drawn.activ.shift(0, *offset)).reduce(|a, b| a.union(&b)).unwrap();
@@ -176,8 +180,8 @@ impl CellViews for Pair {
             net: self.polarity.body().to_string(),
         };
         let outline = ring.boundary(kit)?;
-        layout.add("prBoundary.drawing", outline);
-        finish_risers(&risers, &cores, outline, &PORTS, &mut layout);
+        layout.add(Layer::PrBoundary, outline);
+        finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
         Ok(layout)
     }

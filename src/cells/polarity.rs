@@ -1,11 +1,14 @@
 //! The two thick-oxide device types, shared by every cell that draws devices or ties.
 
 use anyhow::Result;
+use serde::Deserialize;
 
 use crate::kit::Kit;
-use crate::views::Nm;
+use crate::views::{Nm, Port};
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
+/// Read from a design file as "n" or "p".
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Deserialize)]
+#[serde(rename_all = "lowercase")]
 pub enum Polarity {
     N,
     P,
@@ -24,6 +27,14 @@ impl Polarity {
         match self {
             Polarity::N => "vss",
             Polarity::P => "vdd",
+        }
+    }
+
+    /// The body supply as a port: ground for n, power for p.
+    pub fn body_port(self) -> Port {
+        match self {
+            Polarity::N => Port::ground(self.body()),
+            Polarity::P => Port::power(self.body()),
         }
     }
 

@@ -1,9 +1,13 @@
 //! SG13G2 layer numbers and rule values, read from the kit at run time.
 
+pub mod layers;
+
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{anyhow, bail, Context, Result};
+
+use self::layers::{Layer, Metal, Purpose};
 
 pub const KIT_NAME: &str = "ihp-sg13g2";
 
@@ -11,6 +15,13 @@ const LAYER_PROPERTIES: &str = "libs.tech/klayout/tech/sg13g2.lyp";
 const STREAM_MAP: &str = "libs.tech/klayout/tech/sg13g2.map";
 const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
 const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
+
+/// Which way a value off the grid goes.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Round {
+    Down,
+    Up,
+}
 
 /// A GDS layer and datatype pair.
 pub type GdsLayer = (i16, i16);
@@ -52,6 +63,7 @@ impl Kit {
         }
         let layers = read_layer_properties(&root.join(LAYER_PROPERTIES))?;
         check_stream_map(&root.join(STREAM_MAP), &layers)?;
+        check_typed_layers(&root.join(LAYER_PROPERTIES), &layers)?;
         let rule_file = root.join(RULE_VALUES);
         let rules = read_rule_values(&rule_file)?;
         let mut kit = Kit { name: name.to_string(), root, layers, rules, rule_file, grid: 0 };
@@ -69,10 +81,11 @@ impl Kit {
         Ok(self)
     }
 
-    /// GDS numbers of a layer such as "Metal1.drawing".
-    pub fn layer(&self, name: &str) -> Result<GdsLayer> {
+    /// GDS numbers of a layer and purpose; the kit was checked at open to hold every one that is drawn.
+    pub fn layer(&self, layer: Layer, purpose: Purpose) -> Result<GdsLayer> {
+        let name = format!("{}.{}", layer.name(), purpose.name());
         self.layers
-            .get(name)
+            .get(&name)
             .copied()
             .ok_or_else(|| anyhow!("layer {name} is not in {}", self.root.join(LAYER_PROPERTIES).display()))
     }
@@ -105,9 +118,21 @@ impl Kit {
         self.grid
     }
 
-    pub fn snap_up(&self, nm: i64) -> i64 {
+    /// A length or coordinate on the kit's grid, rounded the given way. Every cell snaps through this.
+    pub fn snap(&self, nm: i64, round: Round) -> i64 {
         let grid = self.grid.max(1);
-        (nm + grid - 1).div_euclid(grid) * grid
+        match round {
+            Round::Down => nm.div_euclid(grid) * grid,
+            Round::Up => (nm + grid - 1).div_euclid(grid) * grid,
+        }
+    }
+
+    pub fn snap_up(&self, nm: i64) -> i64 {
+        self.snap(nm, Round::Up)
+    }
+
+    pub fn snap_down(&self, nm: i64) -> i64 {
+        self.snap(nm, Round::Down)
     }
 
     /// Copies the kit's .spiceinit into a folder where ngspice will run.
@@ -144,6 +169,19 @@ fn read_layer_properties(path: &Path) -> Result<HashMap<String, GdsLayer>> {
         bail!("{}: no layers found", path.display());
     }
     Ok(layers)
+}
+
+/// Every typed layer must be in the layer table as drawn, and every metal also as pin and label.
+fn check_typed_layers(path: &Path, layers: &HashMap<String, GdsLayer>) -> Result<()> {
+    let drawn = Layer::ALL.iter().map(|layer| (layer.name(), Purpose::Drawing));
+    let pins = Metal::ALL.iter().flat_map(|metal| [(metal.name(), Purpose::Pin), (metal.name(), Purpose::Text)]);
+    for (name, purpose) in drawn.chain(pins) {
+        let key = format!("{name}.{}", purpose.name());
+        if !layers.contains_key(&key) {
+            bail!("{}: layer {key} is missing", path.display());
+        }
+    }
+    Ok(())
 }
 
 fn tag<'a>(block: &'a str, name: &str) -> Option<&'a str> {

@@ -1,24 +1,27 @@
-//! GDS view through gds21: one flat structure per cell, pins as shapes and text on the metal.
+//! GDS view through gds21: a structure per cell, each child written once and placed by structure
+//! references, pins as shapes and text on their metal.
 
 use std::path::Path;
 
 use anyhow::{anyhow, Result};
-use gds21::{GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem};
+use gds21::{
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef, GdsTextElem,
+};
 
-use super::{Layout, Rect};
+use super::{Cell, Rect};
+use crate::kit::layers::Purpose;
 use crate::kit::Kit;
 
-pub fn library(kit: &Kit, name: &str, layout: &Layout) -> Result<GdsLibrary> {
-    let mut structure = GdsStruct::new(name);
-    for shape in &layout.shapes {
-        let (layer, datatype) = kit.layer(shape.layer)?;
+fn structure(kit: &Kit, cell: &Cell) -> Result<GdsStruct> {
+    let mut structure = GdsStruct::new(&cell.name);
+    for shape in &cell.layout.shapes {
+        let (layer, datatype) = kit.layer(shape.layer, Purpose::Drawing)?;
         structure.elems.push(boundary(layer, datatype, &shape.rect)?);
     }
-    for pin in &layout.pins {
-        let metal = pin.metal.trim_end_matches(".drawing");
-        let (layer, datatype) = kit.layer(&format!("{metal}.pin"))?;
+    for pin in &cell.layout.pins {
+        let (layer, datatype) = kit.layer(pin.metal.layer(), Purpose::Pin)?;
         structure.elems.push(boundary(layer, datatype, &pin.rect)?);
-        let (layer, texttype) = kit.layer(&format!("{metal}.text"))?;
+        let (layer, texttype) = kit.layer(pin.metal.layer(), Purpose::Text)?;
         let (x, y) = pin.rect.centre();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
             string: pin.name.clone(),
@@ -28,17 +31,37 @@ pub fn library(kit: &Kit, name: &str, layout: &Layout) -> Result<GdsLibrary> {
             ..Default::default()
         }));
     }
+    for instance in &cell.instances {
+        let t = instance.transform;
+        let strans = (t.reflect || t.turns != 0).then(|| GdsStrans {
+            reflected: t.reflect,
+            angle: (t.turns != 0).then(|| t.degrees()),
+            ..Default::default()
+        });
+        structure.elems.push(GdsElement::GdsStructRef(GdsStructRef {
+            name: instance.cell.name.clone(),
+            xy: GdsPoint::new(coordinate(t.dx)?, coordinate(t.dy)?),
+            strans,
+            ..Default::default()
+        }));
+    }
+    Ok(structure)
+}
+
+pub fn library(kit: &Kit, cell: &Cell) -> Result<GdsLibrary> {
     let mut library = GdsLibrary::new("praxsize");
-    library.structs.push(structure);
+    for each in cell.hierarchy() {
+        library.structs.push(structure(kit, each)?);
+    }
     // Fixed dates keep a rebuilt file equal to the last one.
     library.set_all_dates(GdsDateTime::from(&[126i16, 1, 1, 0, 0, 0]));
     Ok(library)
 }
 
-pub fn write(kit: &Kit, name: &str, layout: &Layout, path: &Path) -> Result<()> {
-    let library = library(kit, name, layout)?;
+pub fn write(kit: &Kit, cell: &Cell, path: &Path) -> Result<()> {
+    let library = library(kit, cell)?;
     let mut bytes = Vec::new();
-    library.write(&mut bytes).map_err(|error| anyhow!("cannot encode GDS of {name}: {error:?}"))?;
+    library.write(&mut bytes).map_err(|error| anyhow!("cannot encode GDS of {}: {error:?}", cell.name))?;
     super::write_atomically(path, &bytes)
 }
 

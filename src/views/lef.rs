@@ -9,9 +9,8 @@ use lef21::{
     LefPinDirection, LefPinUse, LefPoint, LefPort, LefShape, LefSymmetry,
 };
 
-use super::{Layout, Nm, Rect};
-
-const METALS: [&str; 7] = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"];
+use super::{Cell, Direction, Nm, Rect, Use};
+use crate::kit::layers::Metal;
 
 fn decimal(nm: Nm) -> LefDecimal {
     LefDecimal::new(nm, 3)
@@ -21,74 +20,75 @@ fn rect(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(decimal(r.x0), decimal(r.y0)), LefPoint::new(decimal(r.x1), decimal(r.y1))))
 }
 
-/// `supplies` names the ports that are power or ground.
-pub fn library(name: &str, layout: &Layout, supplies: &[(&str, bool)]) -> Result<LefLibrary> {
-    let bbox = layout.bbox().ok_or_else(|| anyhow!("cell {name} has no shapes"))?;
+/// The abstract of a cell: a pin per declared port with its direction and use, and every metal shape of
+/// every level that no pin covers as an obstruction.
+pub fn library(cell: &Cell) -> Result<LefLibrary> {
+    let name = &cell.name;
+    let flat = cell.flatten();
+    let bbox = cell.bbox().ok_or_else(|| anyhow!("cell {name} has no shapes"))?;
     if (bbox.x0, bbox.y0) != (0, 0) {
         bail!("cell {name} must start at the origin for its LEF; it starts at ({}, {})", bbox.x0, bbox.y0);
     }
-    let mut pins: BTreeMap<&str, Vec<(&str, Rect)>> = BTreeMap::new();
-    for pin in &layout.pins {
-        let metal = pin.metal.trim_end_matches(".drawing");
-        if !METALS.contains(&metal) {
-            bail!("pin {} of {name} is on {metal}, which is not a routing metal", pin.name);
-        }
-        pins.entry(pin.name.as_str()).or_default().push((metal, pin.rect));
-    }
     let mut lef_pins = Vec::new();
-    for (pin_name, shapes) in &pins {
-        let mut layers: BTreeMap<&str, Vec<LefGeometry>> = BTreeMap::new();
-        for (metal, r) in shapes {
-            layers.entry(metal).or_default().push(rect(r));
+    for port in &cell.ports {
+        let mut layers: BTreeMap<Metal, Vec<LefGeometry>> = BTreeMap::new();
+        for pin in flat.pins.iter().filter(|pin| pin.name == port.name) {
+            layers.entry(pin.metal).or_default().push(rect(&pin.rect));
         }
-        let supply = supplies.iter().find(|(port, _)| port == pin_name).map(|(_, ground)| *ground);
+        if layers.is_empty() {
+            bail!("port {} of {name} has no pin", port.name);
+        }
         lef_pins.push(LefPin {
-            name: pin_name.to_string(),
+            name: port.name.clone(),
             ports: vec![LefPort {
                 class: None,
                 layers: layers
                     .into_iter()
                     .map(|(metal, geometries)| LefLayerGeometries {
-                        layer_name: metal.to_string(),
+                        layer_name: metal.name().to_string(),
                         geometries,
                         ..Default::default()
                     })
                     .collect(),
             }],
-            direction: Some(LefPinDirection::Inout),
-            use_: Some(match supply {
-                Some(true) => LefPinUse::Ground,
-                Some(false) => LefPinUse::Power,
-                None => LefPinUse::Signal,
+            direction: Some(match port.direction {
+                Direction::Input => LefPinDirection::Input,
+                Direction::Output => LefPinDirection::Output { tristate: false },
+                Direction::Inout => LefPinDirection::Inout,
+            }),
+            use_: Some(match port.use_ {
+                Use::Signal => LefPinUse::Signal,
+                Use::Power => LefPinUse::Power,
+                Use::Ground => LefPinUse::Ground,
             }),
             ..Default::default()
         });
     }
     // a shape that a pin already covers on its own metal is not repeated as an obstruction
     let mut obstructions = Vec::new();
-    for metal in METALS {
-        let layer = format!("{metal}.drawing");
-        let covered = |r: &Rect| layout.pins.iter().any(|pin| pin.metal == layer && pin.rect.contains(r));
-        let geometries: Vec<LefGeometry> = layout.on(&layer).filter(|r| !covered(r)).map(rect).collect();
+    for metal in Metal::ALL {
+        let covered = |r: &Rect| flat.pins.iter().any(|pin| pin.metal == metal && pin.rect.contains(r));
+        let geometries: Vec<LefGeometry> = flat.on(metal.layer()).filter(|r| !covered(r)).map(rect).collect();
         if !geometries.is_empty() {
-            obstructions.push(LefLayerGeometries { layer_name: metal.to_string(), geometries, ..Default::default() });
+            obstructions.push(LefLayerGeometries { layer_name: metal.name().to_string(), geometries, ..Default::default() });
         }
     }
-    let mut cell = LefMacro::new(name);
-    cell.class = Some(LefMacroClass::Block { tp: None::<LefBlockClassType> });
-    cell.origin = Some(LefPoint::new(decimal(0), decimal(0)));
-    cell.size = Some((decimal(bbox.width()), decimal(bbox.height())));
-    cell.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
-    cell.pins = lef_pins;
-    cell.obs = obstructions;
+    let mut lef = LefMacro::new(name);
+    lef.class = Some(LefMacroClass::Block { tp: None::<LefBlockClassType> });
+    lef.origin = Some(LefPoint::new(decimal(0), decimal(0)));
+    lef.size = Some((decimal(bbox.width()), decimal(bbox.height())));
+    lef.symmetry = Some(vec![LefSymmetry::X, LefSymmetry::Y]);
+    lef.pins = lef_pins;
+    lef.obs = obstructions;
     let mut library = LefLibrary::new();
     library.version = Some(LefDecimal::new(58, 1));
-    library.macros.push(cell);
+    library.macros.push(lef);
     Ok(library)
 }
 
-pub fn write(name: &str, layout: &Layout, supplies: &[(&str, bool)], path: &Path) -> Result<()> {
-    let library = library(name, layout, supplies)?;
+pub fn write(cell: &Cell, path: &Path) -> Result<()> {
+    let library = library(cell)?;
+    let name = &cell.name;
     let text = library.to_string().map_err(|error| anyhow!("cannot write LEF of {name}: {error:?}"))?;
     let text = format!("# Generated by praxsize emit from the {name} cell struct; do not edit.\n{text}");
     super::write_atomically(path, text.as_bytes())

@@ -1,5 +1,6 @@
 //! The three views every cell struct writes: netlist, GDS and LEF, plus the shared geometry.
 
+pub mod cell;
 pub mod gds;
 pub mod lef;
 pub mod spice;
@@ -8,75 +9,27 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-/// Nanometres, the database unit of every layout.
-pub type Nm = i64;
+pub use crate::geom::{Nm, Rect, Transform};
+pub use cell::{Cell, Device, Direction, Instance, Port, Use};
 
-#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
-pub struct Rect {
-    pub x0: Nm,
-    pub y0: Nm,
-    pub x1: Nm,
-    pub y1: Nm,
-}
+use crate::kit::layers::{Layer, Metal};
 
-impl Rect {
-    pub fn new(x0: Nm, y0: Nm, x1: Nm, y1: Nm) -> Rect {
-        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
-    }
-
-    pub fn centred(cx: Nm, cy: Nm, width: Nm, height: Nm) -> Rect {
-        Rect::new(cx - width / 2, cy - height / 2, cx - width / 2 + width, cy - height / 2 + height)
-    }
-
-    pub fn width(&self) -> Nm {
-        self.x1 - self.x0
-    }
-
-    pub fn height(&self) -> Nm {
-        self.y1 - self.y0
-    }
-
-    pub fn grow(&self, by: Nm) -> Rect {
-        Rect::new(self.x0 - by, self.y0 - by, self.x1 + by, self.y1 + by)
-    }
-
-    pub fn grow_xy(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect::new(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
-    }
-
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1))
-    }
-
-    pub fn shift(&self, dx: Nm, dy: Nm) -> Rect {
-        Rect::new(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
-    }
-
-    pub fn centre(&self) -> (Nm, Nm) {
-        ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
-    }
-
-    /// True when `other` lies wholly inside this rectangle, edges included.
-    pub fn contains(&self, other: &Rect) -> bool {
-        self.x0 <= other.x0 && self.y0 <= other.y0 && other.x1 <= self.x1 && other.y1 <= self.y1
-    }
-}
-
-/// A drawn rectangle on a named kit layer such as "Metal1.drawing".
+/// A drawn rectangle on one of the kit's layers.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Shape {
-    pub layer: &'static str,
+    pub layer: Layer,
     pub rect: Rect,
 }
 
-/// A port: its name, the metal it sits on and the shape that carries it.
+/// A pin: the port it belongs to, the metal it sits on and the shape that carries it.
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Pin {
     pub name: String,
-    pub metal: &'static str,
+    pub metal: Metal,
     pub rect: Rect,
 }
 
+/// The shapes and pins one cell draws itself; children placed as instances are held by `Cell`.
 #[derive(Debug, Clone, Default, PartialEq, Eq)]
 pub struct Layout {
     pub shapes: Vec<Shape>,
@@ -84,44 +37,25 @@ pub struct Layout {
 }
 
 impl Layout {
-    pub fn add(&mut self, layer: &'static str, rect: Rect) {
+    pub fn add(&mut self, layer: Layer, rect: Rect) {
         self.shapes.push(Shape { layer, rect });
     }
 
-    pub fn pin(&mut self, name: &str, metal: &'static str, rect: Rect) {
+    pub fn pin(&mut self, name: &str, metal: Metal, rect: Rect) {
         self.pins.push(Pin { name: name.to_string(), metal, rect });
     }
 
-    /// Places another layout into this one, moved by (dx, dy); its pins are dropped.
-    pub fn place(&mut self, other: &Layout, dx: Nm, dy: Nm) {
+    /// Copies every shape and pin of another layout into this one, placed by `transform`.
+    pub fn absorb(&mut self, other: &Layout, transform: &Transform) {
         for shape in &other.shapes {
-            self.shapes.push(Shape { layer: shape.layer, rect: shape.rect.shift(dx, dy) });
+            self.shapes.push(Shape { layer: shape.layer, rect: transform.rect(&shape.rect) });
+        }
+        for pin in &other.pins {
+            self.pins.push(Pin { name: pin.name.clone(), metal: pin.metal, rect: transform.rect(&pin.rect) });
         }
     }
 
-    /// Places another layout mirrored about the vertical axis x = 0, then moved.
-    pub fn place_mirrored(&mut self, other: &Layout, dx: Nm, dy: Nm) {
-        for shape in &other.shapes {
-            let r = shape.rect;
-            self.shapes.push(Shape { layer: shape.layer, rect: Rect::new(-r.x1 + dx, r.y0 + dy, -r.x0 + dx, r.y1 + dy) });
-        }
-    }
-
-    /// Moves everything so the bounding box starts at the origin, as LEF and GDS both expect.
-    pub fn normalise(&mut self) {
-        if let Some(bbox) = self.bbox() {
-            let (dx, dy) = (-bbox.x0, -bbox.y0);
-            for shape in &mut self.shapes {
-                shape.rect = shape.rect.shift(dx, dy);
-            }
-            for pin in &mut self.pins {
-                pin.rect = pin.rect.shift(dx, dy);
-            }
-        }
-    }
-
-    pub fn on(&self, layer: &str) -> impl Iterator<Item = &Rect> {
-        let layer = layer.to_string();
+    pub fn on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.shapes.iter().filter(move |shape| shape.layer == layer).map(|shape| &shape.rect)
     }
 
@@ -131,32 +65,16 @@ impl Layout {
 
     /// Every coordinate must sit on the kit's grid.
     pub fn check_grid(&self, grid: Nm) -> Result<()> {
-        let rects = self.shapes.iter().map(|s| (s.layer, s.rect)).chain(self.pins.iter().map(|p| (p.metal, p.rect)));
+        let rects = self.shapes.iter().map(|s| (s.layer, s.rect)).chain(self.pins.iter().map(|p| (p.metal.layer(), p.rect)));
         for (layer, rect) in rects {
             for value in [rect.x0, rect.y0, rect.x1, rect.y1] {
                 if value.rem_euclid(grid) != 0 {
-                    bail!("{layer} shape {rect:?} is off the {grid} nm grid");
+                    bail!("{} shape {rect:?} is off the {grid} nm grid", layer.name());
                 }
             }
         }
         Ok(())
     }
-}
-
-/// One device line of a netlist.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Device {
-    pub name: String,
-    pub nets: Vec<String>,
-    pub model: String,
-    pub params: Vec<(String, String)>,
-}
-
-#[derive(Debug, Clone, PartialEq, Default)]
-pub struct Netlist {
-    pub name: String,
-    pub ports: Vec<String>,
-    pub devices: Vec<Device>,
 }
 
 /// Formats nanometres as a SPICE length in micrometres ("2.5u").
@@ -166,10 +84,12 @@ pub fn microns(nm: Nm) -> String {
     format!("{text}u")
 }
 
-/// What every cell struct provides; the three views are written from these two.
+/// What every drawn cell struct provides. Its ports are declared once, and `Cell::leaf` ties the
+/// subcircuit line, the layout pins and the LEF pins to them.
 pub trait CellViews {
     fn cell_name(&self) -> String;
-    fn netlist(&self, kit: &crate::kit::Kit) -> Result<Netlist>;
+    fn ports(&self) -> Result<Vec<Port>>;
+    fn devices(&self, kit: &crate::kit::Kit) -> Result<Vec<Device>>;
     fn layout(&self, kit: &crate::kit::Kit) -> Result<Layout>;
 }
 

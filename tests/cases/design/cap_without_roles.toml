@@ -1,5 +1,6 @@
 # a capacitor array must say what its two capacitors are
-[[cap_array]]
+[[cell]]
+kind = "cap_array"
 name = "c1"
 units = [16, 5]
 unit_um = 5.8

@@ -1,6 +1,7 @@
 # every cell of this design is commented out
 
-# [[mos]]
+# [[cell]]
+# kind = "mos"
 # name = "mos_n"
 # polarity = "n"
 # w_um = 9.0

@@ -1,4 +1,5 @@
-[[pair]]
+[[cell]]
+kind = "pair"
 name = "pair_n"
 polarity = "n"
 w_um = "ten"

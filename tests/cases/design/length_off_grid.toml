@@ -1,4 +1,5 @@
-[[mos]]
+[[cell]]
+kind = "mos"
 name = "m1"
 polarity = "n"
 w_um = 2.0

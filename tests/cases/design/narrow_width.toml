@@ -1,4 +1,5 @@
-[[mos]]
+[[cell]]
+kind = "mos"
 name = "m1"
 polarity = "p"
 w_um = 0.4

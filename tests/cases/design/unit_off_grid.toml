@@ -1,4 +1,5 @@
-[[cap_array]]
+[[cell]]
+kind = "cap_array"
 name = "c1"
 units = [16, 5]
 roles = ["cint", "cin"]

@@ -1,4 +1,5 @@
-[[pair]]
+[[cell]]
+kind = "pair"
 name = "p1"
 polarity = "p"
 w_um = 10.0025

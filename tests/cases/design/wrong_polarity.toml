@@ -1,4 +1,5 @@
-[[pair]]
+[[cell]]
+kind = "pair"
 name = "pair_x"
 polarity = "q"
 w_um = 10.0

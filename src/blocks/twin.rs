@@ -1,0 +1,110 @@
+//! Two placements of one device cell side by side, the right one mirrored about the vertical axis so
+//! the two drains face each other, with a shared gate: the gate pins meet in a Metal3 bar below the
+//! pair, which is the block's gate pin at its south edge, and the two tie rings are joined in Metal1.
+
+use std::sync::Arc;
+
+use anyhow::{bail, Result};
+
+use crate::geom::{Rect, Transform};
+use crate::kit::layers::{Layer, Metal};
+use crate::kit::Kit;
+use crate::route::{Axis, Tracks};
+use crate::views::{Cell, Instance, Layout, Pin, Port, Use};
+
+#[derive(Debug, Clone)]
+pub struct Twin {
+    pub name: String,
+    /// A device cell with ports d, g and s and one supply, its gate pin on Metal3 at its south edge.
+    pub device: Arc<Cell>,
+}
+
+/// The one pin of `port` an instance has, on the metal expected.
+fn only_pin(instance: &Instance, port: &str, metal: Metal) -> Result<Pin> {
+    match &instance.pins(port)[..] {
+        [pin] if pin.metal == metal => Ok(pin.clone()),
+        pins => bail!(
+            "{}: port {port} of {} needs one pin on {}, not {}",
+            instance.name,
+            instance.cell.name,
+            metal.name(),
+            pins.len()
+        ),
+    }
+}
+
+impl Twin {
+    /// The device's supply port.
+    fn body(&self) -> Result<&Port> {
+        let device = &self.device;
+        for port in ["d", "g", "s"] {
+            if device.port(port).is_none() {
+                bail!("{}: device {} has no port {port}", self.name, device.name);
+            }
+        }
+        let supplies: Vec<&Port> = device.ports.iter().filter(|port| port.use_ != Use::Signal).collect();
+        match supplies[..] {
+            [body] if device.ports.len() == 4 => Ok(body),
+            _ => bail!("{}: device {} must have ports d, g, s and one supply, not {:?}", self.name, device.name, device.port_names()),
+        }
+    }
+
+    pub fn build(&self, kit: &Kit) -> Result<Cell> {
+        let body = self.body()?.clone();
+        let device = &self.device;
+        let Some(extent) = device.bbox() else {
+            bail!("{}: device {} draws nothing", self.name, device.name);
+        };
+        let b = body.name.as_str();
+        let left = Instance::new("XA", device, Transform::IDENTITY, &[("d", "da"), ("g", "g"), ("s", "sa"), (b, b)])?;
+        let right = Instance::new("XB", device, Transform::mirror_y(2 * extent.x1, 0), &[("d", "db"), ("g", "g"), ("s", "sb"), (b, b)])?;
+
+        let mut layout = Layout::default();
+        // the gate bar runs below both cells and reaches up over the end of each gate pin
+        let gates = [only_pin(&left, "g", Metal::Metal3)?, only_pin(&right, "g", Metal::Metal3)?];
+        for gate in &gates {
+            if gate.rect.y0 != extent.y0 {
+                bail!("{}: the gate pin of {} does not reach its south edge", self.name, device.name);
+            }
+        }
+        let tracks = Tracks::new(kit, Metal::Metal3, Axis::Horizontal)?;
+        let bar = Rect::new(gates[0].rect.x0, extent.y0 - tracks.width, gates[1].rect.x1, extent.y0);
+        layout.add(Layer::Metal3, bar);
+        for gate in &gates {
+            layout.add(Layer::Metal3, Rect::new(gate.rect.x0, bar.y0, gate.rect.x1, gate.rect.y0 + tracks.width));
+        }
+        layout.pin("g", Metal::Metal3, bar);
+
+        // the two rings' supply sides face each other across the gap between the cells
+        let rings = [only_pin(&left, b, Metal::Metal1)?, only_pin(&right, b, Metal::Metal1)?];
+        let (a, c) = (rings[0].rect, rings[1].rect);
+        if (a.y0, a.y1) != (c.y0, c.y1) {
+            bail!("{}: the {b} pins of the two placements are not level", self.name);
+        }
+        let bridge = Rect::new(a.x1 - a.height(), a.y0, c.x0 + c.height(), a.y1);
+        layout.add(Layer::Metal1, bridge);
+        for rect in [a, bridge, c] {
+            layout.pin(b, Metal::Metal1, rect);
+        }
+
+        // the drains and sources keep their pins at the north edge under the block's names
+        for (instance, suffix) in [(&left, "a"), (&right, "b")] {
+            for port in ["d", "s"] {
+                for pin in instance.pins(port) {
+                    layout.pin(&format!("{port}{suffix}"), pin.metal, pin.rect);
+                }
+            }
+        }
+        let whole = [left.bbox(), right.bbox()].into_iter().flatten().fold(bar, |whole, part| whole.union(&part));
+        layout.add(Layer::PrBoundary, whole);
+
+        let port = |name: &str, renamed: &str| -> Result<Port> {
+            match device.port(name) {
+                Some(port) => Ok(port.renamed(renamed)),
+                None => bail!("{}: device {} has no port {name}", self.name, device.name),
+            }
+        };
+        let ports = vec![port("d", "da")?, port("d", "db")?, port("g", "g")?, port("s", "sa")?, port("s", "sb")?, body];
+        Cell::new(kit, &self.name, ports, Vec::new(), vec![left, right], layout)
+    }
+}
