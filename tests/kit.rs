@@ -3,7 +3,7 @@ use std::process::Command;
 
 use praxsize::cells::{Mos, Pair, Polarity};
 use praxsize::kit::layers::{Layer, Purpose};
-use praxsize::kit::{Kit, KIT_NAME};
+use praxsize::kit::{Kit, Round, KIT_NAME};
 use praxsize::views::CellViews;
 
 fn pdk_root() -> PathBuf {
@@ -109,6 +109,55 @@ fn emit_refuses(case: &str, expected: &str) {
 fn emit_refuses_garbled_design_files_and_writes_nothing() {
     for case in ["garbled.toml", "wrong_polarity.toml", "missing.toml", "cap_without_roles.toml", "cap_same_roles.toml"] {
         emit_refuses(case, "");
+    }
+}
+
+#[test]
+fn emit_refuses_an_unknown_kind_and_a_block_without_its_device() {
+    emit_refuses("unknown_kind.toml", "unknown variant `resistor`");
+    emit_refuses("twin_before_device.toml", "device = \"mos_n\" is not a cell listed before it");
+    emit_refuses("twin_of_pair.toml", "device pair_n has no port d");
+}
+
+/// A kit folder whose layer table is the kit's own with one line edited; the other files are links.
+fn kit_with_layer_table(folder: &Path, from: &str, to: &str) -> PathBuf {
+    let source = pdk_root().join(KIT_NAME);
+    let tech = folder.join(KIT_NAME).join("libs.tech/klayout/tech");
+    std::fs::create_dir_all(tech.join("drc/rule_decks")).unwrap();
+    let table = std::fs::read_to_string(source.join("libs.tech/klayout/tech/sg13g2.lyp")).unwrap();
+    assert!(table.contains(from), "{from} is not in the kit's layer table");
+    std::fs::write(tech.join("sg13g2.lyp"), table.replace(from, to)).unwrap();
+    for file in ["sg13g2.map", "drc/rule_decks/sg13g2_tech_default.json"] {
+        std::os::unix::fs::symlink(source.join("libs.tech/klayout/tech").join(file), tech.join(file)).unwrap();
+    }
+    tech.join("sg13g2.lyp")
+}
+
+#[test]
+fn a_layer_table_without_a_drawn_layer_is_refused_at_open() {
+    let folder = tempfile::tempdir().unwrap();
+    let table = kit_with_layer_table(folder.path(), "<name>Vmim.drawing</name>", "<name>Vmim.gone</name>");
+    let error = format!("{:#}", Kit::open_at(folder.path(), KIT_NAME).unwrap_err());
+    assert!(error.contains("Vmim.drawing is missing") && error.contains(table.to_str().unwrap()), "{error}");
+
+    let folder = tempfile::tempdir().unwrap();
+    kit_with_layer_table(folder.path(), "<name>Metal3.text</name>", "<name>Metal3.gone</name>");
+    let error = format!("{:#}", Kit::open_at(folder.path(), KIT_NAME).unwrap_err());
+    assert!(error.contains("Metal3.text is missing"), "{error}");
+
+    // the unedited table opens
+    let folder = tempfile::tempdir().unwrap();
+    kit_with_layer_table(folder.path(), "<name>Vmim.drawing</name>", "<name>Vmim.drawing</name>");
+    assert!(Kit::open_at(folder.path(), KIT_NAME).is_ok());
+}
+
+#[test]
+fn snapping_rounds_down_or_up_onto_the_grid_on_both_sides_of_zero() {
+    let kit = kit();
+    let cases = [(7, 5, 10), (5, 5, 5), (-3, -5, 0), (-5, -5, -5), (0, 0, 0), (-7, -10, -5)];
+    for (value, down, up) in cases {
+        assert_eq!(kit.snap(value, Round::Down), down, "{value} down");
+        assert_eq!(kit.snap(value, Round::Up), up, "{value} up");
     }
 }
 

@@ -503,7 +503,7 @@ impl<'k> Geometry<'k> {
         let stack = g.stack_centre_below();
         let reach = -(stack - top_via1.size / 2 - top_via1_plate);
         let (x0, x1) = g.gap(0);
-        g.shield_space = g.snap((x1 - x0 - shield) / 2);
+        g.shield_space = kit.snap_down((x1 - x0 - shield) / 2);
         if g.shield_space < metal_space {
             bail!("a {unit} nm unit leaves no room for a shield between its plates");
         }
@@ -511,9 +511,6 @@ impl<'k> Geometry<'k> {
         Ok(g)
     }
 
-    fn snap(&self, value: Nm) -> Nm {
-        self.kit.snap_down(value)
-    }
 
     fn origin(&self, column: usize, row: usize) -> (Nm, Nm) {
         (column as Nm * self.pitch, row as Nm * self.pitch)
@@ -526,7 +523,7 @@ impl<'k> Geometry<'k> {
 
     fn centre(&self, column: usize, row: usize) -> (Nm, Nm) {
         let (x, y) = self.origin(column, row);
-        (self.snap(x + self.unit / 2), self.snap(y + self.unit / 2))
+        (self.kit.snap_down(x + self.unit / 2), self.kit.snap_down(y + self.unit / 2))
     }
 
     /// The free space between plate `index` and the next one, along either axis.
@@ -538,7 +535,7 @@ impl<'k> Geometry<'k> {
     /// A TopMetal2 line centred in the gap right of `column`.
     fn line(&self, column: usize) -> (Nm, Nm) {
         let (x0, x1) = self.gap(column);
-        let start = self.snap((x0 + x1 - self.strap) / 2);
+        let start = self.kit.snap_down((x0 + x1 - self.strap) / 2);
         (start, start + self.strap)
     }
 
@@ -550,14 +547,14 @@ impl<'k> Geometry<'k> {
     /// Centre of a ring stack below row 0: its TopMetal1 landing keeps clear of the MIM and of the unit pads.
     fn stack_centre_below(&self) -> Nm {
         let landing_top = (-self.landing_to_mim).min(self.pad_inset - self.landing_space);
-        self.snap(landing_top - self.landing / 2)
+        self.kit.snap_down(landing_top - self.landing / 2)
     }
 
     /// The Metal4 track under a column that carries its signal units or its dummies.
     fn track(&self, column: usize, signal: bool) -> (Nm, Nm) {
         let (x, _) = self.origin(column, 0);
         let centre = if signal { self.unit / 4 } else { 3 * self.unit / 4 };
-        let x0 = self.snap(x + centre - self.track / 2);
+        let x0 = self.kit.snap_down(x + centre - self.track / 2);
         (x0, x0 + self.track)
     }
 }

@@ -83,7 +83,8 @@ pub struct Instance {
 impl Instance {
     /// Places `cell`; `connections` gives the parent net of every port of the child, each once.
     pub fn new(name: &str, cell: &Arc<Cell>, transform: Transform, connections: &[(&str, &str)]) -> Result<Instance> {
-        if !name.starts_with('X') || !identifier(&name[1..]) {
+        let rest = name.strip_prefix('X').unwrap_or("");
+        if rest.is_empty() || !rest.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
             bail!("instance name {name} must be X followed by a name");
         }
         let mut nets = Vec::new();

@@ -1,0 +1,324 @@
+//! Cells that compose: declared ports in every view, placed instances in GDS and netlist, and the
+//! twin_n block of two mos_n placements.
+
+use std::path::PathBuf;
+use std::process::Command;
+use std::sync::Arc;
+
+use praxsize::blocks::twin::Twin;
+use praxsize::cells::{Mos, Polarity};
+use praxsize::kit::layers::{Layer, Metal, Purpose};
+use praxsize::kit::{Kit, KIT_NAME};
+use praxsize::views::{self, Cell, Instance, Layout, Port, Rect, Transform};
+
+fn kit() -> Kit {
+    Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
+}
+
+/// The mos_n of the design file.
+fn mos_n(kit: &Kit) -> Arc<Cell> {
+    let mos = Mos { name: "mos_n".into(), polarity: Polarity::N, w: 9_000, l: 500, fingers: 3, dummies: true };
+    Arc::new(Cell::leaf(kit, &mos).unwrap())
+}
+
+fn twin(kit: &Kit) -> Cell {
+    Twin { name: "twin_n".into(), device: mos_n(kit) }.build(kit).unwrap()
+}
+
+fn pins(cell: &Cell, name: &str) -> Vec<Rect> {
+    let mut found: Vec<Rect> = cell.layout.pins.iter().filter(|pin| pin.name == name).map(|pin| pin.rect).collect();
+    found.sort();
+    found
+}
+
+#[test]
+fn a_mirrored_placement_carries_its_pins_and_its_connections() {
+    let kit = kit();
+    let device = mos_n(&kit);
+    let block = twin(&kit);
+    let width = device.bbox().unwrap().x1;
+    let [left, right] = &block.instances[..] else { panic!("two placements") };
+    // the gate bar below lifts both placements by its width
+    let lift = left.transform.dy;
+    assert!(lift > 0);
+    assert_eq!(left.transform, Transform::translate(0, lift));
+    assert_eq!(right.transform, Transform::mirror_y(2 * width, lift));
+
+    // every pin of the mirrored placement is the child's pin with x sent to 2W - x
+    for port in device.port_names() {
+        let own: Vec<Rect> = device.layout.pins.iter().filter(|pin| pin.name == port).map(|pin| pin.rect.shift(0, lift)).collect();
+        let placed: Vec<Rect> = right.pins(port).iter().map(|pin| pin.rect).collect();
+        let mirrored: Vec<Rect> = own.iter().map(|r| Rect::new(2 * width - r.x1, r.y0, 2 * width - r.x0, r.y1)).collect();
+        assert_eq!(placed, mirrored, "{port}");
+        let unmoved: Vec<Rect> = left.pins(port).iter().map(|pin| pin.rect).collect();
+        assert_eq!(unmoved, own, "{port}");
+    }
+
+    // the block's drain and source pins are those of its placements, as mirror images about its axis
+    let axis = 2 * width;
+    for (a, b) in [("da", "db"), ("sa", "sb")] {
+        let (a, b) = (pins(&block, a), pins(&block, b));
+        assert_eq!(a.len(), 1);
+        assert_eq!(a[0].x0 + b[0].x1, axis, "{a:?} against {b:?}");
+        assert_eq!((a[0].y0, a[0].y1), (b[0].y0, b[0].y1));
+    }
+    assert_eq!(pins(&block, "da"), sorted_rects(&left.pins("d")));
+    assert_eq!(pins(&block, "db"), sorted_rects(&right.pins("d")));
+
+    // both gates meet on the one gate net, each drain and source on its own
+    assert_eq!((left.net("g"), right.net("g")), (Some("g"), Some("g")));
+    assert_eq!((left.net("d"), right.net("d")), (Some("da"), Some("db")));
+    assert_eq!((left.net("s"), right.net("s")), (Some("sa"), Some("sb")));
+    let text = views::spice::text(&block);
+    assert!(text.contains("\nXA da g sa vss mos_n\n"), "{text}");
+    assert!(text.contains("\nXB db g sb vss mos_n\n"), "{text}");
+    assert_eq!(text.matches(".subckt mos_n ").count(), 1, "{text}");
+    assert!(text.find(".subckt mos_n ").unwrap() < text.find(".subckt twin_n ").unwrap());
+    assert!(text.contains(".subckt twin_n da db g sa sb vss\n"), "{text}");
+}
+
+fn sorted_rects(pins: &[views::Pin]) -> Vec<Rect> {
+    let mut rects: Vec<Rect> = pins.iter().map(|pin| pin.rect).collect();
+    rects.sort();
+    rects
+}
+
+#[test]
+fn the_block_pins_sit_on_its_edges() {
+    let kit = kit();
+    let block = twin(&kit);
+    let outline = block.bbox().unwrap();
+    assert_eq!((outline.x0, outline.y0), (0, 0));
+    let gate = pins(&block, "g");
+    assert_eq!(gate.len(), 1);
+    assert_eq!(gate[0].y0, outline.y0, "the gate leaves at the south edge");
+    for port in ["da", "db", "sa", "sb"] {
+        for pin in pins(&block, port) {
+            assert_eq!(pin.y1, outline.y1, "{port} leaves at the north edge");
+        }
+    }
+    assert!(block.layout.pins.iter().all(|pin| pin.metal == Metal::Metal3 || pin.name == "vss"));
+    assert_eq!(block.port_names(), ["da", "db", "g", "sa", "sb", "vss"]);
+}
+
+#[test]
+fn the_gds_holds_each_child_once_and_places_it_by_reference() {
+    use gds21::GdsElement;
+    let kit = kit();
+    let library = views::gds::library(&kit, &twin(&kit)).unwrap();
+    let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names, ["mos_n", "twin_n"]);
+    let refs: Vec<_> = library.structs[1]
+        .elems
+        .iter()
+        .filter_map(|elem| match elem {
+            GdsElement::GdsStructRef(r) => Some(r),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(refs.len(), 2);
+    assert!(refs.iter().all(|r| r.name == "mos_n"));
+    assert!(refs[0].strans.is_none());
+    let strans = refs[1].strans.as_ref().expect("the mirrored placement has a transform");
+    assert!(strans.reflected);
+    assert_eq!(strans.angle, Some(180.0));
+}
+
+#[test]
+fn the_lef_takes_direction_and_use_from_the_declared_ports() {
+    let kit = kit();
+    let text = lef21::LefLibrary::to_string(&views::lef::library(&twin(&kit)).unwrap()).unwrap();
+    let pin = |name: &str| -> String {
+        let start = text.find(&format!("PIN {name} ")).unwrap_or_else(|| panic!("no PIN {name}"));
+        let end = text[start..].find(&format!("END {name}")).unwrap() + start;
+        text[start..end].to_string()
+    };
+    assert!(pin("g").contains("DIRECTION INPUT") && pin("g").contains("USE SIGNAL"));
+    assert!(pin("da").contains("DIRECTION OUTPUT"));
+    assert!(pin("sa").contains("DIRECTION INOUT"));
+    assert!(pin("vss").contains("USE GROUND"));
+    let mos_p = Mos { name: "mos_p".into(), polarity: Polarity::P, w: 6_000, l: 400, fingers: 2, dummies: false };
+    let mos_p = Cell::leaf(&kit, &mos_p).unwrap();
+    let text = lef21::LefLibrary::to_string(&views::lef::library(&mos_p).unwrap()).unwrap();
+    assert!(text.contains("PIN vdd") && text.contains("USE POWER"), "{text}");
+    assert!(!text.contains("USE GROUND"), "{text}");
+}
+
+/// A layout with one Metal1 pin per name.
+fn pinned(names: &[&str]) -> Layout {
+    let mut layout = Layout::default();
+    for (index, name) in names.iter().enumerate() {
+        let rect = Rect::new(0, 1000 * index as i64, 500, 1000 * index as i64 + 500);
+        layout.add(Layer::Metal1, rect);
+        layout.pin(name, Metal::Metal1, rect);
+    }
+    layout
+}
+
+#[test]
+fn a_declared_port_without_a_pin_or_a_pin_without_a_port_is_refused() {
+    let kit = kit();
+    let make = |ports: Vec<Port>, pins: &[&str]| Cell::new(&kit, "c", ports, Vec::new(), Vec::new(), pinned(pins));
+    assert!(make(vec![Port::input("a"), Port::output("y")], &["a", "y"]).is_ok());
+    let error = make(vec![Port::input("a"), Port::output("y")], &["a"]).unwrap_err().to_string();
+    assert!(error.contains("port y has no pin"), "{error}");
+    let error = make(vec![Port::input("a")], &["a", "y"]).unwrap_err().to_string();
+    assert!(error.contains("pin y belongs to no declared port"), "{error}");
+    let error = make(vec![Port::input("a"), Port::output("a")], &["a"]).unwrap_err().to_string();
+    assert!(error.contains("declared twice"), "{error}");
+    assert!(make(vec![Port::input("a b")], &["a b"]).is_err());
+    assert!(make(Vec::new(), &[]).is_err());
+}
+
+#[test]
+fn an_instance_must_connect_every_port_of_its_child_once() {
+    let kit = kit();
+    let child = Arc::new(Cell::new(&kit, "leaf", vec![Port::input("a"), Port::output("y")], Vec::new(), Vec::new(), pinned(&["a", "y"])).unwrap());
+    let place = |name: &str, connections: &[(&str, &str)]| Instance::new(name, &child, Transform::IDENTITY, connections);
+    assert!(place("X1", &[("a", "n1"), ("y", "n2")]).is_ok());
+    let errors = [
+        (place("X1", &[("a", "n1")]).unwrap_err().to_string(), "port y of leaf is not connected"),
+        (place("X1", &[("a", "n1"), ("y", "n2"), ("y", "n3")]).unwrap_err().to_string(), "connected twice"),
+        (place("X1", &[("a", "n1"), ("y", "n2"), ("z", "n3")]).unwrap_err().to_string(), "leaf has no port z"),
+        (place("M1", &[("a", "n1"), ("y", "n2")]).unwrap_err().to_string(), "must be X"),
+        (place("X1", &[("a", "n 1"), ("y", "n2")]).unwrap_err().to_string(), "is not a name"),
+    ];
+    for (error, expected) in errors {
+        assert!(error.contains(expected), "'{expected}' not in '{error}'");
+    }
+}
+
+#[test]
+fn two_different_children_may_not_share_a_name() {
+    let kit = kit();
+    let one = Arc::new(Cell::new(&kit, "leaf", vec![Port::input("a")], Vec::new(), Vec::new(), pinned(&["a"])).unwrap());
+    let mut other_layout = pinned(&["a"]);
+    other_layout.add(Layer::Metal2, Rect::new(0, 0, 300, 300));
+    let other = Arc::new(Cell::new(&kit, "leaf", vec![Port::input("a")], Vec::new(), Vec::new(), other_layout).unwrap());
+    let same = Arc::new((*one).clone());
+    let parent = |second: &Arc<Cell>| {
+        let instances = vec![
+            Instance::new("X1", &one, Transform::IDENTITY, &[("a", "a")]).unwrap(),
+            Instance::new("X2", second, Transform::translate(5_000, 0), &[("a", "a")]).unwrap(),
+        ];
+        Cell::new(&kit, "top", vec![Port::input("a")], Vec::new(), instances, pinned(&["a"]))
+    };
+    assert!(parent(&same).is_ok());
+    let error = parent(&other).unwrap_err().to_string();
+    assert!(error.contains("two different cells are both named leaf"), "{error}");
+}
+
+#[test]
+fn a_cell_is_moved_to_the_origin_with_its_placements() {
+    let kit = kit();
+    let child = Arc::new(Cell::new(&kit, "leaf", vec![Port::input("a")], Vec::new(), Vec::new(), pinned(&["a"])).unwrap());
+    let mut layout = Layout::default();
+    let pin = Rect::new(-4_000, -3_000, -3_500, -2_500);
+    layout.add(Layer::Metal1, pin);
+    layout.pin("a", Metal::Metal1, pin);
+    let instance = Instance::new("X1", &child, Transform::translate(-1_000, -1_000), &[("a", "a")]).unwrap();
+    let cell = Cell::new(&kit, "top", vec![Port::input("a")], Vec::new(), vec![instance], layout).unwrap();
+    assert_eq!(cell.bbox().unwrap(), Rect::new(0, 0, 3_500, 2_500));
+    assert_eq!(cell.instances[0].transform, Transform::translate(3_000, 2_000));
+    assert_eq!(cell.layout.pins[0].rect, Rect::new(0, 0, 500, 500));
+    let mut odd = pinned(&["a"]);
+    odd.add(Layer::Metal2, Rect::new(0, 0, 302, 300));
+    let error = format!("{:#}", Cell::new(&kit, "top", vec![Port::input("a")], Vec::new(), vec![], odd).unwrap_err());
+    assert!(error.contains("off the 5 nm grid"), "{error}");
+}
+
+/// A block with mos_n placed in all eight orientations, every gate on one net.
+fn every_orientation(kit: &Kit) -> Cell {
+    let device = mos_n(kit);
+    let mut instances = Vec::new();
+    for k in 0..8 {
+        let transform = Transform { reflect: k >= 4, turns: (k % 4) as u8, dx: 20_000 * k as i64, dy: 0 };
+        let (d, s) = (format!("d{k}"), format!("s{k}"));
+        let connections = [("d", d.as_str()), ("g", "g"), ("s", s.as_str()), ("vss", "vss")];
+        instances.push(Instance::new(&format!("X{k}"), &device, transform, &connections).unwrap());
+    }
+    let mut layout = Layout::default();
+    for port in ["g", "vss"] {
+        for pin in instances[0].pins(port) {
+            layout.pin(port, pin.metal, pin.rect);
+        }
+    }
+    Cell::new(kit, "orientations", vec![Port::input("g"), Port::ground("vss")], Vec::new(), instances, layout).unwrap()
+}
+
+/// Every drawn box of the cell's GDS as KLayout flattens it: "layer/datatype x0 y0 x1 y1" lines.
+fn klayout_flat(gds: &std::path::Path, cell: &str) -> Vec<String> {
+    let python = std::env::var("PYTHON_EXE").expect("PYTHON_EXE names the Python that has the klayout module");
+    let script = r#"
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.cell(sys.argv[2])
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    it = top.begin_shapes_rec(index)
+    while not it.at_end():
+        shape = it.shape()
+        if shape.is_box() or shape.is_polygon():
+            box = shape.bbox().transformed(it.trans())
+            print(f"{info.layer}/{info.datatype} {box.left} {box.bottom} {box.right} {box.top}")
+        it.next()
+"#;
+    let output = Command::new(&python).args(["-c", script, gds.to_str().unwrap(), cell]).output().unwrap_or_else(|e| panic!("{python}: {e}"));
+    assert!(output.status.success(), "KLayout failed: {}", String::from_utf8_lossy(&output.stderr));
+    let mut lines: Vec<String> = String::from_utf8(output.stdout).unwrap().lines().map(str::to_string).collect();
+    lines.sort();
+    lines
+}
+
+#[test]
+fn klayout_flattens_the_placements_where_praxsize_puts_them() {
+    let kit = kit();
+    let folder = tempfile::tempdir().unwrap();
+    for cell in [twin(&kit), every_orientation(&kit)] {
+        let path = folder.path().join(format!("{}.gds", cell.name));
+        views::gds::write(&kit, &cell, &path).unwrap();
+        let mut ours: Vec<String> = cell
+            .flatten()
+            .shapes
+            .iter()
+            .map(|shape| {
+                let (layer, datatype) = kit.layer(shape.layer, Purpose::Drawing).unwrap();
+                let r = shape.rect;
+                format!("{layer}/{datatype} {} {} {} {}", r.x0, r.y0, r.x1, r.y1)
+            })
+            // the pins of this cell, and those of each placed child where it is placed
+            .chain(cell.layout.pins.iter().cloned().chain(cell.instances.iter().flat_map(|instance| {
+                instance.cell.port_names().into_iter().flat_map(|port| instance.pins(port)).collect::<Vec<_>>()
+            })).map(|pin| {
+                let (layer, datatype) = kit.layer(pin.metal.layer(), Purpose::Pin).unwrap();
+                let r = pin.rect;
+                format!("{layer}/{datatype} {} {} {} {}", r.x0, r.y0, r.x1, r.y1)
+            }))
+            .collect();
+        ours.sort();
+        let theirs = klayout_flat(&path, &cell.name);
+        assert!(theirs.len() > 100, "{}: KLayout read {} boxes", cell.name, theirs.len());
+        assert_eq!(ours, theirs, "{}", cell.name);
+    }
+}
+
+#[test]
+fn the_flattened_block_is_on_the_grid_and_its_devices_mirror_each_other() {
+    let kit = kit();
+    let block = twin(&kit);
+    let flat = block.flatten();
+    flat.check_grid(kit.grid()).unwrap();
+    let axis = 2 * mos_n(&kit).bbox().unwrap().x1;
+    // every gate, diffusion and contact of one placement has its mirror image in the other
+    for layer in [Layer::GatPoly, Layer::Activ, Layer::Cont, Layer::Metal1, Layer::Metal2, Layer::Metal3] {
+        let mut shapes: Vec<Rect> = flat.on(layer).copied().collect();
+        let mut mirrored: Vec<Rect> = shapes.iter().map(|r| Rect::new(axis - r.x1, r.y0, axis - r.x0, r.y1)).collect();
+        shapes.sort();
+        mirrored.sort();
+        assert_eq!(shapes, mirrored, "{layer}");
+    }
+    // and each placement holds as many gate fingers as the device cell
+    let fingers = mos_n(&kit).layout.on(Layer::GatPoly).count();
+    assert_eq!(flat.on(Layer::GatPoly).count(), 2 * fingers);
+}

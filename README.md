@@ -5,20 +5,30 @@ writes every view of it from one typed description. Each device, pair, guard rin
 a Rust struct that writes its own ngspice netlist, GDS and LEF, so netlist and layout cannot drift apart.
 The amplifier is proved inside a fully differential switched-capacitor biquad clocked at 10 MHz.
 
-What exists today are the first drawn cells, listed in `design/first_cells.toml`:
+What exists today are the first drawn cells and one block built from them, listed in `design/first_cells.toml`:
 
 | Cell | Struct | What it holds |
 |---|---|---|
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; mirrored Metal3 risers are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
 | `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins |
+| `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar that is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
 `PDK=ihp-sg13g2 ngspice -b doc/figures/cap_unit.sp` at commit 4ff8c2a, which also prints the hand value from
 the model card's area and perimeter terms (1.5 fF/um2 and 0.04 fF/um), and the two agree.
 
-Sizes in the design file are in micrometres and must fall on the kit's 5 nm grid; a size off the grid, below
-the kit's minimum or a name used twice is refused with the entry and the field. `praxsize emit` writes every
+Each `[[cell]]` of the design file names the struct that draws it with `kind` (`mos`, `pair`, `cap_array`,
+`twin`), and a polarity is `"n"` or `"p"`; an unknown kind or field is refused. A block lists the cells it
+places before itself. Sizes are in micrometres and must fall on the kit's 5 nm grid; a size off the grid,
+below the kit's minimum or a name used twice is refused with the entry and the field.
+
+Every cell declares its ports once, each with a direction and a use (signal, power or ground). The
+`.subckt` line, the layout pins and the LEF `PIN` with its `DIRECTION` and `USE` come from that list, and a
+cell with a declared port and no pin, or a pin that no port declares, is refused. A block places child cells
+with a transform (a move, a mirror image, quarter turns): its GDS holds each child once and places it by
+structure references, its netlist holds each child's subcircuit once and an `X` line per placement, and the
+child's pins follow the transform so the block routes to them. `praxsize emit` writes every
 view into `OUT/.staging` first and moves them into place only when all are written, so a failed run leaves
 the earlier views as they were.
 
@@ -85,12 +95,14 @@ calls `make check` and prints `signoff/pending`.
 
 | Folder | Holds |
 |---|---|
-| `src/kit/` | SG13G2 layer numbers and rule values, read from `$PDK_ROOT` at run time |
+| `src/kit/` | SG13G2 layer numbers and rule values, read from `$PDK_ROOT` at run time; `layers.rs` holds the layers, metals and cuts as types, and the kit checks at open that its layer table has each |
+| `src/geom.rs` | rectangles and the transforms that place a cell in another |
+| `src/route/` | `Tracks` on each metal from its width and space rules, and the one cut-array and via-stack maker (`vias.rs`) that every cell draws its contacts and vias with; snapping is the kit's `snap` |
 | `src/gmid/` | sweep decks, the ngspice runner, table files and lookups |
 | `src/sizing/` | gain requirement, hand model, the Miller op-amp example |
 | `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `CapArray` |
-| `src/blocks/` | the design file reader and `praxsize emit` |
-| `src/views/` | SPICE, GDS and LEF writers and the shared geometry |
+| `src/blocks/` | blocks of placed cells (`twin.rs`), the design file reader (`design.rs`, one entry kind per cell struct) and `praxsize emit` |
+| `src/views/` | `Cell` with its ports, devices and placed instances (`cell.rs`), and the SPICE, GDS and LEF writers |
 | `design/` | cell sizes and design targets |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
 | `rules/` | own KLayout rule checks |
