@@ -26,9 +26,8 @@ fn twin(kit: &Kit) -> Cell {
 }
 
 fn pins(cell: &Cell, name: &str) -> Vec<Rect> {
-    let mut found: Vec<Rect> = cell.layout.pins.iter().filter(|pin| pin.name == name).map(|pin| pin.rect).collect();
-    found.sort();
-    found
+    let own: Vec<views::Pin> = cell.layout.pins.iter().filter(|pin| pin.name == name).cloned().collect();
+    sorted_rects(&own)
 }
 
 #[test]

@@ -34,23 +34,25 @@ fn only_pin(instance: &Instance, port: &str, metal: Metal) -> Result<Pin> {
 }
 
 impl Twin {
-    /// The device's supply port.
-    fn body(&self) -> Result<&Port> {
+    /// The device's drain, gate, source and supply ports; anything else is refused.
+    fn device_ports(&self) -> Result<[Port; 4]> {
         let device = &self.device;
-        for port in ["d", "g", "s"] {
-            if device.port(port).is_none() {
-                bail!("{}: device {} has no port {port}", self.name, device.name);
+        let mut signals = Vec::new();
+        for name in ["d", "g", "s"] {
+            match device.port(name) {
+                Some(port) => signals.push(port.clone()),
+                None => bail!("{}: device {} has no port {name}", self.name, device.name),
             }
         }
         let supplies: Vec<&Port> = device.ports.iter().filter(|port| port.use_ != Use::Signal).collect();
-        match supplies[..] {
-            [body] if device.ports.len() == 4 => Ok(body),
+        match (&signals[..], &supplies[..]) {
+            ([d, g, s], [body]) if device.ports.len() == 4 => Ok([d.clone(), g.clone(), s.clone(), (*body).clone()]),
             _ => bail!("{}: device {} must have ports d, g, s and one supply, not {:?}", self.name, device.name, device.port_names()),
         }
     }
 
     pub fn build(&self, kit: &Kit) -> Result<Cell> {
-        let body = self.body()?.clone();
+        let [d, g, s, body] = self.device_ports()?;
         let device = &self.device;
         let Some(extent) = device.bbox() else {
             bail!("{}: device {} draws nothing", self.name, device.name);
@@ -67,11 +69,11 @@ impl Twin {
                 bail!("{}: the gate pin of {} does not reach its south edge", self.name, device.name);
             }
         }
-        let tracks = Tracks::new(kit, Metal::Metal3, Axis::Horizontal)?;
-        let bar = Rect::new(gates[0].rect.x0, extent.y0 - tracks.width, gates[1].rect.x1, extent.y0);
+        let width = Tracks::new(kit, Metal::Metal3, Axis::Horizontal)?.width;
+        let bar = Rect::new(gates[0].rect.x0, extent.y0 - width, gates[1].rect.x1, extent.y0);
         layout.add(Layer::Metal3, bar);
         for gate in &gates {
-            layout.add(Layer::Metal3, Rect::new(gate.rect.x0, bar.y0, gate.rect.x1, gate.rect.y0 + tracks.width));
+            layout.add(Layer::Metal3, Rect::new(gate.rect.x0, bar.y0, gate.rect.x1, gate.rect.y0 + width));
         }
         layout.pin("g", Metal::Metal3, bar);
 
@@ -98,13 +100,7 @@ impl Twin {
         let whole = [left.bbox(), right.bbox()].into_iter().flatten().fold(bar, |whole, part| whole.union(&part));
         layout.add(Layer::PrBoundary, whole);
 
-        let port = |name: &str, renamed: &str| -> Result<Port> {
-            match device.port(name) {
-                Some(port) => Ok(port.renamed(renamed)),
-                None => bail!("{}: device {} has no port {name}", self.name, device.name),
-            }
-        };
-        let ports = vec![port("d", "da")?, port("d", "db")?, port("g", "g")?, port("s", "sa")?, port("s", "sb")?, body];
+        let ports = vec![d.renamed("da"), d.renamed("db"), g, s.renamed("sa"), s.renamed("sb"), body];
         Cell::new(kit, &self.name, ports, Vec::new(), vec![left, right], layout)
     }
 }

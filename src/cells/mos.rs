@@ -447,9 +447,10 @@ impl Riser {
     }
 }
 
-/// Vertical Metal3 tracks for risers. Their pitch holds a Via2 landing (Vn.a and two Vn.c1) with the
-/// plain and the wide-line Metal2 space (Mn.b and Mn.e) to the next; the margin over the least pitch
-/// is the one the risers were first drawn with (748d35d).
+/// Vertical Metal3 tracks for risers. Their pitch is a Via2 landing (Vn.a and two end enclosures) plus
+/// both the plain and the wide-line metal space (Mn.b and Mn.e), 0.74 um against the least Metal3
+/// pitch of 0.41 um; it is the pitch the risers were first drawn with (748d35d), kept so the five
+/// cells keep their geometry.
 pub fn riser_tracks(kit: &Kit) -> Result<Tracks> {
     let landing = CutArray::new(kit, Cut::Via2)?.enclosed(true)?;
     let pitch = kit.snap_up(landing + kit.nm("Mn_b")? + kit.nm("Mn_e")?);

@@ -259,7 +259,9 @@ impl Cut {
     }
 
     /// Rule keys of the enclosure on every side by the metal below and by the metal above. Where the
-    /// kit has a larger end enclosure (V1.c1, Vn.c1, M1.c1), that one is taken on all four sides.
+    /// kit has a larger end enclosure (V1.c1, Vn.c1, M1.c1), that one is taken on all four sides. The
+    /// rule file has no key for the end enclosure by the metal above a via (M2.c1 to M5.c1, 0.05 um in
+    /// the kit's maximal deck), so Vn.c1, of the same value, stands for it.
     pub fn lower_enclosure_rule(self) -> Option<&'static str> {
         match self {
             Cut::Cont | Cut::Vmim => None,

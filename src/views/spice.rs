@@ -5,7 +5,7 @@ use std::path::Path;
 
 use anyhow::Result;
 
-use super::{Cell, Direction, Use};
+use super::{Cell, Direction};
 
 /// The subcircuit of one cell without its children.
 pub fn subcircuit(cell: &Cell) -> String {
@@ -16,10 +16,10 @@ pub fn subcircuit(cell: &Cell) -> String {
         .ports
         .iter()
         .map(|port| {
-            let kind = match (port.direction, port.use_) {
-                (Direction::Input, _) => "I",
-                (Direction::Output, _) => "O",
-                (Direction::Inout, Use::Power | Use::Ground | Use::Signal) => "B",
+            let kind = match port.direction {
+                Direction::Input => "I",
+                Direction::Output => "O",
+                Direction::Inout => "B",
             };
             format!("{}:{kind}", port.name)
         })
