@@ -14,6 +14,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 948a9ad | 2 | 3 s | 222 s | 159 s | 384 s |
 | 904b449 | 2 | 3 s | 200 s | 145 s | 348 s |
 | ca48d4c | 2 | 4 s | 194 s | 169 s | 367 s |
+| 868ffab | 2 | 3 s | 160 s | 153 s | 316 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
