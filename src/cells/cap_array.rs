@@ -623,9 +623,7 @@ mod tests {
     use super::*;
     use crate::views::Cell;
 
-    fn kit() -> Kit {
-        Kit::open("ihp-sg13g2").expect("the kit opens under $PDK_ROOT")
-    }
+    use crate::kit::test_kit as kit;
 
     fn cap_int() -> CapArray {
         CapArray::new("cap_int", &[16, 5], &["cint", "cin"], 5800)

@@ -16,6 +16,12 @@ const STREAM_MAP: &str = "libs.tech/klayout/tech/sg13g2.map";
 const RULE_VALUES: &str = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
 const SPICEINIT: &str = "libs.tech/ngspice/.spiceinit";
 
+/// The kit under `$PDK_ROOT`, for the unit tests of every module.
+#[cfg(test)]
+pub(crate) fn test_kit() -> Kit {
+    Kit::open(KIT_NAME).expect("the kit opens under $PDK_ROOT")
+}
+
 /// Which way a value off the grid goes.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Round {

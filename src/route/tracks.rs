@@ -71,21 +71,13 @@ impl Tracks {
             Axis::Vertical => Rect::new(low, from, low + self.width, to),
         }
     }
-
-    /// Room across the tracks that `count` of them take, from the outer edge of the first line to
-    /// the outer edge of the last.
-    pub fn span(&self, count: usize) -> Nm {
-        (count.max(1) as Nm - 1) * self.pitch + self.width
-    }
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    fn kit() -> Kit {
-        Kit::open("ihp-sg13g2").expect("the kit opens under $PDK_ROOT")
-    }
+    use crate::kit::test_kit as kit;
 
     #[test]
     fn metal2_tracks_take_width_and_space_from_mn_a_and_mn_b() {

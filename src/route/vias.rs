@@ -6,7 +6,7 @@ use anyhow::{bail, Result};
 use crate::geom::{Nm, Rect};
 use crate::kit::layers::{Cut, Metal};
 use crate::kit::Kit;
-use crate::views::{Layout, Shape};
+use crate::views::Shape;
 
 /// Square cuts of one layer at a given space.
 #[derive(Debug, Clone, Copy)]
@@ -55,15 +55,6 @@ impl<'k> CutArray<'k> {
         let cuts = self.fill(region);
         if cuts.is_empty() {
             bail!("{}: no cut fits in {region:?}", self.cut.layer().name());
-        }
-        Ok(cuts)
-    }
-
-    /// Fills `region` with at least one cut and draws them.
-    pub fn draw(&self, layout: &mut Layout, region: Rect) -> Result<Vec<Rect>> {
-        let cuts = self.fill_some(region)?;
-        for cut in &cuts {
-            layout.add(self.cut.layer(), *cut);
         }
         Ok(cuts)
     }
@@ -139,9 +130,7 @@ mod tests {
     use super::*;
     use crate::kit::layers::Layer;
 
-    fn kit() -> Kit {
-        Kit::open("ihp-sg13g2").expect("the kit opens under $PDK_ROOT")
-    }
+    use crate::kit::test_kit as kit;
 
     #[test]
     fn a_contact_column_is_centred_and_on_the_grid() {
