@@ -3,6 +3,7 @@ use std::process::ExitCode;
 
 use anyhow::bail;
 use clap::{Parser, Subcommand};
+use praxsize::gmid::lookup::significant;
 use praxsize::gmid::{self, table, Bias, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::sizing::gain::gain_requirement;
@@ -72,6 +73,9 @@ enum Command {
         /// Drain current per um of width, in A
         #[arg(long)]
         id_per_um: Option<f64>,
+        /// The ngspice whose version the tables must name
+        #[arg(long, default_value = "ngspice")]
+        ngspice: String,
     },
     /// Print the least op-amp DC gain for a closed-loop gain, feedback factor and accuracy
     GainReq {
@@ -132,7 +136,7 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             let done = gmid::run::build(&kit, &options, |line| eprintln!("{line}"))?;
             println!("tables: {} ready in {}", done.len(), out.display());
         }
-        Command::Lookup { tables, device, corner, temp, l_um, vds, vsb, gm_id, vgs, id_per_um } => {
+        Command::Lookup { tables, device, corner, temp, l_um, vds, vsb, gm_id, vgs, id_per_um, ngspice } => {
             let bias = match (gm_id, vgs, id_per_um) {
                 (Some(value), None, None) => Bias::GmId(value),
                 (None, Some(value), None) => Bias::Vgs(value),
@@ -141,22 +145,25 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             };
             let device = table::parse_device(&device)?;
             let corner = gmid::Corner::parse(&corner)?;
-            let point = Tables::open(&tables, &kit)?.lookup(device, corner, temp, l_um, vds, vsb, bias)?;
+            let point = Tables::open_with(&tables, &kit, &ngspice)?.lookup(device, corner, temp, l_um, vds, vsb, bias)?;
             println!("device   {} at {}, {temp} C", device.model(), corner.name());
             println!("L        {l_um} um, VDS {vds} V, VSB {vsb} V");
             println!("VGS      {:.4} V", point.vgs);
             println!("ID/W     {:.4e} A/um", point.id_per_um);
-            println!("gm/ID    {:.3} /V", point.gm_id);
-            println!("gds/ID   {:.4} /V", point.gds_id);
-            println!("gm/gds   {:.1}", point.gm_gds);
+            println!("gm/ID    {} /V", significant(point.gm_id, 4));
+            println!("gds/ID   {} /V", significant(point.gds_id, 4));
+            println!("gm/gds   {}", significant(point.gm_gds, 4));
             println!("fT       {:.4e} Hz", point.ft_hz);
+            println!("Cgg/W    {} fF/um", significant(point.cgg_per_um * 1e15, 4));
+            println!("Cgd/W    {} fF/um", significant(point.cgd_per_um * 1e15, 4));
+            println!("Cdd/W    {} fF/um", significant(point.cdd_per_um * 1e15, 4));
             println!("VDSsat   {:.4} V", point.vdsat);
             println!("Vth      {:.4} V", point.vth);
         }
         Command::GainReq { .. } => unreachable!("answered before the kit is opened"),
         Command::Miller { design, tables, out, bench, ngspice } => {
             let design = MillerDesign::read(&design)?;
-            let tables = Tables::open(&tables, &kit)?;
+            let tables = Tables::open_with(&tables, &kit, &ngspice)?;
             let sizing = miller::size(&tables, &design)?;
             for device in &sizing.devices {
                 println!("{}  W = {} um  L = {} um  ng = {}", device.name, device.w_um, device.l_um, device.fingers);

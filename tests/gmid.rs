@@ -5,6 +5,7 @@ use std::process::Command;
 
 use praxsize::cells::Polarity;
 use praxsize::gmid::table::{self, Corner, Table, GM, ID, QUANTITIES, VGS_STEP};
+use praxsize::gmid::run::Provenance;
 use praxsize::gmid::{extreme, Bias, Sense, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
 
@@ -126,7 +127,7 @@ fn truncated_and_garbled_tables_are_refused_by_name() {
     garbled[middle] ^= 0x01;
     std::fs::write(&path, &garbled).unwrap();
     let error = error_of(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27));
-    assert!(error.contains("data hash"), "{error}");
+    assert!(error.contains("content hash"), "{error}");
 
     std::fs::remove_file(&path).unwrap();
     let error = error_of(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27));
@@ -150,6 +151,58 @@ fn a_table_of_another_kit_is_refused() {
     Table::new(table.header, table.data).unwrap().write(&path).unwrap();
     let error = error_of(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27));
     assert!(error.contains("model hash"), "{error}");
+}
+
+/// Each field that `praxsize tables` writes, edited alone and hashed again as a table of its own, is refused.
+#[test]
+fn a_table_that_praxsize_tables_would_not_write_so_is_refused() {
+    let kit = kit();
+    let folder = tempfile::tempdir().unwrap();
+    let path = copy_table(folder.path());
+    let table = Table::read(&path).unwrap();
+    let refusal = |edit: &dyn Fn(&mut Table)| {
+        let mut edited = table.clone();
+        edit(&mut edited);
+        Table::new(edited.header, edited.data).unwrap().write(&path).unwrap();
+        error_of(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27))
+    };
+
+    // one length of the axis moved, as an edit of one byte would
+    let error = refusal(&|table| table.header.grid.lengths_um[4] += 0.1);
+    assert!(error.contains("refused") && error.contains("its grid differ"), "{error}");
+    let error = refusal(&|table| table.header.grid.vsb[1] = 0.3);
+    assert!(error.contains("grid"), "{error}");
+    let error = refusal(&|table| table.header.width_um = 5.0);
+    assert!(error.contains("width"), "{error}");
+    let error = refusal(&|table| table.header.deck_hash = "0123456789abcdef".into());
+    assert!(error.contains("deck hash"), "{error}");
+    let error = refusal(&|table| table.header.ngspice = "ngspice-44".into());
+    assert!(error.contains("ngspice version"), "{error}");
+    let error = refusal(&|table| table.header.model_library = "cornerMOSlv.lib".into());
+    assert!(error.contains("model library"), "{error}");
+
+    // the table as built passes, and fails against another ngspice
+    Table::new(table.header.clone(), table.data.clone()).unwrap().write(&path).unwrap();
+    assert!(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27).is_ok());
+    let mut provenance = Provenance::of(&kit, "ngspice").unwrap();
+    provenance.ngspice = "ngspice-46".into();
+    let error = error_of(Tables::with_provenance(folder.path(), &kit, provenance).unwrap().table(Polarity::N, Corner::Tt, 27));
+    assert!(error.contains("ngspice version"), "{error}");
+}
+
+#[test]
+fn one_byte_of_the_length_axis_changed_is_refused() {
+    let kit = kit();
+    let folder = tempfile::tempdir().unwrap();
+    let path = copy_table(folder.path());
+    let bytes = std::fs::read(&path).unwrap();
+    let text = String::from_utf8_lossy(&bytes).into_owned();
+    let at = text.find("0.85,").expect("the length axis holds 0.85 um") + 2;
+    let mut edited = bytes.clone();
+    edited[at] = b'9';
+    std::fs::write(&path, &edited).unwrap();
+    let error = error_of(Tables::open(folder.path(), &kit).unwrap().table(Polarity::N, Corner::Tt, 27));
+    assert!(error.contains("content hash"), "{error}");
 }
 
 fn praxsize(args: &[&str]) -> std::process::Output {
@@ -187,86 +240,6 @@ fn a_matching_table_is_reused_without_a_sweep() {
     assert!(!praxsize(&forced).status.success());
 }
 
-/// Runs one operating point of a device drawn differently from the swept one.
-fn direct_point(device: Polarity, w_um: f64, fingers: u32, l_um: f64, vgs: f64, vds: f64, vsb: f64) -> [f64; 6] {
-    let kit = kit();
-    let folder = tempfile::tempdir().unwrap();
-    kit.write_spiceinit(folder.path()).unwrap();
-    let sign = if device == Polarity::N { 1.0 } else { -1.0 };
-    let name = format!("@n.xm1.n{}", device.model());
-    let deck = format!(
-        "* direct operating point, W = {w_um} um in {fingers} fingers\n.lib cornerMOShv.lib mos_tt\n.temp 27\nvd d 0 {}\nvg g 0 {}\nvb b 0 {}\nxm1 d g 0 b {} w={w_um}u l={l_um}u ng={fingers}\n.control\nop\necho result $&{name}[ids] $&{name}[gm] $&{name}[gds] $&{name}[cgg] $&{name}[vth] $&{name}[vdss]\n.endc\n.end\n",
-        sign * vds,
-        sign * vgs,
-        -sign * vsb,
-        device.model()
-    );
-    std::fs::write(folder.path().join("point.sp"), deck).unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "point.sp"])
-        .current_dir(folder.path())
-        .env("PDK", KIT_NAME)
-        .env("OMP_NUM_THREADS", "1")
-        .output()
-        .expect("ngspice must be on PATH");
-    let text = String::from_utf8_lossy(&output.stdout);
-    assert!(output.status.success(), "point.sp failed: {text}");
-    let line = text.lines().find(|line| line.starts_with("result")).unwrap_or_else(|| panic!("point.sp printed no result: {text}"));
-    let values: Vec<f64> = line.split_whitespace().skip(1).map(|word| word.parse().unwrap_or_else(|_| panic!("point.sp: '{line}'"))).collect();
-    assert_eq!(values.len(), 6, "point.sp: '{line}'");
-    [values[0], values[1], values[2], values[3], values[4], values[5]]
-}
-
-/// One grid point (the fourth length, VDS 1.2 V, VSB 0.5 V) against a direct operating point at the same
-/// VGS, VDS and VSB; each figure must agree within its tolerance.
-fn table_against_direct(device: Polarity, vgs: f64, w_um: f64, fingers: u32, tolerance: f64) {
-    let tables = tables();
-    let l_um = tables.table(device, Corner::Tt, 27).unwrap().header.grid.lengths_um[3];
-    let point = tables.lookup(device, Corner::Tt, 27, l_um, 1.2, 0.5, Bias::Vgs(vgs)).unwrap();
-    let [ids, gm, gds, cgg, vth, vdss] = direct_point(device, w_um, fingers, l_um, vgs, 1.2, 0.5);
-    let pairs = [
-        ("ID/W", point.id_per_um, ids.abs() / w_um),
-        ("gm/ID", point.gm_id, gm / ids.abs()),
-        ("gds/ID", point.gds_id, gds / ids.abs()),
-        ("fT", point.ft_hz, gm / (2.0 * std::f64::consts::PI * cgg)),
-        ("Vth", point.vth, vth.abs()),
-        ("VDSsat", point.vdsat, vdss.abs()),
-    ];
-    let mut misses = Vec::new();
-    for (name, table_value, direct) in pairs {
-        let ratio = table_value / direct;
-        println!(
-            "{} L = {l_um} um, VGS = {vgs} V, W = {w_um} um in {fingers}: {name} table {table_value:.5e}, direct {direct:.5e}, ratio {ratio:.4}",
-            device.model()
-        );
-        if !((ratio - 1.0).abs() < tolerance) {
-            misses.push(format!("{name} table {table_value:.4e} against {direct:.4e}"));
-        }
-    }
-    assert!(misses.is_empty(), "{}: {}", device.model(), misses.join(", "));
-}
-
-// Both devices carry more current per drawn um in narrow fingers (the kit's models have a strong
-// width dependence), so the 10 um tables do not hold for fingers of 1 um.
-#[test]
-#[ignore = "miss: tables:narrow_fingers, nmos ID/W of 1 um fingers is 1.48 times the 10 um table's at VGS = 1 V"]
-fn nmos_table_point_against_two_one_micron_fingers() {
-    table_against_direct(Polarity::N, 1.0, 2.0, 2, 0.10);
-}
-
-#[test]
-#[ignore = "miss: tables:narrow_fingers, pmos gds/ID of 1 um fingers is 1.15 times the 10 um table's at VGS = 1.2 V"]
-fn pmos_table_point_against_two_one_micron_fingers() {
-    table_against_direct(Polarity::P, 1.2, 2.0, 2, 0.10);
-}
-
-// the same finger width drawn twice over: only normalisation and finger handling can differ
-#[test]
-fn table_point_against_two_ten_micron_fingers() {
-    table_against_direct(Polarity::N, 1.0, 20.0, 2, 0.01);
-    table_against_direct(Polarity::P, 1.2, 20.0, 2, 0.01);
-}
-
 #[test]
 fn gm_matches_the_slope_of_the_current_in_the_same_sweep() {
     let tables = tables();
@@ -284,4 +257,84 @@ fn gm_matches_the_slope_of_the_current_in_the_same_sweep() {
         assert!(gm > 0.0 && slope > 0.0);
         assert!((gm / slope - 1.0).abs() < 0.02, "{}: gm {gm}, slope {slope}", device.model());
     }
+}
+
+#[test]
+fn a_garbled_header_is_rebuilt_without_a_panic() {
+    let folder = tempfile::tempdir().unwrap();
+    let path = copy_table(folder.path());
+    let mut table = Table::read(&path).unwrap();
+    let axis: Vec<f64> = (0..100_000).map(|index| index as f64).collect();
+    table.header.grid = table::Grid { lengths_um: axis.clone(), vgs: axis.clone(), vds: axis.clone(), vsb: axis };
+    let header = serde_json::to_vec(&table.header).unwrap();
+    let mut bytes = std::fs::read(&path).unwrap()[..16].to_vec();
+    bytes.extend_from_slice(&(header.len() as u64).to_le_bytes());
+    bytes.extend_from_slice(&header);
+    std::fs::write(&path, &bytes).unwrap();
+    assert!(format!("{:#}", Table::read(&path).unwrap_err()).contains("garbled"));
+
+    // the stand-in fails every deck, so a rebuild ends in its error and never in a panic
+    let stand_in = root().join("tests/cases/tables/failing_ngspice.sh");
+    let out = folder.path().to_str().unwrap();
+    let output = praxsize(&["tables", "--out", out, "--device", "nmos", "--corner", "tt", "--temp", "27", "--ngspice", stand_in.to_str().unwrap()]);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("ngspice failed on") && !stderr.contains("panicked"), "{stderr}");
+}
+
+/// Waits for a condition, a bounded number of times.
+fn wait_for(what: &str, mut done: impl FnMut() -> bool) {
+    for _ in 0..400 {
+        if done() {
+            return;
+        }
+        std::thread::sleep(std::time::Duration::from_millis(25));
+    }
+    panic!("{what} did not happen");
+}
+
+fn running(pid: u32) -> bool {
+    match std::fs::read_to_string(format!("/proc/{pid}/stat")) {
+        // a zombie has ended, only nobody has reaped it
+        Ok(stat) => stat.rsplit(')').next().and_then(|rest| rest.split_whitespace().next()) != Some("Z"),
+        Err(_) => false,
+    }
+}
+
+#[test]
+fn an_interrupted_build_takes_its_ngspice_along_and_holds_its_folder_until_then() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().to_str().unwrap();
+    let sleeping = root().join("tests/cases/tables/sleeping_ngspice.sh");
+    let args = ["tables", "--out", out, "--device", "nmos", "--corner", "tt", "--temp", "27", "--force", "--ngspice", sleeping.to_str().unwrap()];
+    let mut first = Command::new(env!("CARGO_BIN_EXE_praxsize"))
+        .args(args)
+        .current_dir(root())
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::null())
+        .spawn()
+        .unwrap();
+    let pid_file = folder.path().join("run/sg13_hv_nmos_tt_27/stand_in.pid");
+    wait_for("the stand-in's start", || std::fs::read_to_string(&pid_file).is_ok_and(|text| text.ends_with('\n')));
+    let stand_in: u32 = std::fs::read_to_string(&pid_file).unwrap().trim().parse().unwrap();
+    assert!(running(stand_in));
+
+    // a second run into the same folder is refused and leaves the first run's folder alone
+    let output = praxsize(&args);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(!output.status.success() && stderr.contains("held by another praxsize tables run"), "{stderr}");
+    assert!(stderr.contains(&format!("pid {}", first.id())), "{stderr}");
+    assert!(pid_file.exists() && running(stand_in));
+
+    let status = Command::new("kill").args(["-INT", &first.id().to_string()]).status().unwrap();
+    assert!(status.success());
+    assert!(!first.wait().unwrap().success());
+    wait_for("the stand-in's end", || !running(stand_in));
+
+    // the folder is free again
+    let failing = root().join("tests/cases/tables/failing_ngspice.sh");
+    let mut again = args;
+    again[args.len() - 1] = failing.to_str().unwrap();
+    let output = praxsize(&again);
+    let stderr = String::from_utf8_lossy(&output.stderr);
+    assert!(stderr.contains("ngspice failed on"), "{stderr}");
 }

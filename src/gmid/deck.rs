@@ -6,8 +6,15 @@ use crate::cells::Polarity;
 
 use super::table::{Corner, Grid, VDS_HIGH, VDS_LOW, VGS_STEP, WIDTH_UM};
 
-/// Operating-point values saved for every device, as the PSP model names them.
-pub const SAVED: [&str; 6] = ["ids", "gm", "gds", "cgg", "vth", "vdss"];
+/// Operating-point values saved for every device at every point, as the PSP model names them. PSP's
+/// `cgg`, `cgd` and `cdd` hold the intrinsic charge only; the overlaps and the drain junction are
+/// reported apart and added back when the table is written.
+pub const SAVED: [&str; 11] = ["ids", "gm", "gds", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss"];
+
+/// The gate-bulk overlap, a constant of each device, written once from an operating point. Each
+/// saved vector costs about 0.07 s of a 14 s run.
+pub const GATE_BULK: &str = "lp_cgbov";
+pub const CONSTANTS_FILE: &str = "constants.raw";
 
 /// One dc plot written by the deck: the VSB index, whether it holds the high VDS range, and its file.
 #[derive(Debug, Clone)]
@@ -60,6 +67,9 @@ pub fn text(device: Polarity, corner: Corner, temp_c: i32, grid: &Grid) -> Strin
     let _ = writeln!(deck, ".save {}", saves.join(" "));
     let _ = writeln!(deck, ".control");
     let _ = writeln!(deck, "set filetype=binary");
+    let constants: Vec<String> = (0..grid.lengths_um.len()).map(|index| vector(device, index, GATE_BULK)).collect();
+    let _ = writeln!(deck, "op");
+    let _ = writeln!(deck, "write {CONSTANTS_FILE} {}", constants.join(" "));
     for output in outputs(grid) {
         if !output.high {
             // body reverse-biased by VSB: below the nmos source, above the pmos source

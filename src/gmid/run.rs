@@ -1,6 +1,9 @@
 //! `praxsize tables`: one ngspice process a device, corner and temperature, shared among workers.
 
 use std::collections::HashMap;
+use std::fs::{File, OpenOptions, TryLockError};
+use std::io::{Read, Write};
+use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicBool, Ordering};
@@ -91,6 +94,12 @@ impl Provenance {
         Ok(Provenance { kit: kit.name.clone(), model_hash: model_hash(kit)?, ngspice: ngspice_version(ngspice)? })
     }
 
+    /// The header that `praxsize tables` writes today for one device, corner and temperature.
+    pub fn expected(&self, device: Polarity, corner: Corner, temp_c: i32, grid: &Grid) -> Header {
+        let job = Job { device, corner, temp_c };
+        self.header(&job, grid, &deck::text(device, corner, temp_c, grid))
+    }
+
     fn header(&self, job: &Job, grid: &Grid, deck: &str) -> Header {
         Header {
             kit: self.kit.clone(),
@@ -104,7 +113,7 @@ impl Provenance {
             width_um: WIDTH_UM,
             quantities: QUANTITIES.iter().map(|name| name.to_string()).collect(),
             grid: grid.clone(),
-            data_hash: String::new(),
+            hash: String::new(),
         }
     }
 }
@@ -135,9 +144,55 @@ pub fn ngspice_version(ngspice: &str) -> Result<String> {
         .ok_or_else(|| anyhow!("{ngspice} -v printed no ngspice version"))
 }
 
+/// Ties a child process to the thread that starts it: the kernel kills the child when that thread
+/// ends, so an interrupted praxsize leaves no ngspice behind.
+pub fn end_with_parent(command: &mut Command) {
+    let parent = std::process::id() as libc::pid_t;
+    // SAFETY: prctl and getppid are async-signal-safe, as pre_exec requires
+    unsafe {
+        command.pre_exec(move || {
+            if libc::prctl(libc::PR_SET_PDEATHSIG, libc::SIGKILL) != 0 {
+                return Err(std::io::Error::last_os_error());
+            }
+            // praxsize may have gone between the fork and the prctl
+            if libc::getppid() != parent {
+                return Err(std::io::Error::other("praxsize ended before ngspice started"));
+            }
+            Ok(())
+        });
+    }
+}
+
+/// Holds a table folder for one run. The lock is the kernel's, so it goes with the process
+/// however the process ends.
+fn hold(out: &Path) -> Result<File> {
+    std::fs::create_dir_all(out).with_context(|| format!("cannot create {}", out.display()))?;
+    let path = out.join(".lock");
+    let mut file = OpenOptions::new()
+        .read(true)
+        .write(true)
+        .create(true)
+        .truncate(false)
+        .open(&path)
+        .with_context(|| format!("cannot open {}", path.display()))?;
+    match file.try_lock() {
+        Ok(()) => {}
+        Err(TryLockError::WouldBlock) => {
+            let mut holder = String::new();
+            let _ = file.read_to_string(&mut holder);
+            bail!("table folder {} is held by another praxsize tables run ({}); it is refused until that run ends", out.display(), holder.trim());
+        }
+        Err(TryLockError::Error(error)) => return Err(error).with_context(|| format!("cannot lock {}", path.display())),
+    }
+    file.set_len(0)?;
+    file.write_all(format!("pid {}\n", std::process::id()).as_bytes())?;
+    Ok(file)
+}
+
 /// Builds every table asked for; a table whose header matches is reused.
 pub fn build(kit: &Kit, options: &Options, mut progress: impl FnMut(&str) + Send) -> Result<Vec<(Job, Outcome)>> {
     ensure!(options.workers >= 1, "at least one worker is needed");
+    let _lock = hold(&options.out)?;
     let provenance = Provenance::of(kit, &options.ngspice)?;
     let mut grids = HashMap::new();
     for device in &options.devices {
@@ -203,7 +258,7 @@ fn run_job(kit: &Kit, job: &Job, grid: &Grid, provenance: &Provenance, options: 
     if !options.force && target.exists() {
         if let Ok(existing) = Table::read(&target) {
             let mut header = existing.header.clone();
-            header.data_hash.clear();
+            header.hash.clear();
             if header == expected {
                 return Ok(Outcome::Reused);
             }
@@ -219,8 +274,10 @@ fn run_job(kit: &Kit, job: &Job, grid: &Grid, provenance: &Provenance, options: 
     kit.write_spiceinit(&folder)?;
     std::fs::write(folder.join("sweep.sp"), &deck)?;
     let log_path = folder.join("ngspice.log");
-    let log = std::fs::File::create(&log_path)?;
-    let status = Command::new(&options.ngspice)
+    let log = File::create(&log_path)?;
+    let mut command = Command::new(&options.ngspice);
+    end_with_parent(&mut command);
+    let status = command
         .args(["-b", "sweep.sp"])
         .current_dir(&folder)
         .env("PDK", &provenance.kit)
@@ -239,6 +296,7 @@ fn run_job(kit: &Kit, job: &Job, grid: &Grid, provenance: &Provenance, options: 
     for output in deck::outputs(grid) {
         let _ = std::fs::remove_file(folder.join(output.file));
     }
+    let _ = std::fs::remove_file(folder.join(deck::CONSTANTS_FILE));
     Ok(Outcome::Built)
 }
 
@@ -256,7 +314,20 @@ fn collect(job: &Job, grid: &Grid, folder: &Path) -> Result<Vec<f32>> {
     let (lengths, vsbs, vdss, vgss) = (grid.lengths_um.len(), grid.vsb.len(), grid.vds.len(), grid.vgs.len());
     let quantities = QUANTITIES.len();
     let low = grid.vds.iter().filter(|vds| **vds <= table::VDS_LOW.1 + 1e-9).count();
-    let mut data = vec![f32::NAN; grid.values()];
+    let mut data = vec![f32::NAN; grid.values()?];
+    let saved = |name: &str| deck::SAVED.iter().position(|quantity| *quantity == name).expect("every quantity is saved");
+    let [ids, gm, gds, cgg, cgd, cdd, cgsol, cgdol, cjd, vth, vdsat] =
+        ["ids", "gm", "gds", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss"].map(saved);
+    let constants = Plot::read(&folder.join(deck::CONSTANTS_FILE))?;
+    ensure!(constants.points == 1, "{} holds {} points, not one", deck::CONSTANTS_FILE, constants.points);
+    let gate_bulk = (0..lengths)
+        .map(|length| {
+            let name = deck::vector(job.device, length, deck::GATE_BULK);
+            let values = constants.column(&name).with_context(|| deck::CONSTANTS_FILE)?;
+            ensure!(values[0] >= 0.0, "{}: {name} is {}", deck::CONSTANTS_FILE, values[0]);
+            Ok(values[0])
+        })
+        .collect::<Result<Vec<f64>>>()?;
     let sign = if job.device == Polarity::N { 1.0 } else { -1.0 };
     for output in deck::outputs(grid) {
         let plot = Plot::read(&folder.join(&output.file))?;
@@ -291,12 +362,15 @@ fn collect(job: &Job, grid: &Grid, folder: &Path) -> Result<Vec<f32>> {
                 let (vds_index, vgs_index) = (first_vds + point / vgss, point % vgss);
                 let base = (((length * vsbs + output.vsb) * vdss + vds_index) * vgss + vgs_index) * quantities;
                 let per_um = |value: f64| (value / WIDTH_UM) as f32;
-                data[base + table::ID] = per_um(series[0][point].abs());
-                data[base + table::GM] = per_um(series[1][point]);
-                data[base + table::GDS] = per_um(series[2][point]);
-                data[base + table::CGG] = per_um(series[3][point]);
-                data[base + table::VTH] = series[4][point].abs() as f32;
-                data[base + table::VDSAT] = series[5][point].abs() as f32;
+                let value = |quantity: usize| series[quantity][point];
+                data[base + table::ID] = per_um(value(ids).abs());
+                data[base + table::GM] = per_um(value(gm));
+                data[base + table::GDS] = per_um(value(gds));
+                data[base + table::CGG] = per_um(value(cgg) + value(cgsol) + value(cgdol) + gate_bulk[length]);
+                data[base + table::CGD] = per_um(value(cgd) + value(cgdol));
+                data[base + table::CDD] = per_um(value(cdd) + value(cgdol) + value(cjd));
+                data[base + table::VTH] = value(vth).abs() as f32;
+                data[base + table::VDSAT] = value(vdsat).abs() as f32;
             }
         }
     }

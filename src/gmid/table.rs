@@ -8,12 +8,16 @@ use serde::{Deserialize, Serialize};
 use crate::cells::Polarity;
 use crate::kit::Kit;
 
-const MAGIC: &[u8; 16] = b"praxsize-gmid-1\n";
+const MAGIC: &[u8; 16] = b"praxsize-gmid-2\n";
 
 /// Drawn width of the swept device; every current and capacitance is stored per um of it.
 pub const WIDTH_UM: f64 = 10.0;
 pub const LONGEST_UM: f64 = 10.0;
 pub const LENGTHS: usize = 12;
+/// Lengths step by 50 nm from the shortest gate up to here, where the threshold still moves with L.
+pub const DENSE_UNTIL_UM: f64 = 0.6;
+/// Longest axis a table header may name; a larger one is garbled, not a sweep.
+pub const AXIS_POINTS_MAX: usize = 10_000;
 pub const TEMPERATURES: [i32; 3] = [-40, 27, 125];
 
 // sweep axes in volts, magnitudes for the pmos
@@ -24,14 +28,17 @@ pub const VDS_HIGH: (f64, f64, f64) = (0.8, 3.6, 0.2);
 pub const VSB_STEP: f64 = 0.25;
 pub const VSB_POINTS: usize = 7;
 
-/// Stored quantities, in this order, for every point.
-pub const QUANTITIES: [&str; 6] = ["id_per_um", "gm_per_um", "gds_per_um", "cgg_per_um", "vth", "vdsat"];
+/// Stored quantities, in this order, for every point. The capacitances are whole: intrinsic charge,
+/// overlaps and, at the drain, the junction of a one-finger device (ad = 0.34 um times W).
+pub const QUANTITIES: [&str; 8] = ["id_per_um", "gm_per_um", "gds_per_um", "cgg_per_um", "cgd_per_um", "cdd_per_um", "vth", "vdsat"];
 pub const ID: usize = 0;
 pub const GM: usize = 1;
 pub const GDS: usize = 2;
 pub const CGG: usize = 3;
-pub const VTH: usize = 4;
-pub const VDSAT: usize = 5;
+pub const CGD: usize = 4;
+pub const CDD: usize = 5;
+pub const VTH: usize = 6;
+pub const VDSAT: usize = 7;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize)]
 #[serde(rename_all = "lowercase")]
@@ -99,23 +106,22 @@ fn round_micro(value: f64) -> f64 {
 }
 
 impl Grid {
-    /// The sweep grid: 12 lengths spaced evenly in log from the kit's shortest gate to 10 um, on 50 nm.
+    /// The sweep grid. Lengths step by 50 nm from the kit's shortest gate to 0.6 um, where the
+    /// threshold bends with L, and are spaced evenly in log from there to 10 um, 12 in all, on 50 nm.
     pub fn plan(kit: &Kit, device: Polarity) -> Result<Grid> {
         let shortest = device.min_length(kit)? as f64;
-        let longest = LONGEST_UM * 1000.0;
-        ensure!(shortest > 0.0 && shortest < longest, "the kit's shortest {} gate ({shortest} nm) is not below 10 um", device.model());
-        let ratio = (longest / shortest).powf(1.0 / (LENGTHS - 1) as f64);
-        let mut lengths_um = Vec::with_capacity(LENGTHS);
-        for index in 0..LENGTHS {
-            let nm = if index == 0 {
-                shortest
-            } else if index == LENGTHS - 1 {
-                longest
-            } else {
-                (shortest * ratio.powi(index as i32) / 50.0).round() * 50.0
-            };
-            lengths_um.push(round_micro(nm / 1000.0));
+        let (dense_until, longest) = (DENSE_UNTIL_UM * 1000.0, LONGEST_UM * 1000.0);
+        ensure!(shortest > 0.0 && shortest < dense_until, "the kit's shortest {} gate ({shortest} nm) is not below {DENSE_UNTIL_UM} um", device.model());
+        let mut lengths_nm: Vec<f64> = (0..).map(|step| shortest + 50.0 * step as f64).take_while(|nm| *nm <= dense_until + 1e-6).collect();
+        ensure!(lengths_nm.len() + 2 <= LENGTHS, "the kit's shortest {} gate ({shortest} nm) leaves too few lengths above {DENSE_UNTIL_UM} um", device.model());
+        let last_dense = lengths_nm[lengths_nm.len() - 1];
+        let rest = LENGTHS - lengths_nm.len();
+        let ratio = (longest / last_dense).powf(1.0 / rest as f64);
+        for index in 1..=rest {
+            let nm = if index == rest { longest } else { (last_dense * ratio.powi(index as i32) / 50.0).round() * 50.0 };
+            lengths_nm.push(nm);
         }
+        let lengths_um = lengths_nm.iter().map(|nm| round_micro(nm / 1000.0)).collect();
         let mut vds = steps(VDS_LOW.0, VDS_LOW.1, VDS_LOW.2);
         vds.extend(steps(VDS_HIGH.0, VDS_HIGH.1, VDS_HIGH.2));
         Ok(Grid {
@@ -126,13 +132,18 @@ impl Grid {
         })
     }
 
-    pub fn values(&self) -> usize {
-        self.lengths_um.len() * self.vsb.len() * self.vds.len() * self.vgs.len() * QUANTITIES.len()
+    /// Values a table of this grid holds; a grid past the address range is refused.
+    pub fn values(&self) -> Result<usize> {
+        [self.lengths_um.len(), self.vsb.len(), self.vds.len(), self.vgs.len(), QUANTITIES.len()]
+            .iter()
+            .try_fold(1usize, |product, count| product.checked_mul(*count))
+            .ok_or_else(|| anyhow::anyhow!("its grid holds more values than can be addressed"))
     }
 
     fn check(&self) -> Result<()> {
         for (name, axis) in [("lengths_um", &self.lengths_um), ("vgs", &self.vgs), ("vds", &self.vds), ("vsb", &self.vsb)] {
             ensure!(axis.len() >= 2, "axis {name} has fewer than two points");
+            ensure!(axis.len() <= AXIS_POINTS_MAX, "axis {name} has {} points, more than the {AXIS_POINTS_MAX} a table may hold", axis.len());
             ensure!(axis.iter().all(|value| value.is_finite()), "axis {name} holds a value that is not a number");
             ensure!(axis.windows(2).all(|pair| pair[1] > pair[0]), "axis {name} does not rise");
         }
@@ -140,7 +151,8 @@ impl Grid {
     }
 }
 
-/// Where a table's numbers came from; a table is reused or looked up only when all of this matches.
+/// Where a table's numbers came from; a table is reused or looked up only when all of this matches
+/// what `praxsize tables` would write today.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Header {
@@ -155,7 +167,8 @@ pub struct Header {
     pub width_um: f64,
     pub quantities: Vec<String>,
     pub grid: Grid,
-    pub data_hash: String,
+    /// Hash of this header, with this field empty, and of the data.
+    pub hash: String,
 }
 
 #[derive(Debug, Clone)]
@@ -181,11 +194,19 @@ fn data_bytes(data: &[f32]) -> Vec<u8> {
     data.iter().flat_map(|value| value.to_le_bytes()).collect()
 }
 
+fn content_hash(header: &Header, data: &[u8]) -> Result<String> {
+    let mut bare = header.clone();
+    bare.hash.clear();
+    let header = serde_json::to_vec(&bare)?;
+    Ok(format!("{:016x}", super::fnv64_parts(&[&header, data])))
+}
+
 impl Table {
     pub fn new(mut header: Header, data: Vec<f32>) -> Result<Table> {
         header.grid.check()?;
-        ensure!(data.len() == header.grid.values(), "table holds {} values, its grid needs {}", data.len(), header.grid.values());
-        header.data_hash = format!("{:016x}", super::fnv64(&data_bytes(&data)));
+        let values = header.grid.values()?;
+        ensure!(data.len() == values, "table holds {} values, its grid needs {values}", data.len());
+        header.hash = content_hash(&header, &data_bytes(&data))?;
         let table = Table { header, data };
         table.check_values()?;
         Ok(table)
@@ -213,7 +234,7 @@ impl Table {
         let start = MAGIC.len() + 8;
         ensure!(header_length <= bytes.len() - start, "its header is cut short");
         let header: Header = serde_json::from_slice(&bytes[start..start + header_length]).context("its header is garbled")?;
-        header.grid.check().context("its grid is garbled")?;
+        header.grid.check().context("its header is garbled")?;
         ensure!(
             header.quantities.iter().map(String::as_str).eq(QUANTITIES.iter().copied()),
             "it holds the quantities {:?}, not {:?}",
@@ -221,10 +242,10 @@ impl Table {
             QUANTITIES
         );
         let body = &bytes[start + header_length..];
-        let expected = header.grid.values() * 4;
+        let expected = header.grid.values().context("its header is garbled")?.checked_mul(4).context("its header is garbled")?;
         ensure!(body.len() == expected, "it holds {} bytes of data, its grid needs {expected}", body.len());
-        let hash = format!("{:016x}", super::fnv64(body));
-        ensure!(hash == header.data_hash, "its data hash is {hash}, its header says {}", header.data_hash);
+        let hash = content_hash(&header, body)?;
+        ensure!(hash == header.hash, "its content hash is {hash}, its header says {}", header.hash);
         let data = body.chunks_exact(4).map(|chunk| f32::from_le_bytes([chunk[0], chunk[1], chunk[2], chunk[3]])).collect();
         let table = Table { header, data };
         table.check_values()?;
@@ -277,27 +298,27 @@ mod tests {
             width_um: WIDTH_UM,
             quantities: QUANTITIES.iter().map(|q| q.to_string()).collect(),
             grid: Grid { lengths_um: vec![1.0, 2.0], vgs: vec![0.0, 0.5, 1.0], vds: vec![0.5, 1.0], vsb: vec![0.0, 0.5] },
-            data_hash: String::new(),
+            hash: String::new(),
         }
     }
 
     #[test]
     fn a_table_survives_its_file() {
         let folder = tempfile::tempdir().unwrap();
-        let data: Vec<f32> = (0..small_header().grid.values()).map(|index| index as f32 * 0.5).collect();
+        let data: Vec<f32> = (0..small_header().grid.values().unwrap()).map(|index| index as f32 * 0.5).collect();
         let table = Table::new(small_header(), data.clone()).unwrap();
         let path = folder.path().join("t.gmid");
         table.write(&path).unwrap();
         let read = Table::read(&path).unwrap();
         assert_eq!(read.header, table.header);
         assert_eq!(read.data, data);
-        assert_eq!(read.curve(1, 1, 1)[0], data[data.len() - 18]);
+        assert_eq!(read.curve(1, 1, 1)[0], data[data.len() - 3 * QUANTITIES.len()]);
     }
 
     #[test]
     fn truncated_and_garbled_files_are_refused() {
         let folder = tempfile::tempdir().unwrap();
-        let data: Vec<f32> = vec![1.0; small_header().grid.values()];
+        let data: Vec<f32> = vec![1.0; small_header().grid.values().unwrap()];
         let path = folder.path().join("t.gmid");
         Table::new(small_header(), data).unwrap().write(&path).unwrap();
         let bytes = std::fs::read(&path).unwrap();
@@ -313,7 +334,7 @@ mod tests {
         let garbled = folder.path().join("garbled.gmid");
         std::fs::write(&garbled, &flipped).unwrap();
         let error = format!("{:#}", Table::read(&garbled).unwrap_err());
-        assert!(error.contains("data hash"), "{error}");
+        assert!(error.contains("content hash"), "{error}");
 
         let mut header = bytes.clone();
         header[MAGIC.len() + 8] = b'[';
@@ -329,14 +350,47 @@ mod tests {
     }
 
     #[test]
+    fn an_edited_header_is_refused() {
+        let folder = tempfile::tempdir().unwrap();
+        let data: Vec<f32> = vec![1.0; small_header().grid.values().unwrap()];
+        let path = folder.path().join("t.gmid");
+        Table::new(small_header(), data).unwrap().write(&path).unwrap();
+        let bytes = std::fs::read(&path).unwrap();
+        let text = String::from_utf8_lossy(&bytes).into_owned();
+        let at = text.find("\"lengths_um\":[1.0,2.0]").unwrap() + "\"lengths_um\":[1.0,".len();
+        let mut edited = bytes.clone();
+        edited[at] = b'3';
+        std::fs::write(&path, &edited).unwrap();
+        let error = format!("{:#}", Table::read(&path).unwrap_err());
+        assert!(error.contains("content hash"), "{error}");
+    }
+
+    #[test]
+    fn a_header_past_the_address_range_is_garbled() {
+        let mut header = small_header();
+        let axis: Vec<f64> = (0..100_000).map(|index| index as f64).collect();
+        header.grid = Grid { lengths_um: axis.clone(), vgs: axis.clone(), vds: axis.clone(), vsb: axis };
+        let json = serde_json::to_vec(&header).unwrap();
+        let mut bytes = MAGIC.to_vec();
+        bytes.extend_from_slice(&(json.len() as u64).to_le_bytes());
+        bytes.extend_from_slice(&json);
+        bytes.extend_from_slice(&[0; 64]);
+        let error = format!("{:#}", Table::parse(&bytes).unwrap_err());
+        assert!(error.contains("garbled") && error.contains("100000 points"), "{error}");
+
+        let huge = Grid { lengths_um: vec![0.0; 1 << 20], vgs: vec![0.0; 1 << 20], vds: vec![0.0; 1 << 20], vsb: vec![0.0; 1 << 20] };
+        assert!(huge.values().unwrap_err().to_string().contains("more values than can be addressed"));
+    }
+
+    #[test]
     fn only_gm_and_gds_may_be_negative() {
-        let mut data: Vec<f32> = vec![1.0; small_header().grid.values()];
+        let mut data: Vec<f32> = vec![1.0; small_header().grid.values().unwrap()];
         data[GM] = -1e-12;
         data[QUANTITIES.len() + GDS] = -1e-12;
         assert!(Table::new(small_header(), data.clone()).is_ok());
         data[QUANTITIES.len() + ID] = -1.0;
         let error = Table::new(small_header(), data).unwrap_err().to_string();
-        assert!(error.contains("value 6") && error.contains("id_per_um"), "{error}");
+        assert!(error.contains("value 8") && error.contains("id_per_um"), "{error}");
     }
 
     #[test]

@@ -13,6 +13,8 @@ pub struct GainRequirement {
     /// Least DC gain in V/V.
     pub gain: f64,
     pub gain_db: f64,
+    /// Least integer DC gain, exact for the decimal value of the feedback factor.
+    pub least_gain: u128,
 }
 
 /// Least op-amp DC gain A that keeps the static gain error of a stage with closed-loop gain G and feedback
@@ -24,6 +26,12 @@ pub struct GainRequirement {
 /// returned gain the error is exactly 2^-bits. For the MDAC1 of "A 12 bit 50 MS/s CMOS Nyquist A/D Converter
 /// With a Fully Differential Class-AB Switched Op-Amp", section IV-C (G = 4, beta = 1/5, 10 bits), this gives
 /// 5115 (74.18 dB) against 5120 (74.19 dB), and both print as the paper's 74.2 dB.
+///
+/// `gain` and `gain_db` are floating point. `least_gain` is the least integer A, computed in 128-bit integers
+/// from beta as written in decimal: the shortest decimal that reads back as the given float, so 0.2 is taken
+/// as exactly 1/5 and 0.3 as 3/10. With beta = p/q in lowest terms, (2^bits - 1) q must fit in a u128, or
+/// the request is refused. That allows up to 128 bits at beta 1, 125 bits at beta 0.2 and 124 bits at
+/// beta 0.3, and refuses any beta with more than 38 decimal places, such as 1e-40.
 pub fn gain_requirement(closed_loop_gain: f64, feedback_factor: f64, bits: u32) -> Result<GainRequirement> {
     if feedback_factor.is_nan() || feedback_factor <= 0.0 || feedback_factor > 1.0 {
         bail!("feedback factor must be in (0, 1], got {feedback_factor}");
@@ -44,25 +52,49 @@ pub fn gain_requirement(closed_loop_gain: f64, feedback_factor: f64, bits: u32) 
         );
     }
 
-    let gain = (2f64.powf(f64::from(bits)) - 1.0) / feedback_factor;
-    if !gain.is_finite() {
-        bail!("gain requirement for {bits} bits at feedback factor {feedback_factor} overflows a 64-bit float");
-    }
+    let Some(least_gain) = exact_least_gain(feedback_factor, bits) else {
+        bail!(
+            "gain requirement for {bits} bits at feedback factor {feedback_factor} is beyond what is computed \
+             exactly (128-bit integers)"
+        );
+    };
 
-    Ok(GainRequirement { closed_loop_gain, feedback_factor, bits, gain, gain_db: 20.0 * gain.log10() })
+    // Finite whenever the exact figure fits, as u128::MAX is far below f64::MAX.
+    let gain = (2f64.powf(f64::from(bits)) - 1.0) / feedback_factor;
+
+    Ok(GainRequirement { closed_loop_gain, feedback_factor, bits, gain, gain_db: 20.0 * gain.log10(), least_gain })
+}
+
+/// ceil((2^bits - 1) / beta) with beta read from its decimal form, or None past u128.
+fn exact_least_gain(feedback_factor: f64, bits: u32) -> Option<u128> {
+    // beta = numerator / denominator
+    let decimal = feedback_factor.to_string();
+    let (whole, fraction) = decimal.split_once('.').unwrap_or((&decimal, ""));
+    let digits = format!("{whole}{fraction}");
+    let mut numerator: u128 = digits.trim_start_matches('0').parse().ok()?;
+    let mut denominator = 10u128.checked_pow(u32::try_from(fraction.len()).ok()?)?;
+
+    // lowest terms
+    let (mut a, mut b) = (numerator, denominator);
+    while b != 0 {
+        (a, b) = (b, a % b);
+    }
+    numerator /= a;
+    denominator /= a;
+
+    // ceil((2^bits - 1) denominator / numerator)
+    let full_scale = u128::MAX >> 128u32.checked_sub(bits)?;
+    Some(full_scale.checked_mul(denominator)?.div_ceil(numerator))
 }
 
 impl fmt::Display for GainRequirement {
     /// The line that `praxsize gain-req` prints.
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        // Round A up so the printed figure is always enough. The 1e-12 keeps float noise in
-        // (2^bits - 1)/beta, such as 5115.000000000001, from adding one.
-        let least = (self.gain * (1.0 - 1e-12)).ceil();
         let plural = if self.bits == 1 { "" } else { "s" };
         write!(
             f,
-            "gain requirement: {:.1} dB (A >= {least:.0}, closed-loop gain {}, feedback factor {}, {} bit{plural})",
-            self.gain_db, self.closed_loop_gain, self.feedback_factor, self.bits
+            "gain requirement: {:.1} dB (A >= {}, closed-loop gain {}, feedback factor {}, {} bit{plural})",
+            self.gain_db, self.least_gain, self.closed_loop_gain, self.feedback_factor, self.bits
         )
     }
 }
@@ -99,6 +131,7 @@ mod tests {
 
         let tiny = gain_requirement(4.0, 1e-12, 10).unwrap();
         assert!((tiny.gain / 1.023e15 - 1.0).abs() < 1e-12, "{}", tiny.gain);
+        assert_eq!(tiny.least_gain, 1_023_000_000_000_000);
         assert!(refusal(4.0, 0.0, 10).contains("feedback factor"));
 
         assert!(refusal(4.0, -0.2, 10).contains("feedback factor"));
@@ -128,9 +161,24 @@ mod tests {
     }
 
     #[test]
-    fn overflow_is_refused() {
-        assert!(gain_requirement(1.0, 1.0, 1023).unwrap().gain.is_finite());
-        assert!(refusal(1.0, 1.0, 1024).contains("overflows"));
+    fn exact_range_ends_where_u128_does() {
+        assert_eq!(gain_requirement(1.0, 1.0, 128).unwrap().least_gain, u128::MAX);
+        assert_eq!(gain_requirement(4.0, 0.2, 125).unwrap().least_gain, (u128::MAX >> 3) * 5);
+        assert_eq!(gain_requirement(2.0, 0.3, 124).unwrap().least_gain, (u128::MAX >> 4) / 3 * 10);
+
+        for (closed_loop_gain, feedback_factor, bits) in [(1.0, 1.0, 129), (4.0, 0.2, 126), (2.0, 0.3, 125)] {
+            let error = refusal(closed_loop_gain, feedback_factor, bits);
+            assert!(error.contains(&format!("{bits} bits at feedback factor {feedback_factor}")), "{error}");
+            assert!(error.contains("beyond what is computed exactly"), "{error}");
+        }
+        assert!(refusal(1.0, 1.0, u32::MAX).contains("beyond what is computed exactly"));
+    }
+
+    #[test]
+    fn beta_with_too_many_decimal_places_is_refused() {
+        assert_eq!(gain_requirement(4.0, 1e-38, 1).unwrap().least_gain, 10u128.pow(38));
+        assert!(refusal(4.0, 1e-39, 1).contains("feedback factor 0.000000000000000000000000000000000000001"));
+        assert!(refusal(4.0, f64::MIN_POSITIVE, 1).contains("beyond what is computed exactly"));
     }
 
     #[test]
@@ -144,5 +192,18 @@ mod tests {
         // 1023 / 0.3 is 3410 in exact arithmetic
         let line = gain_requirement(2.0, 0.3, 10).unwrap().to_string();
         assert!(line.contains("A >= 3410,"), "{line}");
+    }
+
+    #[test]
+    fn forty_bits_prints_the_exact_figure() {
+        let line = gain_requirement(4.0, 0.2, 40).unwrap().to_string();
+        assert!(line.contains("A >= 5497558138875,"), "{line}");
+    }
+
+    #[test]
+    fn quotient_a_hair_above_an_integer_rounds_up() {
+        assert_eq!(2999999999999999u128 * 3410 + 3410, 1023 * 10u128.pow(16));
+        let line = gain_requirement(2.0, 0.2999999999999999, 10).unwrap().to_string();
+        assert!(line.contains("A >= 3411,"), "{line}");
     }
 }

@@ -102,14 +102,10 @@ impl MillerSizing {
     }
 }
 
-/// Widest finger the swept models cover.
-const FINGER_UM: f64 = 10.0;
-
 fn device(name: &'static str, polarity: Polarity, w_um: f64, l_um: f64) -> Result<Device> {
     ensure!(w_um.is_finite() && w_um > 0.0, "{name} comes out {w_um} um wide");
     let w_um = (w_um * 100.0).round() / 100.0;
-    ensure!(w_um >= 0.3, "{name} comes out {w_um} um wide, below the models' 0.3 um");
-    let fingers = (w_um / FINGER_UM).ceil().max(1.0) as u32;
+    let fingers = super::fingers(name, w_um)?;
     Ok(Device { name, polarity, w_um, l_um, fingers })
 }
 
@@ -227,12 +223,17 @@ pub fn predict(tables: &Tables, sizing: &MillerSizing, corner: Corner, temp_c: i
 
     let r1 = 1.0 / ((point.q1.gds_id + point.q3.gds_id) * drain1);
     let r2 = 1.0 / ((point.q6.gds_id + point.q7.gds_id) * drain7);
-    // node 1 carries the gate of Q6, cgg from gm and fT
     let gm6 = point.q6.gm_id * drain7;
-    let c1 = gm6 / (2.0 * PI * point.q6.ft_hz);
+
+    // Node 1 holds Q6's gate and the drains of Q2 and Q4, the output the drains of Q6 and Q7 and the
+    // load. Q6's gate-drain capacitance bridges the two nodes, so it joins Cc.
+    let q6_gate_drain = point.q6.cgd_per_um * width("q6");
+    let c1 = point.q6.cgg_per_um * width("q6") - q6_gate_drain + point.q1.cdd_per_um * width("q2") + point.q3.cdd_per_um * width("q4");
+    let c2 = sizing.load_f + point.q6.cdd_per_um * width("q6") - q6_gate_drain + point.q7.cdd_per_um * width("q7");
+    let cc = sizing.cc_f + q6_gate_drain;
     let slew = hand::slew_rate(tail, sizing.cc_f)?;
     let figures = |gm1: f64, gm2: f64| -> Result<Figures> {
-        let stage = TwoStage { gm1, r1, c1, gm2, r2, c2: sizing.load_f, cc: sizing.cc_f, cascode: None };
+        let stage = TwoStage { gm1, r1, c1, gm2, r2, c2, cc, cascode: None };
         let margins = stage.loop_margins(1.0)?;
         Ok(Figures {
             unity_gain_hz: margins.unity_hz,
@@ -317,7 +318,9 @@ pub fn bench(kit: &Kit, deck: &Path, sizing: &MillerSizing, corner: Corner, temp
         deck.display()
     );
     std::fs::write(folder.join("top.sp"), top)?;
-    let output = Command::new(ngspice)
+    let mut command = Command::new(ngspice);
+    crate::gmid::run::end_with_parent(&mut command);
+    let output = command
         .args(["-b", "top.sp"])
         .current_dir(folder)
         .env("PDK", "ihp-sg13g2")

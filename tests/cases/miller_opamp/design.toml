@@ -11,7 +11,7 @@ temp_c = 27
 
 [gm_id]
 input = 12.0
-load = 8.0
+load = 12.0
 source = 8.0
 
 [l_um]

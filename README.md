@@ -44,7 +44,7 @@ is shown on the two-stage Miller op-amp of the lecture slides, sized from the ta
 | Command | Does |
 |---|---|
 | `praxsize tables [-j N]` | sweeps both devices and writes `build/tables/`, reusing a table whose header still matches |
-| `praxsize lookup --device nmos --l-um 1 --vds 0.6 --vsb 0 --gm-id 12` | one operating point: VGS, ID/W, gm/ID, gds/ID, gm/gds, fT, VDSsat, Vth |
+| `praxsize lookup --device nmos --l-um 1 --vds 0.6 --vsb 0 --gm-id 12` | one operating point: VGS, ID/W, gm/ID, gds/ID, gm/gds, fT, the gate, gate-drain and drain capacitance per um, VDSsat, Vth |
 | `praxsize gain-req --gain 4 --beta 0.2 --bits 10` | the least op-amp DC gain, 74.2 dB here |
 | `praxsize miller --design D [--bench B]` | sizes the Miller op-amp and, with a bench, compares the hand model with ngspice |
 
