@@ -307,6 +307,7 @@ fn lookups_between_the_shortest_lengths_at_the_cases_that_missed() {
     let point = tables.lookup(Polarity::N, Corner::Ff, 27, 0.525, 2.02, 0.61, Bias::GmId(18.66)).unwrap();
     let curve = direct_curves(Polarity::N, Corner::Ff, 27, &[0.525], 2.02, 0.61).remove(0);
     let nmos_gm_id = point.id_per_um / curve.id_at_gm_id(18.66);
+    let nmos_returned_vgs = point.id_per_um / curve.id_at_vgs(point.vgs);
     let gm_id_found = curve.gm_id_at_vgs(point.vgs);
 
     // pmos tt, 27 C, L 0.475 um, VDS 1.2 V, VGS 0.75 V
@@ -314,8 +315,16 @@ fn lookups_between_the_shortest_lengths_at_the_cases_that_missed() {
     let direct = direct_curves(Polarity::P, Corner::Tt, 27, &[0.475], 1.2, 0.0).remove(0).id_at_vgs(0.75);
     let pmos_vgs = point.id_per_um / direct;
 
-    println!("ID/W table over direct: nmos at VGS 0.65 V {nmos_vgs:.4}, nmos at gm/ID 18.66 {nmos_gm_id:.4} (direct gm/ID {gm_id_found:.3} at the table's VGS), pmos at VGS 0.75 V {pmos_vgs:.4}");
-    for (name, ratio) in [("nmos at VGS 0.65 V", nmos_vgs), ("nmos at gm/ID 18.66", nmos_gm_id), ("pmos at VGS 0.75 V", pmos_vgs)] {
+    println!(
+        "ID/W table over direct: nmos at VGS 0.65 V {nmos_vgs:.4}, nmos at gm/ID 18.66 {nmos_gm_id:.4} and at the table's VGS {nmos_returned_vgs:.4} (direct gm/ID {gm_id_found:.3} there), pmos at VGS 0.75 V {pmos_vgs:.4}"
+    );
+    let ratios = [
+        ("nmos at VGS 0.65 V", nmos_vgs),
+        ("nmos at gm/ID 18.66", nmos_gm_id),
+        ("nmos at the VGS returned for gm/ID 18.66", nmos_returned_vgs),
+        ("pmos at VGS 0.75 V", pmos_vgs),
+    ];
+    for (name, ratio) in ratios {
         assert!((ratio - 1.0).abs() < 0.05, "{name}: ID/W table over direct {ratio}");
     }
     assert!((gm_id_found / 18.66 - 1.0).abs() < 0.05, "direct gm/ID at the table's VGS is {gm_id_found}");

@@ -29,15 +29,18 @@ has every tool and the crates download in seconds.
 ## Table build
 
 `make tables-timing` builds the whole table grid from scratch twice in one run, first with one worker and
-then with one worker per usable core. Run under `taskset -c 0,1` at commit 258be98:
+then with one worker per usable core. Run under `taskset -c 0,1`:
 
-| Workers | Cores | Time |
-|---|---|---|
-| 1 | 2 | 164 s |
-| 2 | 2 | 100 s |
+| Commit | Workers | Cores | Time |
+|---|---|---|---|
+| 258be98 | 1 | 2 | 164 s |
+| 258be98 | 2 | 2 | 100 s |
+| 96c9c40 | 1 | 2 | 228 s |
+| 96c9c40 | 2 | 2 | 125 s |
 
-Two workers are 1.64 times as fast as one. Each ngspice run takes 8 to 10 s alone on a core and 10.5 to
-11.5 s when the other core runs one too, so the two workers lose about 15% to each other. An earlier
-build under the same conditions took 97 s, and the clean-clone CI runs swept in 90 to 97 s. That is at
-or over the 1.5 minute line of the plan's budget, which stands in the pending list as
-`miss:tables:build_time`.
+At 258be98 each ngspice run took 8 to 10 s alone on a core and 10.5 to 11.5 s when the other core ran
+one too, so the two workers lost about 15% to each other. At 96c9c40 the tables hold the whole gate,
+gate-drain and drain capacitances, and a run takes 12.7 s alone. Saving five more operating-point values
+at every point is what costs the time, not the new length axis: the same deck saving only the six
+values of 258be98 ran in 9.1 s on one core. Two workers are 1.82 times as fast as one. The build is over
+the 1.5 minute line of the plan's budget, which stands in the pending list as `miss:tables:build_time`.

@@ -3,7 +3,8 @@
 Two relations sit beside the sizing and are checked on their own: the DC gain that a closed-loop stage
 needs for a given accuracy, and the textbook small-signal model of a two-stage amplifier. Neither is a
 pass mark for the amplifier. Both are compared here with ngspice, and every figure names the command
-that printed it. All figures on this page come from commit 258be98.
+that printed it. The gain requirement and the hand model's networks come from commit 258be98, and the
+Miller op-amp from commit 96c9c40.
 
 ## Gain requirement
 
@@ -97,50 +98,81 @@ output to the drain of Q2. `tests/cases/miller_opamp/design.toml` asks for 20 MH
 corner and 3.3 V, with Cc = 0.3 CL and gm6 = 10 gm1.
 
 `praxsize miller` sizes it from the tables. Cc sets gm1 = 2 pi 20 MHz Cc, and gm/ID per role sets each
-current (12 /V for the input pair, 8 /V for the mirror, the second stage and the sources). The bias point
-is solved with the tables: Q3's VDS is its own VGS, and the pair's source sits one VGS above vcm = 1.2 V
-with the n-well at vdd, which puts its VSB near 1 V. Each width is the current over the table's ID/W at
-that point. Q6 and Q7 are ratioed copies of Q4 and Q5, which keeps the systematic offset at zero.
+current (12 /V for the input pair, the mirror and the second stage, 8 /V for the sources). The bias
+point is solved with the tables: Q3's VDS is its own VGS, and the pair's source sits one VGS above
+vcm = 1.2 V with the n-well at vdd, which puts its VSB near 1 V. Each width is the current over the
+table's ID/W at that point, and each device is drawn in fingers of 5 to 10 um. Q6 and Q7 are ratioed
+copies of Q4 and Q5, which keeps the systematic offset at zero.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| Q1, Q2 | 22.86 | 1 | 3 |
-| Q3, Q4 | 2.29 | 1 | 1 |
-| Q5, Q8 | 16.3 | 1 | 2 |
-| Q6 | 34.39 | 1 | 4 |
-| Q7 | 122.24 | 1 | 13 |
+| Q1, Q2 | 23.02 | 1 | 3 |
+| Q3, Q4 | 6.84 | 1 | 1 |
+| Q5, Q8 | 16.42 | 1 | 2 |
+| Q6 | 68.35 | 1 | 7 |
+| Q7 | 82.08 | 1 | 9 |
 
 Cc = 0.6 pF and IREF = 12.57 uA.
 
 At each corner the mirror currents are fixed by the widths, and the bias point is solved again with the
 tables at that corner. The hand model is then fed twice: with gm and gds straight from the tables, and
 with the square law's gm = 2 ID / (VGS - Vth), where VGS and Vth come from the same operating point and
-gds from the tables (the square law has no output resistance of its own). C1 is Q6's gate capacitance
-from the tables and C2 is the load. The bench (`tests/cases/miller_opamp/miller_opamp.sp`) measures the
-open loop with the output fed back through 1 TOhm and 1 F, and the slew rate of a unity-gain buffer
-stepped by 1 V, between 0.3 V below and 0.3 V above vcm on both edges, keeping the slower.
+gds from the tables (the square law has no output resistance of its own). The node capacitances come
+from the tables' whole capacitances:
 
-`make hand-model` (at commit 258be98) printed:
+| Node | Capacitance |
+|---|---|
+| C1, node 1 | Cgg6 - Cgd6 + Cdd2 + Cdd4 |
+| C2, the output | CL + Cdd6 - Cgd6 + Cdd7 |
+| Cc | Cc + Cgd6, since Q6's gate-drain capacitance bridges node 1 and the output |
+
+The bench (`tests/cases/miller_opamp/miller_opamp.sp`) measures the open loop with the output fed back
+through 1 TOhm and 1 F, and the slew rate of a unity-gain buffer stepped by 1 V, between 0.3 V below and
+0.3 V above vcm on both edges, keeping the slower.
+
+`make hand-model` (at commit 96c9c40) printed:
 
 | Corner | Figure | Square law | gm/ID tables | ngspice |
 |---|---|---|---|---|
-| tt, 27 C | unity-gain frequency (MHz) | 29.54 | 18.56 | 17.87 |
-| tt, 27 C | phase margin (deg) | 53.94 | 64.46 | 60.38 |
-| tt, 27 C | DC gain (dB) | 85.99 | 80.71 | 80.15 |
-| tt, 27 C | slew rate (V/us) | 20.94 | 20.94 | 19.02 |
-| ss, 125 C | unity-gain frequency (MHz) | 27.97 | 15.09 | 14.54 |
-| ss, 125 C | phase margin (deg) | 51.69 | 64.43 | 60.47 |
-| ss, 125 C | DC gain (dB) | 87.48 | 80.04 | 79.66 |
-| ss, 125 C | slew rate (V/us) | 20.94 | 20.94 | 18.85 |
+| tt, 27 C | unity-gain frequency (MHz) | 28.80 | 17.44 | 17.57 |
+| tt, 27 C | phase margin (deg) | 57.18 | 61.72 | 57.80 |
+| tt, 27 C | DC gain (dB) | 87.20 | 79.72 | 79.51 |
+| tt, 27 C | slew rate (V/us) | 20.94 | 20.94 | 18.50 |
+| ss, 125 C | unity-gain frequency (MHz) | 27.81 | 14.20 | 14.32 |
+| ss, 125 C | phase margin (deg) | 57.21 | 61.74 | 58.07 |
+| ss, 125 C | DC gain (dB) | 89.92 | 79.50 | 79.37 |
+| ss, 125 C | slew rate (V/us) | 20.94 | 20.94 | 18.23 |
 
-The supply is 3.3 V at both corners. The gm/ID predictions land within 4% of the bench on the
-unity-gain frequency and within 0.6 dB on the DC gain, and they follow the 19% loss of bandwidth from
-tt, 27 C to ss, 125 C. The square law, fed the same operating points, promises 29.5 MHz and 86 dB, because
-2 / (VGS - Vth) overstates gm/ID in moderate inversion, and it hardly sees the slow corner. That is the
-trap of a square-law spreadsheet.
-The model reads the phase margin 4 deg high. It leaves out the drain junction capacitances at node 1 and
-at the output, which lower the second pole, and they are the likely cause. The bench slews 9 to 10% below
-I5 / Cc, because part of the tail current charges the tail node and node 1 during the step.
+The supply is 3.3 V at both corners. The gm/ID predictions land within 1% of the bench on the
+unity-gain frequency and within 0.3 dB on the DC gain, and they follow the 19% loss of bandwidth from
+tt, 27 C to ss, 125 C. The square law, fed the same operating points, promises 28.8 MHz and 87 dB,
+because 2 / (VGS - Vth) overstates gm/ID in moderate inversion, and it hardly sees the slow corner. That
+is the trap of a square-law spreadsheet.
+
+The model still reads the phase margin 3.7 to 3.9 deg high. It leaves out the mirror pole at Q3's drain.
+By the same tables that node holds about 59 fF (Cgg3 + Cgg4 = 44.9 fF, Cdd3 = 4.6 fF, Cdd1 = 9.1 fF)
+against gm3 = 75.5 uS, which puts the pole near 205 MHz with its zero an octave above, and that
+doublet costs about 2.5 deg at the 17.6 MHz crossover. The bench slews 12 to 13% below I5 / Cc, because part
+of the tail current charges the tail node and node 1 during the step.
+
+### What changed with the whole capacitances
+
+Up to commit e350a96 the tables held PSP's intrinsic `cgg` alone, C1 was Q6's gate from gm / (2 pi fT)
+and C2 was the load. The same sizing was run once more with a temporary change to `predict`, which was
+not committed, that takes C1 as Q6's whole gate capacitance and C2 as the load alone:
+
+| Corner | Figure | Whole Cgg6 only | Node capacitances above | ngspice |
+|---|---|---|---|---|
+| tt, 27 C | unity-gain frequency (MHz) | 18.05 | 17.44 | 17.57 |
+| tt, 27 C | phase margin (deg) | 60.96 | 61.72 | 57.80 |
+| ss, 125 C | unity-gain frequency (MHz) | 14.69 | 14.20 | 14.32 |
+| ss, 125 C | phase margin (deg) | 61.07 | 61.74 | 58.07 |
+
+The drain capacitances lower both poles, and Cgd6 in parallel with Cc splits them further, so the
+crossover moves 3% down onto the bench's and the phase margin rises by 0.7 deg. The design itself
+changed too: at gm/ID = 8 the mirror came out 2.3 um wide, narrower than the 5 um fingers the tables
+hold for, and the sizing now refuses it (`doc/tables.md`, section "Finger width"). The figures of the
+earlier design are therefore not repeated here.
 
 `tests/miller_opamp.rs` repeats this run and holds the gm/ID predictions to the bench within 15% on the
 unity-gain frequency, 20% on the slew rate, 2 dB on the DC gain and 8 deg on the phase margin, and
