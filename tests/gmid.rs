@@ -1,32 +1,16 @@
 //! Lookups in the built tables (make tables writes them into build/tables), and the table command's failures.
 
+mod built_tables;
+
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
+use built_tables::{kit, root, tables};
 use praxsize::cells::Polarity;
-use praxsize::gmid::table::{self, Corner, Table, GM, ID, QUANTITIES, VGS_STEP};
 use praxsize::gmid::run::Provenance;
+use praxsize::gmid::table::{self, Corner, Table, GM, ID, QUANTITIES, VGS_STEP};
 use praxsize::gmid::{extreme, Bias, Sense, Tables};
-use praxsize::kit::{Kit, KIT_NAME};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn kit() -> Kit {
-    Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").expect("tests need PDK_ROOT")), KIT_NAME).unwrap()
-}
-
-/// The built tables; a missing table fails the test, it never skips it.
-fn tables() -> Tables {
-    let dir = root().join("build/tables");
-    assert!(
-        table::path(&dir, Polarity::N, Corner::Tt, 27).exists(),
-        "{} holds no tables; run make tables first",
-        dir.display()
-    );
-    Tables::open(&dir, &kit()).unwrap()
-}
+use praxsize::kit::KIT_NAME;
 
 fn error_of<T>(result: anyhow::Result<T>) -> String {
     match result {
@@ -337,4 +321,18 @@ fn an_interrupted_build_takes_its_ngspice_along_and_holds_its_folder_until_then(
     let output = praxsize(&again);
     let stderr = String::from_utf8_lossy(&output.stderr);
     assert!(stderr.contains("ngspice failed on"), "{stderr}");
+}
+
+#[test]
+fn a_small_gds_over_id_keeps_four_significant_digits() {
+    let _ = tables();
+    let output = praxsize(&["lookup", "--device", "pmos", "--l-um", "9.3", "--vds", "2.0", "--gm-id", "8"]);
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success(), "{stdout}{}", String::from_utf8_lossy(&output.stderr));
+    let line = stdout.lines().find(|line| line.starts_with("gds/ID")).unwrap_or_else(|| panic!("no gds/ID line: {stdout}"));
+    let number = line.split_whitespace().nth(1).unwrap();
+    let value: f64 = number.parse().unwrap();
+    assert!(value < 0.01, "{line}");
+    let digits = number.trim_start_matches(['0', '.']).chars().filter(char::is_ascii_digit).count();
+    assert_eq!(digits, 4, "{line}");
 }

@@ -1,29 +1,17 @@
 //! The built tables against direct ngspice runs of the kit's devices, in decks of the tests' own.
 
+mod built_tables;
+
 use std::f64::consts::PI;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
+use built_tables::{kit, tables};
 use praxsize::cells::Polarity;
 use praxsize::gmid::raw::Plot;
 use praxsize::gmid::table::{self, Corner};
-use praxsize::gmid::{Bias, Tables};
-use praxsize::kit::{Kit, KIT_NAME};
-
-fn root() -> PathBuf {
-    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn kit() -> Kit {
-    Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").expect("tests need PDK_ROOT")), KIT_NAME).unwrap()
-}
-
-/// The built tables; a missing table fails the test, it never skips it.
-fn tables() -> Tables {
-    let dir = root().join("build/tables");
-    assert!(table::path(&dir, Polarity::N, Corner::Tt, 27).exists(), "{} holds no tables; run make tables first", dir.display());
-    Tables::open(&dir, &kit()).unwrap()
-}
+use praxsize::gmid::Bias;
+use praxsize::kit::KIT_NAME;
 
 fn sign(device: Polarity) -> f64 {
     match device {

@@ -15,11 +15,15 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 904b449 | 2 | 3 s | 200 s | 145 s | 348 s |
 | ca48d4c | 2 | 4 s | 194 s | 169 s | 367 s |
 | 868ffab | 2 | 3 s | 160 s | 153 s | 316 s |
+| 49bf434 | 2 | 4 s | 241 s | 198 s | 443 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
 At 948a9ad the sign-off's faults check took 77 s for its two fault copies, drc 26 s and lvs and pex 10 s
 each. At ca48d4c, with the twin_n block as a sixth cell, faults took 84 s, drc 22 s and lvs and pex 9 s each.
+At 49bf434 the tables hold the capacitances too, and the sweep took 128 s after a 113 s compile. The
+tests now include direct ngspice sweeps of every length interval, and the sign-off took faults 93 s,
+drc 29 s and lvs and pex 12 s each.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the

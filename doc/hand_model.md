@@ -24,6 +24,11 @@ gain requirement: 74.2 dB (A >= 5115, closed-loop gain 4, feedback factor 0.2, 1
 
 The simpler form 1 / (A beta) <= 2^-bits gives 5120 (74.19 dB), and both agree with the paper's 74.2 dB.
 
+The printed A is the least integer, computed in 128-bit integers from the decimal value of beta, so 0.2
+is exactly 1/5. Rounding a floating-point quotient up used to print a figure below the requirement
+once A passed about 1e12. At 40 bits and beta 0.2 it now prints `A >= 5497558138875`, which is
+(2^40 - 1) / 0.2 exactly, and a request whose A does not fit in 128 bits is refused.
+
 `tests/cases/gain_requirement/sc_gain4.sp` is a charge-transfer stage with Cs = 4 pF, Cf = 1 pF, ideal
 switches and an amplifier macro of gain A, which the test writes from the function. It measures the error
 of the transferred output after 2 us of settling (`cargo test --test gain_requirement -- --nocapture`):
