@@ -12,7 +12,7 @@ use super::table::{Corner, Grid, VDS_HIGH, VDS_LOW, VGS_STEP, WIDTH_UM};
 pub const SAVED: [&str; 11] = ["ids", "gm", "gds", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss"];
 
 /// The gate-bulk overlap, a constant of each device, written once from an operating point. Each
-/// saved vector costs about 0.07 s of a 14 s run.
+/// saved vector costs about 0.07 s of a 13 s run.
 pub const GATE_BULK: &str = "lp_cgbov";
 pub const CONSTANTS_FILE: &str = "constants.raw";
 
