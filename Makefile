@@ -7,15 +7,18 @@ PRAXSIZE := target/debug/praxsize
 # A fault copy must build its own binary, which a shared target folder would hide.
 unexport CARGO_TARGET_DIR
 DESIGN ?= design/first_cells.toml
+AMPLIFIER ?= design/classab_opamp.toml
+# the amplifier's cells as sizing last wrote them; signoff's rebuilt check holds it to a fresh sizing
+SIZED := sizing/classab_opamp.cells.toml
 TABLES := build/tables
 MILLER := tests/cases/miller_opamp
 
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p
 
-.PHONY: all tables tables-timing hand-model emit praxsize test guard-rings lef check signoff clean
+.PHONY: all tables tables-timing hand-model size sized emit praxsize test guard-rings lef check signoff clean
 
-all: tables emit
+all: tables size emit
 
 praxsize:
 	$(CARGO) build --locked
@@ -37,8 +40,16 @@ tables-timing: praxsize
 hand-model: tables
 	$(PRAXSIZE) miller --design $(MILLER)/design.toml --bench $(MILLER)/miller_opamp.sp --out build/miller
 
+# sizes the amplifier from the tables into build/sizing
+size: tables
+	$(PRAXSIZE) size --design $(AMPLIFIER) --tables $(TABLES) --out build/sizing
+
+# refresh the committed cells after the sizing changes
+sized: size
+	cp build/sizing/classab_opamp.cells.toml $(SIZED)
+
 emit: praxsize
-	$(PRAXSIZE) emit --design $(DESIGN) --out build
+	$(PRAXSIZE) emit --design $(DESIGN) --design $(SIZED) --out build
 
 # the table and hand-model tests read the built tables
 test: tables
@@ -56,7 +67,7 @@ lef: emit
 signoff:
 	signoff run signoff/sc_biquad.toml
 
-check: test emit
+check: test size emit
 	$(MAKE) guard-rings
 	$(MAKE) signoff
 

@@ -6,6 +6,7 @@ use clap::{Parser, Subcommand};
 use praxsize::gmid::lookup::significant;
 use praxsize::gmid::{self, table, Bias, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
+use praxsize::sizing::classab;
 use praxsize::sizing::gain::gain_requirement;
 use praxsize::sizing::miller::{self, MillerDesign};
 
@@ -23,10 +24,22 @@ struct Cli {
 enum Command {
     /// Write the netlist, GDS and LEF of every cell in a design file
     Emit {
+        /// Design files, read in order; a later file may place cells of an earlier one
         #[arg(long, default_value = "design/first_cells.toml")]
-        design: PathBuf,
+        design: Vec<PathBuf>,
         #[arg(long, default_value = "build")]
         out: PathBuf,
+    },
+    /// Size the class-AB op-amp from the tables and write its devices, figures and cells
+    Size {
+        #[arg(long, default_value = "design/classab_opamp.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "build/sizing")]
+        out: PathBuf,
+        #[arg(long, default_value = "ngspice")]
+        ngspice: String,
     },
     /// Sweep the thick-oxide devices in ngspice and write the gm/ID tables
     Tables {
@@ -159,6 +172,18 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             println!("Cdd/W    {} fF/um", significant(point.cdd_per_um * 1e15, 4));
             println!("VDSsat   {:.4} V", point.vdsat);
             println!("Vth      {:.4} V", point.vth);
+        }
+        Command::Size { design, tables, out, ngspice } => {
+            let started = std::time::Instant::now();
+            let parsed = classab::Design::read(&design)?;
+            let tables = Tables::open_with(&tables, &kit, &ngspice)?;
+            let mut progress = |line: &str| println!("size: {line}");
+            let sizing = classab::size(&kit, &tables, &parsed, &design, &ngspice, &out.join("run"), &mut progress)?;
+            let written = classab::write(&sizing, &design, &out)?;
+            for path in written {
+                println!("wrote {}", path.display());
+            }
+            println!("size: done in {:.1} s", started.elapsed().as_secs_f64());
         }
         Command::GainReq { .. } => unreachable!("answered before the kit is opened"),
         Command::Miller { design, tables, out, bench, ngspice } => {

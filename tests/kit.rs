@@ -114,7 +114,7 @@ fn emit_refuses_garbled_design_files_and_writes_nothing() {
 
 #[test]
 fn emit_refuses_an_unknown_kind_and_a_block_without_its_device() {
-    emit_refuses("unknown_kind.toml", "unknown variant `resistor`");
+    emit_refuses("unknown_kind.toml", "unknown variant `inductor`");
     emit_refuses("twin_before_device.toml", "device = \"mos_n\" is not a cell listed before it");
     emit_refuses("twin_of_pair.toml", "device pair_n has no port d");
 }

@@ -10,9 +10,9 @@ use serde::Deserialize;
 
 use super::twin::Twin;
 use crate::cells::cap_array::CapArray;
-use crate::cells::{Mos, Pair, Polarity};
+use crate::cells::{Mirror, Mos, Pair, Polarity, Resistor};
 use crate::kit::Kit;
-use crate::views::{Cell, Nm};
+use crate::views::{Cell, Instance, Nm, Port, Transform};
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -29,6 +29,9 @@ pub enum Entry {
     Pair(PairEntry),
     CapArray(CapArrayEntry),
     Twin(TwinEntry),
+    Mirror(MirrorEntry),
+    Resistor(ResistorEntry),
+    Schematic(SchematicEntry),
 }
 
 /// What every kind of entry does: names its cell and builds it from the cells listed before it.
@@ -44,6 +47,9 @@ impl Entry {
             Entry::Pair(entry) => ("pair", entry),
             Entry::CapArray(entry) => ("cap_array", entry),
             Entry::Twin(entry) => ("twin", entry),
+            Entry::Mirror(entry) => ("mirror", entry),
+            Entry::Resistor(entry) => ("resistor", entry),
+            Entry::Schematic(entry) => ("schematic", entry),
         }
     }
 }
@@ -66,7 +72,7 @@ impl Kind for MosEntry {
     }
 
     fn build(&self, kit: &Kit, label: &str, _earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
-        let (w, l) = device_size(kit, label, self.polarity, self.w_um, self.l_um, self.fingers)?;
+        let (w, l) = device_size(kit, label, self.polarity, self.w_um, self.l_um, self.fingers, "w_um")?;
         let mos = Mos { name: self.name.clone(), polarity: self.polarity, w, l, fingers: self.fingers, dummies: self.dummies };
         Cell::leaf(kit, &mos)
     }
@@ -94,7 +100,7 @@ impl Kind for PairEntry {
     }
 
     fn build(&self, kit: &Kit, label: &str, _earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
-        let (w, l) = device_size(kit, label, self.polarity, self.w_um, self.l_um, self.fingers)?;
+        let (w, l) = device_size(kit, label, self.polarity, self.w_um, self.l_um, self.fingers, "w_um")?;
         let pair = Pair { name: self.name.clone(), polarity: self.polarity, w, l, fingers: self.fingers, rows: self.rows };
         Cell::leaf(kit, &pair)
     }
@@ -142,6 +148,101 @@ impl Kind for TwinEntry {
     }
 }
 
+/// A current mirror: devices of equal finger width and length sharing gate and source.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct MirrorEntry {
+    pub name: String,
+    pub polarity: Polarity,
+    pub l_um: f64,
+    /// Width of one finger.
+    pub finger_um: f64,
+    /// Fingers of each device.
+    pub fingers: Vec<u32>,
+    /// Device 0 is diode-connected.
+    pub diode: bool,
+}
+
+impl Kind for MirrorEntry {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn build(&self, kit: &Kit, label: &str, _earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
+        let (finger, l) = device_size(kit, label, self.polarity, self.finger_um, self.l_um, 1, "finger_um")?;
+        let mirror = Mirror { name: self.name.clone(), polarity: self.polarity, l, finger, fingers: self.fingers.clone(), diode: self.diode };
+        Cell::leaf(kit, &mirror)
+    }
+}
+
+/// An rhigh of straight bars in series.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ResistorEntry {
+    pub name: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub segments: u32,
+}
+
+impl Kind for ResistorEntry {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn build(&self, kit: &Kit, label: &str, _earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
+        let w = size(kit, label, "w_um", self.w_um)?;
+        let l = size(kit, label, "l_um", self.l_um)?;
+        let resistor = Resistor { name: self.name.clone(), w, l, segments: self.segments };
+        Cell::leaf(kit, &resistor)
+    }
+}
+
+/// A block that places earlier cells in its netlist, before it has a layout.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct SchematicEntry {
+    pub name: String,
+    pub ports: Vec<String>,
+    pub instance: Vec<InstanceEntry>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct InstanceEntry {
+    pub name: String,
+    pub cell: String,
+    pub nets: std::collections::BTreeMap<String, String>,
+}
+
+impl Kind for SchematicEntry {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn build(&self, _kit: &Kit, label: &str, earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
+        let ports = self
+            .ports
+            .iter()
+            .map(|name| match name.as_str() {
+                "vdd" => Port::power(name),
+                "vss" => Port::ground(name),
+                _ if name.starts_with("out") => Port::output(name),
+                _ => Port::input(name),
+            })
+            .collect();
+        let mut instances = Vec::new();
+        for entry in &self.instance {
+            let Some(cell) = earlier.get(&entry.cell) else {
+                bail!("{label}: instance {} places {}, which is not a cell listed before it", entry.name, entry.cell);
+            };
+            let connections: Vec<(&str, &str)> = entry.nets.iter().map(|(port, net)| (port.as_str(), net.as_str())).collect();
+            instances.push(Instance::new(&entry.name, cell, Transform::IDENTITY, &connections).with_context(|| format!("{label}: instance {}", entry.name))?);
+        }
+        Cell::schematic(&self.name, ports, instances)
+    }
+}
+
 /// A size in um as nm. A size finer than the grid is refused rather than rounded.
 fn size(kit: &Kit, entry: &str, field: &str, um: f64) -> Result<Nm> {
     let grid = kit.grid();
@@ -156,9 +257,10 @@ fn size(kit: &Kit, entry: &str, field: &str, um: f64) -> Result<Nm> {
     Ok(steps.round() as Nm * grid)
 }
 
-/// Width and length of a device entry, checked against the kit minimums.
-fn device_size(kit: &Kit, entry: &str, polarity: Polarity, w_um: f64, l_um: f64, fingers: u32) -> Result<(Nm, Nm)> {
-    let w = size(kit, entry, "w_um", w_um)?;
+/// Width and length of a device entry, checked against the kit minimums; `width` names the width
+/// field (`w_um`, or `finger_um` where the entry gives one finger).
+fn device_size(kit: &Kit, entry: &str, polarity: Polarity, w_um: f64, l_um: f64, fingers: u32, width: &str) -> Result<(Nm, Nm)> {
+    let w = size(kit, entry, width, w_um)?;
     let l = size(kit, entry, "l_um", l_um)?;
     let shortest = polarity.min_length(kit)?;
     if l < shortest {
@@ -166,7 +268,7 @@ fn device_size(kit: &Kit, entry: &str, polarity: Polarity, w_um: f64, l_um: f64,
     }
     let narrowest = kit.nm("Act_a")?;
     if fingers == 1 && w < narrowest {
-        bail!("{entry}: w_um = {w_um} is below the kit minimum of {} um (Act_a)", narrowest as f64 / 1000.0);
+        bail!("{entry}: {width} = {w_um} is below the kit minimum of {} um (Act_a)", narrowest as f64 / 1000.0);
     }
     if fingers > 1 && w < narrowest * fingers as Nm {
         bail!(
@@ -179,33 +281,44 @@ fn device_size(kit: &Kit, entry: &str, polarity: Polarity, w_um: f64, l_um: f64,
 
 /// Reads a design file and builds every cell it lists, in order, each checked whole.
 pub fn read_design(kit: &Kit, path: &Path) -> Result<Vec<Arc<Cell>>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read design file {}", path.display()))?;
-    let design: DesignFile =
-        toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
-    if design.cell.is_empty() {
-        bail!("design file {} lists no cells", path.display());
-    }
-    cells(kit, &design).with_context(|| format!("design file {}", path.display()))
+    read_designs(kit, &[path.to_path_buf()])
 }
 
-fn cells(kit: &Kit, design: &DesignFile) -> Result<Vec<Arc<Cell>>> {
+/// Reads design files in order; a cell may place cells of an earlier file, and no name repeats.
+pub fn read_designs(kit: &Kit, paths: &[std::path::PathBuf]) -> Result<Vec<Arc<Cell>>> {
+    let mut files = Vec::new();
+    for path in paths {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read design file {}", path.display()))?;
+        let design: DesignFile =
+            toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
+        if design.cell.is_empty() {
+            bail!("design file {} lists no cells", path.display());
+        }
+        files.push((path, design));
+    }
+
     // names first, so a repeated name is reported before any size
     let mut kinds: HashMap<&str, &str> = HashMap::new();
-    for entry in &design.cell {
-        let (kind, entry) = entry.kind();
-        if let Some(first) = kinds.insert(entry.name(), kind) {
-            bail!("cell {} is named twice ({first} and {kind})", entry.name());
+    for (path, design) in &files {
+        for entry in &design.cell {
+            let (kind, entry) = entry.kind();
+            if let Some(first) = kinds.insert(entry.name(), kind) {
+                bail!("design file {}: cell {} is named twice ({first} and {kind})", path.display(), entry.name());
+            }
         }
     }
 
     let mut built: HashMap<String, Arc<Cell>> = HashMap::new();
     let mut cells = Vec::new();
-    for entry in &design.cell {
-        let (kind, entry) = entry.kind();
-        let label = format!("{kind} {}", entry.name());
-        let cell = Arc::new(entry.build(kit, &label, &built).with_context(|| label.clone())?);
-        built.insert(cell.name.clone(), Arc::clone(&cell));
-        cells.push(cell);
+    for (path, design) in &files {
+        for entry in &design.cell {
+            let (kind, entry) = entry.kind();
+            let label = format!("{kind} {}", entry.name());
+            let cell = entry.build(kit, &label, &built).with_context(|| label.clone()).with_context(|| format!("design file {}", path.display()))?;
+            let cell = Arc::new(cell);
+            built.insert(cell.name.clone(), Arc::clone(&cell));
+            cells.push(cell);
+        }
     }
     Ok(cells)
 }

@@ -23,13 +23,17 @@ pub enum Layer {
     Vmim,
     Mim,
     PSd,
+    NSd,
+    PolyRes,
+    SalBlock,
+    ExtBlock,
     NWell,
     ThickGateOx,
     PrBoundary,
 }
 
 impl Layer {
-    pub const ALL: [Layer; 22] = [
+    pub const ALL: [Layer; 26] = [
         Layer::Activ,
         Layer::GatPoly,
         Layer::Cont,
@@ -49,6 +53,10 @@ impl Layer {
         Layer::Vmim,
         Layer::Mim,
         Layer::PSd,
+        Layer::NSd,
+        Layer::PolyRes,
+        Layer::SalBlock,
+        Layer::ExtBlock,
         Layer::NWell,
         Layer::ThickGateOx,
         Layer::PrBoundary,
@@ -76,6 +84,10 @@ impl Layer {
             Layer::Vmim => "Vmim",
             Layer::Mim => "MIM",
             Layer::PSd => "pSD",
+            Layer::NSd => "nSD",
+            Layer::PolyRes => "PolyRes",
+            Layer::SalBlock => "SalBlock",
+            Layer::ExtBlock => "EXTBlock",
             Layer::NWell => "NWell",
             Layer::ThickGateOx => "ThickGateOx",
             Layer::PrBoundary => "prBoundary",

@@ -1,5 +1,7 @@
 //! Sizing: the gain requirement, the textbook hand model and the amplifiers sized from the tables.
 
+pub mod biquad;
+pub mod classab;
 pub mod gain;
 pub mod hand;
 pub mod miller;

@@ -136,6 +136,8 @@ pub struct Cell {
     pub instances: Vec<Instance>,
     /// What this cell draws itself, moved so that the whole cell starts at the origin.
     pub layout: Layout,
+    /// False for a block that has a schematic and no layout yet; only its netlist is written.
+    pub drawn: bool,
 }
 
 impl Cell {
@@ -153,7 +155,7 @@ impl Cell {
         if !identifier(name) {
             bail!("cell name '{name}' is not a name");
         }
-        let mut cell = Cell { name: name.to_string(), ports, devices, instances, layout };
+        let mut cell = Cell { name: name.to_string(), ports, devices, instances, layout, drawn: true };
         cell.check_ports()?;
         cell.check_names()?;
         cell.check_children()?;
@@ -168,6 +170,27 @@ impl Cell {
                 bail!("{name}: instance {} is placed off the {} nm grid at ({}, {})", instance.name, kit.grid(), t.dx, t.dy);
             }
         }
+        Ok(cell)
+    }
+
+    /// A block placed in the netlist only, before its layout exists: ports and names are checked,
+    /// pins and placement are not.
+    pub fn schematic(name: &str, ports: Vec<Port>, instances: Vec<Instance>) -> Result<Cell> {
+        if !identifier(name) {
+            bail!("cell name '{name}' is not a name");
+        }
+        let cell = Cell { name: name.to_string(), ports, devices: Vec::new(), instances, layout: Layout::default(), drawn: false };
+        let mut seen = HashSet::new();
+        for port in &cell.ports {
+            if !identifier(&port.name) || !seen.insert(port.name.as_str()) {
+                bail!("{name}: port '{}' is not a name or is declared twice", port.name);
+            }
+        }
+        if cell.instances.is_empty() {
+            bail!("{name}: a schematic places at least one cell");
+        }
+        cell.check_names()?;
+        cell.check_children()?;
         Ok(cell)
     }
 

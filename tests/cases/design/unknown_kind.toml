@@ -1,5 +1,5 @@
 # a kind that no cell struct draws
 [[cell]]
-kind = "resistor"
+kind = "inductor"
 name = "r1"
 w_um = 1.0

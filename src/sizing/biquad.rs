@@ -1,0 +1,241 @@
+//! The biquad's capacitor arrays as the amplifier sees them: the feedback factor of each integrator
+//! in each clock phase, and the capacitance its output drives.
+
+use std::collections::HashMap;
+use std::path::Path;
+
+use anyhow::{bail, ensure, Context, Result};
+use serde::Deserialize;
+
+use crate::cells::cap_array::CapArray;
+use crate::kit::Kit;
+
+/// Area and edge terms of one `cap_cmim` unit, from the kit's model card.
+const AREA_F_PER_UM2: f64 = 1.5e-15;
+const EDGE_F_PER_UM: f64 = 40e-18;
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct BiquadFile {
+    cell: Vec<ArrayEntry>,
+    integrator: Vec<Integrator>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ArrayEntry {
+    kind: String,
+    name: String,
+    units: Vec<u32>,
+    roles: Vec<String>,
+    unit_um: f64,
+}
+
+/// One integrator: its feedback capacitor, the capacitors on its virtual ground in each phase and
+/// the capacitors its output drives while it amplifies.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Integrator {
+    pub name: String,
+    pub feedback: String,
+    /// Capacitors that pass their charge into the virtual ground.
+    pub transfer: Vec<String>,
+    /// Capacitors left on the virtual ground while the others sample.
+    pub hold: Vec<String>,
+    /// Capacitors hanging on the output while the charge is passed.
+    pub output: Vec<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Biquad {
+    pub arrays: Vec<CapArray>,
+    pub integrators: Vec<Integrator>,
+    /// Units of every capacitor, by role.
+    pub units: HashMap<String, u32>,
+    pub unit_um: f64,
+}
+
+/// Feedback factor of one integrator in one phase.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Factor {
+    pub integrator: String,
+    pub phase: &'static str,
+    pub beta: f64,
+}
+
+impl Biquad {
+    pub fn read(path: &Path) -> Result<Biquad> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read biquad file {}", path.display()))?;
+        Biquad::parse(&text).with_context(|| format!("biquad file {} is not valid", path.display()))
+    }
+
+    pub fn parse(text: &str) -> Result<Biquad> {
+        let file: BiquadFile = toml::from_str(text)?;
+        ensure!(!file.cell.is_empty(), "it lists no capacitor arrays");
+        ensure!(!file.integrator.is_empty(), "it lists no integrators");
+        let mut units = HashMap::new();
+        let mut arrays = Vec::new();
+        let unit_um = file.cell[0].unit_um;
+        for entry in &file.cell {
+            let label = format!("cell {}", entry.name);
+            ensure!(entry.kind == "cap_array", "{label}: kind = \"{}\", only cap_array arrays are read here", entry.kind);
+            ensure!(entry.units.len() == 2 && entry.roles.len() == 2, "{label}: an array holds two capacitors, each with a role");
+            ensure!(entry.unit_um.is_finite() && entry.unit_um > 0.0, "{label}: unit_um = {} must be positive", entry.unit_um);
+            ensure!(entry.unit_um == unit_um, "{label}: unit_um = {} differs from the first array's {unit_um}", entry.unit_um);
+            for (role, count) in entry.roles.iter().zip(&entry.units) {
+                ensure!(*count > 0 && *count <= 1000, "{label}: {role} has {count} units, not 1 to 1000");
+                if units.insert(role.clone(), *count).is_some() {
+                    bail!("{label}: capacitor {role} is named twice");
+                }
+            }
+            let roles: Vec<&str> = entry.roles.iter().map(String::as_str).collect();
+            arrays.push(CapArray::new(&entry.name, &entry.units, &roles, (entry.unit_um * 1000.0).round() as i64));
+        }
+        for integrator in &file.integrator {
+            let label = format!("integrator {}", integrator.name);
+            let named = std::iter::once(&integrator.feedback).chain(&integrator.transfer).chain(&integrator.hold).chain(&integrator.output);
+            for role in named {
+                ensure!(units.contains_key(role), "{label}: no array holds a capacitor {role}");
+            }
+            ensure!(!integrator.transfer.contains(&integrator.feedback), "{label}: {} is its feedback and a transfer capacitor", integrator.feedback);
+        }
+        Ok(Biquad { arrays, integrators: file.integrator, units, unit_um })
+    }
+
+    /// Capacitance of `units` units at a corner whose MIM area term is `area_scale` times typical.
+    pub fn capacitance(&self, units: u32, area_scale: f64) -> f64 {
+        units as f64 * unit_capacitance(self.unit_um, area_scale)
+    }
+
+    fn sum(&self, roles: &[String], area_scale: f64) -> f64 {
+        roles.iter().map(|role| self.capacitance(self.units[role], area_scale)).sum()
+    }
+
+    /// Feedback factor of every integrator in both phases, with `input_f` of amplifier input
+    /// capacitance on each virtual ground. The MIM corner scales every array alike, so it cancels
+    /// except against the amplifier's own capacitance.
+    pub fn factors(&self, input_f: f64, area_scale: f64) -> Vec<Factor> {
+        let mut found = Vec::new();
+        for integrator in &self.integrators {
+            let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
+            for (phase, others) in [("transfer", &integrator.transfer), ("hold", &integrator.hold)] {
+                let beta = feedback / (feedback + self.sum(others, area_scale) + input_f);
+                found.push(Factor { integrator: integrator.name.clone(), phase, beta });
+            }
+        }
+        found
+    }
+
+    /// The largest capacitance an amplifier output drives while it passes charge: the feedback
+    /// capacitor in series with the rest of its virtual ground, the capacitors it charges and the load.
+    pub fn output_load(&self, input_f: f64, load_f: f64, area_scale: f64) -> f64 {
+        self.integrators
+            .iter()
+            .map(|integrator| {
+                let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
+                let ground = self.sum(&integrator.transfer, area_scale) + input_f;
+                feedback * ground / (feedback + ground) + self.sum(&integrator.output, area_scale) + load_f
+            })
+            .fold(0.0, f64::max)
+    }
+}
+
+/// One square `cap_cmim` unit of side `side_um`; the kit scales only the area term between corners.
+pub fn unit_capacitance(side_um: f64, area_scale: f64) -> f64 {
+    area_scale * AREA_F_PER_UM2 * side_um * side_um + EDGE_F_PER_UM * 4.0 * side_um
+}
+
+/// The MIM area term of a capacitor corner against the typical one, read from the kit's
+/// `cornerCAP.lib` (`cap_carea = 1.1*1.5E-15` in `cap_wcs`).
+pub fn area_scale(kit: &Kit, section: &str) -> Result<f64> {
+    let path = kit.model_library("cornerCAP.lib");
+    let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
+    let value = |name: &str| -> Result<f64> {
+        let mut inside = false;
+        for line in text.lines() {
+            let line = line.trim();
+            if line.eq_ignore_ascii_case(&format!(".LIB {name}")) {
+                inside = true;
+            } else if inside && line.to_ascii_uppercase().starts_with(".ENDL") {
+                break;
+            } else if inside {
+                if let Some(expression) = line.strip_prefix(".param cap_carea") {
+                    let expression = expression.trim().trim_start_matches('=').trim();
+                    return product(expression).with_context(|| format!("{}: cap_carea of {name} is '{expression}'", path.display()));
+                }
+            }
+        }
+        bail!("{}: no cap_carea in section {name}", path.display())
+    };
+    Ok(value(section)? / value("cap_typ")?)
+}
+
+/// A product of plain numbers, as the kit writes its corner scales.
+fn product(expression: &str) -> Result<f64> {
+    let mut value = 1.0;
+    for factor in expression.split('*') {
+        let factor: f64 = factor.trim().parse().with_context(|| format!("'{factor}' is not a number"))?;
+        value *= factor;
+    }
+    ensure!(value.is_finite() && value > 0.0, "'{expression}' is not a positive number");
+    Ok(value)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub const TWO_ARRAYS: &str = r#"
+[[cell]]
+kind = "cap_array"
+name = "a1"
+units = [16, 5]
+roles = ["ca", "c1"]
+unit_um = 5.8
+
+[[cell]]
+kind = "cap_array"
+name = "a2"
+units = [7, 5]
+roles = ["c4", "c2"]
+unit_um = 5.8
+
+[[integrator]]
+name = "first"
+feedback = "ca"
+transfer = ["c1", "c2"]
+hold = []
+output = ["c4"]
+"#;
+
+    #[test]
+    fn factors_of_both_phases_against_a_hand_calculation() {
+        let biquad = Biquad::parse(TWO_ARRAYS).unwrap();
+        let unit = unit_capacitance(5.8, 1.0);
+        assert!((unit - 51.388e-15).abs() < 0.001e-15, "{unit}");
+        // 16 units over 16 + 5 + 5 units and 0.1 pF of input; then 16 units over 16 units and 0.1 pF
+        let factors = biquad.factors(0.1e-12, 1.0);
+        let transfer = 16.0 * unit / (26.0 * unit + 0.1e-12);
+        let hold = 16.0 * unit / (16.0 * unit + 0.1e-12);
+        assert!((factors[0].beta - transfer).abs() < 1e-12 && (factors[0].beta - 0.5725).abs() < 1e-3, "{factors:?}");
+        assert!((factors[1].beta - hold).abs() < 1e-12 && (factors[1].beta - 0.8916).abs() < 1e-3, "{factors:?}");
+        assert_eq!((factors[0].phase, factors[1].phase), ("transfer", "hold"));
+    }
+
+    #[test]
+    fn a_missing_capacitor_or_a_double_name_is_refused() {
+        let error = Biquad::parse(&TWO_ARRAYS.replace("output = [\"c4\"]", "output = [\"c9\"]")).unwrap_err().to_string();
+        assert!(error.contains("no array holds a capacitor c9"), "{error}");
+        assert!(Biquad::parse(&TWO_ARRAYS.replace("[\"c4\", \"c2\"]", "[\"c4\", \"c1\"]")).is_err());
+        assert!(Biquad::parse(&TWO_ARRAYS.replace("units = [7, 5]", "units = [7]")).is_err());
+        assert!(Biquad::parse("").is_err());
+        assert!(Biquad::parse("[[cell]\n").is_err());
+    }
+
+    #[test]
+    fn corner_scales_are_products() {
+        assert!((product("1.1*1.5E-15").unwrap() - 1.65e-15).abs() < 1e-27);
+        assert!(product("1.1*x").is_err());
+        assert!(product("-1").is_err());
+    }
+}

@@ -1,0 +1,1217 @@
+//! The fully differential class-AB op-amp, sized by gm/ID from the tables. Complementary input pairs
+//! fold into cascodes, a floating class-AB pair sits between the two gate nodes of each push-pull
+//! output, Cc returns from each output to both cascode sources, and one error amplifier compares the
+//! averaged outputs with vcm and steers the floating current sources of both fold nodes.
+
+use std::collections::BTreeMap;
+use std::f64::consts::PI;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, ensure, Context, Result};
+use serde::{Deserialize, Serialize};
+
+use crate::cells::Polarity;
+use crate::gmid::{Bias, Corner, Point, Tables};
+use crate::kit::Kit;
+
+use super::biquad::{self, Biquad};
+use super::hand::{Cascode, NonDominant, TwoStage};
+
+/// gm/ID in 1/V of each role; the current mirrors take theirs from the bias diodes.
+#[derive(Debug, Clone, Copy, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct GmId {
+    pub input: f64,
+    pub cascode: f64,
+    pub class_ab: f64,
+    pub output: f64,
+    pub mirror: f64,
+    pub cmfb: f64,
+    pub cascode_bias: f64,
+}
+
+/// Gate length in um of each role.
+#[derive(Debug, Clone, Copy, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Lengths {
+    pub input: f64,
+    pub cascode: f64,
+    pub class_ab: f64,
+    pub output_n: f64,
+    pub output_p: f64,
+    pub mirror: f64,
+    pub cmfb: f64,
+    pub cascode_bias: f64,
+    pub switch_n: f64,
+    pub switch_p: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Design {
+    /// The biquad's capacitor arrays, relative to the design file.
+    pub biquad: PathBuf,
+    pub clock_mhz: f64,
+    /// Time the output has to settle inside one phase.
+    pub amplify_ns: f64,
+    pub accuracy: f64,
+    /// Differential output step.
+    pub step_v: f64,
+    pub load_pf: f64,
+    pub vdd_min: f64,
+    pub vdd_max: f64,
+    pub swing_vpp: f64,
+    pub gain_db: f64,
+    pub gain_margin_db: f64,
+    pub ibias_ua: f64,
+    pub phase_margin_deg: f64,
+    pub q_max: f64,
+    /// Least VDS - VDSsat of any device at the headroom corner.
+    pub headroom_mv: f64,
+    /// Quiescent current, reference included, at the fast corner.
+    pub supply_ua: f64,
+    /// Branch current of the folded cascode over half a tail.
+    pub branch_ratio: f64,
+    /// Share of each fold node's current that the common-mode loop steers.
+    pub cmfb_share: f64,
+    /// Averaging resistor over the output resistance.
+    pub averaging_ratio: f64,
+    pub resistor_w_um: f64,
+    pub resistor_segment_um: f64,
+    pub cap_unit_um: f64,
+    pub gm_id: GmId,
+    pub l_um: Lengths,
+}
+
+/// Units of Cc per side that a common-centroid array can hold, split 2:1 between the pmos and the
+/// nmos cascode source.
+pub const CC_UNITS: [u32; 6] = [6, 9, 12, 15, 18, 24];
+
+/// Where each figure is sized.
+pub const SPEED: (Corner, f64, i32) = (Corner::Ss, 0.0, 125);
+pub const STABILITY: (Corner, f64, i32) = (Corner::Ff, 1.0, -40);
+pub const HEADROOM: (Corner, f64, i32) = (Corner::Ss, 0.0, -40);
+pub const AVERAGING: (Corner, f64, i32) = (Corner::Ff, 0.0, 125);
+
+impl Design {
+    pub fn read(path: &Path) -> Result<Design> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read design file {}", path.display()))?;
+        ensure!(!text.trim().is_empty(), "design file {} is empty", path.display());
+        let design: Design = toml::from_str(&text).with_context(|| format!("design file {} is not valid", path.display()))?;
+        design.check().with_context(|| format!("design file {}", path.display()))?;
+        Ok(design)
+    }
+
+    pub fn check(&self) -> Result<()> {
+        let g = &self.gm_id;
+        let l = &self.l_um;
+        let positive = [
+            ("clock_mhz", self.clock_mhz),
+            ("amplify_ns", self.amplify_ns),
+            ("accuracy", self.accuracy),
+            ("step_v", self.step_v),
+            ("load_pf", self.load_pf),
+            ("vdd_min", self.vdd_min),
+            ("vdd_max", self.vdd_max),
+            ("swing_vpp", self.swing_vpp),
+            ("gain_db", self.gain_db),
+            ("ibias_ua", self.ibias_ua),
+            ("phase_margin_deg", self.phase_margin_deg),
+            ("q_max", self.q_max),
+            ("headroom_mv", self.headroom_mv),
+            ("supply_ua", self.supply_ua),
+            ("branch_ratio", self.branch_ratio),
+            ("cmfb_share", self.cmfb_share),
+            ("averaging_ratio", self.averaging_ratio),
+            ("resistor_w_um", self.resistor_w_um),
+            ("resistor_segment_um", self.resistor_segment_um),
+            ("cap_unit_um", self.cap_unit_um),
+            ("gm_id.input", g.input),
+            ("gm_id.cascode", g.cascode),
+            ("gm_id.class_ab", g.class_ab),
+            ("gm_id.output", g.output),
+            ("gm_id.mirror", g.mirror),
+            ("gm_id.cmfb", g.cmfb),
+            ("gm_id.cascode_bias", g.cascode_bias),
+            ("l_um.input", l.input),
+            ("l_um.cascode", l.cascode),
+            ("l_um.class_ab", l.class_ab),
+            ("l_um.output_n", l.output_n),
+            ("l_um.output_p", l.output_p),
+            ("l_um.mirror", l.mirror),
+            ("l_um.cmfb", l.cmfb),
+            ("l_um.cascode_bias", l.cascode_bias),
+            ("l_um.switch_n", l.switch_n),
+            ("l_um.switch_p", l.switch_p),
+        ];
+        for (name, value) in positive {
+            ensure!(value.is_finite() && value > 0.0, "{name} = {value} must be positive");
+        }
+        ensure!(self.gain_margin_db.is_finite() && self.gain_margin_db >= 0.0, "gain_margin_db = {} must not be negative", self.gain_margin_db);
+        ensure!(self.vdd_min < self.vdd_max, "vdd_min = {} must lie below vdd_max = {}", self.vdd_min, self.vdd_max);
+        ensure!(self.accuracy < 0.5, "accuracy = {} is a fraction of the step, below 0.5", self.accuracy);
+        ensure!(self.cmfb_share < 1.0, "cmfb_share = {} must lie below 1", self.cmfb_share);
+        ensure!(self.amplify_ns < 500.0 / self.clock_mhz, "amplify_ns = {} does not fit in half a {} MHz period", self.amplify_ns, self.clock_mhz);
+        ensure!(self.swing_vpp / 2.0 < self.vdd_min, "swing_vpp = {} does not fit in vdd_min = {}", self.swing_vpp, self.vdd_min);
+        for (name, value) in [("gm_id.input", g.input), ("gm_id.cascode", g.cascode), ("gm_id.class_ab", g.class_ab), ("gm_id.output", g.output), ("gm_id.mirror", g.mirror), ("gm_id.cmfb", g.cmfb), ("gm_id.cascode_bias", g.cascode_bias)] {
+            ensure!(value < 30.0, "{name} = {value} lies beyond weak inversion (30 /V at most)");
+        }
+        Ok(())
+    }
+
+    fn vdd(&self, at: f64) -> f64 {
+        self.vdd_min + at * (self.vdd_max - self.vdd_min)
+    }
+}
+
+/// One sized device as the report lists it.
+#[derive(Debug, Clone, Serialize)]
+pub struct Device {
+    pub name: String,
+    pub cell: String,
+    pub polarity: String,
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+    pub m: u32,
+    pub current_ua: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Capacitor {
+    pub name: String,
+    pub cell: String,
+    pub units: u32,
+    pub unit_um: f64,
+    pub typical_pf: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Resistor {
+    pub name: String,
+    pub cell: String,
+    pub w_um: f64,
+    pub segment_um: f64,
+    pub segments: u32,
+    pub typical_kohm: f64,
+}
+
+/// A predicted figure and the conditions it was sized at.
+#[derive(Debug, Clone, Serialize)]
+pub struct Figure {
+    pub name: String,
+    pub value: f64,
+    pub unit: String,
+    pub corner: String,
+}
+
+/// Every bias current of the amplifier, in uA.
+#[derive(Debug, Clone, Serialize)]
+pub struct Currents {
+    pub ibias: f64,
+    pub tail: f64,
+    pub branch: f64,
+    pub fold: f64,
+    pub steered: f64,
+    pub error_amplifier: f64,
+    pub output: f64,
+    pub replica_p: f64,
+    pub replica_n: f64,
+    pub cascode_bias: f64,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Report {
+    pub design: String,
+    pub feedback_low: f64,
+    pub feedback_high: f64,
+    pub load_pf: f64,
+    pub input_pf: f64,
+    pub cc_units: u32,
+    pub pmos_pair_body: String,
+    pub currents: Currents,
+    pub figure: Vec<Figure>,
+    pub device: Vec<Device>,
+    pub capacitor: Vec<Capacitor>,
+    pub resistor: Vec<Resistor>,
+}
+
+/// One cell in the design-file form that `praxsize emit` reads.
+#[derive(Debug, Clone, Serialize)]
+#[serde(tag = "kind", rename_all = "snake_case")]
+pub enum CellEntry {
+    Mos { name: String, polarity: String, w_um: f64, l_um: f64, fingers: u32, dummies: bool },
+    Pair { name: String, polarity: String, w_um: f64, l_um: f64, fingers: u32, rows: u32 },
+    Mirror { name: String, polarity: String, l_um: f64, finger_um: f64, fingers: Vec<u32>, diode: bool },
+    Resistor { name: String, w_um: f64, l_um: f64, segments: u32 },
+    CapArray { name: String, units: Vec<u32>, roles: Vec<String>, unit_um: f64 },
+    Schematic { name: String, ports: Vec<String>, instance: Vec<InstanceEntry> },
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct InstanceEntry {
+    pub name: String,
+    pub cell: String,
+    pub nets: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Clone, Serialize)]
+pub struct Cells {
+    pub cell: Vec<CellEntry>,
+}
+
+/// The ports of the amplifier, in order.
+pub const PORTS: [&str; 12] = ["inp", "inn", "outp", "outn", "senp", "senn", "vcm", "ibias", "en", "pd", "vdd", "vss"];
+
+pub struct Sizing {
+    pub report: Report,
+    pub cells: Cells,
+}
+
+fn polarity_name(polarity: Polarity) -> String {
+    match polarity {
+        Polarity::N => "n".into(),
+        Polarity::P => "p".into(),
+    }
+}
+
+/// Rounds a width to the 5 nm grid, in um.
+fn on_grid(um: f64) -> f64 {
+    (um * 200.0).round() / 200.0
+}
+
+/// Finger width and count for a drawn width: fingers of 5 to 10 um, or one 5 um finger.
+fn split(name: &str, w_um: f64) -> Result<(f64, u32)> {
+    ensure!(w_um.is_finite() && w_um > 0.0, "{name}: width comes out {w_um} um");
+    let w_um = w_um.max(super::MIN_FINGER_UM);
+    let fingers = super::fingers(name, w_um)?;
+    Ok((on_grid(w_um / fingers as f64), fingers))
+}
+
+/// A table lookup with the label of the device and corner in its error.
+struct Look<'t> {
+    tables: &'t Tables,
+    corner: Corner,
+    temp_c: i32,
+}
+
+impl Look<'_> {
+    fn at(&self, name: &str, polarity: Polarity, l_um: f64, vds: f64, vsb: f64, bias: Bias) -> Result<Point> {
+        let vds = vds.clamp(0.05, 3.6);
+        let vsb = vsb.clamp(0.0, 1.5);
+        self.tables.lookup(polarity, self.corner, self.temp_c, l_um, vds, vsb, bias).with_context(|| format!("{name} at {}, {} C", self.corner.name(), self.temp_c))
+    }
+
+    /// VGS of a device carrying `current` in `w_um`, with its drain `vds` and body `vsb` from the source.
+    fn vgs(&self, name: &str, polarity: Polarity, l_um: f64, w_um: f64, current: f64, vds: f64, vsb: f64) -> Result<Point> {
+        self.at(name, polarity, l_um, vds, vsb, Bias::IdPerUm(current / w_um))
+    }
+
+    /// A diode-connected device: VDS equals VGS.
+    fn diode(&self, name: &str, polarity: Polarity, l_um: f64, w_um: f64, current: f64, vsb: f64) -> Result<Point> {
+        let mut vds = 0.9;
+        for _ in 0..30 {
+            let point = self.vgs(name, polarity, l_um, w_um, current, vds, vsb)?;
+            if (point.vgs - vds).abs() < 1e-5 {
+                return Ok(point);
+            }
+            vds = point.vgs;
+        }
+        bail!("{name}: the diode voltage does not settle at {}, {} C", self.corner.name(), self.temp_c)
+    }
+}
+
+/// A sized Mos-cell device: total width, finger width and count.
+#[derive(Debug, Clone, Copy)]
+struct Sized {
+    polarity: Polarity,
+    l_um: f64,
+    finger_um: f64,
+    fingers: u32,
+}
+
+impl Sized {
+    fn w(&self) -> f64 {
+        self.finger_um * self.fingers as f64
+    }
+}
+
+/// Everything the predictions need, fixed by the sizing.
+#[derive(Debug, Clone)]
+struct Plan {
+    vcm_ratio: f64,
+    ibias: f64,
+    tail: f64,
+    branch: f64,
+    fold: f64,
+    steered: f64,
+    error: f64,
+    output: f64,
+    replica_p: f64,
+    replica_n: f64,
+    replica_fingers_p: u32,
+    replica_fingers_n: u32,
+    cascode_bias: f64,
+    input_n: Sized,
+    input_p: Sized,
+    tail_n: Sized,
+    tail_p: Sized,
+    source_n: Sized,
+    source_p: Sized,
+    steer_n: Sized,
+    steer_p: Sized,
+    cascode_n: Sized,
+    cascode_p: Sized,
+    ab_n: Sized,
+    ab_p: Sized,
+    output_n: Sized,
+    output_p: Sized,
+    error_pair: Sized,
+    error_tail: Sized,
+    bias_n: Sized,
+    bias_p: Sized,
+    cbias_n: Sized,
+    cbias_p: Sized,
+    pmos_body_at_source: bool,
+    cc_units: u32,
+    cc_f_typical: f64,
+    resistor_ohm_typical: f64,
+}
+
+/// Small-signal values of the amplifier at one corner.
+#[derive(Debug, Clone, Copy)]
+pub struct Small {
+    pub gm1: f64,
+    pub r1: f64,
+    pub c1: f64,
+    pub gm2: f64,
+    pub rout: f64,
+    pub c2_device: f64,
+    pub gmc: f64,
+    pub cx: f64,
+    pub input_f: f64,
+}
+
+/// A loop figure that misses its target names the target, the corner and the best figure.
+pub fn check_q(q: f64, limit: f64, corner: &str) -> Result<()> {
+    ensure!(q <= limit, "Q of the non-dominant pole pair is {q:.3} at {corner}, above the target of {limit}");
+    Ok(())
+}
+
+pub fn check_headroom(margins: &[(String, f64)], limit_v: f64, corner: &str) -> Result<(String, f64)> {
+    let (name, least) = crate::gmid::lookup::extreme(margins.iter().map(|(name, value)| (name.clone(), *value)), crate::gmid::lookup::Sense::Least)
+        .context("no headroom to judge")?;
+    ensure!(
+        least >= limit_v - 1e-12,
+        "headroom: {name} keeps {:.0} mV above VDSsat at {corner}, short of the target of {:.0} mV by {:.0} mV",
+        least * 1e3,
+        limit_v * 1e3,
+        (limit_v - least) * 1e3
+    );
+    Ok((name, least))
+}
+
+/// Settling of a step of `step_v` per side to `accuracy`, slewing first where the step is larger than
+/// the slew rate times the loop time constant.
+pub fn settling_s(step_v: f64, accuracy: f64, slew_v_per_s: f64, tau_s: f64) -> f64 {
+    let linear_range = slew_v_per_s * tau_s;
+    if step_v <= linear_range {
+        return tau_s * (1.0 / accuracy).ln();
+    }
+    (step_v - linear_range) / slew_v_per_s + tau_s * (linear_range / (accuracy * step_v)).ln()
+}
+
+fn corner_label(at: (Corner, f64, i32), design: &Design, extra: &str) -> String {
+    format!("{}, {} V, {} C{extra}", at.0.name(), design.vdd(at.1), at.2)
+}
+
+pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngspice: &str, work: &Path, progress: &mut dyn FnMut(&str)) -> Result<Sizing> {
+    design.check()?;
+    let biquad = Biquad::read(&design.biquad)?;
+    let wcs = biquad::area_scale(kit, "cap_wcs")?;
+    let bcs = biquad::area_scale(kit, "cap_bcs")?;
+    progress(&format!("biquad: {} arrays, {} integrators, MIM scale {wcs:.2} (cap_wcs) and {bcs:.2} (cap_bcs)", biquad.arrays.len(), biquad.integrators.len()));
+
+    let nominal = Look { tables, corner: Corner::Tt, temp_c: 27 };
+    let vdd_nominal = 3.3_f64.clamp(design.vdd_min, design.vdd_max);
+    let ibias = design.ibias_ua * 1e-6;
+    let g = design.gm_id;
+    let l = design.l_um;
+
+    // bias diodes at their gm/ID, two fingers or more so the mirrors step by half the reference
+    let mirror_finger = |name: &str, polarity: Polarity| -> Result<(f64, u32)> {
+        let point = nominal.at(name, polarity, l.mirror, 0.9, 0.0, Bias::GmId(g.mirror))?;
+        let w = ibias / point.id_per_um;
+        let fingers = ((w / 10.0).ceil() as u32).max(2).next_multiple_of(2);
+        Ok((on_grid((w / fingers as f64).clamp(super::MIN_FINGER_UM, 10.0)), fingers))
+    };
+    let (finger_bn, diode_bn) = mirror_finger("bias_n diode", Polarity::N)?;
+    let (finger_bp, diode_bp) = mirror_finger("bias_p diode", Polarity::P)?;
+    let step_n = ibias / diode_bn as f64;
+    let step_p = ibias / diode_bp as f64;
+    // the mirrors place their fingers in pairs
+    let step = 2.0 * step_n.max(step_p);
+    progress(&format!("bias mirrors: {diode_bn} fingers of {finger_bn} um (nmos) and {diode_bp} of {finger_bp} um (pmos), L = {} um", l.mirror));
+
+    // feedback factors need the input capacitance, which needs the pair's width
+    let unit = biquad::unit_capacitance(design.cap_unit_um, 1.0);
+    let load_f = design.load_pf * 1e-12;
+    let speed = Look { tables, corner: SPEED.0, temp_c: SPEED.2 };
+    let stable = Look { tables, corner: STABILITY.0, temp_c: STABILITY.2 };
+    let mut input_f = 0.1e-12;
+    let mut best: Option<(Plan, f64, f64, f64, f64)> = None;
+    let mut tried = Vec::new();
+    let mut closest: Option<(f64, String)> = None;
+    for _ in 0..3 {
+        let factors = biquad.factors(input_f, 1.0);
+        let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
+        let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
+        let load_wcs = biquad.output_load(input_f, load_f * 1.0, wcs);
+        let load_bcs = biquad.output_load(input_f, load_f, bcs);
+        progress(&format!("feedback factors {:.3} to {:.3} with {:.0} fF of input; output load {:.2} pF at cap_wcs", beta_low, beta_high, input_f * 1e15, load_wcs * 1e12));
+
+        best = None;
+        tried.clear();
+        'search: for cc_units in CC_UNITS {
+            let cc_wcs = biquad::unit_capacitance(design.cap_unit_um, wcs) * cc_units as f64;
+            // tail current from settling at the slow corner
+            let mut tail = step * 2.0;
+            let plan_tail = loop {
+                let input_n = pair_device(&nominal, "input_n", Polarity::N, l.input, tail / 2.0, g.input, 1.5, 0.5)?;
+                let input_p = pair_device(&nominal, "input_p", Polarity::P, l.input, tail / 2.0, g.input, 1.5, 0.5)?;
+                let gm_n = speed.vgs("input_n", Polarity::N, l.input, input_n.w(), tail / 2.0, 1.2, 0.45)?.gm_id * tail / 2.0;
+                let gm_p = speed.vgs("input_p", Polarity::P, l.input, input_p.w(), tail / 2.0, 1.2, 0.4)?.gm_id * tail / 2.0;
+                let unity = (gm_n + gm_p) / (2.0 * PI * cc_wcs);
+                let slew = tail / cc_wcs;
+                let settle = settling_s(design.step_v / 2.0, design.accuracy, slew, 1.0 / (2.0 * PI * beta_low * unity));
+                if settle <= design.amplify_ns * 1e-9 * 0.8 {
+                    break Some((tail, input_n, input_p, unity, slew, settle));
+                }
+                tail += step;
+                if tail > design.supply_ua * 1e-6 / 4.0 {
+                    break None;
+                }
+            };
+            let Some((tail, input_n, input_p, unity, slew, settle)) = plan_tail else {
+                tried.push(format!("{cc_units} units of Cc: no tail below a quarter of the supply current settles in time"));
+                continue;
+            };
+
+            // output current from the phase margin and Q at the fast corner
+            let mut output = 2.0 * step;
+            while output <= design.supply_ua * 1e-6 / 2.0 {
+                let plan = plan(design, &nominal, ibias, step, tail, output, input_n, input_p, cc_units, unit, (finger_bn, diode_bn), (finger_bp, diode_bp))?;
+                if quiescent(&plan) * 1e6 > design.supply_ua {
+                    tried.push(format!("{cc_units} units of Cc, tail {:.0} uA: the output stage reaches the supply target of {} uA first", tail * 1e6, design.supply_ua));
+                    break;
+                }
+                let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
+                let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
+                let margins = stage.loop_margins(beta_high)?;
+                let q = match stage.non_dominant() {
+                    NonDominant::Pair { q, .. } => q,
+                    NonDominant::Real { .. } => 0.5,
+                };
+                if margins.phase_margin_deg >= design.phase_margin_deg && q <= design.q_max {
+                    best = Some((plan, unity, slew, settle, margins.phase_margin_deg));
+                    break 'search;
+                }
+                let label = format!("{cc_units} units of Cc, tail {:.0} uA, output {:.0} uA: phase margin {:.1} deg, Q {:.2}", tail * 1e6, output * 1e6, margins.phase_margin_deg, q);
+                if q <= design.q_max && closest.as_ref().map_or(true, |(pm, _)| margins.phase_margin_deg > *pm) {
+                    closest = Some((margins.phase_margin_deg, label.clone()));
+                }
+                tried.push(label);
+                output += step;
+            }
+        }
+        let Some((plan, ..)) = &best else { break };
+        let input = nominal.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), plan.tail / 2.0, 1.5, 0.5)?.cgg_per_um * plan.input_n.w()
+            + nominal.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), plan.tail / 2.0, 1.5, 0.5)?.cgg_per_um * plan.input_p.w();
+        if (input - input_f).abs() < 0.02 * input_f {
+            input_f = input;
+            break;
+        }
+        input_f = input;
+    }
+    let Some((mut plan, unity, slew, settle, phase_margin)) = best else {
+        let best = closest.map(|(_, label)| label).or_else(|| tried.last().cloned()).unwrap_or_else(|| "no size tried".into());
+        bail!(
+            "phase margin of {} deg with Q at most {} at {} (highest feedback factor) is reached by no size up to 24 units of Cc within the supply target; the best was {best}",
+            design.phase_margin_deg,
+            design.q_max,
+            corner_label(STABILITY, design, "")
+        );
+    };
+    progress(&format!(
+        "speed at {}: {} units of Cc, tails {:.0} uA, unity-gain frequency {:.1} MHz, slew {:.1} V/us, settling {:.1} ns",
+        corner_label(SPEED, design, ", cap_wcs"),
+        plan.cc_units,
+        plan.tail * 1e6,
+        unity * 1e-6,
+        slew * 1e-6,
+        settle * 1e9
+    ));
+
+    // headroom, with the pmos pair's well on vdd unless that starves its tail
+    let mut margins = headroom(design, tables, &plan, false)?;
+    let corner = corner_label(HEADROOM, design, &format!(", vcm {:.2} V", design.vdd(HEADROOM.1) / 2.0));
+    let tail_p_margin = margins.iter().find(|(name, _)| name == "tail_p").map(|(_, v)| *v).unwrap_or(0.0);
+    if tail_p_margin < design.headroom_mv * 1e-3 {
+        plan.pmos_body_at_source = true;
+        margins = headroom(design, tables, &plan, true)?;
+    }
+    let (tightest, least) = check_headroom(&margins, design.headroom_mv * 1e-3, &corner)?;
+    progress(&format!("headroom at {corner}: least VDS - VDSsat {:.0} mV ({tightest}); pmos pair well on {}", least * 1e3, if plan.pmos_body_at_source { "its source" } else { "vdd" }));
+
+    // averaging resistors where rhigh is lowest
+    let averaging = Look { tables, corner: AVERAGING.0, temp_c: AVERAGING.2 };
+    let hot = small_signal(design, &averaging, &plan, design.vdd(AVERAGING.1))?;
+    let needed = design.averaging_ratio * hot.rout;
+    let rhigh = RhighLine::measure(kit, ngspice, work, design.resistor_w_um, design.resistor_segment_um)?;
+    let segments = ((needed - 1e-9) / rhigh.bcs_hot_ohm).ceil().max(2.0) as u32;
+    let segments = segments + segments % 2;
+    plan.resistor_ohm_typical = segments as f64 * rhigh.typical_ohm;
+    let resistor_hot = segments as f64 * rhigh.bcs_hot_ohm;
+    let averaging_loss_db = 20.0 * (1.0 + hot.rout / resistor_hot).log10();
+    progress(&format!(
+        "averaging resistors: {segments} segments of {} um, {:.0} kohm typical, {:.0} kohm at {} (res_bcs) against {:.0} kohm of output resistance, {:.2} dB of gain",
+        design.resistor_segment_um,
+        plan.resistor_ohm_typical * 1e-3,
+        resistor_hot * 1e-3,
+        corner_label(AVERAGING, design, ""),
+        hot.rout * 1e-3,
+        averaging_loss_db
+    ));
+
+    // predictions
+    let mut figure = Vec::new();
+    let mut push = |name: &str, value: f64, unit: &str, corner: String| figure.push(Figure { name: name.into(), value, unit: unit.into(), corner });
+    let speed_corner = corner_label(SPEED, design, ", cap_wcs, lowest feedback factor");
+    push("unity_gain_mhz", unity * 1e-6, "MHz", speed_corner.clone());
+    push("slew_v_per_us", slew * 1e-6, "V/us", speed_corner.clone());
+    push("settling_ns", settle * 1e9, "ns", speed_corner);
+    let stable_corner = corner_label(STABILITY, design, ", cap_bcs, highest feedback factor");
+    let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
+    let load_bcs = biquad.output_load(input_f, load_f, bcs);
+    let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
+    let factors = biquad.factors(input_f, 1.0);
+    let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
+    let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
+    let margins_high = stage.loop_margins(beta_high)?;
+    push("phase_margin_deg", phase_margin, "deg", stable_corner.clone());
+    if let Some(gain_margin) = margins_high.gain_margin_db {
+        push("gain_margin_db", gain_margin, "dB", stable_corner.clone());
+    }
+    let q = match stage.non_dominant() {
+        NonDominant::Pair { q, .. } => q,
+        NonDominant::Real { .. } => 0.5,
+    };
+    check_q(q, design.q_max, &stable_corner)?;
+    push("pole_pair_q", q, "", stable_corner);
+    push("headroom_mv", least * 1e3, "mV", format!("{corner} ({tightest})"));
+    push("averaging_loss_db", averaging_loss_db, "dB", corner_label(AVERAGING, design, ", res_bcs"));
+    for (at, label) in [((Corner::Tt, -1.0, 27), "tt"), (AVERAGING, "hot")] {
+        let look = Look { tables, corner: at.0, temp_c: at.2 };
+        let vdd = if at.1 < 0.0 { vdd_nominal } else { design.vdd(at.1) };
+        let small = small_signal(design, &look, &plan, vdd)?;
+        let resistor = if label == "tt" { plan.resistor_ohm_typical } else { resistor_hot };
+        let r2 = 1.0 / (1.0 / small.rout + 1.0 / resistor);
+        let gain = 20.0 * (small.gm1 * small.r1 * small.gm2 * r2).log10();
+        let corner = format!("{}, {vdd} V, {} C, mid-swing", at.0.name(), at.2);
+        push("dc_gain_db", gain, "dB", corner);
+    }
+    let quiescent = quiescent(&plan);
+    push("quiescent_ua", quiescent * 1e6, "uA", corner_label(STABILITY, design, ", as designed"));
+    ensure!(
+        quiescent * 1e6 <= design.supply_ua,
+        "quiescent current {:.0} uA at {} exceeds the target of {} uA",
+        quiescent * 1e6,
+        corner_label(STABILITY, design, ""),
+        design.supply_ua
+    );
+    let gain_tt = figure.iter().find(|f| f.name == "dc_gain_db").map(|f| f.value).unwrap_or(0.0);
+    let gain_hot = figure.iter().rev().find(|f| f.name == "dc_gain_db").map(|f| f.value).unwrap_or(0.0);
+    let least_gain = gain_tt.min(gain_hot);
+    ensure!(
+        least_gain >= design.gain_db + design.gain_margin_db,
+        "DC gain {least_gain:.1} dB falls short of {} dB with {} dB of margin",
+        design.gain_db,
+        design.gain_margin_db
+    );
+    progress(&format!("loop at {}: phase margin {phase_margin:.1} deg, Q {q:.2}; DC gain {gain_tt:.1} dB (tt) and {gain_hot:.1} dB (ff, 125 C); quiescent {:.0} uA", corner_label(STABILITY, design, ""), quiescent * 1e6));
+
+    let (report_devices, cells) = netlist(design, &plan)?;
+    let report = Report {
+        design: design_path.display().to_string(),
+        feedback_low: beta_low,
+        feedback_high: beta_high,
+        load_pf: biquad.output_load(input_f, load_f, wcs) * 1e12,
+        input_pf: input_f * 1e12,
+        cc_units: plan.cc_units,
+        pmos_pair_body: if plan.pmos_body_at_source { "source".into() } else { "vdd".into() },
+        currents: Currents {
+            ibias: plan.ibias * 1e6,
+            tail: plan.tail * 1e6,
+            branch: plan.branch * 1e6,
+            fold: plan.fold * 1e6,
+            steered: plan.steered * 1e6,
+            error_amplifier: plan.error * 1e6,
+            output: plan.output * 1e6,
+            replica_p: plan.replica_p * 1e6,
+            replica_n: plan.replica_n * 1e6,
+            cascode_bias: plan.cascode_bias * 1e6,
+        },
+        figure,
+        device: report_devices.0,
+        capacitor: report_devices.1,
+        resistor: vec![Resistor {
+            name: "rsense".into(),
+            cell: "res_cm".into(),
+            w_um: design.resistor_w_um,
+            segment_um: design.resistor_segment_um,
+            segments,
+            typical_kohm: plan.resistor_ohm_typical * 1e-3,
+        }],
+    };
+    let mut cells = cells;
+    for entry in &mut cells.cell {
+        if let CellEntry::Resistor { segments: count, .. } = entry {
+            *count = segments;
+        }
+    }
+    Ok(Sizing { report, cells })
+}
+
+/// A pair device: at least four fingers of 5 um, a multiple of four (eight in two rows).
+fn pair_device(look: &Look, name: &str, polarity: Polarity, l_um: f64, current: f64, gm_id: f64, vds: f64, vsb: f64) -> Result<Sized> {
+    let point = look.at(name, polarity, l_um, vds, vsb, Bias::GmId(gm_id))?;
+    let w = current / point.id_per_um;
+    let mut fingers = ((w / 10.0).ceil() as u32).max(4);
+    fingers = if fingers <= 8 { fingers.div_ceil(4) * 4 } else { fingers.div_ceil(8) * 8 };
+    let finger_um = on_grid((w / fingers as f64).max(super::MIN_FINGER_UM));
+    Ok(Sized { polarity, l_um, finger_um, fingers })
+}
+
+fn device_at(look: &Look, name: &str, polarity: Polarity, l_um: f64, current: f64, gm_id: f64, vds: f64, vsb: f64) -> Result<Sized> {
+    let point = look.at(name, polarity, l_um, vds, vsb, Bias::GmId(gm_id))?;
+    let (finger_um, fingers) = split(name, current / point.id_per_um)?;
+    Ok(Sized { polarity, l_um, finger_um, fingers })
+}
+
+#[allow(clippy::too_many_arguments)]
+fn plan(
+    design: &Design,
+    nominal: &Look,
+    ibias: f64,
+    step: f64,
+    tail: f64,
+    output: f64,
+    input_n: Sized,
+    input_p: Sized,
+    cc_units: u32,
+    unit: f64,
+    bias_n: (f64, u32),
+    bias_p: (f64, u32),
+) -> Result<Plan> {
+    let g = design.gm_id;
+    let l = design.l_um;
+    let branch = (design.branch_ratio * tail / 2.0 / step).round().max(2.0) * step;
+    let fold = branch + tail / 2.0;
+    let steered = (design.cmfb_share * fold / step).round().max(2.0) * step;
+    let source = fold - steered;
+    ensure!(source > 0.0, "the common-mode loop would steer all of the fold current");
+    let mirror = |polarity: Polarity, (finger, diode): (f64, u32)| Sized { polarity, l_um: l.mirror, finger_um: finger, fingers: diode };
+    let bias_n = mirror(Polarity::N, bias_n);
+    let bias_p = mirror(Polarity::P, bias_p);
+    let per_finger_n = ibias / bias_n.fingers as f64;
+    let per_finger_p = ibias / bias_p.fingers as f64;
+    let copies = |base: Sized, current: f64, per_finger: f64| Sized { fingers: (((current / per_finger / 2.0).round() as u32).max(1)) * 2, ..base };
+
+    // class-AB pair and replicas; the output's finger is the replica's, so the ratio is a finger count
+    let ab_current = branch / 2.0;
+    let ab_n = device_at(nominal, "class_ab_n", Polarity::N, l.class_ab, ab_current, g.class_ab, 1.0, 0.9)?;
+    let ab_p = device_at(nominal, "class_ab_p", Polarity::P, l.class_ab, ab_current, g.class_ab, 1.0, 0.9)?;
+    let out_finger = |name: &str, polarity: Polarity, l_um: f64| -> Result<(f64, f64, u32)> {
+        let point = nominal.at(name, polarity, l_um, 1.2, 0.0, Bias::GmId(g.output))?;
+        // replica current that fills one finger of at least 5 um at the output's density
+        let per_um = point.id_per_um;
+        let replicas = (super::MIN_FINGER_UM * per_um / ab_current).ceil().max(1.0);
+        let width = replicas * ab_current / per_um;
+        let fingers = (width / 10.0).ceil();
+        Ok((on_grid(width / fingers), replicas * ab_current, fingers as u32))
+    };
+    let (finger_on, replica_n, replica_fingers_n) = out_finger("output_n", Polarity::N, l.output_n)?;
+    let (finger_op, replica_p, replica_fingers_p) = out_finger("output_p", Polarity::P, l.output_p)?;
+    let output_n = Sized { polarity: Polarity::N, l_um: l.output_n, finger_um: finger_on, fingers: ((output / replica_n).round() as u32).max(1) * replica_fingers_n };
+    let output_n_current = output_n.fingers as f64 / replica_fingers_n as f64 * replica_n;
+    let output_p = Sized { polarity: Polarity::P, l_um: l.output_p, finger_um: finger_op, fingers: ((output_n_current / replica_p).round() as u32).max(1) * replica_fingers_p };
+
+    let cascode_n = device_at(nominal, "cascode_n", Polarity::N, l.cascode, branch, g.cascode, 0.5, 0.4)?;
+    let cascode_p = device_at(nominal, "cascode_p", Polarity::P, l.cascode, branch, g.cascode, 0.5, 0.4)?;
+    let cascode_bias = ibias;
+    let cbias_n = device_at(nominal, "cascode_bias_n", Polarity::N, l.cascode_bias, cascode_bias, g.cascode_bias, 0.7, 0.0)?;
+    let cbias_p = device_at(nominal, "cascode_bias_p", Polarity::P, l.cascode_bias, cascode_bias, g.cascode_bias, 0.7, 0.0)?;
+    let error = steered;
+    let error_pair = pair_device(nominal, "error_pair", Polarity::P, l.cmfb, error / 2.0, g.cmfb, 1.2, 0.4)?;
+
+    Ok(Plan {
+        vcm_ratio: 0.5,
+        ibias,
+        tail,
+        branch,
+        fold,
+        steered,
+        error,
+        output: output_n_current,
+        replica_fingers_n,
+        replica_fingers_p,
+        replica_p,
+        replica_n,
+        cascode_bias,
+        input_n,
+        input_p,
+        tail_n: copies(bias_n, tail, per_finger_n),
+        tail_p: copies(bias_p, tail, per_finger_p),
+        source_n: copies(bias_n, source, per_finger_n),
+        source_p: copies(bias_p, source, per_finger_p),
+        steer_n: copies(bias_n, steered, per_finger_n),
+        steer_p: copies(bias_p, steered, per_finger_p),
+        cascode_n,
+        cascode_p,
+        ab_n,
+        ab_p,
+        output_n,
+        output_p,
+        error_pair,
+        error_tail: copies(bias_p, error, per_finger_p),
+        bias_n,
+        bias_p,
+        cbias_n,
+        cbias_p,
+        pmos_body_at_source: false,
+        cc_units,
+        cc_f_typical: cc_units as f64 * unit,
+        resistor_ohm_typical: 0.0,
+    })
+}
+
+/// Small-signal values at a corner; the output resistance is the output devices' alone.
+fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<Small> {
+    let vcm = vdd * plan.vcm_ratio;
+    let half = plan.tail / 2.0;
+    let l = &design.l_um;
+    let input_n = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half, vdd - 0.5 - (vcm - 0.9), vcm - 0.9)?;
+    let input_p = look.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), half, vcm + 0.9 - 0.4, 0.0_f64.max(vdd - vcm - 0.9))?;
+    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w() + plan.steer_p.w(), plan.fold, 0.45, 0.0)?;
+    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w() + plan.steer_n.w(), plan.fold, 0.45, 0.0)?;
+    let cascode_p = look.vgs("cascode_p", Polarity::P, l.cascode, plan.cascode_p.w(), plan.branch, 0.45, 0.45)?;
+    let cascode_n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), plan.branch, 0.45, 0.45)?;
+    let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, 1.0, 0.9)?;
+    let ab_n = look.vgs("class_ab_n", Polarity::N, l.class_ab, plan.ab_n.w(), plan.branch / 2.0, 1.0, 0.9)?;
+    let output = plan.output;
+    let output_p = look.vgs("output_p", Polarity::P, l.output_p, plan.output_p.w(), output, vdd - vcm, 0.0)?;
+    let output_n = look.vgs("output_n", Polarity::N, l.output_n, plan.output_n.w(), output, vcm, 0.0)?;
+
+    let gm1 = input_n.gm_id * half + input_p.gm_id * half;
+    // each cascode sees its fold node: the source, the steered source and the pair's drain
+    let below_p = source_p.gds_id * plan.fold + input_n.gds_id * half;
+    let below_n = source_n.gds_id * plan.fold + input_p.gds_id * half;
+    let up = (cascode_p.gm_id / cascode_p.gds_id) / below_p;
+    let down = (cascode_n.gm_id / cascode_n.gds_id) / below_n;
+    let r1 = 1.0 / (1.0 / up + 1.0 / down);
+    let gm2 = output_n.gm_id * output + output_p.gm_id * output;
+    let rout = 1.0 / (output_n.gds_id * output + output_p.gds_id * output);
+    let gate = |p: &Point, w: f64| (p.cgg_per_um - p.cgd_per_um) * w;
+    let drain = |p: &Point, w: f64| (p.cdd_per_um - p.cgd_per_um) * w;
+    let c1 = gate(&output_p, plan.output_p.w())
+        + gate(&output_n, plan.output_n.w())
+        + drain(&cascode_p, plan.cascode_p.w())
+        + drain(&cascode_n, plan.cascode_n.w())
+        + ab_p.cdd_per_um * plan.ab_p.w()
+        + ab_n.cdd_per_um * plan.ab_n.w();
+    let c2_device = drain(&output_p, plan.output_p.w()) + drain(&output_n, plan.output_n.w());
+    let gmc = cascode_p.gm_id * plan.branch + cascode_n.gm_id * plan.branch;
+    let cx = gate(&cascode_p, plan.cascode_p.w())
+        + gate(&cascode_n, plan.cascode_n.w())
+        + source_p.cdd_per_um * (plan.source_p.w() + plan.steer_p.w())
+        + source_n.cdd_per_um * (plan.source_n.w() + plan.steer_n.w())
+        + input_n.cdd_per_um * plan.input_n.w()
+        + input_p.cdd_per_um * plan.input_p.w();
+    let input_f = input_n.cgg_per_um * plan.input_n.w() + input_p.cgg_per_um * plan.input_p.w();
+    // the output devices' gate-drain capacitance bridges node 1 and the output, beside Cc
+    Ok(Small { gm1, r1, c1, gm2, rout, c2_device, gmc, cx, input_f })
+}
+
+fn stage_of(small: &Small, load_f: f64, cc_f: f64) -> TwoStage {
+    TwoStage {
+        gm1: small.gm1,
+        r1: small.r1,
+        c1: small.c1,
+        gm2: small.gm2,
+        r2: small.rout,
+        c2: load_f + small.c2_device,
+        cc: cc_f,
+        cascode: Some(Cascode { gmc: small.gmc, cx: small.cx }),
+    }
+}
+
+/// Current from vdd with the amplifier idle at its design currents, reference included.
+fn quiescent(plan: &Plan) -> f64 {
+    let branches = 2.0 * plan.fold + plan.tail;
+    let output = 2.0 * plan.output;
+    let bias = plan.ibias + plan.ibias + plan.replica_p + plan.replica_n + 2.0 * plan.cascode_bias + plan.error + plan.error / 2.0;
+    branches + output + bias
+}
+
+/// VDS - VDSsat of every device that carries signal or bias, at the headroom corner.
+fn headroom(design: &Design, tables: &Tables, plan: &Plan, pmos_body_at_source: bool) -> Result<Vec<(String, f64)>> {
+    let look = Look { tables, corner: HEADROOM.0, temp_c: HEADROOM.2 };
+    let vdd = design.vdd(HEADROOM.1);
+    let vcm = vdd / 2.0;
+    let l = &design.l_um;
+    let half = plan.tail / 2.0;
+    let swing = design.swing_vpp / 4.0;
+    let mut margins = Vec::new();
+
+    // output gate nodes from the output devices, then the cascode stacks
+    let output_p = look.diode("output_p", Polarity::P, l.output_p, plan.output_p.w(), plan.output, 0.0)?;
+    let output_n = look.diode("output_n", Polarity::N, l.output_n, plan.output_n.w(), plan.output, 0.0)?;
+    let top = vdd - output_p.vgs;
+    let bottom = output_n.vgs;
+    let cbias_p1 = look.diode("cascode_bias_p", Polarity::P, l.cascode_bias, plan.cbias_p.w(), plan.cascode_bias, 0.0)?;
+    let cbias_p2 = look.diode("cascode_bias_p", Polarity::P, l.cascode_bias, plan.cbias_p.w(), plan.cascode_bias, cbias_p1.vgs)?;
+    let gate_p = vdd - cbias_p1.vgs - cbias_p2.vgs;
+    let cbias_n1 = look.diode("cascode_bias_n", Polarity::N, l.cascode_bias, plan.cbias_n.w(), plan.cascode_bias, 0.0)?;
+    let cbias_n2 = look.diode("cascode_bias_n", Polarity::N, l.cascode_bias, plan.cbias_n.w(), plan.cascode_bias, cbias_n1.vgs)?;
+    let gate_n = cbias_n1.vgs + cbias_n2.vgs;
+    let mut fold_p = vdd - 0.4;
+    let mut fold_n = 0.4;
+    let mut cascode_p = None;
+    let mut cascode_n = None;
+    for _ in 0..40 {
+        let p = look.vgs("cascode_p", Polarity::P, l.cascode, plan.cascode_p.w(), plan.branch, (fold_p - top).max(0.05), vdd - fold_p)?;
+        let n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), plan.branch, (bottom - fold_n).max(0.05), fold_n)?;
+        let (next_p, next_n) = (gate_p + p.vgs, gate_n - n.vgs);
+        let moved = (next_p - fold_p).abs() + (next_n - fold_n).abs();
+        fold_p = next_p.min(vdd - 0.05);
+        fold_n = next_n.max(0.05);
+        cascode_p = Some(p);
+        cascode_n = Some(n);
+        if moved < 1e-5 {
+            break;
+        }
+    }
+    let (cascode_p, cascode_n) = (cascode_p.unwrap(), cascode_n.unwrap());
+    margins.push(("cascode_p".to_string(), fold_p - top - cascode_p.vdsat));
+    margins.push(("cascode_n".to_string(), bottom - fold_n - cascode_n.vdsat));
+    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w() + plan.steer_p.w(), plan.fold, vdd - fold_p, 0.0)?;
+    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w() + plan.steer_n.w(), plan.fold, fold_n, 0.0)?;
+    margins.push(("source_p".to_string(), vdd - fold_p - source_p.vdsat));
+    margins.push(("source_n".to_string(), fold_n - source_n.vdsat));
+
+    // class-AB pair between the gate nodes
+    let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, top - bottom, 0.0_f64.max(vdd - top))?;
+    let ab_n = look.vgs("class_ab_n", Polarity::N, l.class_ab, plan.ab_n.w(), plan.branch / 2.0, top - bottom, bottom)?;
+    margins.push(("class_ab_p".to_string(), top - bottom - ab_p.vdsat));
+    margins.push(("class_ab_n".to_string(), top - bottom - ab_n.vdsat));
+
+    // input pairs and tails at vcm
+    let mut tail_n = 0.4;
+    let mut input_n = None;
+    for _ in 0..40 {
+        let point = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half, (fold_p - tail_n).max(0.05), tail_n)?;
+        let next = vcm - point.vgs;
+        input_n = Some(point);
+        if (next - tail_n).abs() < 1e-5 {
+            break;
+        }
+        tail_n = next.max(0.05);
+    }
+    let input_n = input_n.unwrap();
+    let mut tail_p = vdd - 0.4;
+    let mut input_p = None;
+    for _ in 0..40 {
+        let vsb = if pmos_body_at_source { 0.0 } else { vdd - tail_p };
+        let point = look.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), half, (tail_p - fold_n).max(0.05), vsb)?;
+        let next = vcm + point.vgs;
+        input_p = Some(point);
+        if (next - tail_p).abs() < 1e-5 {
+            break;
+        }
+        tail_p = next.min(vdd - 0.05);
+    }
+    let input_p = input_p.unwrap();
+    margins.push(("input_n".to_string(), fold_p - tail_n - input_n.vdsat));
+    margins.push(("input_p".to_string(), tail_p - fold_n - input_p.vdsat));
+    let tail_n_point = look.vgs("tail_n", Polarity::N, l.mirror, plan.tail_n.w(), plan.tail, tail_n, 0.0)?;
+    let tail_p_point = look.vgs("tail_p", Polarity::P, l.mirror, plan.tail_p.w(), plan.tail, vdd - tail_p, 0.0)?;
+    margins.push(("tail_n".to_string(), tail_n - tail_n_point.vdsat));
+    margins.push(("tail_p".to_string(), vdd - tail_p - tail_p_point.vdsat));
+
+    // error amplifier at vcm, and the outputs at both ends of the swing
+    let error = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), plan.error / 2.0, 1.0, 0.4)?;
+    let error_tail = look.vgs("error_tail", Polarity::P, l.mirror, plan.error_tail.w(), plan.error, vdd - vcm - error.vgs, 0.0)?;
+    margins.push(("error_tail".to_string(), vdd - vcm - error.vgs - error_tail.vdsat));
+    margins.push(("output_p".to_string(), vdd - vcm - swing - output_p.vdsat));
+    margins.push(("output_n".to_string(), vcm - swing - output_n.vdsat));
+    Ok(margins)
+}
+
+/// Resistance of one `rhigh` segment, measured in ngspice at the typical corner and where it is
+/// lowest (res_bcs, 125 C).
+struct RhighLine {
+    typical_ohm: f64,
+    bcs_hot_ohm: f64,
+}
+
+impl RhighLine {
+    fn measure(kit: &Kit, ngspice: &str, work: &Path, w_um: f64, l_um: f64) -> Result<RhighLine> {
+        std::fs::create_dir_all(work).with_context(|| format!("cannot create {}", work.display()))?;
+        kit.write_spiceinit(work)?;
+        let mut values = Vec::new();
+        for (section, temp_c) in [("res_typ", 27), ("res_bcs", 125)] {
+            let deck = format!(
+                "* one rhigh segment at {section}, {temp_c} C (written by praxsize size)\n.lib cornerRES.lib {section}\n.temp {temp_c}\nx1 a 0 0 rhigh w={w_um}u l={l_um}u b=0 m=1\nv1 a 0 dc 1\n.control\nop\nlet r = -1 / i(v1)\necho \"result $&r\"\n.endc\n.end\n"
+            );
+            let path = work.join(format!("rhigh_{section}.sp"));
+            std::fs::write(&path, deck).with_context(|| format!("cannot write {}", path.display()))?;
+            let mut command = std::process::Command::new(ngspice);
+            crate::gmid::run::end_with_parent(&mut command);
+            let output = command
+                .args(["-b", path.file_name().unwrap().to_str().unwrap()])
+                .current_dir(work)
+                .env("PDK", "ihp-sg13g2")
+                .env("OMP_NUM_THREADS", "1")
+                .stdin(std::process::Stdio::null())
+                .output()
+                .with_context(|| format!("cannot start {ngspice}"))?;
+            let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+            let log = work.join(format!("rhigh_{section}.log"));
+            std::fs::write(&log, &text)?;
+            ensure!(output.status.success(), "ngspice failed on {} ({}); see {}", path.display(), output.status, log.display());
+            let value = text
+                .lines()
+                .filter_map(|line| line.trim().strip_prefix("result "))
+                .next()
+                .with_context(|| format!("no result in {}", log.display()))?
+                .trim()
+                .parse::<f64>()
+                .with_context(|| format!("the result in {} is not a number", log.display()))?;
+            ensure!(value.is_finite() && value > 0.0, "{}: rhigh measures {value} ohm", log.display());
+            values.push(value);
+        }
+        Ok(RhighLine { typical_ohm: values[0], bcs_hot_ohm: values[1] })
+    }
+}
+
+/// The cells and the schematic of the amplifier, and the devices and capacitors of the report.
+fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>), Cells)> {
+    let mut cells = Vec::new();
+    let mut devices = Vec::new();
+    let mut instances: Vec<InstanceEntry> = Vec::new();
+    let l = &design.l_um;
+
+    let mut mos = |cells: &mut Vec<CellEntry>, name: &str, sized: &Sized, current: f64, dummies: bool| {
+        cells.push(CellEntry::Mos {
+            name: name.into(),
+            polarity: polarity_name(sized.polarity),
+            w_um: on_grid(sized.w()),
+            l_um: sized.l_um,
+            fingers: sized.fingers,
+            dummies,
+        });
+        devices.push(Device { name: name.into(), cell: name.into(), polarity: polarity_name(sized.polarity), w_um: on_grid(sized.w()), l_um: sized.l_um, fingers: sized.fingers, m: 1, current_ua: current * 1e6 });
+    };
+    let mut place = |name: &str, cell: &str, nets: &[(&str, &str)]| {
+        instances.push(InstanceEntry { name: name.into(), cell: cell.into(), nets: nets.iter().map(|(p, n)| (p.to_string(), n.to_string())).collect() });
+    };
+
+    // single devices, each cell placed once per side
+    mos(&mut cells, "casc_p", &plan.cascode_p, plan.branch, false);
+    mos(&mut cells, "casc_n", &plan.cascode_n, plan.branch, false);
+    mos(&mut cells, "ab_p", &plan.ab_p, plan.branch / 2.0, false);
+    mos(&mut cells, "ab_n", &plan.ab_n, plan.branch / 2.0, false);
+    mos(&mut cells, "out_p", &plan.output_p, plan.output, true);
+    mos(&mut cells, "out_n", &plan.output_n, plan.output, true);
+    mos(&mut cells, "rep_p", &Sized { fingers: plan.replica_fingers_p, ..plan.output_p }, plan.replica_p, true);
+    mos(&mut cells, "rep_n", &Sized { fingers: plan.replica_fingers_n, ..plan.output_n }, plan.replica_n, true);
+    mos(&mut cells, "cbias_p", &plan.cbias_p, plan.cascode_bias, false);
+    mos(&mut cells, "cbias_n", &plan.cbias_n, plan.cascode_bias, false);
+    let switch_n = Sized { polarity: Polarity::N, l_um: l.switch_n, finger_um: super::MIN_FINGER_UM, fingers: 1 };
+    let switch_p = Sized { polarity: Polarity::P, l_um: l.switch_p, finger_um: super::MIN_FINGER_UM, fingers: 1 };
+    mos(&mut cells, "sw_n", &switch_n, 0.0, false);
+    mos(&mut cells, "sw_p", &switch_p, 0.0, false);
+
+    for (side, out, fold_p, fold_n, top, bottom) in [("l", "outp", "fpl", "fnl", "gpl", "gnl"), ("r", "outn", "fpr", "fnr", "gpr", "gnr")] {
+        place(&format!("Xcasc_p_{side}"), "casc_p", &[("d", top), ("g", "vbpc"), ("s", fold_p), ("vdd", "vdd")]);
+        place(&format!("Xcasc_n_{side}"), "casc_n", &[("d", bottom), ("g", "vbnc"), ("s", fold_n), ("vss", "vss")]);
+        place(&format!("Xab_p_{side}"), "ab_p", &[("d", bottom), ("g", "vabp"), ("s", top), ("vdd", "vdd")]);
+        place(&format!("Xab_n_{side}"), "ab_n", &[("d", top), ("g", "vabn"), ("s", bottom), ("vss", "vss")]);
+        place(&format!("Xout_p_{side}"), "out_p", &[("d", out), ("g", top), ("s", "vdd"), ("vdd", "vdd")]);
+        place(&format!("Xout_n_{side}"), "out_n", &[("d", out), ("g", bottom), ("s", "vss"), ("vss", "vss")]);
+        // idle and power-down: gate nodes to the rails, the output to vcm
+        place(&format!("Xidle_p_{side}"), "sw_p", &[("d", top), ("g", "en"), ("s", "vdd"), ("vdd", "vdd")]);
+        place(&format!("Xoff_p_{side}"), "sw_p", &[("d", top), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+        place(&format!("Xidle_n_{side}"), "sw_n", &[("d", bottom), ("g", "enb"), ("s", "vss"), ("vss", "vss")]);
+        place(&format!("Xoff_n_{side}"), "sw_n", &[("d", bottom), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+        place(&format!("Xhold_n_{side}"), "sw_n", &[("d", out), ("g", "enb"), ("s", "vcm"), ("vss", "vss")]);
+        place(&format!("Xhold_p_{side}"), "sw_p", &[("d", out), ("g", "en"), ("s", "vcm"), ("vdd", "vdd")]);
+    }
+    for (signal, inverted) in [("en", "enb"), ("pd", "pdb")] {
+        place(&format!("Xinv_n_{signal}"), "sw_n", &[("d", inverted), ("g", signal), ("s", "vss"), ("vss", "vss")]);
+        place(&format!("Xinv_p_{signal}"), "sw_p", &[("d", inverted), ("g", signal), ("s", "vdd"), ("vdd", "vdd")]);
+    }
+    place("Xkill_n", "sw_n", &[("d", "ibias"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+    place("Xkill_p", "sw_p", &[("d", "vbp"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+
+    // class-AB replica stacks and cascode bias stacks
+    let replicas_p = (plan.replica_p / (plan.branch / 2.0)).round() as u32;
+    let replicas_n = (plan.replica_n / (plan.branch / 2.0)).round() as u32;
+    place("Xrep_p", "rep_p", &[("d", "np"), ("g", "np"), ("s", "vdd"), ("vdd", "vdd")]);
+    for index in 0..replicas_p {
+        place(&format!("Xrep_ab_p{index}"), "ab_p", &[("d", "vabp"), ("g", "vabp"), ("s", "np"), ("vdd", "vdd")]);
+    }
+    place("Xrep_n", "rep_n", &[("d", "nn"), ("g", "nn"), ("s", "vss"), ("vss", "vss")]);
+    for index in 0..replicas_n {
+        place(&format!("Xrep_ab_n{index}"), "ab_n", &[("d", "vabn"), ("g", "vabn"), ("s", "nn"), ("vss", "vss")]);
+    }
+    place("Xcbias_p1", "cbias_p", &[("d", "cp"), ("g", "cp"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xcbias_p2", "cbias_p", &[("d", "vbpc"), ("g", "vbpc"), ("s", "cp"), ("vdd", "vdd")]);
+    place("Xcbias_n1", "cbias_n", &[("d", "cn"), ("g", "cn"), ("s", "vss"), ("vss", "vss")]);
+    place("Xcbias_n2", "cbias_n", &[("d", "vbnc"), ("g", "vbnc"), ("s", "cn"), ("vss", "vss")]);
+
+    // mirrors: the diode first, outputs in order
+    let mut mirror = |cells: &mut Vec<CellEntry>, name: &str, base: &Sized, fingers: Vec<(u32, &str, f64)>, diode: bool| {
+        cells.push(CellEntry::Mirror {
+            name: name.into(),
+            polarity: polarity_name(base.polarity),
+            l_um: base.l_um,
+            finger_um: base.finger_um,
+            fingers: fingers.iter().map(|(count, _, _)| *count).collect(),
+            diode,
+        });
+        for (index, (count, role, current)) in fingers.iter().enumerate() {
+            devices.push(Device {
+                name: format!("{name}.{role}"),
+                cell: name.into(),
+                polarity: polarity_name(base.polarity),
+                w_um: on_grid(base.finger_um * *count as f64),
+                l_um: base.l_um,
+                fingers: *count,
+                m: 1,
+                current_ua: current * 1e6,
+            });
+            let _ = index;
+        }
+    };
+    let b = plan.ibias;
+    mirror(&mut cells, "bias_n", &plan.bias_n, vec![(plan.bias_n.fingers, "diode", b), (plan.tail_n.fingers, "tail", plan.tail), (plan.bias_n.fingers, "feed_p", b), (2 * ((plan.replica_p / (b / plan.bias_n.fingers as f64) / 2.0).round() as u32).max(1), "replica_p", plan.replica_p), (plan.bias_n.fingers, "cascode_bias_p", b)], true);
+    mirror(&mut cells, "src_n", &plan.bias_n, vec![(plan.source_n.fingers, "left", plan.fold - plan.steered), (plan.source_n.fingers, "right", plan.fold - plan.steered)], false);
+    mirror(&mut cells, "bias_p", &plan.bias_p, vec![(plan.bias_p.fingers, "diode", b), (plan.tail_p.fingers, "tail", plan.tail), (2 * ((plan.replica_n / (b / plan.bias_p.fingers as f64) / 2.0).round() as u32).max(1), "replica_n", plan.replica_n), (plan.bias_p.fingers, "cascode_bias_n", b), (plan.error_tail.fingers, "error_tail", plan.error)], true);
+    mirror(&mut cells, "src_p", &plan.bias_p, vec![(plan.source_p.fingers, "left", plan.fold - plan.steered), (plan.source_p.fingers, "right", plan.fold - plan.steered)], false);
+    // the steered sources: diodes at half the error current, outputs at the steered current
+    let steer = |polarity: Polarity, base: &Sized| Sized { polarity, ..*base };
+    let dyn_n = steer(Polarity::N, &plan.bias_n);
+    let dyn_p = steer(Polarity::P, &plan.bias_p);
+    let half_steps_n = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_n.fingers as f64)).round().max(1.0) as u32;
+    let half_steps_p = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_p.fingers as f64)).round().max(1.0) as u32;
+    mirror(&mut cells, "dyn_n", &dyn_n, vec![(half_steps_n, "diode", plan.error / 2.0), (2 * half_steps_n, "left", plan.steered), (2 * half_steps_n, "right", plan.steered)], true);
+    mirror(&mut cells, "cm_n", &dyn_n, vec![(half_steps_n, "diode", plan.error / 2.0), (half_steps_n, "feed_p", plan.error / 2.0)], true);
+    mirror(&mut cells, "dyn_p", &dyn_p, vec![(half_steps_p, "diode", plan.error / 2.0), (2 * half_steps_p, "left", plan.steered), (2 * half_steps_p, "right", plan.steered)], true);
+    place("Xbias_n", "bias_n", &[("g", "ibias"), ("d1", "tailn"), ("d2", "vbp"), ("d3", "vabp"), ("d4", "vbpc"), ("s", "vss"), ("vss", "vss")]);
+    place("Xsrc_n", "src_n", &[("g", "ibias"), ("d0", "fnl"), ("d1", "fnr"), ("s", "vss"), ("vss", "vss")]);
+    place("Xbias_p", "bias_p", &[("g", "vbp"), ("d1", "tailp"), ("d2", "vabn"), ("d3", "vbnc"), ("d4", "es"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xsrc_p", "src_p", &[("g", "vbp"), ("d0", "fpl"), ("d1", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xdyn_n", "dyn_n", &[("g", "tc3"), ("d1", "fnl"), ("d2", "fnr"), ("s", "vss"), ("vss", "vss")]);
+    place("Xcm_n", "cm_n", &[("g", "xe"), ("d1", "tc1"), ("s", "vss"), ("vss", "vss")]);
+    place("Xdyn_p", "dyn_p", &[("g", "tc1"), ("d1", "fpl"), ("d2", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
+
+    // input pairs and the error amplifier
+    let mut pair = |cells: &mut Vec<CellEntry>, name: &str, sized: &Sized, current: f64| {
+        let rows = if sized.fingers > 8 { 2 } else { 1 };
+        cells.push(CellEntry::Pair { name: name.into(), polarity: polarity_name(sized.polarity), w_um: on_grid(sized.w()), l_um: sized.l_um, fingers: sized.fingers, rows });
+        for side in ["a", "b"] {
+            devices.push(Device { name: format!("{name}.{side}"), cell: name.into(), polarity: polarity_name(sized.polarity), w_um: on_grid(sized.w()), l_um: sized.l_um, fingers: sized.fingers, m: 1, current_ua: current * 1e6 });
+        }
+    };
+    pair(&mut cells, "in_n", &plan.input_n, plan.tail / 2.0);
+    pair(&mut cells, "in_p", &plan.input_p, plan.tail / 2.0);
+    pair(&mut cells, "err_p", &plan.error_pair, plan.error / 2.0);
+    let well = if plan.pmos_body_at_source { "tailp" } else { "vdd" };
+    place("Xin_n", "in_n", &[("ga", "inp"), ("gb", "inn"), ("da", "fpl"), ("db", "fpr"), ("s", "tailn"), ("vss", "vss")]);
+    place("Xin_p", "in_p", &[("ga", "inp"), ("gb", "inn"), ("da", "fnl"), ("db", "fnr"), ("s", "tailp"), ("vdd", well)]);
+    place("Xerr", "err_p", &[("ga", "vavg"), ("gb", "vcm"), ("da", "tc3"), ("db", "xe"), ("s", "es"), ("vdd", "vdd")]);
+
+    // compensation from each output to both cascode sources, and the common-mode sense
+    let cc_third = plan.cc_units / 3;
+    cells.push(CellEntry::CapArray { name: "cap_cc".into(), units: vec![2 * cc_third, cc_third], roles: vec!["ccp".into(), "ccn".into()], unit_um: design.cap_unit_um });
+    place("Xcc_l", "cap_cc", &[("ccp_top", "fpl"), ("ccp_bot", "outp"), ("ccn_top", "fnl"), ("ccn_bot", "outp"), ("vss", "vss")]);
+    place("Xcc_r", "cap_cc", &[("ccp_top", "fpr"), ("ccp_bot", "outn"), ("ccn_top", "fnr"), ("ccn_bot", "outn"), ("vss", "vss")]);
+    // each sense capacitor is one whole array, both of its capacitors in parallel
+    let sense_units = 6;
+    cells.push(CellEntry::CapArray { name: "cap_cm".into(), units: vec![4, 2], roles: vec!["csa".into(), "csb".into()], unit_um: design.cap_unit_um });
+    for (side, sense) in [("p", "senp"), ("n", "senn")] {
+        place(&format!("Xcs_{side}"), "cap_cm", &[("csa_top", "vavg"), ("csa_bot", sense), ("csb_top", "vavg"), ("csb_bot", sense), ("vss", "vss")]);
+    }
+    cells.push(CellEntry::Resistor { name: "res_cm".into(), w_um: design.resistor_w_um, l_um: design.resistor_segment_um, segments: 0 });
+    place("Xrs_p", "res_cm", &[("a", "senp"), ("b", "vavg"), ("vss", "vss")]);
+    place("Xrs_n", "res_cm", &[("a", "senn"), ("b", "vavg"), ("vss", "vss")]);
+
+    let capacitors = vec![
+        Capacitor { name: "cc".into(), cell: "cap_cc".into(), units: plan.cc_units, unit_um: design.cap_unit_um, typical_pf: plan.cc_f_typical * 1e12 },
+        Capacitor { name: "csense".into(), cell: "cap_cm".into(), units: sense_units, unit_um: design.cap_unit_um, typical_pf: sense_units as f64 * biquad::unit_capacitance(design.cap_unit_um, 1.0) * 1e12 },
+    ];
+    cells.push(CellEntry::Schematic { name: "classab_opamp".into(), ports: PORTS.iter().map(|p| p.to_string()).collect(), instance: instances });
+    Ok(((devices, capacitors), Cells { cell: cells }))
+}
+
+/// Writes the report and the cells beside it, both or neither.
+pub fn write(sizing: &Sizing, design: &Path, out: &Path) -> Result<Vec<PathBuf>> {
+    let source = design.display();
+    let report = format!(
+        "# Generated by praxsize size from {source}; do not edit.\n{}",
+        toml::to_string(&sizing.report).context("the sizing report cannot be written as TOML")?
+    );
+    let cells = format!(
+        "# Generated by praxsize size from {source}: the amplifier's cells and schematic, read by praxsize emit.\n{}",
+        toml::to_string(&sizing.cells).context("the amplifier's cells cannot be written as TOML")?
+    );
+    let mut staging = crate::views::Staging::new(out)?;
+    crate::views::write_atomically(&staging.path("classab_opamp.toml"), report.as_bytes())?;
+    crate::views::write_atomically(&staging.path("classab_opamp.cells.toml"), cells.as_bytes())?;
+    staging.commit()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn q_just_above_its_limit_is_refused() {
+        assert!(check_q(0.7, 0.7, "ff").is_ok());
+        let error = check_q(0.7001, 0.7, "ff, 3.6 V, -40 C").unwrap_err().to_string();
+        assert!(error.contains("0.700 at ff, 3.6 V, -40 C") && error.contains("target of 0.7"), "{error}");
+    }
+
+    #[test]
+    fn headroom_takes_the_least_margin_in_either_order() {
+        let a = ("tail_n".to_string(), 0.12);
+        let b = ("cascode_p".to_string(), 0.08);
+        for margins in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            assert_eq!(check_headroom(&margins, 0.05, "ss").unwrap(), ("cascode_p".to_string(), 0.08));
+        }
+        let error = check_headroom(&[a, b], 0.09, "ss, 2.7 V, -40 C").unwrap_err().to_string();
+        assert!(error.contains("cascode_p keeps 80 mV") && error.contains("by 10 mV"), "{error}");
+        assert!(check_headroom(&[], 0.05, "ss").is_err());
+    }
+
+    #[test]
+    fn settling_slews_only_beyond_the_linear_range() {
+        let tau = 4e-9;
+        // small step: linear only
+        assert!((settling_s(0.01, 1e-3, 100e6, tau) - tau * 1000f64.ln()).abs() < 1e-15);
+        // 0.5 V at 50 V/us: 0.3 V of slewing in 6 ns, then 0.2 V down to 0.5 mV
+        let t = settling_s(0.5, 1e-3, 50e6, tau);
+        assert!((t - (6e-9 + tau * 400f64.ln())).abs() < 1e-13, "{t}");
+    }
+}

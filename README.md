@@ -12,6 +12,7 @@ What exists today are the first drawn cells and one block built from them, liste
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; mirrored Metal3 risers are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
 | `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins |
+| `res_cm` | `Resistor` | one of the two equal common-mode sense resistors, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
 | `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar that is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
@@ -19,9 +20,9 @@ A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.2
 the model card's area and perimeter terms (1.5 fF/um2 and 0.04 fF/um), and the two agree.
 
 Each `[[cell]]` of the design file names the struct that draws it with `kind` (`mos`, `pair`, `cap_array`,
-`twin`), and a polarity is `"n"` or `"p"`; an unknown kind or field is refused. A block lists the cells it
-places before itself. Sizes are in micrometres and must fall on the kit's 5 nm grid; a size off the grid,
-below the kit's minimum or a name used twice is refused with the entry and the field.
+`resistor`, `twin`), and a polarity is `"n"` or `"p"`; an unknown kind or field is refused. A block lists
+the cells it places before itself. Sizes are in micrometres and must fall on the kit's 5 nm grid; a size off
+the grid, below the kit's minimum or a name used twice is refused with the entry and the field.
 
 Every cell declares its ports once, each with a direction and a use (signal, power or ground). The
 `.subckt` line, the layout pins and the LEF `PIN` with its `DIRECTION` and `USE` come from that list, and a
@@ -100,7 +101,7 @@ calls `make check` and prints `signoff/pending`.
 | `src/route/` | `Tracks` on each metal from its width and space rules, and the one cut-array and via-stack maker (`vias.rs`) that every cell draws its contacts and vias with; snapping is the kit's `snap` |
 | `src/gmid/` | sweep decks, the ngspice runner, table files and lookups |
 | `src/sizing/` | gain requirement, hand model, the Miller op-amp example |
-| `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `CapArray` |
+| `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `CapArray`, `Resistor` |
 | `src/blocks/` | blocks of placed cells (`twin.rs`), the design file reader (`design.rs`, one entry kind per cell struct) and `praxsize emit` |
 | `src/views/` | `Cell` with its ports, devices and placed instances (`cell.rs`), and the SPICE, GDS and LEF writers |
 | `design/` | cell sizes and design targets |
