@@ -25,6 +25,7 @@ let half = swing / 2
 let points = 3
 let k = 0
 let least = 1e3
+let middle = 0
 while k < points
   let vod = -half + 2 * half * k / (points - 1)
   alter vtarget dc = vod
@@ -33,10 +34,14 @@ while k < points
   if g < least
     let least = g
   end
+  if k = (points - 1) / 2
+    let middle = g
+  end
   destroy
   let k = k + 1
 end
 echo "gain_min_db = $&least"
+echo "gain_mid_db = $&middle"
 
 * output common mode and supply current at mid-swing
 alter vtarget dc = 0

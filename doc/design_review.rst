@@ -21,17 +21,19 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - high
      - Unity-gain frequency and slew are sized at ss, 2.7 V, 125 C with ``cap_wcs`` (about 100 MHz at
        tt), and the phase margin is checked at ff, 3.6 V, -40 C.
-     - The predicted settling at that corner in the sizing report, and the ``settling`` and
-       ``mc_yield`` rows at all 27 points and both temperatures. Not built yet
-       (``unbuilt:sizing:classab_opamp``, ``unbuilt:cell:classab_opamp``).
+     - The predicted settling at that corner in the sizing report (26.2 ns with 88 MHz and 9 units of Cc,
+       ``make size`` at commit fee7828, "Sizing the class-AB op-amp"), and the ``settling`` and
+       ``mc_yield`` rows at all 27 points and both temperatures, not built yet
+       (``unbuilt:cell:classab_opamp``).
    * - **2** Slew was counted with both tails driving one side. Each pair steers only half its tail
        into a side, and two 12.7 uA tails therefore give 12.7 uA per side and 15.8 ns of slewing instead of 8 ns.
      - high
      - Slew per side is (It,n + It,p)/(2 Cc), which puts each tail at about 28 uA.
      - Hand-model slew rate against the slew rate of the ``sc`` bench at one point. The hand model
        exists and its I/Cc was held against the bench of the lecture's Miller op-amp (9 to 10% above
-       it, ``tests/miller_opamp.rs``). The ``sc`` bench comes with the amplifier
-       (``unbuilt:cell:classab_opamp``).
+       it, ``tests/miller_opamp.rs``). The sizing report prints (It,n + It,p)/(2 Cc) per side, 59 V/us
+       at ss, 2.7 V, 125 C with ``cap_wcs`` (``make size`` at commit fee7828). The ``sc`` bench comes
+       with the amplifier (``unbuilt:cell:classab_opamp``).
    * - **3** Cascoded-Miller compensation was treated as a plain Miller pole split. With a cascode gmc
        of 0.19 mS the non-dominant poles form a pair with a Q near 5.8. The probe then reads 73 deg of
        phase margin while the gain margin is 3.3 dB and 0.1% settling needs about 95 ns.
@@ -66,7 +68,10 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - The resistors are sized at ff, 2.7 V, 125 C to at least four times the output resistance (a
        loss under 2 dB), and the switched-capacitor fallback is dropped.
      - The ``dc_gain`` row at ff and 125 C, and the averaging loss at that corner in the sizing
-       report. Not built yet (``unbuilt:sizing:classab_opamp``, ``unbuilt:cell:classab_opamp``).
+       report. The resistors are 24 segments of 40 um, 849 kohm at that corner against 208 kohm of
+       output resistance, a loss of 1.90 dB (``make size`` at commit fee7828). The row holds on the
+       schematic at all 27 points, 102.0 dB at ff, 2.7 V, 125 C; on the extracted layout it waits
+       for the layout (``sc_biquad:spec:dc_gain``).
    * - **7** The gm/ID tables could not answer the 2.7 V operating points. VDS had no point between
        0.1 and 0.74 V, where the tails and folding sources sit. VSB had three lines and no
        interpolation, while the nmos pair sits at 0.35 V and the floating class-AB device near 1.0 V,
@@ -77,7 +82,9 @@ whose covering part is not built yet stays open in the sign-off's pending list u
      - Unit tests of the lookup (a VSB of 0.35 V lands between the 0.25 and 0.5 V answers, a query
        just past each grid edge is refused) and one table point against a direct ngspice operating
        point, in ``tests/gmid.rs``. The point agrees to five digits for 10 um fingers and misses for
-       1 um fingers (``miss:tables:narrow_fingers``).
+       1 um fingers (``miss:tables:narrow_fingers``). The sizing reads the 2.7 V points at ss, -40 C
+       and predicts 93 mV of least headroom on the nmos cascode, where the ``dc`` bench finds 95 mV
+       on the same device ("Sizing the class-AB op-amp").
    * - **8** Planted faults clashed with the build. Rebuilt with ``make``, ``outputs_shorted`` stops
        in the LVS step of klayout-pex before ``signoff`` judges it, which is a crash and not a catch.
        A Cc cut made before sizing lets sizing cut gm1 as well, so the unity-gain frequency and the

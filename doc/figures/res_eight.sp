@@ -1,4 +1,4 @@
-res_cm, eight rhigh segments of 1 by 20 um in series as praxsize writes them, from a to b
+res_eight, eight rhigh segments of 1 by 20 um in series as praxsize writes them, from a to b
 * Run with PDK=ihp-sg13g2 in a folder that holds a copy of the deck and of the kit's .spiceinit.
 * res_bcs and res_wcs of cornerRES.lib differ from res_typ only in rsh_rhigh (1020 and 1700 ohm/sq),
 * so the deck sets that parameter instead of loading another section.

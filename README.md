@@ -12,7 +12,7 @@ What exists today are the first drawn cells and one block built from them, liste
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; mirrored Metal3 risers are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
 | `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins |
-| `res_cm` | `Resistor` | one of the two equal common-mode sense resistors, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
+| `res_eight` | `Resistor` | a test resistor of the sense resistor's struct, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
 | `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar that is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
@@ -48,6 +48,15 @@ is shown on the two-stage Miller op-amp of the lecture slides, sized from the ta
 | `praxsize lookup --device nmos --l-um 1 --vds 0.6 --vsb 0 --gm-id 12` | one operating point: VGS, ID/W, gm/ID, gds/ID, gm/gds, fT, the gate, gate-drain and drain capacitance per um, VDSsat, Vth |
 | `praxsize gain-req --gain 4 --beta 0.2 --bits 10` | the least op-amp DC gain, 74.2 dB here |
 | `praxsize miller --design D [--bench B]` | sizes the Miller op-amp and, with a bench, compares the hand model with ngspice |
+| `praxsize size [--design design/classab_opamp.toml]` | sizes the class-AB op-amp from the tables and the biquad's capacitor arrays into `build/sizing/` (`doc/sizing.md`) |
+| `praxsize emit --design A --design B` | writes the views of every cell of the design files, in order; a schematic-only block gets its netlist alone |
+
+The class-AB op-amp (`classab_opamp`) is sized from `design/classab_opamp.toml` and
+`design/sc_biquad.toml`. Its cells and schematic are committed in `sizing/classab_opamp.cells.toml`,
+which `make sized` refreshes and `signoff` holds to a fresh sizing. The amplifier has a schematic and no
+layout yet, and `benches/dc.sp` holds the schematic to the `dc_gain` row at all 27 points. Of its cells,
+the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`) and the sense resistor `res_cm` (`Resistor`,
+`doc/resistor_layout.md`) are signed off on their own.
 
 ## Commands
 

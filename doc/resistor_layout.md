@@ -1,7 +1,9 @@
 # Common-mode sense resistor
 
 The amplifier senses its output common mode through two equal `rhigh` resistors, one from `senp` and one
-from `senn`, into a common averaging node. `res_cm` is one of them. It is drawn by `Resistor` in
+from `senn`, into a common averaging node. `res_eight` is a small cell of the same struct, and the
+amplifier's own `res_cm` is drawn the same way with the segment count that sizing gives (24 bars of
+40 um at commit fee7828). It is drawn by `Resistor` in
 `src/cells/resistor.rs` as eight straight bars, each 1 um wide with a 20 um body, joined in series by
 Metal1 at alternate ends. There is no bent poly, and each segment with its two heads is simulated as
 it is drawn. A dummy bar stands at each end and a closed ptap ring on `vss` goes around the whole.
@@ -67,7 +69,7 @@ two ends are on one net, so LVS drops the dummies on both sides.
 
 ## Pins
 
-| Pin | Layer | Edge | x in res_cm (um) |
+| Pin | Layer | Edge | x in res_eight (um) |
 |---|---|---|---|
 | a | Metal3 | south | 1.425 to 1.625 |
 | b | Metal3 | south | 12.045 to 12.245 |
@@ -76,13 +78,13 @@ two ends are on one net, so LVS drops the dummies on both sides.
 Each end climbs from its head pad through Via1, a short Metal2 jog and Via2 to a Metal3 riser over the
 neighbouring dummy, and the riser runs to the south edge. The two risers are mirror images. The south edge
 therefore faces the wiring to the sensed output and to the averaging node, and no pin leaves at the north.
-Two `res_cm` placed side by side, the second mirrored, bring their `b` pins together in the middle with the
+Two `res_eight` placed side by side, the second mirrored, bring their `b` pins together in the middle with the
 `a` pins at the outer ends. An odd segment count ends `b` at the north head, and its riser then runs to the
 north edge.
 
 ## Sign-off
 
-After `make emit`, `signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef -v` passes for `res_cm`:
+After `make emit`, `signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef -v` passes for `res_eight`:
 
 | Check | Result |
 |---|---|
@@ -96,7 +98,7 @@ its terminals, and extracts each bar as `rhigh l=20u w=1u`. Signoff then joins r
 inner net is shared by two resistors of the same model and width and by nothing else, and is not a port. It
 adds their lengths and compares W and L within 1%, so the eight segments are compared as one W = 1, L = 160
 resistor on each side. We checked that this comparison holds the sizes by running edited copies of
-`build/spice/res_cm.spice` through `signoff extract`. A schematic with one segment at 18 um fails (L = 158
+`build/spice/res_eight.spice` through `signoff extract`. A schematic with one segment at 18 um fails (L = 158
 against 160), and one with seven segments fails. One without the dummies passes. The signoff trap about
 missing EXTBlock and nSD applies only to GDS written by Magic. praxsize writes both layers itself.
 
@@ -124,14 +126,14 @@ the averager against the amplifier's output resistance.
 
 ```
 mkdir -p build/figures
-cp doc/figures/res_cm.sp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/figures/
-cd build/figures && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b res_cm.sp
+cp doc/figures/res_eight.sp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/figures/
+cd build/figures && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b res_eight.sp
 ```
 
 ## Extracted capacitance of the ends
 
-The figures come from `make emit` followed by `signoff extract signoff/sc_biquad.toml res_cm`. A net's
-total is the sum of every `Cw*` element of `build/extracted/res_cm.spice` that touches it, in fF:
+The figures come from `make emit` followed by `signoff extract signoff/sc_biquad.toml res_eight`. A net's
+total is the sum of every `Cw*` element of `build/extracted/res_eight.spice` that touches it, in fF:
 
 | To | a | b |
 |---|---|---|
