@@ -33,9 +33,13 @@ fn the_design_is_sized_within_its_targets() {
     assert!(figure(&sizing, "quiescent_ua") <= design.supply_ua);
     let report = &sizing.report;
     assert!(report.feedback_low < report.feedback_high, "{} {}", report.feedback_low, report.feedback_high);
-    // slew per side is both tails over twice Cc
+    // slew per side is both tails over twice Cc, with Cc at cap_wcs (1.1 times the area term)
     let cc = report.capacitor.iter().find(|c| c.name == "cc").unwrap();
     assert_eq!(cc.units, report.cc_units);
+    let unit_wcs = 1.1 * 1.5e-15 * 5.8 * 5.8 + 0.04e-15 * 4.0 * 5.8;
+    let hand = 2.0 * report.currents.tail * 1e-6 / (2.0 * cc.units as f64 * unit_wcs) * 1e-6;
+    let slew = figure(&sizing, "slew_v_per_us");
+    assert!((slew / hand - 1.0).abs() < 1e-6, "slew {slew} V/us against {hand} V/us from the formula");
 }
 
 #[test]
@@ -137,4 +141,43 @@ fn the_dc_bench_judges_the_headroom_of_every_device_that_carries_current() {
     listed.sort();
     assert_eq!(listed.len(), 48);
     assert_eq!(listed, expected);
+}
+
+/// Runs doc/figures/classab_loop.sp on the emitted schematic and returns (unity_hz, pm_deg).
+fn loop_in_ngspice(sizing: &classab::Sizing, folder: &Path) -> (f64, f64) {
+    let cells = folder.join("classab_opamp.cells.toml");
+    classab::write(sizing, &design_file(), folder).unwrap();
+    let out = folder.join("views");
+    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], &out).unwrap();
+    let run = folder.join("loop");
+    std::fs::create_dir_all(&run).unwrap();
+    kit().write_spiceinit(&run).unwrap();
+    std::fs::copy(out.join("spice/classab_opamp.spice"), run.join("classab_opamp.spice")).unwrap();
+    let params = format!(".param cload={}p beta={}\n", sizing.report.load_bcs_pf, sizing.report.feedback_high);
+    std::fs::write(run.join("loop.param"), params).unwrap();
+    std::fs::copy(root().join("doc/figures/classab_loop.sp"), run.join("loop.sp")).unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", "loop.sp"]).current_dir(&run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "ngspice failed:\n{text}");
+    let value = |name: &str| -> f64 {
+        let line = text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {name} "))).unwrap_or_else(|| panic!("no {name} in:\n{text}"));
+        line.trim().parse().unwrap()
+    };
+    (value("unity_hz"), value("pm_deg"))
+}
+
+/// The hand model's loop at ff, 3.6 V, -40 C against ngspice on the schematic. It misses: ngspice
+/// gives 67 MHz and 18.8 deg where the model gives 109 MHz and 35.9 deg (miss:sizing:loop_model).
+#[test]
+#[ignore = "miss:sizing:loop_model"]
+fn hand_model_loop_against_ngspice_at_the_fast_corner() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let (unity_hz, pm_deg) = loop_in_ngspice(&sizing, folder.path());
+    let predicted_unity = figure(&sizing, "loop_unity_mhz") * 1e6;
+    let predicted_pm = figure(&sizing, "phase_margin_deg");
+    println!("loop crossover {:.1} MHz predicted, {:.1} MHz in ngspice; phase margin {predicted_pm:.1} deg predicted, {pm_deg:.1} deg in ngspice", predicted_unity * 1e-6, unity_hz * 1e-6);
+    assert!((predicted_unity / unity_hz - 1.0).abs() < 0.2, "crossover {predicted_unity} against {unity_hz}");
+    assert!((predicted_pm - pm_deg).abs() < 8.0, "phase margin {predicted_pm} against {pm_deg}");
 }

@@ -223,6 +223,25 @@ output = ["c4"]
     }
 
     #[test]
+    fn the_largest_output_load_wins_in_either_order() {
+        let second = "\n[[integrator]]\nname = \"second\"\nfeedback = \"c4\"\ntransfer = [\"c2\"]\nhold = []\noutput = [\"ca\"]\n";
+        let unit = unit_capacitance(5.8, 1.0);
+        // first: 16 in series with 10 units, and 5 units charged; second: 7 in series with 5, and 16 charged
+        let first_load = 16.0 * 10.0 / 26.0 * unit + 5.0 * unit;
+        let second_load = 7.0 * 5.0 / 12.0 * unit + 16.0 * unit;
+        let both = Biquad::parse(&format!("{TWO_ARRAYS}{second}")).unwrap();
+        let mut swapped = both.clone();
+        swapped.integrators.reverse();
+        for biquad in [both, swapped] {
+            assert!((biquad.output_load(0.0, 0.0, 1.0) - second_load.max(first_load)).abs() < 1e-18);
+            let betas: Vec<f64> = biquad.factors(0.0, 1.0).iter().map(|f| f.beta).collect();
+            let near = |value: f64| betas.iter().any(|beta| (beta - value).abs() < 1e-12);
+            assert!(near(16.0 / 26.0) && near(7.0 / 12.0) && near(1.0), "{betas:?}");
+        }
+        assert!(second_load > first_load);
+    }
+
+    #[test]
     fn a_missing_capacitor_or_a_double_name_is_refused() {
         let error = Biquad::parse(&TWO_ARRAYS.replace("output = [\"c4\"]", "output = [\"c9\"]")).unwrap_err().to_string();
         assert!(error.contains("no array holds a capacitor c9"), "{error}");

@@ -226,6 +226,8 @@ pub struct Report {
     pub feedback_low: f64,
     pub feedback_high: f64,
     pub load_pf: f64,
+    /// Output load at `cap_bcs`, where the loop is sized.
+    pub load_bcs_pf: f64,
     pub input_pf: f64,
     pub cc_units: u32,
     pub pmos_pair_body: String,
@@ -297,8 +299,6 @@ struct Look<'t> {
 
 impl Look<'_> {
     fn at(&self, name: &str, polarity: Polarity, l_um: f64, vds: f64, vsb: f64, bias: Bias) -> Result<Point> {
-        let vds = vds.clamp(0.05, 3.6);
-        let vsb = vsb.clamp(0.0, 1.5);
         self.tables.lookup(polarity, self.corner, self.temp_c, l_um, vds, vsb, bias).with_context(|| format!("{name} at {}, {} C", self.corner.name(), self.temp_c))
     }
 
@@ -599,6 +599,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
     let margins_high = stage.loop_margins(beta_high)?;
     push("phase_margin_deg", phase_margin, "deg", stable_corner.clone());
+    push("loop_unity_mhz", margins_high.unity_hz * 1e-6, "MHz", stable_corner.clone());
     if let Some(gain_margin) = margins_high.gain_margin_db {
         push("gain_margin_db", gain_margin, "dB", stable_corner.clone());
     }
@@ -646,6 +647,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         feedback_low: beta_low,
         feedback_high: beta_high,
         load_pf: biquad.output_load(input_f, load_f, wcs) * 1e12,
+        load_bcs_pf: load_bcs * 1e12,
         input_pf: input_f * 1e12,
         cc_units: plan.cc_units,
         pmos_pair_body: if plan.pmos_body_at_source { "source".into() } else { "vdd".into() },
@@ -838,7 +840,8 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
         + input_n.cdd_per_um * plan.input_n.w()
         + input_p.cdd_per_um * plan.input_p.w();
     let input_f = input_n.cgg_per_um * plan.input_n.w() + input_p.cgg_per_um * plan.input_p.w();
-    // the output devices' gate-drain capacitance bridges node 1 and the output, beside Cc
+    // The output devices' gate-drain capacitance, a plain Miller path from node 1 to the output,
+    // is left out: the two-stage model holds one compensation path only.
     Ok(Small { gm1, r1, c1, gm2, rout, c2_device, gmc, cx, input_f })
 }
 
@@ -1090,7 +1093,7 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
             fingers: fingers.iter().map(|(count, _, _)| *count).collect(),
             diode,
         });
-        for (index, (count, role, current)) in fingers.iter().enumerate() {
+        for (count, role, current) in &fingers {
             devices.push(Device {
                 name: format!("{name}.{role}"),
                 cell: name.into(),
@@ -1101,7 +1104,6 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
                 m: 1,
                 current_ua: current * 1e6,
             });
-            let _ = index;
         }
     };
     let b = plan.ibias;

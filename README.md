@@ -65,7 +65,7 @@ make          # build praxsize, sweep the gm/ID tables and write every view into
 make check    # run the tests, then sign off with `signoff run signoff/sc_biquad.toml`
 ```
 
-`make hand-model` reprints the comparison of `doc/hand_model.md`, and `make tables-timing` times the
+`make sized` refreshes the committed amplifier cells after the sizing changes, `make hand-model` reprints the comparison of `doc/hand_model.md`, and `make tables-timing` times the
 table build with one worker and with every usable core.
 
 `make check` fails when any test or the sign-off fails. The views land in `build/spice/`, `build/gds/` and

@@ -16,6 +16,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | ca48d4c | 2 | 4 s | 194 s | 169 s | 367 s |
 | 868ffab | 2 | 3 s | 160 s | 153 s | 316 s |
 | 49bf434 | 2 | 4 s | 241 s | 198 s | 443 s |
+| 083cee6 | 2 | 3 s | 226 s | 423 s | 652 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -24,11 +25,19 @@ each. At ca48d4c, with the twin_n block as a sixth cell, faults took 84 s, drc 2
 At 49bf434 the tables hold the capacitances too, and the sweep took 128 s after a 113 s compile. The
 tests now include direct ngspice sweeps of every length interval, and the sign-off took faults 93 s,
 drc 29 s and lvs and pex 12 s each.
+At 083cee6 `make check` also sizes the class-AB op-amp (3.1 s for `praxsize size`, tables to report) and
+runs the `dc` bench on its schematic at all 27 points, which made the spec check 227 s. With ten signed-off
+cells, drc took 53 s, lvs and pex 16 s each, and faults 120 s.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
 60 minute line, because only the first drawn cells exist yet. Install is short because the machine already
 has every tool and the crates download in seconds.
+
+## Sizing step
+
+`praxsize size` reads the tables, runs two short ngspice decks for the rhigh segment and writes the report
+and the cells. It took 3.1 s in the CI run at 083cee6 and 4.5 to 5 s on the development machine.
 
 ## Table build
 

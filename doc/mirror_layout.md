@@ -6,7 +6,7 @@ finger count. When `diode` is set, device 0 is diode-connected inside the cell. 
 `mirror_n` is a 1:2 nmos mirror with `fingers = [2, 4]`, 5 um fingers and L = 1 um. Its device 0 is
 the diode.
 
-The figures below are at the worktree's base commit a35bb13 plus uncommitted changes.
+The figures below were taken on the Mirror code that landed in commit fee7828.
 
 ## Netlist and ports
 

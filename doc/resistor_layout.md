@@ -148,4 +148,4 @@ Magic makes for the resistor bodies, one for each bar, which no rhigh terminal c
 adjacent bodies couple by 1.47 fF. The rhigh model already carries a capacitance from each end to the
 substrate (the `ca` and `cp` terms of its card), and these nodes only float in the extracted netlist.
 
-All figures were made at commit a35bb13 with this change applied before it was committed.
+All figures were taken on the Resistor code that landed in commit fee7828, for the cell then named res_cm and now res_eight.

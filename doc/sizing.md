@@ -86,5 +86,26 @@ on the schematic at all 27 points, at least 102.0 dB (ff, 2.7 V, 125 C) against 
 mode at mid-swing is within 12 mV of `vcm` at every point (`cm_offset_mv`), and the tightest device is
 always an nmos cascode (`headroom_mv` 94 to 123 mV).
 
-Not compared here: the unity-gain frequency, slew rate, settling and phase margin, which need the `sc` and
-`loop` benches of the next steps.
+The loop is where the hand model misses. At ff, 3.6 V, -40 C with `cap_bcs`, the highest feedback
+factor (0.83) and 1.92 pF on each output, `doc/figures/classab_loop.sp` runs the schematic open loop and
+multiplies by the feedback factor. The figures come from `cargo test --test classab -- --ignored loop
+--nocapture` on the sizing above.
+
+| Figure | Hand model | ngspice |
+|---|---|---|
+| loop crossover | 109 MHz | 67.3 MHz |
+| phase margin | 35.9 deg | 18.8 deg |
+
+In ngspice the loop gain is 43.7 dB at 1 MHz and the phase falls fast above 10 MHz (-106 deg at 10 MHz,
+-134 deg at 32 MHz), so the real non-dominant poles sit near 30 to 60 MHz where the model puts its pair
+above 100 MHz. The tables are not at fault here, since the DC gain, headroom and current agree. The
+two-stage model holds one gate node and one cascode source, while the circuit has two of each per side,
+joined by the class-AB pair, and its Cc is split 2:1 between them. Two trials on the schematic rule out
+the obvious suspects: shorter mirrors in the fold nodes (L = 1 um in place of 2 um) moved the ngspice
+phase margin by 0.7 deg, and moving all of Cc to either cascode source moved it by under 1 deg. The
+output pole gm2/CL sits near 81 MHz (gm/ID 8.1 of both 60 uA output devices in the tables at that corner,
+1.92 pF), close to the 67 MHz crossover, so the output stage's current is the likelier limit. The miss stays listed as `miss:sizing:loop_model`, and the loop bench of the next step has to
+settle the compensation against ngspice.
+
+Not compared here: the slew rate and settling, which need the `sc` bench. The slew figure is compared with a hand
+calculation of (It,n + It,p)/(2 Cc) in `tests/classab.rs`.
