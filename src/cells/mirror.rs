@@ -11,11 +11,11 @@ use crate::geom::Transform;
 use crate::kit::layers::Layer;
 use crate::kit::Kit;
 use crate::sizing::MIN_FINGER_UM;
-use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
+use crate::views::{CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
 use super::mos::{
-    device_layers, draw_risers, finish_risers, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact, Riser, RoutedRow,
+    device_layers, device_line, draw_risers, finish_risers, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact, Riser, RoutedRow,
     RowRules,
 };
 use super::polarity::Polarity;
@@ -339,17 +339,8 @@ impl CellViews for Mirror {
 
     fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         self.check(kit)?;
-        let body = self.polarity.body();
-        let device = |name: String, d: &str, g: &str, s: &str, fingers: u32| Device {
-            name,
-            nets: vec![d.to_string(), g.to_string(), s.to_string(), body.to_string()],
-            model: self.polarity.model().to_string(),
-            params: vec![
-                ("w".to_string(), microns(self.finger * fingers as Nm)),
-                ("l".to_string(), microns(self.l)),
-                ("ng".to_string(), fingers.to_string()),
-                ("m".to_string(), "1".to_string()),
-            ],
+        let device = |name: String, d: &str, g: &str, s: &str, fingers: u32| {
+            device_line(self.polarity, name, [d, g, s], self.finger * fingers as Nm, self.l, fingers)
         };
         let mut devices: Vec<Device> =
             self.fingers.iter().enumerate().map(|(index, &count)| device(format!("XM{index}"), &self.drain(index), G, S, count)).collect();

@@ -214,6 +214,21 @@ pub struct Mos {
 }
 
 /// Width of one finger of a device of total width `w`, after the kit's grid, length and width checks.
+/// One thick-oxide device line with its body on the polarity's supply; `w` is over all fingers.
+pub fn device_line(polarity: Polarity, name: String, [d, g, s]: [&str; 3], w: Nm, l: Nm, fingers: u32) -> Device {
+    Device {
+        name,
+        nets: vec![d.to_string(), g.to_string(), s.to_string(), polarity.body().to_string()],
+        model: polarity.model().to_string(),
+        params: vec![
+            ("w".to_string(), microns(w)),
+            ("l".to_string(), microns(l)),
+            ("ng".to_string(), fingers.to_string()),
+            ("m".to_string(), "1".to_string()),
+        ],
+    }
+}
+
 pub fn finger_width(kit: &Kit, name: &str, polarity: Polarity, w: Nm, l: Nm, fingers: u32) -> Result<Nm> {
     if fingers == 0 {
         bail!("{name}: a device needs at least one finger");

@@ -8,11 +8,11 @@ use anyhow::{bail, Result};
 use crate::geom::Transform;
 use crate::kit::layers::Layer;
 use crate::kit::Kit;
-use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
+use crate::views::{CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
 use super::mos::{
-    device_layers, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact,
+    device_layers, device_line, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact,
     Riser, RowRules,
 };
 use super::polarity::Polarity;
@@ -135,19 +135,7 @@ impl CellViews for Pair {
 
     fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         let finger = self.finger_width(kit)?;
-        let body = self.polarity.body();
-        let model = self.polarity.model();
-        let device = |name: String, d: &str, g: &str, s: &str, w: Nm, fingers: u32| Device {
-            name,
-            nets: vec![d.to_string(), g.to_string(), s.to_string(), body.to_string()],
-            model: model.to_string(),
-            params: vec![
-                ("w".to_string(), microns(w)),
-                ("l".to_string(), microns(self.l)),
-                ("ng".to_string(), fingers.to_string()),
-                ("m".to_string(), "1".to_string()),
-            ],
-        };
+        let device = |name: String, d: &str, g: &str, s: &str, w: Nm, fingers: u32| device_line(self.polarity, name, [d, g, s], w, self.l, fingers);
         let mut devices =
             vec![device("XMA".into(), DA, GA, S, self.w, self.fingers), device("XMB".into(), DB, GB, S, self.w, self.fingers)];
         for row in 0..self.rows {
