@@ -17,6 +17,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 868ffab | 2 | 3 s | 160 s | 153 s | 316 s |
 | 49bf434 | 2 | 4 s | 241 s | 198 s | 443 s |
 | 083cee6 | 2 | 3 s | 226 s | 423 s | 652 s |
+| 422be7a | 2 | 3 s | 255 s | 426 s | 685 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -27,7 +28,8 @@ tests now include direct ngspice sweeps of every length interval, and the sign-o
 drc 29 s and lvs and pex 12 s each.
 At 083cee6 `make check` also sizes the class-AB op-amp (3.1 s for `praxsize size`, tables to report) and
 runs the `dc` bench on its schematic at all 27 points, which made the spec check 227 s. With ten signed-off
-cells, drc took 53 s, lvs and pex 16 s each, and faults 120 s.
+cells, drc took 53 s, lvs and pex 16 s each, and faults 120 s. At 422be7a the spec check took 191 s,
+drc 48 s, lvs and pex 25 s each and faults 124 s.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
