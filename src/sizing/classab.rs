@@ -144,8 +144,8 @@ impl Design {
             ("l_um.switch_n", l.switch_n),
             ("l_um.switch_p", l.switch_p),
         ];
-        for (name, value) in positive {
-            ensure!(value.is_finite() && value > 0.0, "{name} = {value} must be positive");
+        for (name, value) in &positive {
+            ensure!(value.is_finite() && *value > 0.0, "{name} = {value} must be positive");
         }
         ensure!(self.gain_margin_db.is_finite() && self.gain_margin_db >= 0.0, "gain_margin_db = {} must not be negative", self.gain_margin_db);
         ensure!(self.vdd_min < self.vdd_max, "vdd_min = {} must lie below vdd_max = {}", self.vdd_min, self.vdd_max);
@@ -153,8 +153,8 @@ impl Design {
         ensure!(self.cmfb_share < 1.0, "cmfb_share = {} must lie below 1", self.cmfb_share);
         ensure!(self.amplify_ns < 500.0 / self.clock_mhz, "amplify_ns = {} does not fit in half a {} MHz period", self.amplify_ns, self.clock_mhz);
         ensure!(self.swing_vpp / 2.0 < self.vdd_min, "swing_vpp = {} does not fit in vdd_min = {}", self.swing_vpp, self.vdd_min);
-        for (name, value) in [("gm_id.input", g.input), ("gm_id.cascode", g.cascode), ("gm_id.class_ab", g.class_ab), ("gm_id.output", g.output), ("gm_id.mirror", g.mirror), ("gm_id.cmfb", g.cmfb), ("gm_id.cascode_bias", g.cascode_bias)] {
-            ensure!(value < 30.0, "{name} = {value} lies beyond weak inversion (30 /V at most)");
+        for (name, value) in positive.iter().filter(|(name, _)| name.starts_with("gm_id.")) {
+            ensure!(*value < 30.0, "{name} = {value} lies beyond weak inversion (30 /V at most)");
         }
         Ok(())
     }
@@ -339,7 +339,6 @@ impl Sized {
 /// Everything the predictions need, fixed by the sizing.
 #[derive(Debug, Clone)]
 struct Plan {
-    vcm_ratio: f64,
     ibias: f64,
     tail: f64,
     branch: f64,
@@ -757,7 +756,6 @@ fn plan(
     let error_pair = pair_device(nominal, "error_pair", Polarity::P, l.cmfb, error / 2.0, g.cmfb, 1.2, 0.4)?;
 
     Ok(Plan {
-        vcm_ratio: 0.5,
         ibias,
         tail,
         branch,
@@ -799,7 +797,7 @@ fn plan(
 
 /// Small-signal values at a corner; the output resistance is the output devices' alone.
 fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<Small> {
-    let vcm = vdd * plan.vcm_ratio;
+    let vcm = vdd / 2.0;
     let half = plan.tail / 2.0;
     let l = &design.l_um;
     let input_n = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half, vdd - 0.5 - (vcm - 0.9), vcm - 0.9)?;
@@ -1193,6 +1191,16 @@ mod tests {
         assert!(check_q(0.7, 0.7, "ff").is_ok());
         let error = check_q(0.7001, 0.7, "ff, 3.6 V, -40 C").unwrap_err().to_string();
         assert!(error.contains("0.700 at ff, 3.6 V, -40 C") && error.contains("target of 0.7"), "{error}");
+    }
+
+    #[test]
+    fn a_gm_id_at_the_weak_inversion_bound_is_refused() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/design/classab_opamp.toml")).unwrap();
+        let with = |value: &str| toml::from_str::<Design>(&text.replace("cmfb = 12.0", &format!("cmfb = {value}"))).unwrap();
+        assert!(with("29.9").check().is_ok());
+        let error = with("30.0").check().unwrap_err().to_string();
+        assert!(error.contains("gm_id.cmfb = 30"), "{error}");
+        assert!(with("-1.0").check().unwrap_err().to_string().contains("gm_id.cmfb = -1 must be positive"));
     }
 
     #[test]
