@@ -16,7 +16,7 @@ MILLER := tests/cases/miller_opamp
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p
 
-.PHONY: all tables tables-timing hand-model size sized emit praxsize test guard-rings lef check signoff clean
+.PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff clean
 
 all: tables size emit
 
@@ -48,8 +48,14 @@ size: tables
 sized: size
 	cp build/sizing/classab_opamp.cells.toml $(SIZED)
 
+BIQUAD := design/sc_biquad.toml
+
 emit: praxsize
-	$(PRAXSIZE) emit --design $(DESIGN) --design $(SIZED) --out build
+	$(PRAXSIZE) emit --design $(DESIGN) --design $(SIZED) --biquad $(BIQUAD) --out build
+
+# the amplifier and the benches' networks alone, for a planted fault that touches only them
+emit-opamp: praxsize
+	$(PRAXSIZE) emit --design $(SIZED) --biquad $(BIQUAD) --out build
 
 # the table and hand-model tests read the built tables
 test: tables

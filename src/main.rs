@@ -27,6 +27,9 @@ enum Command {
         /// Design files, read in order; a later file may place cells of an earlier one
         #[arg(long, default_value = "design/first_cells.toml")]
         design: Vec<PathBuf>,
+        /// The biquad's arrays, for the feedback networks of the benches
+        #[arg(long)]
+        biquad: Option<PathBuf>,
         #[arg(long, default_value = "build")]
         out: PathBuf,
     },
@@ -123,8 +126,8 @@ fn run(cli: Cli) -> anyhow::Result<()> {
     }
     let kit = Kit::open(&cli.kit)?;
     match cli.command {
-        Command::Emit { design, out } => {
-            let written = praxsize::blocks::emit(&kit, &design, &out)?;
+        Command::Emit { design, biquad, out } => {
+            let written = praxsize::blocks::emit(&kit, &design, biquad.as_deref(), &out)?;
             for path in written {
                 println!("wrote {}", path.display());
             }

@@ -82,7 +82,7 @@ fn the_emitted_schematic_has_the_ports_in_order_and_every_device() {
     assert_eq!(written.len(), 2);
     let cells = folder.path().join("classab_opamp.cells.toml");
     let out = folder.path().join("views");
-    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], &out).unwrap();
+    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], None, &out).unwrap();
     let netlist = std::fs::read_to_string(out.join("spice/classab_opamp.spice")).unwrap();
     let top = netlist.split(".subckt classab_opamp ").nth(1).expect("no classab_opamp subcircuit");
     let ports: Vec<&str> = top.lines().next().unwrap().split_whitespace().collect();
@@ -134,7 +134,7 @@ fn carrying(netlist: &str) -> Vec<String> {
 fn the_dc_bench_judges_the_headroom_of_every_device_that_carries_current() {
     let folder = tempfile::tempdir().unwrap();
     let out = folder.path().join("views");
-    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), root().join("sizing/classab_opamp.cells.toml")], &out).unwrap();
+    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), root().join("sizing/classab_opamp.cells.toml")], None, &out).unwrap();
     let expected = carrying(&std::fs::read_to_string(out.join("spice/classab_opamp.spice")).unwrap());
     let bench = std::fs::read_to_string(root().join("benches/dc.sp")).unwrap();
     let mut listed: Vec<String> = bench.lines().filter_map(|line| line.strip_prefix("foreach device ")).flat_map(|list| list.split_whitespace().map(String::from)).collect();
@@ -148,7 +148,7 @@ fn loop_in_ngspice(sizing: &classab::Sizing, folder: &Path) -> (f64, f64) {
     let cells = folder.join("classab_opamp.cells.toml");
     classab::write(sizing, &design_file(), folder).unwrap();
     let out = folder.join("views");
-    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], &out).unwrap();
+    praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], None, &out).unwrap();
     let run = folder.join("loop");
     std::fs::create_dir_all(&run).unwrap();
     kit().write_spiceinit(&run).unwrap();
@@ -166,8 +166,9 @@ fn loop_in_ngspice(sizing: &classab::Sizing, folder: &Path) -> (f64, f64) {
     (value("unity_hz"), value("pm_deg"))
 }
 
-/// The hand model's loop at ff, 3.6 V, -40 C against ngspice on the schematic. It misses: ngspice
-/// gives 67 MHz and 18.8 deg where the model gives 109 MHz and 35.9 deg (miss:sizing:loop_model).
+/// The hand model's loop at ff, 3.6 V, -40 C against ngspice on the schematic, both at the heaviest
+/// load with the highest feedback factor. It misses by more than 5 deg: 63.7 deg in the model and
+/// 56.2 deg in ngspice at commit 0507195's successor (miss:sizing:loop_model).
 #[test]
 #[ignore = "miss:sizing:loop_model"]
 fn hand_model_loop_against_ngspice_at_the_fast_corner() {
@@ -179,5 +180,41 @@ fn hand_model_loop_against_ngspice_at_the_fast_corner() {
     let predicted_pm = figure(&sizing, "phase_margin_deg");
     println!("loop crossover {:.1} MHz predicted, {:.1} MHz in ngspice; phase margin {predicted_pm:.1} deg predicted, {pm_deg:.1} deg in ngspice", predicted_unity * 1e-6, unity_hz * 1e-6);
     assert!((predicted_unity / unity_hz - 1.0).abs() < 0.2, "crossover {predicted_unity} against {unity_hz}");
-    assert!((predicted_pm - pm_deg).abs() < 8.0, "phase margin {predicted_pm} against {pm_deg}");
+    assert!((predicted_pm - pm_deg).abs() < 5.0, "phase margin {predicted_pm} against {pm_deg}");
+}
+
+/// The hand model's non-dominant pair at tt, 3.3 V, 27 C in the bench of doc/figures/loop_open.sp:
+/// net_second_hold (16 feedback units, nothing else on the virtual ground) and 1 pF on each output.
+/// Prints it for the comparison with the pair that doc/figures/pole_fit.py fits to ngspice.
+#[test]
+#[ignore = "prints a comparison figure; run with --ignored --nocapture"]
+fn hand_pair_at_tt_in_the_loop_bench() {
+    use praxsize::sizing::biquad::unit_capacitance;
+    use praxsize::sizing::hand::{Cascode, NonDominant, TwoStage};
+
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let small = sizing.small_tt;
+    let feedback = 16.0 * unit_capacitance(design.cap_unit_um, 1.0);
+    let beta = feedback / (feedback + small.input_f);
+    let load = 1e-12 + feedback * small.input_f / (feedback + small.input_f);
+    let stage = TwoStage {
+        gm1: small.gm1,
+        r1: small.r1,
+        c1: small.c1,
+        gm2: small.gm2,
+        r2: small.rout,
+        c2: load + small.c2_device,
+        cc: sizing.cc_f_typical,
+        cascode: Some(Cascode { gmc: small.gmc, cx: small.cx }),
+    };
+    let margins = stage.loop_margins(beta).unwrap();
+    println!("hand beta {beta:.4}, load {:.3} pF, cc {:.3} pF", load * 1e12, sizing.cc_f_typical * 1e12);
+    println!("hand unity_hz {:.4e}, pm_deg {:.2}", margins.unity_hz, margins.phase_margin_deg);
+    match stage.non_dominant() {
+        NonDominant::Pair { w0_hz, q } => println!("hand pair w0_hz {w0_hz:.4e}, q {q:.3}"),
+        NonDominant::Real { p2_hz, p3_hz } => println!("hand poles real: {p2_hz:.4e} Hz and {p3_hz:?} Hz"),
+    }
+    println!("hand zeros_hz {:?}", stage.zeros_hz());
 }

@@ -40,6 +40,8 @@ pub struct Lengths {
     pub output_n: f64,
     pub output_p: f64,
     pub mirror: f64,
+    /// The steered sources and their diodes, inside the common-mode loop.
+    pub steer: f64,
     pub cmfb: f64,
     pub cascode_bias: f64,
     pub switch_n: f64,
@@ -79,6 +81,9 @@ pub struct Design {
     pub resistor_w_um: f64,
     pub resistor_segment_um: f64,
     pub cap_unit_um: f64,
+    /// Units of each sense capacitor, split 2:1 in its array, and their side.
+    pub sense_units: u32,
+    pub sense_unit_um: f64,
     pub gm_id: GmId,
     pub l_um: Lengths,
 }
@@ -126,6 +131,7 @@ impl Design {
             ("resistor_w_um", self.resistor_w_um),
             ("resistor_segment_um", self.resistor_segment_um),
             ("cap_unit_um", self.cap_unit_um),
+            ("sense_unit_um", self.sense_unit_um),
             ("gm_id.input", g.input),
             ("gm_id.cascode", g.cascode),
             ("gm_id.class_ab", g.class_ab),
@@ -139,6 +145,7 @@ impl Design {
             ("l_um.output_n", l.output_n),
             ("l_um.output_p", l.output_p),
             ("l_um.mirror", l.mirror),
+            ("l_um.steer", l.steer),
             ("l_um.cmfb", l.cmfb),
             ("l_um.cascode_bias", l.cascode_bias),
             ("l_um.switch_n", l.switch_n),
@@ -150,6 +157,7 @@ impl Design {
         ensure!(self.gain_margin_db.is_finite() && self.gain_margin_db >= 0.0, "gain_margin_db = {} must not be negative", self.gain_margin_db);
         ensure!(self.vdd_min < self.vdd_max, "vdd_min = {} must lie below vdd_max = {}", self.vdd_min, self.vdd_max);
         ensure!(self.accuracy < 0.5, "accuracy = {} is a fraction of the step, below 0.5", self.accuracy);
+        ensure!(self.sense_units >= 6 && self.sense_units % 3 == 0, "sense_units = {} must be a multiple of 3 from 6 up", self.sense_units);
         ensure!(self.cmfb_share < 1.0, "cmfb_share = {} must lie below 1", self.cmfb_share);
         ensure!(self.amplify_ns < 500.0 / self.clock_mhz, "amplify_ns = {} does not fit in half a {} MHz period", self.amplify_ns, self.clock_mhz);
         ensure!(self.swing_vpp / 2.0 < self.vdd_min, "swing_vpp = {} does not fit in vdd_min = {}", self.swing_vpp, self.vdd_min);
@@ -268,6 +276,10 @@ pub const PORTS: [&str; 12] = ["inp", "inn", "outp", "outn", "senp", "senn", "vc
 pub struct Sizing {
     pub report: Report,
     pub cells: Cells,
+    /// Small-signal values at tt, 3.3 V (within the supply range), 27 C, mid-swing, for checks against the simulator.
+    pub small_tt: Small,
+    /// Compensation capacitance at cap_typ in F.
+    pub cc_f_typical: f64,
 }
 
 fn polarity_name(polarity: Polarity) -> String {
@@ -465,7 +477,8 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         let factors = biquad.factors(input_f, 1.0);
         let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
         let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
-        let load_wcs = biquad.output_load(input_f, load_f * 1.0, wcs);
+        let load_wcs = biquad.output_load(input_f, load_f, wcs);
+        // the heaviest load with the highest feedback factor, a pairing that no single network has
         let load_bcs = biquad.output_load(input_f, load_f, bcs);
         progress(&format!("feedback factors {:.3} to {:.3} with {:.0} fF of input; output load {:.2} pF at cap_wcs", beta_low, beta_high, input_f * 1e15, load_wcs * 1e12));
 
@@ -483,7 +496,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
                 let unity = (gm_n + gm_p) / (2.0 * PI * cc_wcs);
                 let slew = tail / cc_wcs;
                 let settle = settling_s(design.step_v / 2.0, design.accuracy, slew, 1.0 / (2.0 * PI * beta_low * unity));
-                if settle <= design.amplify_ns * 1e-9 * 0.8 {
+                if settle <= design.amplify_ns * 1e-9 {
                     break Some((tail, input_n, input_p, unity, slew, settle));
                 }
                 tail += step;
@@ -515,7 +528,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
                     best = Some((plan, unity, slew, settle, margins.phase_margin_deg));
                     break 'search;
                 }
-                let label = format!("{cc_units} units of Cc, tail {:.0} uA, output {:.0} uA: phase margin {:.1} deg, Q {:.2}", tail * 1e6, output * 1e6, margins.phase_margin_deg, q);
+                let label = format!("{cc_units} units of Cc, tail {:.0} uA, output {:.0} uA: phase margin {:.1} deg, Q {:.2}", tail * 1e6, plan.output * 1e6, margins.phase_margin_deg, q);
                 if q <= design.q_max && closest.as_ref().map_or(true, |(pm, _)| margins.phase_margin_deg > *pm) {
                     closest = Some((margins.phase_margin_deg, label.clone()));
                 }
@@ -592,10 +605,10 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     let stable_corner = corner_label(STABILITY, design, ", cap_bcs, highest feedback factor");
     let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
     let load_bcs = biquad.output_load(input_f, load_f, bcs);
-    let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
     let factors = biquad.factors(input_f, 1.0);
     let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
     let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
+    let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
     let margins_high = stage.loop_margins(beta_high)?;
     push("phase_margin_deg", phase_margin, "deg", stable_corner.clone());
     push("loop_unity_mhz", margins_high.unity_hz * 1e-6, "MHz", stable_corner.clone());
@@ -610,10 +623,14 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     push("pole_pair_q", q, "", stable_corner);
     push("headroom_mv", least * 1e3, "mV", format!("{corner} ({tightest})"));
     push("averaging_loss_db", averaging_loss_db, "dB", corner_label(AVERAGING, design, ", res_bcs"));
+    let mut small_tt = None;
     for (at, label) in [((Corner::Tt, -1.0, 27), "tt"), (AVERAGING, "hot")] {
         let look = Look { tables, corner: at.0, temp_c: at.2 };
         let vdd = if at.1 < 0.0 { vdd_nominal } else { design.vdd(at.1) };
         let small = small_signal(design, &look, &plan, vdd)?;
+        if label == "tt" {
+            small_tt = Some(small);
+        }
         let resistor = if label == "tt" { plan.resistor_ohm_typical } else { resistor_hot };
         let r2 = 1.0 / (1.0 / small.rout + 1.0 / resistor);
         let gain = 20.0 * (small.gm1 * small.r1 * small.gm2 * r2).log10();
@@ -680,7 +697,8 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
             *count = segments;
         }
     }
-    Ok(Sizing { report, cells })
+    let small_tt = small_tt.expect("the tt corner is the first of the loop above");
+    Ok(Sizing { report, cells, small_tt, cc_f_typical: plan.cc_f_typical })
 }
 
 /// A pair device: at least four fingers of 5 um, a multiple of four (eight in two rows).
@@ -727,6 +745,13 @@ fn plan(
     let per_finger_n = ibias / bias_n.fingers as f64;
     let per_finger_p = ibias / bias_p.fingers as f64;
     let copies = |base: Sized, current: f64, per_finger: f64| Sized { fingers: (((current / per_finger / 2.0).round() as u32).max(1)) * 2, ..base };
+    // the steered sources carry the bias mirrors' finger current at their own length
+    let steer_finger = |name: &str, polarity: Polarity, per_finger: f64| -> Result<Sized> {
+        let point = nominal.at(name, polarity, l.steer, 0.9, 0.0, Bias::GmId(g.mirror))?;
+        Ok(Sized { polarity, l_um: l.steer, finger_um: on_grid((per_finger / point.id_per_um).clamp(super::MIN_FINGER_UM, 10.0)), fingers: 2 })
+    };
+    let steer_n = steer_finger("steer_n", Polarity::N, per_finger_n)?;
+    let steer_p = steer_finger("steer_p", Polarity::P, per_finger_p)?;
 
     // class-AB pair and replicas; the output's finger is the replica's, so the ratio is a finger count
     let ab_current = branch / 2.0;
@@ -774,8 +799,8 @@ fn plan(
         tail_p: copies(bias_p, tail, per_finger_p),
         source_n: copies(bias_n, source, per_finger_n),
         source_p: copies(bias_p, source, per_finger_p),
-        steer_n: copies(bias_n, steered, per_finger_n),
-        steer_p: copies(bias_p, steered, per_finger_p),
+        steer_n: copies(steer_n, steered, per_finger_n),
+        steer_p: copies(steer_p, steered, per_finger_p),
         cascode_n,
         cascode_p,
         ab_n,
@@ -802,8 +827,10 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     let l = &design.l_um;
     let input_n = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half, vdd - 0.5 - (vcm - 0.9), vcm - 0.9)?;
     let input_p = look.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), half, vcm + 0.9 - 0.4, 0.0_f64.max(vdd - vcm - 0.9))?;
-    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w() + plan.steer_p.w(), plan.fold, 0.45, 0.0)?;
-    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w() + plan.steer_n.w(), plan.fold, 0.45, 0.0)?;
+    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w(), plan.fold - plan.steered, 0.45, 0.0)?;
+    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w(), plan.fold - plan.steered, 0.45, 0.0)?;
+    let steer_p = look.vgs("steer_p", Polarity::P, l.steer, plan.steer_p.w(), plan.steered, 0.45, 0.0)?;
+    let steer_n = look.vgs("steer_n", Polarity::N, l.steer, plan.steer_n.w(), plan.steered, 0.45, 0.0)?;
     let cascode_p = look.vgs("cascode_p", Polarity::P, l.cascode, plan.cascode_p.w(), plan.branch, 0.45, 0.45)?;
     let cascode_n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), plan.branch, 0.45, 0.45)?;
     let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, 1.0, 0.9)?;
@@ -814,8 +841,8 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
 
     let gm1 = input_n.gm_id * half + input_p.gm_id * half;
     // each cascode sees its fold node: the source, the steered source and the pair's drain
-    let below_p = source_p.gds_id * plan.fold + input_n.gds_id * half;
-    let below_n = source_n.gds_id * plan.fold + input_p.gds_id * half;
+    let below_p = source_p.gds_id * (plan.fold - plan.steered) + steer_p.gds_id * plan.steered + input_n.gds_id * half;
+    let below_n = source_n.gds_id * (plan.fold - plan.steered) + steer_n.gds_id * plan.steered + input_p.gds_id * half;
     let up = (cascode_p.gm_id / cascode_p.gds_id) / below_p;
     let down = (cascode_n.gm_id / cascode_n.gds_id) / below_n;
     let r1 = 1.0 / (1.0 / up + 1.0 / down);
@@ -823,18 +850,25 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     let rout = 1.0 / (output_n.gds_id * output + output_p.gds_id * output);
     let gate = |p: &Point, w: f64| (p.cgg_per_um - p.cgd_per_um) * w;
     let drain = |p: &Point, w: f64| (p.cdd_per_um - p.cgd_per_um) * w;
+    // Each class-AB device has its drain on one gate node and its source on the other. The source
+    // side counts its gate-source part and a junction taken equal to the drain's.
+    let source = |p: &Point, w: f64| gate(p, w) + drain(p, w);
     let c1 = gate(&output_p, plan.output_p.w())
         + gate(&output_n, plan.output_n.w())
         + drain(&cascode_p, plan.cascode_p.w())
         + drain(&cascode_n, plan.cascode_n.w())
         + ab_p.cdd_per_um * plan.ab_p.w()
-        + ab_n.cdd_per_um * plan.ab_n.w();
+        + ab_n.cdd_per_um * plan.ab_n.w()
+        + source(&ab_p, plan.ab_p.w())
+        + source(&ab_n, plan.ab_n.w());
     let c2_device = drain(&output_p, plan.output_p.w()) + drain(&output_n, plan.output_n.w());
     let gmc = cascode_p.gm_id * plan.branch + cascode_n.gm_id * plan.branch;
     let cx = gate(&cascode_p, plan.cascode_p.w())
         + gate(&cascode_n, plan.cascode_n.w())
-        + source_p.cdd_per_um * (plan.source_p.w() + plan.steer_p.w())
-        + source_n.cdd_per_um * (plan.source_n.w() + plan.steer_n.w())
+        + source_p.cdd_per_um * plan.source_p.w()
+        + source_n.cdd_per_um * plan.source_n.w()
+        + steer_p.cdd_per_um * plan.steer_p.w()
+        + steer_n.cdd_per_um * plan.steer_n.w()
         + input_n.cdd_per_um * plan.input_n.w()
         + input_p.cdd_per_um * plan.input_p.w();
     let input_f = input_n.cgg_per_um * plan.input_n.w() + input_p.cgg_per_um * plan.input_p.w();
@@ -905,10 +939,14 @@ fn headroom(design: &Design, tables: &Tables, plan: &Plan, pmos_body_at_source: 
     let (cascode_p, cascode_n) = (cascode_p.unwrap(), cascode_n.unwrap());
     margins.push(("cascode_p".to_string(), fold_p - top - cascode_p.vdsat));
     margins.push(("cascode_n".to_string(), bottom - fold_n - cascode_n.vdsat));
-    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w() + plan.steer_p.w(), plan.fold, vdd - fold_p, 0.0)?;
-    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w() + plan.steer_n.w(), plan.fold, fold_n, 0.0)?;
+    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w(), plan.fold - plan.steered, vdd - fold_p, 0.0)?;
+    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w(), plan.fold - plan.steered, fold_n, 0.0)?;
+    let steer_p = look.vgs("steer_p", Polarity::P, l.steer, plan.steer_p.w(), plan.steered, vdd - fold_p, 0.0)?;
+    let steer_n = look.vgs("steer_n", Polarity::N, l.steer, plan.steer_n.w(), plan.steered, fold_n, 0.0)?;
     margins.push(("source_p".to_string(), vdd - fold_p - source_p.vdsat));
     margins.push(("source_n".to_string(), fold_n - source_n.vdsat));
+    margins.push(("steer_p".to_string(), vdd - fold_p - steer_p.vdsat));
+    margins.push(("steer_n".to_string(), fold_n - steer_n.vdsat));
 
     // class-AB pair between the gate nodes
     let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, top - bottom, 0.0_f64.max(vdd - top))?;
@@ -1110,13 +1148,12 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     mirror(&mut cells, "bias_p", &plan.bias_p, vec![(plan.bias_p.fingers, "diode", b), (plan.tail_p.fingers, "tail", plan.tail), (2 * ((plan.replica_n / (b / plan.bias_p.fingers as f64) / 2.0).round() as u32).max(1), "replica_n", plan.replica_n), (plan.bias_p.fingers, "cascode_bias_n", b), (plan.error_tail.fingers, "error_tail", plan.error)], true);
     mirror(&mut cells, "src_p", &plan.bias_p, vec![(plan.source_p.fingers, "left", plan.fold - plan.steered), (plan.source_p.fingers, "right", plan.fold - plan.steered)], false);
     // the steered sources: diodes at half the error current, outputs at the steered current
-    let steer = |polarity: Polarity, base: &Sized| Sized { polarity, ..*base };
-    let dyn_n = steer(Polarity::N, &plan.bias_n);
-    let dyn_p = steer(Polarity::P, &plan.bias_p);
+    let dyn_n = plan.steer_n;
+    let dyn_p = plan.steer_p;
     let half_steps_n = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_n.fingers as f64)).round().max(1.0) as u32;
     let half_steps_p = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_p.fingers as f64)).round().max(1.0) as u32;
     mirror(&mut cells, "dyn_n", &dyn_n, vec![(half_steps_n, "diode", plan.error / 2.0), (2 * half_steps_n, "left", plan.steered), (2 * half_steps_n, "right", plan.steered)], true);
-    mirror(&mut cells, "cm_n", &dyn_n, vec![(half_steps_n, "diode", plan.error / 2.0), (half_steps_n, "feed_p", plan.error / 2.0)], true);
+    mirror(&mut cells, "cm_n", &plan.bias_n, vec![(half_steps_n, "diode", plan.error / 2.0), (half_steps_n, "feed_p", plan.error / 2.0)], true);
     mirror(&mut cells, "dyn_p", &dyn_p, vec![(half_steps_p, "diode", plan.error / 2.0), (2 * half_steps_p, "left", plan.steered), (2 * half_steps_p, "right", plan.steered)], true);
     place("Xbias_n", "bias_n", &[("g", "ibias"), ("d1", "tailn"), ("d2", "vbp"), ("d3", "vabp"), ("d4", "vbpc"), ("s", "vss"), ("vss", "vss")]);
     place("Xsrc_n", "src_n", &[("g", "ibias"), ("d0", "fnl"), ("d1", "fnr"), ("s", "vss"), ("vss", "vss")]);
@@ -1148,8 +1185,8 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     place("Xcc_l", "cap_cc", &[("ccp_top", "fpl"), ("ccp_bot", "outp"), ("ccn_top", "fnl"), ("ccn_bot", "outp"), ("vss", "vss")]);
     place("Xcc_r", "cap_cc", &[("ccp_top", "fpr"), ("ccp_bot", "outn"), ("ccn_top", "fnr"), ("ccn_bot", "outn"), ("vss", "vss")]);
     // each sense capacitor is one whole array, both of its capacitors in parallel
-    let sense_units = 6;
-    cells.push(CellEntry::CapArray { name: "cap_cm".into(), units: vec![4, 2], roles: vec!["csa".into(), "csb".into()], unit_um: design.cap_unit_um });
+    let sense_units = design.sense_units;
+    cells.push(CellEntry::CapArray { name: "cap_cm".into(), units: vec![2 * sense_units / 3, sense_units / 3], roles: vec!["csa".into(), "csb".into()], unit_um: design.sense_unit_um });
     for (side, sense) in [("p", "senp"), ("n", "senn")] {
         place(&format!("Xcs_{side}"), "cap_cm", &[("csa_top", "vavg"), ("csa_bot", sense), ("csb_top", "vavg"), ("csb_bot", sense), ("vss", "vss")]);
     }
@@ -1159,7 +1196,7 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
 
     let capacitors = vec![
         Capacitor { name: "cc".into(), cell: "cap_cc".into(), units: plan.cc_units, unit_um: design.cap_unit_um, typical_pf: plan.cc_f_typical * 1e12 },
-        Capacitor { name: "csense".into(), cell: "cap_cm".into(), units: sense_units, unit_um: design.cap_unit_um, typical_pf: sense_units as f64 * biquad::unit_capacitance(design.cap_unit_um, 1.0) * 1e12 },
+        Capacitor { name: "csense".into(), cell: "cap_cm".into(), units: sense_units, unit_um: design.sense_unit_um, typical_pf: sense_units as f64 * biquad::unit_capacitance(design.sense_unit_um, 1.0) * 1e12 },
     ];
     cells.push(CellEntry::Schematic { name: "classab_opamp".into(), ports: PORTS.iter().map(|p| p.to_string()).collect(), instance: instances });
     Ok(((devices, capacitors), Cells { cell: cells }))
@@ -1196,11 +1233,21 @@ mod tests {
     #[test]
     fn a_gm_id_at_the_weak_inversion_bound_is_refused() {
         let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/design/classab_opamp.toml")).unwrap();
-        let with = |value: &str| toml::from_str::<Design>(&text.replace("cmfb = 12.0", &format!("cmfb = {value}"))).unwrap();
+        let with = |value: &str| toml::from_str::<Design>(&text.replace("cmfb = 9.0", &format!("cmfb = {value}"))).unwrap();
         assert!(with("29.9").check().is_ok());
         let error = with("30.0").check().unwrap_err().to_string();
         assert!(error.contains("gm_id.cmfb = 30"), "{error}");
         assert!(with("-1.0").check().unwrap_err().to_string().contains("gm_id.cmfb = -1 must be positive"));
+    }
+
+    #[test]
+    fn sense_units_must_split_two_to_one() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/design/classab_opamp.toml")).unwrap();
+        let with = |units: u32| toml::from_str::<Design>(&text.replace("sense_units = 6", &format!("sense_units = {units}"))).unwrap();
+        assert!(with(6).check().is_ok() && with(9).check().is_ok());
+        for units in [3, 5, 7] {
+            assert!(with(units).check().unwrap_err().to_string().contains(&format!("sense_units = {units}")));
+        }
     }
 
     #[test]
