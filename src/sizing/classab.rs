@@ -15,7 +15,7 @@ use crate::gmid::{Bias, Corner, Point, Tables};
 use crate::kit::Kit;
 
 use super::biquad::{self, Biquad};
-use super::hand::{Cascode, NonDominant, TwoStage};
+use super::hand::{Cascode, Margins, NonDominant, TwoStage};
 
 /// gm/ID in 1/V of each role; the current mirrors take theirs from the bias diodes.
 #[derive(Debug, Clone, Copy, Deserialize, Serialize)]
@@ -278,6 +278,8 @@ pub struct Sizing {
     pub cells: Cells,
     /// Small-signal values at tt, 3.3 V (within the supply range), 27 C, mid-swing, for checks against the simulator.
     pub small_tt: Small,
+    /// The same at the corner where the loop is sized.
+    pub small_stable: Small,
     /// Compensation capacitance at cap_typ in F.
     pub cc_f_typical: f64,
 }
@@ -478,8 +480,6 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
         let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
         let load_wcs = biquad.output_load(input_f, load_f, wcs);
-        // the heaviest load with the highest feedback factor, a pairing that no single network has
-        let load_bcs = biquad.output_load(input_f, load_f, bcs);
         progress(&format!("feedback factors {:.3} to {:.3} with {:.0} fF of input; output load {:.2} pF at cap_wcs", beta_low, beta_high, input_f * 1e15, load_wcs * 1e12));
 
         best = None;
@@ -513,17 +513,13 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
             let mut output = 2.0 * step;
             while output <= design.supply_ua * 1e-6 / 2.0 {
                 let plan = plan(design, &nominal, ibias, step, tail, output, input_n, input_p, cc_units, unit, (finger_bn, diode_bn), (finger_bp, diode_bp))?;
-                if quiescent(&plan) * 1e6 > design.supply_ua {
+                let at_stability = output_current(&stable, &plan, design.vdd(STABILITY.1))?;
+                if quiescent(&plan, at_stability) * 1e6 > design.supply_ua {
                     tried.push(format!("{cc_units} units of Cc, tail {:.0} uA: the output stage reaches the supply target of {} uA first", tail * 1e6, design.supply_ua));
                     break;
                 }
                 let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
-                let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
-                let margins = stage.loop_margins(beta_high)?;
-                let q = match stage.non_dominant() {
-                    NonDominant::Pair { q, .. } => q,
-                    NonDominant::Real { .. } => 0.5,
-                };
+                let (margins, q) = least_margin(&biquad, &small, input_f, load_f, bcs, plan.cc_f_typical * bcs)?;
                 if margins.phase_margin_deg >= design.phase_margin_deg && q <= design.q_max {
                     best = Some((plan, unity, slew, settle, margins.phase_margin_deg));
                     break 'search;
@@ -548,7 +544,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     let Some((mut plan, unity, slew, settle, phase_margin)) = best else {
         let best = closest.map(|(_, label)| label).or_else(|| tried.last().cloned()).unwrap_or_else(|| "no size tried".into());
         bail!(
-            "phase margin of {} deg with Q at most {} at {} (highest feedback factor) is reached by no size up to 24 units of Cc within the supply target; the best was {best}",
+            "phase margin of {} deg with Q at most {} at {} in every network of the biquad is reached by no size up to 24 units of Cc within the supply target; the best was {best}",
             design.phase_margin_deg,
             design.q_max,
             corner_label(STABILITY, design, "")
@@ -602,23 +598,18 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     push("unity_gain_mhz", unity * 1e-6, "MHz", speed_corner.clone());
     push("slew_v_per_us", slew * 1e-6, "V/us", speed_corner.clone());
     push("settling_ns", settle * 1e9, "ns", speed_corner);
-    let stable_corner = corner_label(STABILITY, design, ", cap_bcs, highest feedback factor");
+    let stable_corner = corner_label(STABILITY, design, ", cap_bcs, least of the biquad's networks");
     let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
     let load_bcs = biquad.output_load(input_f, load_f, bcs);
     let factors = biquad.factors(input_f, 1.0);
     let beta_low = factors.iter().map(|f| f.beta).fold(f64::INFINITY, f64::min);
     let beta_high = factors.iter().map(|f| f.beta).fold(0.0, f64::max);
-    let stage = stage_of(&small, load_bcs, plan.cc_f_typical * bcs);
-    let margins_high = stage.loop_margins(beta_high)?;
+    let (margins_least, q) = least_margin(&biquad, &small, input_f, load_f, bcs, plan.cc_f_typical * bcs)?;
     push("phase_margin_deg", phase_margin, "deg", stable_corner.clone());
-    push("loop_unity_mhz", margins_high.unity_hz * 1e-6, "MHz", stable_corner.clone());
-    if let Some(gain_margin) = margins_high.gain_margin_db {
+    push("loop_unity_mhz", margins_least.unity_hz * 1e-6, "MHz", stable_corner.clone());
+    if let Some(gain_margin) = margins_least.gain_margin_db {
         push("gain_margin_db", gain_margin, "dB", stable_corner.clone());
     }
-    let q = match stage.non_dominant() {
-        NonDominant::Pair { q, .. } => q,
-        NonDominant::Real { .. } => 0.5,
-    };
     check_q(q, design.q_max, &stable_corner)?;
     push("pole_pair_q", q, "", stable_corner);
     push("headroom_mv", least * 1e3, "mV", format!("{corner} ({tightest})"));
@@ -637,7 +628,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         let corner = format!("{}, {vdd} V, {} C, mid-swing", at.0.name(), at.2);
         push("dc_gain_db", gain, "dB", corner);
     }
-    let quiescent = quiescent(&plan);
+    let quiescent = quiescent(&plan, output_current(&stable, &plan, design.vdd(STABILITY.1))?);
     push("quiescent_ua", quiescent * 1e6, "uA", corner_label(STABILITY, design, ", as designed"));
     ensure!(
         quiescent * 1e6 <= design.supply_ua,
@@ -698,7 +689,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         }
     }
     let small_tt = small_tt.expect("the tt corner is the first of the loop above");
-    Ok(Sizing { report, cells, small_tt, cc_f_typical: plan.cc_f_typical })
+    Ok(Sizing { report, cells, small_tt, small_stable: small, cc_f_typical: plan.cc_f_typical })
 }
 
 /// A pair device: at least four fingers of 5 um, a multiple of four (eight in two rows).
@@ -768,9 +759,16 @@ fn plan(
     };
     let (finger_on, replica_n, replica_fingers_n) = out_finger("output_n", Polarity::N, l.output_n)?;
     let (finger_op, replica_p, replica_fingers_p) = out_finger("output_p", Polarity::P, l.output_p)?;
-    let output_n = Sized { polarity: Polarity::N, l_um: l.output_n, finger_um: finger_on, fingers: ((output / replica_n).round() as u32).max(1) * replica_fingers_n };
-    let output_n_current = output_n.fingers as f64 / replica_fingers_n as f64 * replica_n;
-    let output_p = Sized { polarity: Polarity::P, l_um: l.output_p, finger_um: finger_op, fingers: ((output_n_current / replica_p).round() as u32).max(1) * replica_fingers_p };
+    // each output finger carries more than a replica finger, with half the supply across it
+    let vdd_nominal = 3.3_f64.clamp(design.vdd_min, design.vdd_max);
+    let replica_n_sized = Sized { polarity: Polarity::N, l_um: l.output_n, finger_um: finger_on, fingers: replica_fingers_n };
+    let replica_p_sized = Sized { polarity: Polarity::P, l_um: l.output_p, finger_um: finger_op, fingers: replica_fingers_p };
+    let per_replica_n = mirrored(nominal, "output_n", &replica_n_sized, replica_n, &replica_n_sized, vdd_nominal / 2.0)?;
+    let per_replica_p = mirrored(nominal, "output_p", &replica_p_sized, replica_p, &replica_p_sized, vdd_nominal / 2.0)?;
+    let output_n = Sized { fingers: ((output / per_replica_n).round() as u32).max(1) * replica_fingers_n, ..replica_n_sized };
+    let output_n_current = output_n.fingers as f64 / replica_fingers_n as f64 * per_replica_n;
+    let output_p = Sized { fingers: ((output_n_current / per_replica_p).round() as u32).max(1) * replica_fingers_p, ..replica_p_sized };
+    let output_p_current = output_p.fingers as f64 / replica_fingers_p as f64 * per_replica_p;
 
     let cascode_n = device_at(nominal, "cascode_n", Polarity::N, l.cascode, branch, g.cascode, 0.5, 0.4)?;
     let cascode_p = device_at(nominal, "cascode_p", Polarity::P, l.cascode, branch, g.cascode, 0.5, 0.4)?;
@@ -787,7 +785,7 @@ fn plan(
         fold,
         steered,
         error,
-        output: output_n_current,
+        output: (output_n_current + output_p_current) / 2.0,
         replica_fingers_n,
         replica_fingers_p,
         replica_p,
@@ -835,7 +833,7 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     let cascode_n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), plan.branch, 0.45, 0.45)?;
     let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, 1.0, 0.9)?;
     let ab_n = look.vgs("class_ab_n", Polarity::N, l.class_ab, plan.ab_n.w(), plan.branch / 2.0, 1.0, 0.9)?;
-    let output = plan.output;
+    let output = output_current(look, plan, vdd)?;
     let output_p = look.vgs("output_p", Polarity::P, l.output_p, plan.output_p.w(), output, vdd - vcm, 0.0)?;
     let output_n = look.vgs("output_n", Polarity::N, l.output_n, plan.output_n.w(), output, vcm, 0.0)?;
 
@@ -855,13 +853,15 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     let source = |p: &Point, w: f64| gate(p, w) + drain(p, w);
     let c1 = gate(&output_p, plan.output_p.w())
         + gate(&output_n, plan.output_n.w())
-        + drain(&cascode_p, plan.cascode_p.w())
-        + drain(&cascode_n, plan.cascode_n.w())
+        + cascode_p.cdd_per_um * plan.cascode_p.w()
+        + cascode_n.cdd_per_um * plan.cascode_n.w()
         + ab_p.cdd_per_um * plan.ab_p.w()
         + ab_n.cdd_per_um * plan.ab_n.w()
         + source(&ab_p, plan.ab_p.w())
         + source(&ab_n, plan.ab_n.w());
-    let c2_device = drain(&output_p, plan.output_p.w()) + drain(&output_n, plan.output_n.w());
+    // each output also carries its sense capacitor, whose far side is the common-mode node
+    let sense = design.sense_units as f64 * biquad::unit_capacitance(design.sense_unit_um, 1.0);
+    let c2_device = drain(&output_p, plan.output_p.w()) + drain(&output_n, plan.output_n.w()) + sense;
     let gmc = cascode_p.gm_id * plan.branch + cascode_n.gm_id * plan.branch;
     let cx = gate(&cascode_p, plan.cascode_p.w())
         + gate(&cascode_n, plan.cascode_n.w())
@@ -877,7 +877,7 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     Ok(Small { gm1, r1, c1, gm2, rout, c2_device, gmc, cx, input_f })
 }
 
-fn stage_of(small: &Small, load_f: f64, cc_f: f64) -> TwoStage {
+pub fn stage_of(small: &Small, load_f: f64, cc_f: f64) -> TwoStage {
     TwoStage {
         gm1: small.gm1,
         r1: small.r1,
@@ -890,10 +890,49 @@ fn stage_of(small: &Small, load_f: f64, cc_f: f64) -> TwoStage {
     }
 }
 
-/// Current from vdd with the amplifier idle at its design currents, reference included.
-fn quiescent(plan: &Plan) -> f64 {
+/// The loop in every network of the biquad, each with its own feedback factor and load: the margins
+/// of the network with the least phase margin, and the highest Q of the pole pair among them.
+fn least_margin(biquad: &Biquad, small: &Small, input_f: f64, load_f: f64, area_scale: f64, cc_f: f64) -> Result<(Margins, f64)> {
+    let mut least: Option<Margins> = None;
+    let mut highest_q: f64 = 0.0;
+    for (factor, load) in biquad.factors(input_f, area_scale).iter().zip(biquad.loads(input_f, load_f, area_scale)) {
+        let stage = stage_of(small, load, cc_f);
+        let margins = stage.loop_margins(factor.beta)?;
+        let q = match stage.non_dominant() {
+            NonDominant::Pair { q, .. } => q,
+            NonDominant::Real { .. } => 0.5,
+        };
+        highest_q = highest_q.max(q);
+        if least.map_or(true, |worst| margins.phase_margin_deg < worst.phase_margin_deg) {
+            least = Some(margins);
+        }
+    }
+    let least = least.context("the biquad lists no feedback network")?;
+    Ok((least, highest_q))
+}
+
+/// Current of a device at the VGS that its diode-connected replica takes for `replica_current`, with
+/// `vds` across it.
+fn mirrored(look: &Look, name: &str, replica: &Sized, replica_current: f64, device: &Sized, vds: f64) -> Result<f64> {
+    let diode = look.diode(name, replica.polarity, replica.l_um, replica.w(), replica_current, 0.0)?;
+    let point = look.at(name, device.polarity, device.l_um, vds, 0.0, Bias::Vgs(diode.vgs))?;
+    Ok(point.id_per_um * device.w())
+}
+
+/// Quiescent current of each output at a corner, both at mid-supply: the mean of what the nmos and
+/// the pmos device would carry at their replicas' VGS, since the two meet in between.
+fn output_current(look: &Look, plan: &Plan, vdd: f64) -> Result<f64> {
+    let replica_n = Sized { fingers: plan.replica_fingers_n, ..plan.output_n };
+    let replica_p = Sized { fingers: plan.replica_fingers_p, ..plan.output_p };
+    let n = mirrored(look, "output_n", &replica_n, plan.replica_n, &plan.output_n, vdd / 2.0)?;
+    let p = mirrored(look, "output_p", &replica_p, plan.replica_p, &plan.output_p, vdd / 2.0)?;
+    Ok((n + p) / 2.0)
+}
+
+/// Current from vdd with the amplifier idle, reference included, with `output` in each output.
+fn quiescent(plan: &Plan, output: f64) -> f64 {
     let branches = 2.0 * plan.fold + plan.tail;
-    let output = 2.0 * plan.output;
+    let output = 2.0 * output;
     let bias = plan.ibias + plan.ibias + plan.replica_p + plan.replica_n + 2.0 * plan.cascode_bias + plan.error + plan.error / 2.0;
     branches + output + bias
 }
