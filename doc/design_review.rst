@@ -38,20 +38,26 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        of 0.19 mS the non-dominant poles form a pair with a Q near 5.8. The probe then reads 73 deg of
        phase margin while the gain margin is 3.3 dB and 0.1% settling needs about 95 ns.
      - high
-     - The hand model includes the cascode source node (gmc and Cx) and sizing holds the pair's Q at
-       0.7 or below. The loop bench also prints the gain margin and the closed-loop peaking.
-     - Hand-model pole pair against an ngspice AC run at one point, and the loop bench figures beside
-       the ``phase_margin`` row. The pair's w0 and Q agree with ngspice ``.pz`` on controlled-source
-       networks at Q = 1.1 and 1.8 (``tests/hand_model.rs``). The comparison on the amplifier and the
-       loop bench come with the amplifier (``unbuilt:cell:classab_opamp``).
+     - The hand model includes the cascode source node (gmc and Cx), and the loop bench prints the gain
+       margin and the closed-loop peaking beside the phase margin. Sizing holds the pair's Q at 1.0 or
+       below, not 0.7: the simulated pair has Q 0.93, and the bench shows what the bound guards.
+     - The pair's w0 and Q agree with ngspice ``.pz`` on controlled-source networks at Q = 1.1 and 1.8
+       (``tests/hand_model.rs``). On the amplifier at tt, 3.3 V, 27 C the model's pair is 283 MHz with
+       Q 0.97 against 255 MHz with Q 0.93 fitted to the simulated loop (``doc/figures/pole_fit.py``).
+       The loop bench reads at least 9.5 dB of gain margin and no differential peaking at all 27
+       points ("Sizing the class-AB op-amp", section The loop, commit 3c4acde).
    * - **4** The common-mode loop could not be probed. The averaging network sat inside the cell with
        no port between the outputs and the sense. Because ``signoff`` simulates the extracted cell as
        it is, a probe at ``outp`` and ``outn`` breaks only the outer path.
      - high
      - The amplifier gets the sense inputs ``senp`` and ``senn``, tied to the outputs in the biquad.
-       The loop bench inserts the common-mode probe between them and the outputs.
-     - The ``cm_phase_margin`` row, and a bench test showing that the common-mode probe leaves the
-       differential phase margin unchanged. Not built yet (``unbuilt:cell:classab_opamp``).
+       The loop bench inserts the common-mode probe between the outputs and everything they drive,
+       the sense inputs included. A probe ahead of the sense inputs alone leaves the common-mode path
+       through the feedback network closed, which reads the loop gain 66 deg off at 100 kHz.
+     - The ``cm_phase_margin`` row holds on the schematic at all 27 points, at least 55.96 deg. The
+       bench's fifth amplifier, the same network without the common-mode probe, moves the
+       differential margin by at most 3e-8 deg (``probe_shift_deg``). On the extracted layout the row
+       waits for the layout (``sc_biquad:spec:cm_phase_margin``).
    * - **5** The resistive averager had no reference. Nothing compared the averaged node with ``vcm``,
        and the output common mode would follow the threshold of M24 and M30, which moves by about
        0.25 V over temperature against the 25 mV ``cm_error`` limit.
@@ -94,10 +100,13 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        ``praxsize emit`` alone, and specification faults re-emit and re-extract only
        ``classab_opamp``.
      - The six fault entries of every ``signoff run``. ``guard_ring_dropped`` and
-       ``spacing_narrowed`` exist now and are built with ``make emit`` only, never with extraction.
-       The three specification faults come with the amplifier and ``outputs_shorted`` with its
-       layout, not built yet (``unbuilt:fault:cc_third``, ``unbuilt:fault:classab_widened``,
-       ``unbuilt:fault:cmfb_sense_open``, ``unbuilt:fault:outputs_shorted``).
+       ``spacing_narrowed`` are built with ``make emit`` only, never with extraction. ``cc_third``
+       cuts the unit area of the Cc arrays to a third in the code that reads the sized cells, and
+       rebuilds with ``make emit-opamp``, which writes only the amplifier and the benches' networks; it
+       fails ``phase_margin`` on the schematic. The other two specification faults come with the
+       amplifier's remaining benches and ``outputs_shorted`` with its layout, not built yet
+       (``unbuilt:fault:classab_widened``, ``unbuilt:fault:cmfb_sense_open``,
+       ``unbuilt:fault:outputs_shorted``).
    * - **9** The CI budget did not close. The three specification faults each need a rebuild with
        extraction and 27 reruns, about 17 to 20 min against the 8 min allowed, and the table grid
        implied 3,888 ngspice runs instead of 2,000.
@@ -131,11 +140,13 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        gain margin at 0.552. At 0.842 its probe reads 33.5 deg at the first crossover while the gain
        margin is -0.68 dB, so the loop is unstable.
      - high
-     - Not built yet. The loop bench emits the capacitor networks of both clock phases for both
-       integrators, sizing uses the highest feedback factor, and ``pm_dm_deg`` reports the lowest
-       margin.
-     - The loop bench on the biquad's networks, not built yet (``unbuilt:cell:classab_opamp``,
-       ``unbuilt:cell:sc_biquad``). Open as ``miss:review:pm_both_phases``.
+     - ``praxsize emit --biquad`` writes the capacitor networks of both clock phases for both
+       integrators, the loop bench closes one amplifier through each, and ``pm_dm_deg`` reports the
+       lowest margin. Sizing takes the hand model in every network and keeps the least margin.
+     - The ``phase_margin`` row on the schematic at all 27 points, at least 62.95 deg, always in the
+       phase where only the feedback capacitor stays on the virtual ground (feedback factor 0.83).
+       ``tests/test_loop_figures.py`` checks that the least margin is taken with the loops in either
+       order.
    * - **13** (second review) The settling error had no defined reference. Against the ideal 1 V step
        the band is 1 mV, and a few millivolts of input offset fail a Monte Carlo sample that settles
        fast. Against the sample's own value at the end of the 50 ns phase, a 0.5% tail with a 50 ns

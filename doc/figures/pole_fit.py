@@ -20,45 +20,15 @@ import math
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+from loop_figures import BenchError, read  # noqa: E402
+
 # the band of the fit, in multiples of the unity crossover
 BAND = (0.1, 3.0)
 
 
 class FitError(Exception):
     pass
-
-
-def read(path):
-    """Frequencies and complex columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "frequency":
-        raise FitError(f"{path}: no 'frequency' header")
-    header = lines[0][1:]
-    if not header or len(header) % 2 or header[0::2] != header[1::2]:
-        raise FitError(f"{path}: the header does not hold real and imaginary columns in pairs")
-    names = header[0::2]
-    frequencies = []
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 1 + len(header):
-            raise FitError(f"{path}, line {number}: {len(fields)} fields, not {1 + len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise FitError(f"{path}, line {number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise FitError(f"{path}, line {number}: a value is not finite")
-        if frequencies and values[0] <= frequencies[-1]:
-            raise FitError(f"{path}, line {number}: the frequency does not rise")
-        frequencies.append(values[0])
-        for index, name in enumerate(names):
-            columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
-    if len(frequencies) < 10:
-        raise FitError(f"{path}: {len(frequencies)} frequencies, fewer than 10")
-    return frequencies, columns
 
 
 def unity_hz(frequencies, loop):
@@ -147,7 +117,7 @@ def main(argv):
         if name not in columns:
             raise FitError(f"{argv[1]}: no column {name}, only {' '.join(columns)}")
         result = fit(frequencies, columns[name])
-    except FitError as error:
+    except (BenchError, FitError) as error:
         print(f"pole_fit: {error}", file=sys.stderr)
         return 1
     phase = 180.0 + math.degrees(cmath.phase(model_loop(result["k"], 2 * math.pi * result["w0_hz"], result["q"], 2j * math.pi * result["unity_hz"])))

@@ -931,7 +931,9 @@ fn output_current(look: &Look, plan: &Plan, vdd: f64) -> Result<f64> {
 
 /// Current from vdd with the amplifier idle, reference included, with `output` in each output.
 fn quiescent(plan: &Plan, output: f64) -> f64 {
-    let branches = 2.0 * plan.fold + plan.tail;
+    // the fixed sources as their whole fingers give them
+    let source_p = plan.source_p.fingers as f64 * plan.ibias / plan.bias_p.fingers as f64;
+    let branches = 2.0 * (source_p + plan.steered) + plan.tail;
     let output = 2.0 * output;
     let bias = plan.ibias + plan.ibias + plan.replica_p + plan.replica_n + 2.0 * plan.cascode_bias + plan.error + plan.error / 2.0;
     branches + output + bias
@@ -1287,6 +1289,28 @@ mod tests {
         for units in [3, 5, 7] {
             assert!(with(units).check().unwrap_err().to_string().contains(&format!("sense_units = {units}")));
         }
+    }
+
+    #[test]
+    fn the_least_margin_of_the_networks_in_either_order() {
+        let arrays = "[[cell]]\nkind = \"cap_array\"\nname = \"a\"\nunits = [16, 5]\nroles = [\"ca\", \"c1\"]\nunit_um = 5.8\n";
+        let light = "[[integrator]]\nname = \"light\"\nfeedback = \"ca\"\ntransfer = []\nhold = []\noutput = []\n";
+        let heavy = "[[integrator]]\nname = \"heavy\"\nfeedback = \"ca\"\ntransfer = [\"c1\"]\nhold = []\noutput = [\"c1\"]\n";
+        let small = Small { gm1: 0.4e-3, r1: 2e8, c1: 0.3e-12, gm2: 1.5e-3, rout: 1e5, c2_device: 0.1e-12, gmc: 1.4e-3, cx: 0.4e-12, input_f: 0.15e-12 };
+        let one = Biquad::parse(&format!("{arrays}{light}{heavy}")).unwrap();
+        let other = Biquad::parse(&format!("{arrays}{heavy}{light}")).unwrap();
+        let (first, first_q) = least_margin(&one, &small, small.input_f, 1e-12, 1.0, 0.6e-12).unwrap();
+        let (second, second_q) = least_margin(&other, &small, small.input_f, 1e-12, 1.0, 0.6e-12).unwrap();
+        assert_eq!((first, first_q), (second, second_q));
+        // the least is that of the network with the highest feedback factor, here the light one in its transfer phase
+        let unit = biquad::unit_capacitance(5.8, 1.0);
+        let beta = 16.0 * unit / (16.0 * unit + small.input_f);
+        let load = 16.0 * unit * small.input_f / (16.0 * unit + small.input_f) + 1e-12;
+        let alone = stage_of(&small, load, 0.6e-12).loop_margins(beta).unwrap();
+        assert_eq!(first, alone);
+        let heavy_beta = 16.0 * unit / (21.0 * unit + small.input_f);
+        let heavy_load = 16.0 * unit * (5.0 * unit + small.input_f) / (21.0 * unit + small.input_f) + 5.0 * unit + 1e-12;
+        assert!(stage_of(&small, heavy_load, 0.6e-12).loop_margins(heavy_beta).unwrap().phase_margin_deg > alone.phase_margin_deg);
     }
 
     #[test]

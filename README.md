@@ -49,12 +49,14 @@ is shown on the two-stage Miller op-amp of the lecture slides, sized from the ta
 | `praxsize gain-req --gain 4 --beta 0.2 --bits 10` | the least op-amp DC gain, 74.2 dB here |
 | `praxsize miller --design D [--bench B]` | sizes the Miller op-amp and, with a bench, compares the hand model with ngspice |
 | `praxsize size [--design design/classab_opamp.toml]` | sizes the class-AB op-amp from the tables and the biquad's capacitor arrays into `build/sizing/` (`doc/sizing.md`) |
-| `praxsize emit --design A --design B` | writes the views of every cell of the design files, in order; a schematic-only block gets its netlist alone |
+| `praxsize emit --design A --design B [--biquad design/sc_biquad.toml]` | writes the views of every cell of the design files, in order; a schematic-only block gets its netlist alone; with `--biquad`, also the feedback networks of the benches in `build/benches/` |
 
 The class-AB op-amp (`classab_opamp`) is sized from `design/classab_opamp.toml` and
 `design/sc_biquad.toml`. Its cells and schematic are committed in `sizing/classab_opamp.cells.toml`,
 which `make sized` refreshes and `signoff` holds to a fresh sizing. The amplifier has a schematic and no
-layout yet, and `benches/dc.sp` holds the schematic to the `dc_gain` row at all 27 points. Of its cells,
+layout yet. `benches/dc.sp` holds the schematic to the `dc_gain` row and `benches/loop.sp`, with
+`benches/loop_figures.py` after each run, to the `phase_margin` and `cm_phase_margin` rows, at all
+27 points. Of its cells,
 the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`) and the sense resistor `res_cm` (`Resistor`,
 `doc/resistor_layout.md`) are signed off on their own.
 
