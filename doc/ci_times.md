@@ -18,6 +18,8 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 49bf434 | 2 | 4 s | 241 s | 198 s | 443 s |
 | 083cee6 | 2 | 3 s | 226 s | 423 s | 652 s |
 | 422be7a | 2 | 3 s | 255 s | 426 s | 685 s |
+| cce36a1 | 2 | 3 s | 175 s | 1090 s | 1268 s |
+| dfd01a0 | 2 | 3 s | 198 s | 1219 s | 1420 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -30,6 +32,17 @@ At 083cee6 `make check` also sizes the class-AB op-amp (3.1 s for `praxsize size
 runs the `dc` bench on its schematic at all 27 points, which made the spec check 227 s. With ten signed-off
 cells, drc took 53 s, lvs and pex 16 s each, and faults 120 s. At 422be7a the spec check took 191 s,
 drc 48 s, lvs and pex 25 s each and faults 124 s.
+From cce36a1 on, the spec check also runs the `loop` bench at all 27 points, and the `cc_third` fault
+copy rebuilds praxsize and reruns that bench at all 27 points. A loop run takes 25 to 45 s on one core,
+most of it in the three operating points that ngspice solves for five amplifiers. At dfd01a0 the spec
+check took 465 s for both benches, faults 656 s for the three copies, drc 40 s and lvs and pex 14 s each.
+The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
+refreshed at 3c4acde.
+
+One `cc_third` copy was timed end to end under `taskset -c 0,1` at dfd01a0: a fresh clone with the patch
+applied, `make emit-opamp` (88 s, nearly all of it compiling praxsize) and the `loop` bench at all 27
+points (`signoff sim signoff/sc_biquad.toml loop --schematic`, 312 s), 400 s in all. It read 14.9 to
+23.5 deg of differential phase margin, so the row fails at every point.
 
 The sign-off's own check times in the run at 6200c31 were: drc 16 s, lvs 7 s, pex 7 s, lef and rebuilt under 1 s,
 and faults 31 s (two fault copies, each rebuilt with `make emit`). The whole run stays far inside the
