@@ -203,3 +203,15 @@ fn hand_model_per_network() {
         }
     }
 }
+
+#[test]
+fn a_missing_or_garbled_biquad_file_stops_emit_before_any_view() {
+    let folder = tempfile::tempdir().unwrap();
+    let out = folder.path().join("views");
+    for (file, words) in [("missing_biquad.toml", "cannot read biquad file"), ("garbled.toml", "is not valid")] {
+        let path = root().join("tests/cases/classab").join(file);
+        let error = format!("{:#}", praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml")], Some(&path), &out).unwrap_err());
+        assert!(error.contains(words) && error.contains(file), "{file}: {error}");
+        assert!(!out.exists(), "{file}: views were written");
+    }
+}
