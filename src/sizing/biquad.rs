@@ -114,46 +114,43 @@ impl Biquad {
         roles.iter().map(|role| self.capacitance(self.units[role], area_scale)).sum()
     }
 
+    /// Every integrator in both phases, with the capacitors on its virtual ground and on its output.
+    fn phases(&self) -> impl Iterator<Item = (&Integrator, &'static str, &[String], &[String])> {
+        self.integrators.iter().flat_map(|integrator| {
+            [("transfer", &integrator.transfer, &integrator.output), ("hold", &integrator.hold, &integrator.hold_output)]
+                .map(|(phase, ground, output)| (integrator, phase, ground.as_slice(), output.as_slice()))
+        })
+    }
+
     /// Feedback factor of every integrator in both phases, with `input_f` of amplifier input
     /// capacitance on each virtual ground. The MIM corner scales every array alike, so it cancels
     /// except against the amplifier's own capacitance.
     pub fn factors(&self, input_f: f64, area_scale: f64) -> Vec<Factor> {
-        let mut found = Vec::new();
-        for integrator in &self.integrators {
-            let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
-            for (phase, others) in [("transfer", &integrator.transfer), ("hold", &integrator.hold)] {
-                let beta = feedback / (feedback + self.sum(others, area_scale) + input_f);
-                found.push(Factor { integrator: integrator.name.clone(), phase, beta });
-            }
-        }
-        found
+        self.phases()
+            .map(|(integrator, phase, ground, _)| {
+                let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
+                let beta = feedback / (feedback + self.sum(ground, area_scale) + input_f);
+                Factor { integrator: integrator.name.clone(), phase, beta }
+            })
+            .collect()
     }
 
     /// The capacitance each amplifier output drives in each phase, in the order of `factors`: the
     /// feedback capacitor in series with the rest of its virtual ground, what the output charges and the load.
     pub fn loads(&self, input_f: f64, load_f: f64, area_scale: f64) -> Vec<f64> {
-        let mut found = Vec::new();
-        for integrator in &self.integrators {
-            let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
-            for (ground, output) in [(&integrator.transfer, &integrator.output), (&integrator.hold, &integrator.hold_output)] {
+        self.phases()
+            .map(|(integrator, _, ground, output)| {
+                let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
                 let ground = self.sum(ground, area_scale) + input_f;
-                found.push(feedback * ground / (feedback + ground) + self.sum(output, area_scale) + load_f);
-            }
-        }
-        found
+                feedback * ground / (feedback + ground) + self.sum(output, area_scale) + load_f
+            })
+            .collect()
     }
 
     /// The largest capacitance an amplifier output drives while it passes charge: the feedback
     /// capacitor in series with the rest of its virtual ground, the capacitors it charges and the load.
     pub fn output_load(&self, input_f: f64, load_f: f64, area_scale: f64) -> f64 {
-        self.integrators
-            .iter()
-            .map(|integrator| {
-                let feedback = self.capacitance(self.units[&integrator.feedback], area_scale);
-                let ground = self.sum(&integrator.transfer, area_scale) + input_f;
-                feedback * ground / (feedback + ground) + self.sum(&integrator.output, area_scale) + load_f
-            })
-            .fold(0.0, f64::max)
+        self.phases().zip(self.loads(input_f, load_f, area_scale)).filter(|((_, phase, ..), _)| *phase == "transfer").map(|(_, load)| load).fold(0.0, f64::max)
     }
 }
 
@@ -166,18 +163,14 @@ impl Biquad {
     /// phase, in the order of `factors`.
     pub fn networks(&self) -> Vec<Network> {
         let count = |roles: &[String]| roles.iter().map(|role| self.units[role]).sum::<u32>();
-        let mut found = Vec::new();
-        for integrator in &self.integrators {
-            for (phase, ground, output) in [("transfer", &integrator.transfer, &integrator.output), ("hold", &integrator.hold, &integrator.hold_output)] {
-                found.push(Network {
-                    name: format!("net_{}_{phase}", integrator.name),
-                    feedback: self.units[&integrator.feedback],
-                    ground: count(ground),
-                    output: count(output),
-                });
-            }
-        }
-        found
+        self.phases()
+            .map(|(integrator, phase, ground, output)| Network {
+                name: format!("net_{}_{phase}", integrator.name),
+                feedback: self.units[&integrator.feedback],
+                ground: count(ground),
+                output: count(output),
+            })
+            .collect()
     }
 
     /// The networks as subcircuits `net_INTEGRATOR_PHASE out vg ref` of `cap_cmim` units, each
