@@ -56,7 +56,8 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        through the feedback network closed, which reads the loop gain 66 deg off at 100 kHz.
      - The ``cm_phase_margin`` row holds on the schematic at all 27 points, at least 55.96 deg. The
        bench's fifth amplifier, the same network without the common-mode probe, moves the
-       differential margin by at most 3e-8 deg (``probe_shift_deg``). On the extracted layout the row
+       differential margin by at most 3e-8 deg (``probe_shift_deg``), held under 0.5 deg by a test in
+       ``tests/classab.rs``. On the extracted layout the row
        waits for the layout (``sc_biquad:spec:cm_phase_margin``).
    * - **5** The resistive averager had no reference. Nothing compared the averaged node with ``vcm``,
        and the output common mode would follow the threshold of M24 and M30, which moves by about

@@ -2,6 +2,7 @@
 
 mod built_tables;
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use built_tables::{kit, root, tables};
@@ -143,44 +144,81 @@ fn the_dc_bench_judges_the_headroom_of_every_device_that_carries_current() {
     assert_eq!(listed, expected);
 }
 
-/// Runs benches/loop.sp on the emitted schematic at ff, 3.6 V, -40 C with its own corner lines, and
-/// returns the least differential phase margin that benches/loop_figures.py finds.
-fn loop_bench_at_the_fast_corner(sizing: &classab::Sizing, folder: &Path) -> f64 {
+/// Process, resistor and capacitor sections, temperature and supply of one corner.
+struct Corner(&'static str, &'static str, &'static str, i32, f64);
+
+const FAST: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", -40, 3.6);
+const TYPICAL: Corner = Corner("mos_tt", "res_typ", "cap_typ", 27, 3.3);
+
+/// Emits the sized amplifier and the biquad's networks into `folder/views`.
+fn emit_with_networks(sizing: &classab::Sizing, folder: &Path) -> PathBuf {
     let cells = folder.join("classab_opamp.cells.toml");
     classab::write(sizing, &design_file(), folder).unwrap();
     let out = folder.join("views");
     let biquad = root().join("design/sc_biquad.toml");
     praxsize::blocks::emit(&kit(), &[root().join("design/first_cells.toml"), cells], Some(&biquad), &out).unwrap();
-    let run = folder.join("loop");
-    std::fs::create_dir_all(&run).unwrap();
-    kit().write_spiceinit(&run).unwrap();
+    out
+}
+
+/// Runs `body` in `run` after the corner's lines and the amplifier, and returns ngspice's output.
+fn ngspice_at(corner: &Corner, views: &Path, run: &Path, body: &str) -> String {
+    let Corner(mos, res, cap, temp, vdd) = corner;
+    std::fs::create_dir_all(run).unwrap();
+    kit().write_spiceinit(run).unwrap();
     let header = format!(
-        "* loop bench at ff, 3.6 V, -40 C\n.lib cornerMOShv.lib mos_ff\n.lib cornerRES.lib res_bcs\n.lib cornerCAP.lib cap_bcs\n.temp -40\n.param vdd=3.6 cload=1e-12\n.include {}\n",
-        out.join("spice/classab_opamp.spice").display()
+        "* {mos}, {vdd} V, {temp} C\n.lib cornerMOShv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n.param vdd={vdd} cload=1e-12\n.include {}\n",
+        views.join("spice/classab_opamp.spice").display()
     );
+    std::fs::write(run.join("deck.sp"), header + body).unwrap();
+    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "ngspice failed:\n{text}");
+    text
+}
+
+/// Runs benches/loop.sp at a corner and returns the figures that benches/loop_figures.py prints.
+fn loop_bench(corner: &Corner, views: &Path, run: &Path) -> BTreeMap<String, f64> {
     let bench = std::fs::read_to_string(root().join("benches/loop.sp")).unwrap();
-    let body = bench.split_once('\n').unwrap().1.replace("$ROOT/build/benches", &out.join("benches").display().to_string());
-    std::fs::write(run.join("loop.sp"), header + &body).unwrap();
-    let output = std::process::Command::new("ngspice").args(["-b", "loop.sp"]).current_dir(&run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output().unwrap();
-    assert!(output.status.success(), "ngspice failed:\n{}", String::from_utf8_lossy(&output.stdout));
-    let figures = std::process::Command::new("python3").arg(root().join("benches/loop_figures.py")).arg(&run).output().unwrap();
-    let text = String::from_utf8_lossy(&figures.stdout).to_string();
+    let body = bench.split_once('\n').unwrap().1.replace("$ROOT/build/benches", &views.join("benches").display().to_string());
+    ngspice_at(corner, views, run, &body);
+    let figures = std::process::Command::new("python3").arg(root().join("benches/loop_figures.py")).arg(run).output().unwrap();
     assert!(figures.status.success(), "loop_figures failed: {}", String::from_utf8_lossy(&figures.stderr));
-    let line = text.lines().find_map(|line| line.strip_prefix("pm_dm_deg = ")).unwrap_or_else(|| panic!("no pm_dm_deg in:\n{text}"));
-    line.trim().parse().unwrap()
+    String::from_utf8_lossy(&figures.stdout).lines().filter_map(|line| line.split_once(" = ")).map(|(name, value)| (name.to_string(), value.trim().parse().unwrap())).collect()
 }
 
 /// The sizing's phase margin, the least of the hand model over the biquad's networks at ff, 3.6 V,
-/// -40 C, against the loop bench at the same corner. The model reads a few degrees high.
+/// -40 C, against the loop bench at the same corner. The model reads a few degrees high. The bench's
+/// amplifier without the common-mode probe must read the same differential margin.
 #[test]
 fn hand_model_loop_against_the_loop_bench_at_the_fast_corner() {
     let folder = tempfile::tempdir().unwrap();
     let design = Design::read(&design_file()).unwrap();
     let sizing = sized(&design, folder.path()).unwrap();
-    let bench = loop_bench_at_the_fast_corner(&sizing, folder.path());
+    let views = emit_with_networks(&sizing, folder.path());
+    let figures = loop_bench(&FAST, &views, &folder.path().join("loop"));
+    let (bench, shift) = (figures["pm_dm_deg"], figures["probe_shift_deg"]);
     let predicted = figure(&sizing, "phase_margin_deg");
-    println!("phase margin {predicted:.1} deg predicted, {bench:.1} deg in the loop bench");
+    println!("phase margin {predicted:.1} deg predicted, {bench:.1} deg in the loop bench; probe shift {shift:.2e} deg");
     assert!((predicted - bench).abs() < 5.0, "phase margin {predicted} against {bench}");
+    assert!(shift < 0.5, "the common-mode probe moves the differential margin by {shift} deg");
+}
+
+/// The probe's margin in the other-phase network at tt, 3.3 V, 27 C against the loop opened at the
+/// amplifier's input with a replica load (doc/figures/loop_open.sp).
+#[test]
+fn probe_against_the_loop_opened_at_the_input() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let probe = loop_bench(&TYPICAL, &views, &folder.path().join("loop"))["pm_dm_second_hold_deg"];
+    let deck = std::fs::read_to_string(root().join("doc/figures/loop_open.sp")).unwrap();
+    let body: String = deck.lines().filter(|line| !line.starts_with(".lib") && !line.starts_with(".temp") && !line.starts_with(".param") && !line.starts_with(".include classab_opamp")).map(|line| format!("{line}\n")).collect();
+    let body = body.replace(".include biquad_networks.spice", &format!(".include {}", views.join("benches/biquad_networks.spice").display()));
+    let text = ngspice_at(&TYPICAL, &views, &folder.path().join("open"), &body);
+    let opened: f64 = text.lines().find_map(|line| line.trim().strip_prefix("result pm_deg ")).unwrap_or_else(|| panic!("no pm_deg in:\n{text}")).trim().parse().unwrap();
+    println!("probe {probe:.2} deg, opened at the input {opened:.2} deg");
+    assert!((probe - opened).abs() < 2.0, "probe {probe} against {opened}");
 }
 
 /// The hand model in each network of the biquad at tt, 3.3 V, 27 C and at ff, 3.6 V, -40 C, with its

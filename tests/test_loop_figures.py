@@ -126,6 +126,12 @@ class Figures(unittest.TestCase):
                 figures[name] = float(value)
         return code, figures, err.getvalue()
 
+    def edit_line(self, name, index, change):
+        path = self.path / name
+        text = path.read_text().splitlines()
+        text[index] = change(text[index])
+        path.write_text("\n".join(text) + "\n")
+
     def write_both(self, differential, common):
         write(self.path / "loop_dm.data", [f"t{k}" for k in range(1, 6)], differential)
         write(self.path / "loop_cm.data", [f"c{k}" for k in range(1, 5)], common)
@@ -160,9 +166,7 @@ class Figures(unittest.TestCase):
     def test_a_garbled_line_fails(self):
         loop = poles(1e5, 1e3, 3e8)
         self.write_both([loop] * 5, [loop] * 4)
-        text = (self.path / "loop_cm.data").read_text().splitlines()
-        text[7] = text[7].replace("e", "x", 1)
-        (self.path / "loop_cm.data").write_text("\n".join(text) + "\n")
+        self.edit_line("loop_cm.data", 7, lambda line: line.replace("e", "x", 1))
         code, figures, error = self.run_main()
         self.assertEqual((code, figures), (1, {}))
         self.assertIn("line 8: not a number", error)
@@ -170,9 +174,7 @@ class Figures(unittest.TestCase):
     def test_a_short_row_or_a_missing_column_fails(self):
         loop = poles(1e5, 1e3, 3e8)
         self.write_both([loop] * 5, [loop] * 4)
-        text = (self.path / "loop_dm.data").read_text().splitlines()
-        text[3] = " ".join(text[3].split()[:-1])
-        (self.path / "loop_dm.data").write_text("\n".join(text) + "\n")
+        self.edit_line("loop_dm.data", 3, lambda line: " ".join(line.split()[:-1]))
         self.assertEqual(self.run_main()[0], 1)
         write(self.path / "loop_dm.data", [f"t{k}" for k in range(1, 5)], [loop] * 4)
         code, _, error = self.run_main()

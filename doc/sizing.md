@@ -169,7 +169,8 @@ amplifier's inputs instead: an inductor keeps the DC path, a capacitor brings th
 second amplifier with `en` low (outputs held, input pairs biased) loads the virtual grounds as the
 amplifier's own inputs do. It reads 67.86 deg at 77.4 MHz, against the probe's 67.73 deg at 77.4 MHz,
 0.13 deg apart. Without the replica the virtual grounds lose about 0.17 pF, the feedback factor rises
-towards one, and the reading moves to 64.3 deg at 94.8 MHz.
+towards one, and the reading moves to 64.3 deg at 94.8 MHz. `probe_against_the_loop_opened_at_the_input`
+in `tests/classab.rs` runs both and holds them within 2 deg.
 
 `doc/figures/pole_fit.py` fits K / (jw (1 + jw/(Q w0) + (jw/w0)^2)) to that loop gain from 0.1 to 3
 times the crossover. The fitted pair is 255 MHz with Q 0.93; the hand model's at the same point is
@@ -183,6 +184,7 @@ kit's `.spiceinit` and the views that `make emit` writes at commit 3c4acde.
 The fifth amplifier of the bench repeats the other-phase network without the common-mode probe, and
 the bench prints `probe_shift_deg`, the difference of the two differential margins. It is at most
 3e-8 deg over the 27 points, since the idle probe is a zero-volt source and a zero-ampere source.
+`hand_model_loop_against_the_loop_bench_at_the_fast_corner` holds it under 0.5 deg at ff, 3.6 V, -40 C.
 
 ### Cc cut to a third
 
