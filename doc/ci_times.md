@@ -21,6 +21,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | cce36a1 | 2 | 3 s | 175 s | 1090 s | 1268 s |
 | dfd01a0 | 2 | 3 s | 198 s | 1219 s | 1420 s |
 | 568b360 | 2 | 3 s | 201 s | 1140 s | 1344 s |
+| 6e8785e | 2 | 2 s | 171 s | 1247 s | 1420 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -37,7 +38,9 @@ From cce36a1 on, the spec check also runs the `loop` bench at all 27 points, and
 copy rebuilds praxsize and reruns that bench at all 27 points. A loop run takes 25 to 45 s on one core,
 most of it in the three operating points that ngspice solves for five amplifiers. At dfd01a0 the spec
 check took 465 s for both benches, faults 656 s for the three copies, drc 40 s and lvs and pex 14 s each.
-At 568b360 the spec check took 414 s, faults 634 s, drc 35 s and lvs and pex 12 s each.
+At 568b360 the spec check took 414 s, faults 634 s, drc 35 s and lvs and pex 12 s each. At 6e8785e the
+tests also run the loop bench at tt and the loop opened at the input, and the spec check took 426 s,
+faults 700 s.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 

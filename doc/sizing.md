@@ -158,7 +158,9 @@ The hand model against the bench, per network (`cargo test --test classab hand_m
 | second, transfer | 75.3 deg | 71.7 deg | 73.3 deg | 69.7 deg |
 | either, other phase | 72.6 deg | 67.7 deg | 69.8 deg | 64.8 deg |
 
-The model reads 3.6 to 5.0 deg high, and predicts the crossover within 2%. The sizing's phase margin,
+The model reads 3.6 to 5.0 deg high, and predicts the crossover within 2%. In the sizing report at
+ff, 3.6 V, -40 C the least network has its crossover at 99.5 MHz and a gain margin of 9.6 dB, where
+the bench reads 97.7 MHz and 9.5 dB. The sizing's phase margin,
 69.6 deg, against the bench's 64.8 deg at ff, 3.6 V, -40 C is held under 5 deg by
 `hand_model_loop_against_the_loop_bench_at_the_fast_corner` in `tests/classab.rs`.
 
