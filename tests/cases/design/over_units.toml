@@ -1,0 +1,15 @@
+# a small device ahead of the one past the limit, so the error must name the second entry
+[[cell]]
+kind = "mos"
+name = "small"
+polarity = "n"
+w_um = 4.0
+l_um = 0.5
+fingers = 2
+
+[[cell]]
+kind = "cap_array"
+name = "cap_big"
+units = [100000, 2]
+roles = ["ca", "cb"]
+unit_um = 5.8
