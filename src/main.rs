@@ -1,9 +1,10 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::bail;
+use anyhow::{bail, Context};
 use clap::{Parser, Subcommand};
 use praxsize::gmid::lookup::significant;
+use praxsize::cells::Polarity;
 use praxsize::gmid::{self, table, Bias, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::sizing::classab;
@@ -189,20 +190,30 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             println!("size: done in {:.1} s", started.elapsed().as_secs_f64());
         }
         Command::GainReq { .. } => unreachable!("answered before the kit is opened"),
-        Command::Miller { design, tables, out, bench, ngspice } => {
-            let design = MillerDesign::read(&design)?;
+        Command::Miller { design: path, tables, out, bench, ngspice } => {
+            // every input is read before anything is sized or written
+            let design = MillerDesign::read(&path)?;
+            let deck = bench.as_deref().map(miller::bench_deck).transpose()?;
             let tables = Tables::open_with(&tables, &kit, &ngspice)?;
-            let sizing = miller::size(&tables, &design)?;
+            let points = [(gmid::Corner::Tt, 27), (gmid::Corner::Ss, 125)];
+            if deck.is_some() {
+                for (corner, temp_c) in points {
+                    for device in [Polarity::N, Polarity::P] {
+                        tables.table(device, corner, temp_c)?;
+                    }
+                }
+            }
+
+            let sizing = miller::size(&tables, &design).with_context(|| format!("design file {}", path.display()))?;
             for device in &sizing.devices {
                 println!("{}  W = {} um  L = {} um  ng = {}", device.name, device.w_um, device.l_um, device.fingers);
             }
             println!("Cc = {:.3} pF, IREF = {:.3} uA", sizing.cc_f * 1e12, sizing.iref_a * 1e6);
-            let params = out.join("sizing.param");
-            praxsize::views::write_atomically(&params, miller::params(&sizing).as_bytes())?;
-            println!("wrote {}", params.display());
-            if let Some(deck) = bench {
-                let points = [(gmid::Corner::Tt, 27), (gmid::Corner::Ss, 125)];
-                let rows = miller::compare(&tables, &kit, &deck, &sizing, &points, &out, &ngspice)?;
+            let (written, rows) = miller::write(&tables, &kit, &sizing, deck.as_deref(), &points, &out, &ngspice)?;
+            for file in written {
+                println!("wrote {}", file.display());
+            }
+            if deck.is_some() {
                 print!("{}", miller::table(&rows));
             }
         }

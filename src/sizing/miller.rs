@@ -12,9 +12,12 @@ use std::process::{Command, Stdio};
 use anyhow::{bail, ensure, Context, Result};
 use serde::Deserialize;
 
+use crate::blocks::design::limits;
 use crate::cells::Polarity;
+use crate::gmid::table::{self, LONGEST_UM};
 use crate::gmid::{Bias, Corner, Point, Tables};
 use crate::kit::Kit;
+use crate::views::{write_atomically, Staging};
 
 use super::hand::{self, TwoStage};
 
@@ -52,26 +55,30 @@ impl MillerDesign {
         Ok(design)
     }
 
+    /// Every number must lie above zero and at most at its ceiling.
     fn check(&self) -> Result<()> {
-        let positive = [
-            ("load_pf", self.load_pf),
-            ("unity_gain_mhz", self.unity_gain_mhz),
-            ("vdd", self.vdd),
-            ("vcm", self.vcm),
-            ("cc_ratio", self.cc_ratio),
-            ("second_stage_ratio", self.second_stage_ratio),
-            ("gm_id.input", self.gm_id.input),
-            ("gm_id.load", self.gm_id.load),
-            ("gm_id.source", self.gm_id.source),
-            ("l_um.input", self.l_um.input),
-            ("l_um.load", self.l_um.load),
-            ("l_um.source", self.l_um.source),
+        // The tables sweep VDS up to 3.6 V, the most the thick-oxide devices take. No device passes
+        // q/kT in gm/ID, which is 50 /V at -40 C. Loads, bandwidths and ratios are those of an op-amp on chip.
+        let ranges = [
+            ("load_pf", self.load_pf, 100.0, " pF"),
+            ("unity_gain_mhz", self.unity_gain_mhz, 1000.0, " MHz"),
+            ("vdd", self.vdd, 3.6, " V"),
+            ("vcm", self.vcm, 3.6, " V"),
+            ("cc_ratio", self.cc_ratio, 10.0, ""),
+            ("second_stage_ratio", self.second_stage_ratio, 100.0, ""),
+            ("gm_id.input", self.gm_id.input, 50.0, " /V"),
+            ("gm_id.load", self.gm_id.load, 50.0, " /V"),
+            ("gm_id.source", self.gm_id.source, 50.0, " /V"),
+            ("l_um.input", self.l_um.input, LONGEST_UM, " um"),
+            ("l_um.load", self.l_um.load, LONGEST_UM, " um"),
+            ("l_um.source", self.l_um.source, LONGEST_UM, " um"),
         ];
-        for (name, value) in positive {
-            ensure!(value.is_finite() && value > 0.0, "{name} = {value} must be positive");
+        for (name, value, ceiling, unit) in ranges {
+            ensure!(value.is_finite() && value > 0.0 && value <= ceiling, "{name} = {value} must be above 0 and at most {ceiling}{unit}");
         }
         ensure!(self.vcm < self.vdd, "vcm = {} must lie below vdd = {}", self.vcm, self.vdd);
-        Corner::parse(&self.corner)?;
+        table::parse_temperature(self.temp_c).context("temp_c")?;
+        Corner::parse(&self.corner).context("corner")?;
         Ok(())
     }
 }
@@ -104,6 +111,12 @@ impl MillerSizing {
 
 fn device(name: &'static str, polarity: Polarity, w_um: f64, l_um: f64) -> Result<Device> {
     ensure!(w_um.is_finite() && w_um > 0.0, "{name} comes out {w_um} um wide");
+    ensure!(
+        w_um <= limits::DEVICE_WIDTH_UM,
+        "{name} comes out {w_um:.2} um wide, above the {} um limit of one device; its width grows with load_pf, \
+         cc_ratio, unity_gain_mhz and second_stage_ratio",
+        limits::DEVICE_WIDTH_UM
+    );
     let w_um = (w_um * 100.0).round() / 100.0;
     let fingers = super::fingers(name, w_um)?;
     Ok(Device { name, polarity, w_um, l_um, fingers })
@@ -361,6 +374,59 @@ pub fn compare(
         rows.push(Comparison { corner: *corner, temp_c: *temp_c, prediction, measured });
     }
     Ok(rows)
+}
+
+/// The bench deck as an absolute path, once it is known to be a file that can be read.
+pub fn bench_deck(path: &Path) -> Result<PathBuf> {
+    let deck = path.canonicalize().with_context(|| format!("bench deck {} is missing", path.display()))?;
+    std::fs::read(&deck).with_context(|| format!("cannot read bench deck {}", path.display()))?;
+    Ok(deck)
+}
+
+/// Writes the sizing into `out` and, with a bench deck, runs the bench at each point in a folder of its
+/// own. Every file is staged and moved into `out` only once the last bench has passed, so a failure
+/// leaves the earlier run as it was.
+pub fn write(
+    tables: &Tables,
+    kit: &Kit,
+    sizing: &MillerSizing,
+    deck: Option<&Path>,
+    points: &[(Corner, i32)],
+    out: &Path,
+    ngspice: &str,
+) -> Result<(Vec<PathBuf>, Vec<Comparison>)> {
+    let mut staging = Staging::new(out)?;
+    let param_file = staging.path("sizing.param");
+    write_atomically(&param_file, params(sizing).as_bytes())?;
+    let mut rows = Vec::new();
+    if let Some(deck) = deck {
+        let staged = param_file.parent().context("the staged sizing has no folder")?.to_path_buf();
+        rows = compare(tables, kit, deck, sizing, points, &staged, ngspice)?;
+        for file in files_under(&staged)? {
+            if file != Path::new("sizing.param") {
+                staging.path(file);
+            }
+        }
+    }
+    Ok((staging.commit()?, rows))
+}
+
+/// Every file below a folder, relative to it.
+fn files_under(folder: &Path) -> Result<Vec<PathBuf>> {
+    let mut files = Vec::new();
+    let mut pending = vec![folder.to_path_buf()];
+    while let Some(next) = pending.pop() {
+        for entry in std::fs::read_dir(&next).with_context(|| format!("cannot list {}", next.display()))? {
+            let path = entry?.path();
+            if path.is_dir() {
+                pending.push(path);
+            } else {
+                files.push(path.strip_prefix(folder)?.to_path_buf());
+            }
+        }
+    }
+    files.sort();
+    Ok(files)
 }
 
 /// The comparison as a Markdown table.
