@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use anyhow::{bail, Context};
+use anyhow::{bail, ensure, Context};
 use clap::{Parser, Subcommand};
 use praxsize::gmid::lookup::significant;
 use praxsize::cells::Polarity;
@@ -50,8 +50,8 @@ enum Command {
         #[arg(long, default_value = "build/tables")]
         out: PathBuf,
         /// Workers, each running one ngspice process (default: the cores this process may use)
-        #[arg(short = 'j', long)]
-        jobs: Option<usize>,
+        #[arg(short = 'j', long, allow_negative_numbers = true)]
+        jobs: Option<i64>,
         #[arg(long, default_value = "ngspice")]
         ngspice: String,
         /// Only these devices (nmos, pmos)
@@ -77,18 +77,18 @@ enum Command {
         corner: String,
         #[arg(long, default_value_t = 27, allow_negative_numbers = true)]
         temp: i32,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         l_um: f64,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         vds: f64,
-        #[arg(long, default_value_t = 0.0)]
+        #[arg(long, default_value_t = 0.0, allow_hyphen_values = true)]
         vsb: f64,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         gm_id: Option<f64>,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         vgs: Option<f64>,
         /// Drain current per um of width, in A
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         id_per_um: Option<f64>,
         /// The ngspice whose version the tables must name
         #[arg(long, default_value = "ngspice")]
@@ -96,12 +96,12 @@ enum Command {
     },
     /// Print the least op-amp DC gain for a closed-loop gain, feedback factor and accuracy
     GainReq {
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         gain: f64,
-        #[arg(long)]
+        #[arg(long, allow_hyphen_values = true)]
         beta: f64,
-        #[arg(long)]
-        bits: u32,
+        #[arg(long, allow_negative_numbers = true)]
+        bits: i64,
     },
     /// Size the two-stage Miller op-amp from the tables and compare the hand model with ngspice
     Miller {
@@ -122,7 +122,10 @@ enum Command {
 fn run(cli: Cli) -> anyhow::Result<()> {
     // the gain requirement is arithmetic and needs no kit
     if let Command::GainReq { gain, beta, bits } = cli.command {
-        println!("{}", gain_requirement(gain, beta, bits)?);
+        ensure!(gain.is_finite() && gain >= 1.0, "--gain = {gain}: a closed-loop gain must be at least 1");
+        ensure!(beta.is_finite() && beta > 0.0 && beta <= 1.0, "--beta = {beta}: a feedback factor must be above 0 and at most 1");
+        ensure!((1..=128).contains(&bits), "--bits = {bits} must lie between 1 and 128");
+        println!("{}", gain_requirement(gain, beta, bits as u32)?);
         return Ok(());
     }
     let kit = Kit::open(&cli.kit)?;
@@ -134,9 +137,13 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             }
         }
         Command::Tables { out, jobs, ngspice, devices, corners, temperatures, force } => {
+            for temperature in &temperatures {
+                table::parse_temperature(*temperature).context("--temp")?;
+            }
             let mut options = gmid::run::Options::new(&out);
             if let Some(jobs) = jobs {
-                options.workers = jobs;
+                ensure!(jobs >= 1, "--jobs = {jobs} must be at least 1");
+                options.workers = usize::try_from(jobs)?;
             }
             options.ngspice = ngspice;
             options.force = force;
@@ -162,6 +169,16 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             };
             let device = table::parse_device(&device)?;
             let corner = gmid::Corner::parse(&corner)?;
+            table::parse_temperature(temp).context("--temp")?;
+            let grid = table::Grid::plan(&kit, device)?;
+            on_axis("--l-um", l_um, &grid.lengths_um, "um")?;
+            on_axis("--vds", vds, &grid.vds, "V")?;
+            on_axis("--vsb", vsb, &grid.vsb, "V")?;
+            match bias {
+                Bias::GmId(value) => positive("--gm-id", value)?,
+                Bias::Vgs(value) => on_axis("--vgs", value, &grid.vgs, "V")?,
+                Bias::IdPerUm(value) => positive("--id-per-um", value)?,
+            }
             let point = Tables::open_with(&tables, &kit, &ngspice)?.lookup(device, corner, temp, l_um, vds, vsb, bias)?;
             println!("device   {} at {}, {temp} C", device.model(), corner.name());
             println!("L        {l_um} um, VDS {vds} V, VSB {vsb} V");
@@ -218,6 +235,26 @@ fn run(cli: Cli) -> anyhow::Result<()> {
             }
         }
     }
+    Ok(())
+}
+
+fn positive(option: &str, value: f64) -> anyhow::Result<()> {
+    ensure!(value.is_finite() && value > 0.0, "{option} = {value} must be positive");
+    Ok(())
+}
+
+/// A value that the tables must hold: from the first to the last point of the axis, with the slack
+/// the lookup allows for an end point summed in floating point.
+fn on_axis(option: &str, value: f64, axis: &[f64], unit: &str) -> anyhow::Result<()> {
+    let (first, last) = (axis[0], axis[axis.len() - 1]);
+    let slack = 1e-9 * (last - first).abs().max(1.0);
+    let round = |end: f64| (end * 1e6).round() / 1e6;
+    ensure!(
+        value.is_finite() && value >= first - slack && value <= last + slack,
+        "{option} = {value} {unit} lies outside the tables, which run from {} to {} {unit}",
+        round(first),
+        round(last)
+    );
     Ok(())
 }
 
