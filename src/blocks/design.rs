@@ -378,11 +378,11 @@ fn device_size(kit: &Kit, polarity: Polarity, w_um: f64, l_um: f64, fingers: u32
 
 /// Size limits of a device entry given by its total width and finger count.
 fn device_bounds(w_um: f64, l_um: f64, fingers: u32) -> Result<()> {
+    ensure!(fingers <= limits::FINGERS, "fingers = {fingers} is above the limit of {} fingers in one device", limits::FINGERS);
     finite("w_um", w_um)?;
     at_most("w_um", w_um, limits::DEVICE_WIDTH_UM, "one device")?;
     finite("l_um", l_um)?;
     at_most("l_um", l_um, limits::LENGTH_UM, "a gate length")?;
-    ensure!(fingers <= limits::FINGERS, "fingers = {fingers} is above the limit of {} fingers in one device", limits::FINGERS);
     if fingers > 0 {
         let finger = w_um / f64::from(fingers);
         ensure!(

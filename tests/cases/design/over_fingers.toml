@@ -11,6 +11,6 @@ fingers = 2
 kind = "mos"
 name = "comb"
 polarity = "n"
-w_um = 500.0
+w_um = 100000.0
 l_um = 0.5
 fingers = 100000
