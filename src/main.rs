@@ -3,8 +3,8 @@ use std::process::ExitCode;
 
 use anyhow::{bail, ensure, Context};
 use clap::{Parser, Subcommand};
-use praxsize::gmid::lookup::significant;
 use praxsize::cells::Polarity;
+use praxsize::gmid::lookup::significant;
 use praxsize::gmid::{self, table, Bias, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::sizing::classab;

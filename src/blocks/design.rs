@@ -547,5 +547,4 @@ mod tests {
         assert!(bounds(&resistor("1.0", "20.0", 101)).unwrap_err().contains("segments = 101 is above the limit of 100 bars"));
         assert!(bounds(&resistor("1.0", "inf", 8)).unwrap_err().contains("l_um = inf is not a size"));
     }
-
 }
