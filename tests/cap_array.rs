@@ -1,9 +1,10 @@
 use std::path::PathBuf;
 
+use gds21::GdsElement;
 use praxsize::cells::cap_array::{CapArray, Slot, Wire};
+use praxsize::kit::layers::{Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::kit::layers::{Layer, Metal};
-use praxsize::views::{Cell, CellViews, Rect};
+use praxsize::views::{self, Cell, CellViews, Rect};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -20,6 +21,20 @@ fn arrays() -> Vec<CapArray> {
         CapArray::new("side_one", &[8, 4], &["cint", "cin"], 5800),
         CapArray::new("side_three", &[30, 5], &["cint", "cin"], 5800),
     ]
+}
+
+/// The arrays the design files draw: cap_int, and the amplifier's cap_cc and cap_cm.
+fn drawn_arrays() -> Vec<CapArray> {
+    vec![
+        cap_int(),
+        CapArray::new("cap_cc", &[8, 4], &["ccp", "ccn"], 5800),
+        CapArray::new("cap_cm", &[4, 2], &["csa", "csb"], 3500),
+    ]
+}
+
+/// Shapes on `layer` of a list of wires.
+fn on(wires: &[Wire], layer: Layer) -> Vec<Rect> {
+    wires.iter().filter(|wire| wire.layer == layer).map(|wire| wire.rect).collect()
 }
 
 /// Area of the union of `rects` inside `window`, by coordinate compression.
@@ -207,14 +222,14 @@ fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
 fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
     let kit = kit();
     for array in arrays() {
-        let layout = array.layout(&kit).unwrap();
+        let wires = array.wiring(&kit).unwrap();
         for layer in [
             Layer::TopMetal2,
             Layer::TopMetal1,
             Layer::TopVia2,
             Layer::Metal4,
         ] {
-            let shapes: Vec<Rect> = layout.on(layer).copied().collect();
+            let shapes = on(&wires, layer);
             let areas: Vec<(Slot, Rect, i64)> = array
                 .plates(&kit)
                 .unwrap()
@@ -271,7 +286,7 @@ fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
                 .map(|p| (p.rect.x0, p.rect.x1))
                 .collect();
             xs.sort();
-            assert!(!xs.is_empty() && xs.len() % 2 == 0, "{}: {port} has {} exits", array.name, xs.len());
+            assert!(!xs.is_empty() && xs.len().is_multiple_of(2), "{}: {port} has {} exits", array.name, xs.len());
             for (left, right) in xs.iter().zip(xs.iter().rev()) {
                 assert_eq!(left.0 + right.1, axis, "{}: {port}", array.name);
             }
@@ -294,5 +309,89 @@ fn roles_must_be_two_distinct_names() {
         let error = array.devices(&kit).unwrap_err().to_string();
         assert!(error.contains("roles"), "{roles:?}: {error}");
         assert!(array.layout(&kit).is_err(), "{roles:?}");
+    }
+}
+
+#[test]
+fn the_gds_places_one_unit_structure_at_every_position() {
+    let kit = kit();
+    let (mim, _) = kit.layer(Layer::Mim, Purpose::Drawing).unwrap();
+    let (vmim, _) = kit.layer(Layer::Vmim, Purpose::Drawing).unwrap();
+    for array in drawn_arrays() {
+        let cell = Cell::leaf(&kit, &array).unwrap();
+        let library = views::gds::library(&kit, &cell).unwrap();
+        let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+        let unit = format!("cap_unit_{}", views::microns(array.unit).trim_end_matches('u').replace('.', "u"));
+        assert_eq!(names, [unit.as_str(), array.name.as_str()]);
+
+        let boundaries = |index: usize, layer: i16| {
+            library.structs[index]
+                .elems
+                .iter()
+                .filter(|elem| matches!(elem, GdsElement::GdsBoundary(b) if b.layer == layer))
+                .count()
+        };
+        assert_eq!(boundaries(0, mim), 1, "{unit}");
+        assert!(boundaries(0, vmim) > 0, "{unit}");
+        assert_eq!((boundaries(1, mim), boundaries(1, vmim)), (0, 0), "{}: units drawn flat", array.name);
+
+        let references: Vec<_> = library.structs[1]
+            .elems
+            .iter()
+            .filter_map(|elem| match elem {
+                GdsElement::GdsStructRef(r) => Some(r),
+                _ => None,
+            })
+            .collect();
+        let positions = array.units(&kit).unwrap().len();
+        assert_eq!(references.len(), positions, "{}", array.name);
+        assert!(references.iter().all(|r| r.name == unit && r.strans.is_none()), "{}", array.name);
+    }
+}
+
+#[test]
+fn the_netlist_places_the_unit_subcircuit_once_per_position_top_plate_first() {
+    let kit = kit();
+    for array in drawn_arrays() {
+        let side = views::microns(array.unit);
+        let unit = format!("cap_unit_{}", side.trim_end_matches('u').replace('.', "u"));
+        let text = views::spice::text(&Cell::leaf(&kit, &array).unwrap());
+        let subcircuit = |name: &str| -> Vec<String> {
+            let Some(start) = text.lines().position(|line| line.starts_with(&format!(".subckt {name} "))) else {
+                panic!("no subcircuit {name} in\n{text}");
+            };
+            let end = start + text.lines().skip(start).position(|line| line.starts_with(".ends")).unwrap();
+            text.lines().skip(start + 1).take(end - start - 1).map(String::from).collect()
+        };
+        assert_eq!(text.matches(&format!(".subckt {unit} top bot\n")).count(), 1, "{text}");
+        assert_eq!(subcircuit(&unit), [format!("XC top bot cap_cmim w={side} l={side} m=1")]);
+
+        let lines = subcircuit(&array.name);
+        assert!(lines.iter().all(|line| line.ends_with(&format!(" {unit}"))), "{lines:?}");
+        let roles = &array.roles;
+        let count = |nets: &str| lines.iter().filter(|line| line.split_once(' ').unwrap().1 == format!("{nets} {unit}")).count();
+        assert_eq!(count(&format!("{0}_top {0}_bot", roles[0])), array.units[0] as usize, "{}", array.name);
+        assert_eq!(count(&format!("{0}_top {0}_bot", roles[1])), array.units[1] as usize, "{}", array.name);
+        let dummies = array.units(&kit).unwrap().iter().filter(|(slot, _)| *slot == Slot::Dummy).count();
+        assert_eq!(count("vss vss"), dummies, "{}", array.name);
+        assert_eq!(lines.len(), array.units(&kit).unwrap().len());
+    }
+}
+
+#[test]
+fn the_placed_units_and_the_array_draw_exactly_the_described_wiring() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let whole = wires.iter().map(|wire| wire.rect).reduce(|a, b| a.union(&b)).unwrap();
+        let mut described: Vec<(Layer, Rect)> =
+            wires.iter().map(|wire| (wire.layer, wire.rect.shift(-whole.x0, -whole.y0))).collect();
+        let mut drawn: Vec<(Layer, Rect)> =
+            Cell::leaf(&kit, &array).unwrap().flatten().shapes.into_iter().map(|shape| (shape.layer, shape.rect)).collect();
+        let key = |(layer, r): &(Layer, Rect)| (layer.name(), r.x0, r.y0, r.x1, r.y1);
+        described.sort_by_key(key);
+        drawn.sort_by_key(key);
+        assert_eq!(drawn.len(), described.len(), "{}", array.name);
+        assert!(drawn == described, "{}: the drawn shapes differ from the wiring", array.name);
     }
 }

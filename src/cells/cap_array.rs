@@ -1,11 +1,13 @@
 //! Common-centroid array of cap_cmim units in a ring of dummy units, every plate inside a grounded Metal5 mesh.
 
+use std::sync::Arc;
+
 use anyhow::{bail, Result};
 
 use crate::kit::layers::{Cut, Layer, Metal};
 use crate::kit::Kit;
 use crate::route::{landing, via_stack, CutArray};
-use crate::views::{microns, CellViews, Device, Layout, Nm, Pin, Port, Rect};
+use crate::views::{microns, Cell, CellViews, Device, Instance, Layout, Nm, Pin, Port, Rect, Transform};
 
 #[derive(Debug, Clone)]
 pub struct CapArray {
@@ -32,6 +34,57 @@ pub struct Wire {
     pub net: String,
     pub layer: Layer,
     pub rect: Rect,
+}
+
+/// What every unit position holds alike, placed once per position: the MIM on its Metal5 bottom plate, the
+/// TopMetal1 pad with its Vmim array, one TopVia2 in the middle and the TopMetal2 strap over the plate.
+#[derive(Debug, Clone)]
+pub struct CapUnit {
+    /// Side of the square MIM.
+    pub unit: Nm,
+}
+
+/// Net names inside the unit cell, top plate first as the MIM takes them.
+pub const UNIT_TOP: &str = "top";
+pub const UNIT_BOTTOM: &str = "bot";
+
+impl CellViews for CapUnit {
+    /// Named by its side ("cap_unit_5u8"), so arrays of one unit size share one cell.
+    fn cell_name(&self) -> String {
+        format!("cap_unit_{}", microns(self.unit).trim_end_matches('u').replace('.', "u"))
+    }
+
+    fn ports(&self) -> Result<Vec<Port>> {
+        Ok(vec![Port::inout(UNIT_TOP), Port::inout(UNIT_BOTTOM)])
+    }
+
+    fn devices(&self, _kit: &Kit) -> Result<Vec<Device>> {
+        Ok(vec![Device {
+            name: "XC".to_string(),
+            nets: vec![UNIT_TOP.to_string(), UNIT_BOTTOM.to_string()],
+            model: "cap_cmim".to_string(),
+            params: vec![
+                ("w".to_string(), microns(self.unit)),
+                ("l".to_string(), microns(self.unit)),
+                ("m".to_string(), "1".to_string()),
+            ],
+        }])
+    }
+
+    /// The strap carries the top plate and the plate itself the bottom plate; both span the whole unit.
+    fn layout(&self, kit: &Kit) -> Result<Layout> {
+        let g = Geometry::new(kit, self.unit)?;
+        let mut layout = Layout::default();
+        for wire in g.unit(0, 0)? {
+            layout.add(wire.layer, wire.rect);
+            match (wire.net.as_str(), wire.layer) {
+                (UNIT_TOP, Layer::TopMetal2) => layout.pin(UNIT_TOP, Metal::TopMetal2, wire.rect),
+                (UNIT_BOTTOM, Layer::Metal5) => layout.pin(UNIT_BOTTOM, Metal::Metal5, wire.rect),
+                _ => {}
+            }
+        }
+        Ok(layout)
+    }
 }
 
 /// Unit positions as `slots[column][row]`, row 0 at the bottom. B fills the centre column of the core and A the
@@ -213,16 +266,54 @@ impl CapArray {
         }
     }
 
-    /// Every drawn shape with its net.
+    /// Every drawn shape with its net, the unit's shapes at every position included.
     pub fn wiring(&self, kit: &Kit) -> Result<Vec<Wire>> {
-        Ok(self.draw(kit)?.0)
+        let placement = self.placement()?;
+        let g = Geometry::new(kit, self.unit)?;
+        let mut wires = Vec::new();
+        for column in 0..placement.columns() {
+            for row in 0..placement.rows() {
+                let slot = placement.at(column, row);
+                let (x, y) = g.origin(column, row);
+                for wire in g.unit(x, y)? {
+                    let net = if wire.net == UNIT_TOP { self.top(slot)? } else { self.bottom(slot)? };
+                    wires.push(Wire { net, ..wire });
+                }
+            }
+        }
+        wires.extend(self.draw(kit)?.0);
+        Ok(wires)
     }
 
-    /// The drawn shapes, and the shapes among them that are pins.
+    /// The unit cell and its place at every position, named and ordered as `units` lists them.
+    pub fn placements(&self, kit: &Kit) -> Result<Vec<Instance>> {
+        let unit = Arc::new(Cell::leaf(kit, &CapUnit { unit: self.unit })?);
+        let g = Geometry::new(kit, self.unit)?;
+        let mut counts = [0; 3];
+        let mut placed = Vec::new();
+        for (slot, mim) in self.units(kit)? {
+            let (index, letter) = match slot {
+                Slot::A => (0, 'A'),
+                Slot::B => (1, 'B'),
+                Slot::Dummy => (2, 'D'),
+            };
+            counts[index] += 1;
+            // the unit cell starts at its plate's corner
+            let plate = mim.grow(g.plate);
+            placed.push(Instance::new(
+                &format!("XC{letter}{}", counts[index]),
+                &unit,
+                Transform::translate(plate.x0, plate.y0),
+                &[(UNIT_TOP, &self.top(slot)?), (UNIT_BOTTOM, &self.bottom(slot)?)],
+            )?);
+        }
+        Ok(placed)
+    }
+
+    /// The shapes the array draws around its units, and the shapes among them that are pins.
     fn draw(&self, kit: &Kit) -> Result<(Vec<Wire>, Vec<Pin>)> {
         let placement = self.placement()?;
         let g = Geometry::new(kit, self.unit)?;
-        let vmims = CutArray::new(kit, Cut::Vmim)?;
         let top_via2 = CutArray::new(kit, Cut::TopVia2)?;
         let via4s = CutArray::new(kit, Cut::Via4)?.spaced(g.via_space)?;
         let via3s = CutArray::new(kit, Cut::Via3)?.spaced(g.via_space)?;
@@ -235,24 +326,6 @@ impl CapArray {
         let top = rows - 1;
         let vss = "vss";
         let top_net = |column: usize, row: usize| self.top(placement.at(column, row));
-
-        // units: MIM on its own Metal5 plate, TopMetal1 pad with Vmim, one TopVia2 in the middle
-        for column in 0..columns {
-            for row in 0..rows {
-                let slot = placement.at(column, row);
-                let (top_plate, bottom_plate) = (self.top(slot)?, self.bottom(slot)?);
-                let mim = g.mim(column, row);
-                add(&top_plate, Layer::Mim, mim);
-                add(&bottom_plate, Layer::Metal5, mim.grow(g.plate));
-                let pad = mim.grow(-g.pad_inset);
-                add(&top_plate, Layer::TopMetal1, pad);
-                for via in vmims.fill_some(pad.grow(-g.vmim_enclosure))? {
-                    add(&top_plate, Layer::Vmim, via);
-                }
-                let (cx, cy) = g.centre(column, row);
-                add(&top_plate, Layer::TopVia2, top_via2.one(cx, cy));
-            }
-        }
 
         // grounded Metal5 mesh between the plates and a frame around them; the mesh lines are narrow and centred,
         // so the plates keep a wide space to them and little capacitance
@@ -291,13 +364,11 @@ impl CapArray {
         }
         let stack_reach = top_via2.one(0, south).grow(g.cover).y0;
 
-        // every unit carries the same TopMetal2 strap over its plate, joined to a like neighbour across the gap
+        // the units' straps join a like neighbour across the gap
         for column in 0..columns {
             let (cx, _) = g.centre(column, 0);
             let (x0, x1) = (cx - g.strap / 2, cx - g.strap / 2 + g.strap);
             for row in 0..rows {
-                let plate = g.mim(column, row).grow(g.plate);
-                add(&top_net(column, row)?, Layer::TopMetal2, Rect::new(x0, plate.y0, x1, plate.y1));
                 if row < top && top_net(column, row)? == top_net(column, row + 1)? {
                     let (y0, y1) = g.gap(row);
                     add(&top_net(column, row)?, Layer::TopMetal2, Rect::new(x0, y0, x1, y1));
@@ -521,6 +592,30 @@ impl<'k> Geometry<'k> {
         Rect::new(x, y, x + self.unit, y + self.unit)
     }
 
+    /// The unit drawn with its MIM's corner at (x, y), on the nets `UNIT_TOP` and `UNIT_BOTTOM`.
+    fn unit(&self, x: Nm, y: Nm) -> Result<Vec<Wire>> {
+        let vmims = CutArray::new(self.kit, Cut::Vmim)?;
+        let top_via2 = CutArray::new(self.kit, Cut::TopVia2)?;
+        let mim = Rect::new(x, y, x + self.unit, y + self.unit);
+        let plate = mim.grow(self.plate);
+        let pad = mim.grow(-self.pad_inset);
+        let (cx, cy) = (self.kit.snap_down(x + self.unit / 2), self.kit.snap_down(y + self.unit / 2));
+        let wire = |net: &str, layer: Layer, rect: Rect| Wire { net: net.to_string(), layer, rect };
+
+        let mut wires = vec![
+            wire(UNIT_TOP, Layer::Mim, mim),
+            wire(UNIT_BOTTOM, Layer::Metal5, plate),
+            wire(UNIT_TOP, Layer::TopMetal1, pad),
+        ];
+        for via in vmims.fill_some(pad.grow(-self.vmim_enclosure))? {
+            wires.push(wire(UNIT_TOP, Layer::Vmim, via));
+        }
+        wires.push(wire(UNIT_TOP, Layer::TopVia2, top_via2.one(cx, cy)));
+        let strap = cx - self.strap / 2;
+        wires.push(wire(UNIT_TOP, Layer::TopMetal2, Rect::new(strap, plate.y0, strap + self.strap, plate.y1)));
+        Ok(wires)
+    }
+
     fn centre(&self, column: usize, row: usize) -> (Nm, Nm) {
         let (x, y) = self.origin(column, row);
         (self.kit.snap_down(x + self.unit / 2), self.kit.snap_down(y + self.unit / 2))
@@ -570,30 +665,14 @@ impl CellViews for CapArray {
         Ok(plates.iter().map(|plate| Port::inout(plate)).chain([Port::ground("vss")]).collect())
     }
 
+    /// The capacitors are the placed units; the array adds no device of its own.
     fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
-        let units = self.units(kit)?;
-        let size = vec![
-            ("w".to_string(), microns(self.unit)),
-            ("l".to_string(), microns(self.unit)),
-            ("m".to_string(), "1".to_string()),
-        ];
-        let mut counts = [0; 3];
-        let mut devices = Vec::new();
-        for (slot, _) in units {
-            let (index, letter) = match slot {
-                Slot::A => (0, 'A'),
-                Slot::B => (1, 'B'),
-                Slot::Dummy => (2, 'D'),
-            };
-            counts[index] += 1;
-            devices.push(Device {
-                name: format!("XC{letter}{}", counts[index]),
-                nets: vec![self.top(slot)?, self.bottom(slot)?],
-                model: "cap_cmim".to_string(),
-                params: size.clone(),
-            });
-        }
-        Ok(devices)
+        self.placements(kit)?;
+        Ok(Vec::new())
+    }
+
+    fn instances(&self, kit: &Kit) -> Result<Vec<Instance>> {
+        self.placements(kit)
     }
 
     /// Top plates leave at the north edge, toward the amplifier's input, on TopMetal2; bottom plates leave at
@@ -634,8 +713,8 @@ mod tests {
         let kit = kit();
         let array = cap_int();
         let units = array.units(&kit).unwrap();
-        let layout = array.layout(&kit).unwrap();
-        let mut drawn: Vec<Rect> = layout.on(Layer::Mim).copied().collect();
+        let wires = array.wiring(&kit).unwrap();
+        let mut drawn: Vec<Rect> = wires.iter().filter(|wire| wire.layer == Layer::Mim).map(|wire| wire.rect).collect();
         let mut listed: Vec<Rect> = units.iter().map(|(_, rect)| *rect).collect();
         drawn.sort_by_key(|r| (r.x0, r.y0));
         listed.sort_by_key(|r| (r.x0, r.y0));
@@ -685,16 +764,30 @@ d d d d d d d
     fn netlist_has_signal_units_top_plate_first_and_dummies_on_vss() {
         let netlist = Cell::leaf(&kit(), &cap_int()).unwrap();
         assert_eq!(netlist.port_names(), ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]);
-        let with = |nets: [&str; 2]| netlist.devices.iter().filter(|d| d.nets == nets).count();
+        assert!(netlist.devices.is_empty());
+        let with = |nets: [&str; 2]| netlist.instances.iter().filter(|i| i.nets == nets).count();
         assert_eq!(with(["cint_top", "cint_bot"]), 16);
         assert_eq!(with(["cin_top", "cin_bot"]), 5);
-        for device in &netlist.devices {
-            assert_eq!(device.model, "cap_cmim");
-            if device.name.starts_with("XCD") {
-                assert_eq!(device.nets, ["vss", "vss"], "{}", device.name);
+        for instance in &netlist.instances {
+            assert_eq!(instance.cell.name, "cap_unit_5u8");
+            if instance.name.starts_with("XCD") {
+                assert_eq!(instance.nets, ["vss", "vss"], "{}", instance.name);
             }
         }
-        assert_eq!(netlist.devices.len(), 7 * 7);
+        assert_eq!(netlist.instances.len(), 7 * 7);
+
+        let unit = &netlist.instances[0].cell;
+        assert_eq!(unit.port_names(), ["top", "bot"]);
+        let [capacitor] = &unit.devices[..] else { panic!("{:?}", unit.devices) };
+        assert_eq!((capacitor.model.as_str(), &capacitor.nets[..]), ("cap_cmim", &["top".to_string(), "bot".to_string()][..]));
+        assert_eq!(capacitor.params, [("w".into(), "5.8u".into()), ("l".into(), "5.8u".into()), ("m".into(), "1".into())]);
+    }
+
+    #[test]
+    fn unit_cells_are_named_by_their_side() {
+        for (side, name) in [(5800, "cap_unit_5u8"), (3500, "cap_unit_3u5"), (5000, "cap_unit_5"), (5805, "cap_unit_5u805")] {
+            assert_eq!(CapUnit { unit: side }.cell_name(), name);
+        }
     }
 
     #[test]

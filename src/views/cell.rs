@@ -141,13 +141,14 @@ pub struct Cell {
 }
 
 impl Cell {
-    /// A cell drawn flat by one struct.
+    /// A cell drawn by one struct, with the child cells that struct places.
     pub fn leaf(kit: &Kit, view: &dyn CellViews) -> Result<Cell> {
         let name = view.cell_name();
         let ports = view.ports().with_context(|| format!("ports of {name}"))?;
         let devices = view.devices(kit).with_context(|| format!("netlist of {name}"))?;
         let layout = view.layout(kit).with_context(|| format!("layout of {name}"))?;
-        Cell::new(kit, &name, ports, devices, Vec::new(), layout)
+        let instances = view.instances(kit).with_context(|| format!("placements of {name}"))?;
+        Cell::new(kit, &name, ports, devices, instances, layout)
     }
 
     /// Checks a cell whole and moves it to the origin, as LEF and GDS both expect.

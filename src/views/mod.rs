@@ -91,6 +91,11 @@ pub trait CellViews {
     fn ports(&self) -> Result<Vec<Port>>;
     fn devices(&self, kit: &crate::kit::Kit) -> Result<Vec<Device>>;
     fn layout(&self, kit: &crate::kit::Kit) -> Result<Layout>;
+
+    /// Child cells the struct places beside what it draws itself, in the same frame as its layout.
+    fn instances(&self, _kit: &crate::kit::Kit) -> Result<Vec<Instance>> {
+        Ok(Vec::new())
+    }
 }
 
 /// Writes a file through a temporary neighbour, so a failed run leaves no half-written view.
