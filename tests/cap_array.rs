@@ -37,6 +37,10 @@ fn on(wires: &[Wire], layer: Layer) -> Vec<Rect> {
     wires.iter().filter(|wire| wire.layer == layer).map(|wire| wire.rect).collect()
 }
 
+fn overlap(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
+}
+
 /// Area of the union of `rects` inside `window`, by coordinate compression.
 fn covered(rects: &[Rect], window: Rect) -> i64 {
     let clipped: Vec<Rect> = rects
@@ -393,5 +397,89 @@ fn the_placed_units_and_the_array_draw_exactly_the_described_wiring() {
         drawn.sort_by_key(key);
         assert_eq!(drawn.len(), described.len(), "{}", array.name);
         assert!(drawn == described, "{}: the drawn shapes differ from the wiring", array.name);
+    }
+}
+
+#[test]
+fn below_the_frame_metal4_holds_only_the_exits_and_a_shield_between_the_two_capacitors() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let frame = wires.iter().filter(|w| w.layer == Layer::Metal5 && w.net == "vss").map(|w| w.rect.y0).min().unwrap();
+        let below: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::Metal4 && w.rect.y0 < frame).collect();
+        let exits: Vec<&Wire> = below.iter().copied().filter(|w| w.net != "vss").collect();
+        let bars = on(&wires, Layer::Metal3);
+        let mut shields = 0;
+        for wire in below.iter().filter(|w| w.net == "vss") {
+            let r = wire.rect;
+            assert!(!bars.iter().any(|bar| overlap(bar, &r)), "{}: vss Metal4 {r:?} crosses a bottom-plate bar", array.name);
+            let left = exits.iter().filter(|e| e.rect.x1 <= r.x0).max_by_key(|e| e.rect.x1);
+            let right = exits.iter().filter(|e| e.rect.x0 >= r.x1).min_by_key(|e| e.rect.x0);
+            match (left, right) {
+                (Some(left), Some(right)) if left.net != right.net => shields += 1,
+                _ => panic!("{}: vss Metal4 {r:?} below the frame shields no exit from the other capacitor's", array.name),
+            }
+        }
+        assert_eq!(shields, 2, "{}", array.name);
+    }
+}
+
+#[test]
+fn no_bottom_plate_metal4_runs_on_under_a_dummy_beyond_its_last_unit() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let plates = array.plates(&kit).unwrap();
+        for (slot, role) in [(Slot::A, &array.roles[0]), (Slot::B, &array.roles[1])] {
+            let net = format!("{role}_bot");
+            for wire in wires.iter().filter(|w| w.layer == Layer::Metal4 && w.net == net) {
+                let Some(last) = plates.iter().filter(|(s, p)| *s == slot && overlap(p, &wire.rect)).map(|(_, p)| p.y1).max() else {
+                    continue;
+                };
+                for (_, dummy) in plates.iter().filter(|(s, p)| *s == Slot::Dummy && overlap(p, &wire.rect)) {
+                    assert!(dummy.y1 <= last, "{}: {net} Metal4 {:?} runs on under the dummy at {dummy:?}", array.name, wire.rect);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn every_vss_metal4_piece_is_tied_down_by_a_via() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let vias: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::Via4 && w.net == "vss").collect();
+        for wire in wires.iter().filter(|w| w.layer == Layer::Metal4 && w.net == "vss") {
+            assert!(vias.iter().any(|via| overlap(&via.rect, &wire.rect)), "{}: vss Metal4 {:?} floats", array.name, wire.rect);
+        }
+    }
+}
+
+#[test]
+fn every_top_plate_line_ends_at_its_outermost_jumper_or_at_the_edge() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let outline = wires.iter().map(|w| w.rect).reduce(|a, b| a.union(&b)).unwrap();
+        let plates = array.plates(&kit).unwrap();
+        let straps: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::TopMetal2).collect();
+        // the lines run in the gaps between the plate columns
+        let lines = straps.iter().filter(|w| {
+            w.rect.height() > w.rect.width() && !plates.iter().any(|(_, p)| p.x0 < w.rect.x1 && w.rect.x0 < p.x1)
+        });
+        let mut count = 0;
+        for line in lines {
+            count += 1;
+            let r = line.rect;
+            let joined = straps.iter().filter(|w| w.net == line.net && w.rect != r && overlap(&w.rect, &r));
+            let lower = joined.clone().any(|w| w.rect.y0 == r.y0);
+            let upper = r.y1 == outline.y1 || joined.clone().any(|w| w.rect.y1 == r.y1);
+            assert!(lower && upper, "{}: the {} line {r:?} runs past its last connection", array.name, line.net);
+        }
+        let mut columns: Vec<i64> = plates.iter().map(|(_, p)| p.x0).collect();
+        columns.sort();
+        columns.dedup();
+        assert_eq!(count, columns.len() - 1, "{}: one line in every gap", array.name);
     }
 }

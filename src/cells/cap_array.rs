@@ -384,21 +384,9 @@ impl CapArray {
         for gap in 0..last {
             let slot = self.gap_slot(&placement, gap);
             let (x0, x1) = g.line(gap);
-            let (y0, y1) = match slot {
-                Slot::Dummy => (plates.y0, plates.y1),
-                Slot::B => (plates.y0, north_edge),
-                Slot::A => (a_bar_y0, north_edge),
-            };
-            let line = Rect::new(x0, y0, x1, y1);
-            add(&self.top(slot)?, Layer::TopMetal2, line);
-            if slot != Slot::Dummy {
-                pins.push(Pin { name: self.top(slot)?, metal: Metal::TopMetal2, rect: line });
-            }
-            if slot == Slot::A {
-                a_lines.push(line);
-            }
 
             // jumpers from a column to its gap line wherever the column runs on across a gap row
+            let mut jumpers = Vec::new();
             for row in 0..top {
                 for column in [gap, gap + 1] {
                     let (here, above) = (placement.at(column, row), placement.at(column, row + 1));
@@ -413,7 +401,26 @@ impl CapArray {
                         Rect::new(x0, y0, cx - g.strap / 2 + g.strap, y1)
                     };
                     add(&self.top(slot)?, Layer::TopMetal2, jumper);
+                    jumpers.push(jumper);
                 }
+            }
+
+            // a line ends at its last jumper, the A bar or the north edge, whichever is outermost
+            let (Some(lowest), Some(highest)) = (jumpers.iter().map(|j| j.y0).min(), jumpers.iter().map(|j| j.y1).max()) else {
+                bail!("{}: the line in gap {gap} meets no column", self.name);
+            };
+            let (y0, y1) = match slot {
+                Slot::Dummy => (lowest, highest),
+                Slot::B => (lowest, north_edge),
+                Slot::A => (a_bar_y0, north_edge),
+            };
+            let line = Rect::new(x0, y0, x1, y1);
+            add(&self.top(slot)?, Layer::TopMetal2, line);
+            if slot != Slot::Dummy {
+                pins.push(Pin { name: self.top(slot)?, metal: Metal::TopMetal2, rect: line });
+            }
+            if slot == Slot::A {
+                a_lines.push(line);
             }
         }
         let (Some(first), Some(end)) = (a_lines.first(), a_lines.last()) else {
@@ -421,21 +428,39 @@ impl CapArray {
         };
         add(&self.top(Slot::A)?, Layer::TopMetal2, Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1));
 
-        // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column
+        // A signal track ends in the gap above its column's last signal unit; the piece beyond runs on under
+        // the dummies on vss, so that every plate keeps the same Metal4 and no plate net reaches under a dummy.
+        let last_signal = |column: usize| (0..rows).rev().find(|&row| placement.at(column, row) != Slot::Dummy);
+        let split = |row: usize| {
+            let (y0, y1) = g.gap(row);
+            let middle = g.kit.snap_down((y0 + y1) / 2);
+            (middle - g.track_space / 2, middle - g.track_space / 2 + g.track_space)
+        };
+
+        // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column; a dummy above the split
+        // lands on both
         let centre = placement.centre();
         let south_edge = a_bar_y0 - g.track;
         for column in 0..columns {
             for row in 0..rows {
                 let slot = placement.at(column, row);
-                let (x0, x1) = g.track(column, slot != Slot::Dummy);
                 let mim = g.mim(column, row);
-                for via in via4s.fill_some(Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap))? {
-                    add(&self.bottom(slot)?, Layer::Via4, via);
+                let beyond = last_signal(column).is_some_and(|last| row > last);
+                let tracks: &[bool] = match (slot, beyond) {
+                    (Slot::Dummy, true) => &[true, false],
+                    (Slot::Dummy, false) => &[false],
+                    _ => &[true],
+                };
+                for &signal in tracks {
+                    let (x0, x1) = g.track(column, signal);
+                    for via in via4s.fill_some(Rect::new(x0, mim.y0, x1, mim.y1).grow(-g.endcap))? {
+                        add(&self.bottom(slot)?, Layer::Via4, via);
+                    }
                 }
             }
         }
 
-        // Metal4 tracks under every unit; dummy tracks rise into the frame, A drops onto a Metal3 bar at the south edge
+        // Metal4 tracks under every unit; dummy tracks land on the frame, A drops onto a Metal3 bar at the south edge
         let band = Rect::new(outer.x0, outer.y0, outer.x1, inner.y0);
         let mut a_bar: Option<Rect> = None;
         for column in 0..columns {
@@ -445,13 +470,24 @@ impl CapArray {
                 let slot = if !signal || ring { Slot::Dummy } else if column == centre { Slot::B } else { Slot::A };
                 let net = self.bottom(slot)?;
                 if slot == Slot::Dummy {
-                    // down to the south edge, so a dummy track also runs between the exit stubs
-                    add(&net, Layer::Metal4, Rect::new(x0, south_edge, x1, plates.y1));
+                    // The dummy tracks either side of B's exit run on below the frame and stop at A's Metal3 bar
+                    // without crossing it, to shield the two capacitors' exits from each other. The others end
+                    // on the frame, where they land.
+                    let shield = !signal && (column + 1 == centre || column == centre);
+                    let y0 = if shield { a_bar_y0 } else { band.y0 };
+                    add(&net, Layer::Metal4, Rect::new(x0, y0, x1, plates.y1));
                 } else {
                     // the stub below the frame is the exit; the rest runs under the units
                     let exit = Rect::new(x0, south_edge, x1, band.y0);
                     add(&net, Layer::Metal4, exit);
-                    add(&net, Layer::Metal4, Rect::new(x0, band.y0, x1, plates.y1));
+                    match last_signal(column) {
+                        Some(last) if last < top => {
+                            let (end, start) = split(last);
+                            add(&net, Layer::Metal4, Rect::new(x0, band.y0, x1, end));
+                            add(vss, Layer::Metal4, Rect::new(x0, start, x1, plates.y1));
+                        }
+                        _ => add(&net, Layer::Metal4, Rect::new(x0, band.y0, x1, plates.y1)),
+                    }
                     if slot == Slot::B {
                         pins.push(Pin { name: net.clone(), metal: Metal::Metal4, rect: exit });
                     }
@@ -499,6 +535,7 @@ struct Geometry<'k> {
     strap_space: Nm,
     via_space: Nm,
     endcap: Nm,
+    track_space: Nm,
     shield: Nm,
     shield_space: Nm,
     band: Nm,
@@ -561,6 +598,7 @@ impl<'k> Geometry<'k> {
             strap_space,
             via_space,
             endcap,
+            track_space: metal_space,
             shield,
             shield_space: 0,
             band: 0,
