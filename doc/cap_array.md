@@ -109,7 +109,7 @@ the outer gaps and the `cin_top` lines ran 7 to 16 um past their last jumper.
 The two shields keep the exits of the two capacitors from facing each other in the open, which the tests
 bound up to 10 um apart. In `cap_int` the exits are 8.23 um apart, just beyond the 8 um up to which Magic
 counts sidewall coupling, but an extractor that looks further would see them. In `cap_cm`, with its smaller
-units, they are 7.23 um apart and Magic sees them too. Below the top of the `cint_bot` bar (0.77 um) the
+units, they are 7.23 um apart and Magic sees them too. Over the height of the `cint_bot` bar (0.77 um) the
 exits still face each other, because a shield there would cross the bar.
 
 ## Extraction
