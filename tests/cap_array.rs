@@ -1,9 +1,10 @@
 use std::path::PathBuf;
 
+use gds21::GdsElement;
 use praxsize::cells::cap_array::{CapArray, Slot, Wire};
+use praxsize::kit::layers::{Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::kit::layers::{Layer, Metal};
-use praxsize::views::{Cell, CellViews, Rect};
+use praxsize::views::{self, Cell, CellViews, Rect};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -20,6 +21,24 @@ fn arrays() -> Vec<CapArray> {
         CapArray::new("side_one", &[8, 4], &["cint", "cin"], 5800),
         CapArray::new("side_three", &[30, 5], &["cint", "cin"], 5800),
     ]
+}
+
+/// The arrays the design files draw: cap_int, and the amplifier's cap_cc and cap_cm.
+fn drawn_arrays() -> Vec<CapArray> {
+    vec![
+        cap_int(),
+        CapArray::new("cap_cc", &[8, 4], &["ccp", "ccn"], 5800),
+        CapArray::new("cap_cm", &[4, 2], &["csa", "csb"], 3500),
+    ]
+}
+
+/// Shapes on `layer` of a list of wires.
+fn on(wires: &[Wire], layer: Layer) -> Vec<Rect> {
+    wires.iter().filter(|wire| wire.layer == layer).map(|wire| wire.rect).collect()
+}
+
+fn overlap(a: &Rect, b: &Rect) -> bool {
+    a.x0 < b.x1 && b.x0 < a.x1 && a.y0 < b.y1 && b.y0 < a.y1
 }
 
 /// Area of the union of `rects` inside `window`, by coordinate compression.
@@ -207,14 +226,14 @@ fn open_sidewall_bound_counts_an_unshielded_gap_and_ignores_a_shielded_one() {
 fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
     let kit = kit();
     for array in arrays() {
-        let layout = array.layout(&kit).unwrap();
+        let wires = array.wiring(&kit).unwrap();
         for layer in [
             Layer::TopMetal2,
             Layer::TopMetal1,
             Layer::TopVia2,
             Layer::Metal4,
         ] {
-            let shapes: Vec<Rect> = layout.on(layer).copied().collect();
+            let shapes = on(&wires, layer);
             let areas: Vec<(Slot, Rect, i64)> = array
                 .plates(&kit)
                 .unwrap()
@@ -271,7 +290,7 @@ fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
                 .map(|p| (p.rect.x0, p.rect.x1))
                 .collect();
             xs.sort();
-            assert!(!xs.is_empty() && xs.len() % 2 == 0, "{}: {port} has {} exits", array.name, xs.len());
+            assert!(!xs.is_empty() && xs.len().is_multiple_of(2), "{}: {port} has {} exits", array.name, xs.len());
             for (left, right) in xs.iter().zip(xs.iter().rev()) {
                 assert_eq!(left.0 + right.1, axis, "{}: {port}", array.name);
             }
@@ -294,5 +313,173 @@ fn roles_must_be_two_distinct_names() {
         let error = array.devices(&kit).unwrap_err().to_string();
         assert!(error.contains("roles"), "{roles:?}: {error}");
         assert!(array.layout(&kit).is_err(), "{roles:?}");
+    }
+}
+
+#[test]
+fn the_gds_places_one_unit_structure_at_every_position() {
+    let kit = kit();
+    let (mim, _) = kit.layer(Layer::Mim, Purpose::Drawing).unwrap();
+    let (vmim, _) = kit.layer(Layer::Vmim, Purpose::Drawing).unwrap();
+    for array in drawn_arrays() {
+        let cell = Cell::leaf(&kit, &array).unwrap();
+        let library = views::gds::library(&kit, &cell).unwrap();
+        let names: Vec<&str> = library.structs.iter().map(|s| s.name.as_str()).collect();
+        let unit = format!("cap_unit_{}", views::microns(array.unit).trim_end_matches('u').replace('.', "u"));
+        assert_eq!(names, [unit.as_str(), array.name.as_str()]);
+
+        let boundaries = |index: usize, layer: i16| {
+            library.structs[index]
+                .elems
+                .iter()
+                .filter(|elem| matches!(elem, GdsElement::GdsBoundary(b) if b.layer == layer))
+                .count()
+        };
+        assert_eq!(boundaries(0, mim), 1, "{unit}");
+        assert!(boundaries(0, vmim) > 0, "{unit}");
+        assert_eq!((boundaries(1, mim), boundaries(1, vmim)), (0, 0), "{}: units drawn flat", array.name);
+
+        let references: Vec<_> = library.structs[1]
+            .elems
+            .iter()
+            .filter_map(|elem| match elem {
+                GdsElement::GdsStructRef(r) => Some(r),
+                _ => None,
+            })
+            .collect();
+        let positions = array.units(&kit).unwrap().len();
+        assert_eq!(references.len(), positions, "{}", array.name);
+        assert!(references.iter().all(|r| r.name == unit && r.strans.is_none()), "{}", array.name);
+    }
+}
+
+#[test]
+fn the_netlist_places_the_unit_subcircuit_once_per_position_top_plate_first() {
+    let kit = kit();
+    for array in drawn_arrays() {
+        let side = views::microns(array.unit);
+        let unit = format!("cap_unit_{}", side.trim_end_matches('u').replace('.', "u"));
+        let text = views::spice::text(&Cell::leaf(&kit, &array).unwrap());
+        let subcircuit = |name: &str| -> Vec<String> {
+            let Some(start) = text.lines().position(|line| line.starts_with(&format!(".subckt {name} "))) else {
+                panic!("no subcircuit {name} in\n{text}");
+            };
+            let end = start + text.lines().skip(start).position(|line| line.starts_with(".ends")).unwrap();
+            text.lines().skip(start + 1).take(end - start - 1).map(String::from).collect()
+        };
+        assert_eq!(text.matches(&format!(".subckt {unit} top bot\n")).count(), 1, "{text}");
+        assert_eq!(subcircuit(&unit), [format!("XC top bot cap_cmim w={side} l={side} m=1")]);
+
+        let lines = subcircuit(&array.name);
+        assert!(lines.iter().all(|line| line.ends_with(&format!(" {unit}"))), "{lines:?}");
+        let roles = &array.roles;
+        let count = |nets: &str| lines.iter().filter(|line| line.split_once(' ').unwrap().1 == format!("{nets} {unit}")).count();
+        assert_eq!(count(&format!("{0}_top {0}_bot", roles[0])), array.units[0] as usize, "{}", array.name);
+        assert_eq!(count(&format!("{0}_top {0}_bot", roles[1])), array.units[1] as usize, "{}", array.name);
+        let dummies = array.units(&kit).unwrap().iter().filter(|(slot, _)| *slot == Slot::Dummy).count();
+        assert_eq!(count("vss vss"), dummies, "{}", array.name);
+        assert_eq!(lines.len(), array.units(&kit).unwrap().len());
+    }
+}
+
+#[test]
+fn the_placed_units_and_the_array_draw_exactly_the_described_wiring() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let whole = wires.iter().map(|wire| wire.rect).reduce(|a, b| a.union(&b)).unwrap();
+        let mut described: Vec<(Layer, Rect)> =
+            wires.iter().map(|wire| (wire.layer, wire.rect.shift(-whole.x0, -whole.y0))).collect();
+        let mut drawn: Vec<(Layer, Rect)> =
+            Cell::leaf(&kit, &array).unwrap().flatten().shapes.into_iter().map(|shape| (shape.layer, shape.rect)).collect();
+        let key = |(layer, r): &(Layer, Rect)| (layer.name(), r.x0, r.y0, r.x1, r.y1);
+        described.sort_by_key(key);
+        drawn.sort_by_key(key);
+        assert_eq!(drawn.len(), described.len(), "{}", array.name);
+        assert!(drawn == described, "{}: the drawn shapes differ from the wiring", array.name);
+    }
+}
+
+#[test]
+fn below_the_frame_metal4_holds_only_the_exits_and_a_shield_between_the_two_capacitors() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let frame = wires.iter().filter(|w| w.layer == Layer::Metal5 && w.net == "vss").map(|w| w.rect.y0).min().unwrap();
+        let below: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::Metal4 && w.rect.y0 < frame).collect();
+        let exits: Vec<&Wire> = below.iter().copied().filter(|w| w.net != "vss").collect();
+        let bars = on(&wires, Layer::Metal3);
+        let mut shields = 0;
+        for wire in below.iter().filter(|w| w.net == "vss") {
+            let r = wire.rect;
+            assert!(!bars.iter().any(|bar| overlap(bar, &r)), "{}: vss Metal4 {r:?} crosses a bottom-plate bar", array.name);
+            let left = exits.iter().filter(|e| e.rect.x1 <= r.x0).max_by_key(|e| e.rect.x1);
+            let right = exits.iter().filter(|e| e.rect.x0 >= r.x1).min_by_key(|e| e.rect.x0);
+            match (left, right) {
+                (Some(left), Some(right)) if left.net != right.net => shields += 1,
+                _ => panic!("{}: vss Metal4 {r:?} below the frame shields no exit from the other capacitor's", array.name),
+            }
+        }
+        assert_eq!(shields, 2, "{}", array.name);
+    }
+}
+
+#[test]
+fn no_bottom_plate_metal4_runs_on_under_a_dummy_beyond_its_last_unit() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let plates = array.plates(&kit).unwrap();
+        for (slot, role) in [(Slot::A, &array.roles[0]), (Slot::B, &array.roles[1])] {
+            let net = format!("{role}_bot");
+            for wire in wires.iter().filter(|w| w.layer == Layer::Metal4 && w.net == net) {
+                let Some(last) = plates.iter().filter(|(s, p)| *s == slot && overlap(p, &wire.rect)).map(|(_, p)| p.y1).max() else {
+                    continue;
+                };
+                for (_, dummy) in plates.iter().filter(|(s, p)| *s == Slot::Dummy && overlap(p, &wire.rect)) {
+                    assert!(dummy.y1 <= last, "{}: {net} Metal4 {:?} runs on under the dummy at {dummy:?}", array.name, wire.rect);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn every_vss_metal4_piece_is_tied_down_by_a_via() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let vias: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::Via4 && w.net == "vss").collect();
+        for wire in wires.iter().filter(|w| w.layer == Layer::Metal4 && w.net == "vss") {
+            assert!(vias.iter().any(|via| overlap(&via.rect, &wire.rect)), "{}: vss Metal4 {:?} floats", array.name, wire.rect);
+        }
+    }
+}
+
+#[test]
+fn every_top_plate_line_ends_at_its_outermost_jumper_or_at_the_edge() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        let outline = wires.iter().map(|w| w.rect).reduce(|a, b| a.union(&b)).unwrap();
+        let plates = array.plates(&kit).unwrap();
+        let straps: Vec<&Wire> = wires.iter().filter(|w| w.layer == Layer::TopMetal2).collect();
+        // the lines run in the gaps between the plate columns
+        let lines = straps.iter().filter(|w| {
+            w.rect.height() > w.rect.width() && !plates.iter().any(|(_, p)| p.x0 < w.rect.x1 && w.rect.x0 < p.x1)
+        });
+        let mut count = 0;
+        for line in lines {
+            count += 1;
+            let r = line.rect;
+            let joined = straps.iter().filter(|w| w.net == line.net && w.rect != r && overlap(&w.rect, &r));
+            let lower = joined.clone().any(|w| w.rect.y0 == r.y0);
+            let upper = r.y1 == outline.y1 || joined.clone().any(|w| w.rect.y1 == r.y1);
+            assert!(lower && upper, "{}: the {} line {r:?} runs past its last connection", array.name, line.net);
+        }
+        let mut columns: Vec<i64> = plates.iter().map(|(_, p)| p.x0).collect();
+        columns.sort();
+        columns.dedup();
+        assert_eq!(count, columns.len() - 1, "{}: one line in every gap", array.name);
     }
 }
