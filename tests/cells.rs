@@ -125,11 +125,86 @@ fn mos_netlist_carries_its_size_and_dummies() {
     let devices = mos.devices(&kit).unwrap();
     assert_eq!(devices.len(), 3);
     assert_eq!(devices[0].params[..3], [("w".into(), "6u".into()), ("l".into(), "0.5u".into()), ("ng".into(), "2".into())]);
-    assert!(devices[1..].iter().all(|d| d.nets[..3].iter().all(|n| n == "s")));
+    assert!(devices[1..].iter().all(|d| d.nets == ["s", "vss", "s", "vss"]));
     let odd = Mos { fingers: 3, w: 6_000, ..mos.clone() };
-    assert_eq!(odd.devices(&kit).unwrap()[2].nets[..3], ["d", "d", "d"]);
+    assert_eq!(odd.devices(&kit).unwrap()[2].nets, ["d", "vss", "d", "vss"]);
     let short = Mos { l: 300, ..mos };
     assert!(short.layout(&kit).is_err());
+}
+
+/// Devices with dummies in both polarities, with odd and even finger counts.
+fn mos_with_dummies() -> Vec<Mos> {
+    let mut cells = Vec::new();
+    for polarity in [Polarity::N, Polarity::P] {
+        for fingers in [1, 2, 3, 4] {
+            cells.push(Mos { name: "m".into(), polarity, w: 3_000 * fingers as i64, l: 500, fingers, dummies: true });
+        }
+    }
+    cells
+}
+
+#[test]
+fn every_dummy_gate_sits_on_the_off_rail() {
+    let kit = kit();
+    for mos in mos_with_dummies() {
+        let body = mos.polarity.body();
+        let devices = mos.devices(&kit).unwrap();
+        let dummies: Vec<_> = devices.iter().filter(|device| device.name.starts_with("XMD")).collect();
+        assert_eq!(dummies.len(), 2);
+        // the row ends on a drain after an odd finger count
+        let right = if mos.fingers % 2 == 1 { "d" } else { "s" };
+        for (dummy, net) in dummies.iter().zip(["s", right]) {
+            assert_eq!(dummy.nets, [net, body, net, body], "{} of {:?} in {} fingers", dummy.name, mos.polarity, mos.fingers);
+        }
+    }
+}
+
+fn touches(a: &Rect, b: &Rect) -> bool {
+    let across = a.x1.min(b.x1) - a.x0.max(b.x0);
+    let along = a.y1.min(b.y1) - a.y0.max(b.y0);
+    across >= 0 && along >= 0 && across + along > 0
+}
+
+/// The Metal1 shapes joined to `start` through shapes that overlap or share an edge.
+fn metal1_net(layout: &Layout, start: &Rect) -> Vec<Rect> {
+    let metal: Vec<Rect> = layout.on(Layer::Metal1).copied().collect();
+    let mut reached: Vec<bool> = metal.iter().map(|rect| touches(rect, start)).collect();
+    let mut grown = true;
+    while grown {
+        grown = false;
+        for index in 0..metal.len() {
+            if !reached[index] && (0..metal.len()).any(|other| reached[other] && touches(&metal[index], &metal[other])) {
+                reached[index] = true;
+                grown = true;
+            }
+        }
+    }
+    metal.into_iter().zip(reached).filter(|(_, on)| *on).map(|(rect, _)| rect).collect()
+}
+
+#[test]
+fn dummy_gates_reach_the_tie_ring_on_metal1_alone() {
+    let kit = kit();
+    for mos in mos_with_dummies() {
+        let case = format!("{:?} in {} fingers", mos.polarity, mos.fingers);
+        let layout = mos.layout(&kit).unwrap();
+        let ring = layout.pins.iter().find(|pin| pin.name == mos.polarity.body()).unwrap().rect;
+        let mut gates: Vec<Rect> = layout.on(Layer::GatPoly).copied().collect();
+        gates.sort_by_key(|gate| gate.x0);
+        assert_eq!(gates.len(), mos.fingers as usize + 2, "{case}");
+        let head = |gate: &Rect| *layout.on(Layer::Cont).find(|cut| gate.contains(cut)).unwrap();
+        for (index, gate) in gates.iter().enumerate() {
+            let net = metal1_net(&layout, &head(gate));
+            let on_ring = net.contains(&ring);
+            if index == 0 || index == gates.len() - 1 {
+                assert!(on_ring, "dummy gate {index} of {case} does not reach the ring");
+                let via = layout.on(Layer::Via1).find(|via| net.iter().any(|metal| metal.contains(via)));
+                assert!(via.is_none(), "dummy gate {index} of {case} climbs to Metal2 at {via:?}");
+            } else {
+                assert!(!on_ring, "gate {index} of {case} is shorted to the ring");
+            }
+        }
+    }
 }
 
 #[test]

@@ -117,7 +117,8 @@ fn carrying(netlist: &str) -> Vec<String> {
     fn walk(cells: &std::collections::HashMap<String, Vec<Vec<String>>>, cell: &str, prefix: &str, found: &mut Vec<String>) {
         for parts in &cells[cell] {
             if let Some(model) = parts.iter().find(|p| p.starts_with("sg13_hv_")) {
-                if !(parts[1] == parts[2] && parts[2] == parts[3]) {
+                // a device with drain and source on one net (a dummy) carries none
+                if parts[1] != parts[3] {
                     found.push(format!("{prefix}{}.n{model}", parts[0]));
                 }
             } else if let Some(child) = parts.last().filter(|c| cells.contains_key(*c) && *c != "sw_n" && *c != "sw_p") {

@@ -1,5 +1,7 @@
 //! Thick-oxide MOS devices: a row of gate fingers on one diffusion strip, and the single device built on it.
 
+use std::collections::{HashMap, HashSet};
+
 use anyhow::{bail, Result};
 
 use crate::kit::layers::{Cut, Layer, Metal};
@@ -11,7 +13,7 @@ use super::guard_ring::GuardRing;
 use super::polarity::Polarity;
 
 /// Which side of the strip a gate finger is contacted on.
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash)]
 pub enum GateContact {
     Above,
     Below,
@@ -283,12 +285,14 @@ impl CellViews for Mos {
             ],
         }];
         if self.dummies {
-            // an odd finger count ends on a drain, and the right dummy ties to it
+            // Each dummy shares its inner diffusion with the device, and an odd finger count ends on a
+            // drain. Both diffusions of a dummy sit on that net and its gate on the off rail, so it
+            // never conducts.
             let right = if self.fingers % 2 == 1 { "d" } else { "s" };
             for (index, net) in ["s", right].iter().enumerate() {
                 devices.push(Device {
                     name: format!("XMD{}", index + 1),
-                    nets: vec![net.to_string(), net.to_string(), net.to_string(), body.into()],
+                    nets: vec![net.to_string(), body.into(), net.to_string(), body.into()],
                     model: self.polarity.model().into(),
                     params: vec![
                         ("w".into(), microns(self.w / self.fingers as Nm)),
@@ -304,10 +308,11 @@ impl CellViews for Mos {
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let finger = self.check(kit)?;
+        let body = self.polarity.body();
         let mut gates = Vec::new();
         let mut diffusions = Vec::new();
         if self.dummies {
-            gates.push(("s", GateContact::Above));
+            gates.push((body, GateContact::Above));
             diffusions.push("s");
         }
         diffusions.push("s");
@@ -317,7 +322,7 @@ impl CellViews for Mos {
         }
         if self.dummies {
             let neighbour = *diffusions.last().unwrap();
-            gates.push((neighbour, GateContact::Above));
+            gates.push((body, GateContact::Above));
             diffusions.push(neighbour);
         }
         let row = FingerRow {
@@ -328,8 +333,9 @@ impl CellViews for Mos {
             tracks: Vec::new(),
         };
         let mut layout = Layout::default();
-        let routed = route_row(kit, &row, &mut layout)?;
+        let routed = route_row_with_rail(kit, &row, body, &mut layout)?;
         let activ = routed.drawn.activ;
+        let ties = routed.ties.clone();
 
         // the gate leaves at the south edge, source and drain at the north edge
         let (left, right) = (riser_tracks(kit)?.at(activ.x0), riser_tracks(kit)?.at(activ.x1));
@@ -342,38 +348,70 @@ impl CellViews for Mos {
         let extent = cores.iter().fold(layout.bbox().unwrap_or(activ), |extent, core| extent.union(core));
 
         let region = device_layers(kit, self.polarity, activ, &mut layout)?;
-        let body = self.polarity.body();
         let inner = region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?));
         let ring = GuardRing { polarity: self.polarity, inner, net: body.into() };
         let outline = ring.boundary(kit)?;
         layout.add(Layer::PrBoundary, outline);
         finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
+
+        // dummy gates run straight on Metal1 into the ring side they face
+        let [bottom, top, _, _] = ring.sides(kit)?;
+        for (side, pad) in &ties {
+            let tie = match side {
+                GateContact::Above => Rect::new(pad.x0, pad.y0, pad.x1, top.y1),
+                GateContact::Below => Rect::new(pad.x0, bottom.y0, pad.x1, pad.y1),
+            };
+            layout.add(Layer::Metal1, tie);
+        }
         Ok(layout)
     }
 }
 
-/// A routed row: the drawn row, its Metal2 bus per diffusion net and its Metal1 strap per gate net and side.
+/// A routed row: the drawn row, its Metal2 bus per diffusion net and its Metal1 strap per gate net and
+/// side, and the gate pads of dummies tied off to a rail, which the caller joins to its tie ring.
 #[derive(Debug, Clone)]
 pub struct RoutedRow {
     pub drawn: DrawnRow,
     pub buses: Vec<(String, Rect)>,
     pub straps: Vec<(String, GateContact, Rect)>,
+    pub ties: Vec<(GateContact, Rect)>,
 }
 
 /// Draws a row and joins it: a Metal2 bus per diffusion net over the strip, a Metal1 strap per gate net
 /// on each side, and dummy gates (gate net equal to a diffusion net) tied to their outer diffusion.
 /// Pins are left to the caller, which brings the nets out on risers.
 pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<RoutedRow> {
+    route(kit, row, None, layout)
+}
+
+/// As `route_row`, but a gate on `rail` is a dummy whose gate is held off by the rail: its pad is left
+/// unstrapped in `RoutedRow::ties`, for the caller to run to the tie ring.
+pub fn route_row_with_rail(kit: &Kit, row: &FingerRow, rail: &str, layout: &mut Layout) -> Result<RoutedRow> {
+    route(kit, row, Some(rail), layout)
+}
+
+fn route(kit: &Kit, row: &FingerRow, rail: Option<&str>, layout: &mut Layout) -> Result<RoutedRow> {
     let r = RowRules::from_kit(kit)?;
     let drawn = row.draw(kit, layout)?;
     let last = row.diffusions.len() - 1;
     let via1 = CutArray::new(kit, Cut::Via1)?;
 
-    // Metal2 buses, one track per diffusion net, centred on the strip
-    let mut bus_nets: Vec<&String> = row.tracks.iter().filter(|net| row.diffusions.contains(net)).collect();
+    // Columns of each diffusion net, gathered in one pass, so a long row is routed in linear time.
+    let mut columns_of: HashMap<&str, Vec<usize>> = HashMap::new();
+    for (index, net) in row.diffusions.iter().enumerate() {
+        columns_of.entry(net.as_str()).or_default().push(index);
+    }
+    if let Some(rail) = rail.filter(|rail| columns_of.contains_key(rail)) {
+        bail!("rail {rail} is also a diffusion net of the row");
+    }
+
+    // Metal2 buses, one track per diffusion net, centred on the strip; a net named twice in the
+    // track order (a source shield between drains) gets a bus on each of its tracks
+    let mut bus_nets: Vec<&str> = row.tracks.iter().map(String::as_str).filter(|net| columns_of.contains_key(net)).collect();
+    let mut seen: HashSet<&str> = bus_nets.iter().copied().collect();
     for net in &row.diffusions {
-        if !bus_nets.contains(&net) {
+        if seen.insert(net.as_str()) {
             bus_nets.push(net);
         }
     }
@@ -384,21 +422,19 @@ pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<Rout
         bail!("finger width {} nm is too narrow for {} Metal2 tracks", row.finger_width, bus_nets.len());
     }
     let tracks = tracks.centred(kit, column.centre().1, bus_nets.len());
+    // a bus over one column still needs the Metal2 minimum area
+    let shortest = kit.snap_up((kit.rule("Mn_d")? * 1e6).ceil() as Nm / r.metal2_width + 1);
     let mut buses = Vec::new();
     for (track, net) in bus_nets.iter().enumerate() {
         let cy = tracks.centre(track as i64);
         let mut x0 = Nm::MAX;
         let mut x1 = Nm::MIN;
-        for (index, diffusion) in row.diffusions.iter().enumerate() {
-            if diffusion == *net {
-                let (cx, _) = drawn.columns[index].centre();
-                layout.add(Layer::Via1, via1.one(cx, cy));
-                x0 = x0.min(cx - r.via1 / 2 - r.metal2_endcap);
-                x1 = x1.max(cx + r.via1 / 2 + r.metal2_endcap);
-            }
+        for &index in &columns_of[net] {
+            let (cx, _) = drawn.columns[index].centre();
+            layout.add(Layer::Via1, via1.one(cx, cy));
+            x0 = x0.min(cx - r.via1 / 2 - r.metal2_endcap);
+            x1 = x1.max(cx + r.via1 / 2 + r.metal2_endcap);
         }
-        // a bus over one column still needs the Metal2 minimum area
-        let shortest = kit.snap_up((kit.rule("Mn_d")? * 1e6).ceil() as Nm / r.metal2_width + 1);
         if x1 - x0 < shortest {
             let grow = kit.snap_up((shortest - (x1 - x0) + 1) / 2);
             x0 -= grow;
@@ -409,14 +445,21 @@ pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<Rout
         buses.push((net.to_string(), bus));
     }
 
-    // gate straps per net and side; dummies tie to their outer diffusion
+    // gate straps per net and side; dummies tie to their outer diffusion or are left to the rail
     let mut straps: Vec<(String, GateContact, Rect)> = Vec::new();
+    let mut strap_of: HashMap<(&str, GateContact), usize> = HashMap::new();
+    let mut ties = Vec::new();
     for (index, (net, side)) in row.gates.iter().enumerate() {
         let pad = drawn.gate_pads[index];
-        if row.diffusions.contains(net) {
+        let on_rail = rail == Some(net.as_str());
+        if on_rail || columns_of.contains_key(net.as_str()) {
             let outer = if index == 0 { 0 } else if index == row.gates.len() - 1 { last } else {
                 bail!("dummy gate {index} on {net} is not at an end of the row");
             };
+            if on_rail {
+                ties.push((*side, pad));
+                continue;
+            }
             if row.diffusions[outer] != *net {
                 bail!("dummy gate {index} on {net} sits beside a diffusion on {}", row.diffusions[outer]);
             }
@@ -429,15 +472,18 @@ pub fn route_row(kit: &Kit, row: &FingerRow, layout: &mut Layout) -> Result<Rout
             layout.add(Layer::Metal1, pad.union(&Rect::new(column.x0, pad.y0, column.x1, pad.y1)));
             continue;
         }
-        match straps.iter_mut().find(|(n, s, _)| n == net && s == side) {
-            Some((_, _, strap)) => *strap = strap.union(&pad),
-            None => straps.push((net.clone(), *side, pad)),
+        match strap_of.get(&(net.as_str(), *side)) {
+            Some(&found) => straps[found].2 = straps[found].2.union(&pad),
+            None => {
+                strap_of.insert((net.as_str(), *side), straps.len());
+                straps.push((net.clone(), *side, pad));
+            }
         }
     }
     for (_, _, strap) in &straps {
         layout.add(Layer::Metal1, *strap);
     }
-    Ok(RoutedRow { drawn, buses, straps })
+    Ok(RoutedRow { drawn, buses, straps, ties })
 }
 
 /// The cell edge a riser runs to.

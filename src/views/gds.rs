@@ -1,6 +1,7 @@
 //! GDS view through gds21: a structure per cell, each child written once and placed by structure
 //! references, pins as shapes and text on their metal.
 
+use std::collections::HashMap;
 use std::path::Path;
 
 use anyhow::{anyhow, Result};
@@ -9,13 +10,18 @@ use gds21::{
 };
 
 use super::{Cell, Rect};
-use crate::kit::layers::Purpose;
+use crate::kit::layers::{Layer, Purpose};
 use crate::kit::Kit;
 
 fn structure(kit: &Kit, cell: &Cell) -> Result<GdsStruct> {
     let mut structure = GdsStruct::new(&cell.name);
+    // the kit looks a layer up by its name, once per layer rather than once per shape
+    let mut numbers: HashMap<Layer, (i16, i16)> = HashMap::new();
     for shape in &cell.layout.shapes {
-        let (layer, datatype) = kit.layer(shape.layer, Purpose::Drawing)?;
+        let (layer, datatype) = match numbers.get(&shape.layer) {
+            Some(&found) => found,
+            None => *numbers.entry(shape.layer).or_insert(kit.layer(shape.layer, Purpose::Drawing)?),
+        };
         structure.elems.push(boundary(layer, datatype, &shape.rect)?);
     }
     for pin in &cell.layout.pins {
