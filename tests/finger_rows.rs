@@ -72,6 +72,20 @@ fn a_net_named_twice_in_the_track_order_gets_a_bus_on_each_track() {
     assert!(routed.buses[0].1.y1 < routed.buses[1].1.y0 && routed.buses[1].1.y1 < routed.buses[2].1.y0);
 }
 
+#[test]
+fn a_gate_strap_over_one_pad_keeps_the_metal1_minimum_area() {
+    let kit = kit();
+    let least = (kit.rule("M1_d").unwrap() * 1e6).ceil() as i64;
+    let one = route_row(&kit, &row(1), &mut Layout::default()).unwrap();
+    let (pad, strap) = (one.drawn.gate_pads[0], one.straps[0].2);
+    assert!(pad.width() * pad.height() < least);
+    assert!(strap.width() * strap.height() >= least, "{strap:?}");
+    assert_eq!((strap.centre().0, strap.y0, strap.y1), (pad.centre().0, pad.y0, pad.y1));
+    // two pads already span the area, and their strap is left as drawn
+    let two = route_row(&kit, &row(2), &mut Layout::default()).unwrap();
+    assert_eq!(two.straps[0].2, two.drawn.gate_pads[0].union(&two.drawn.gate_pads[1]));
+}
+
 /// CPU time of this thread in seconds; other jobs on the machine do not count against it.
 fn thread_seconds() -> f64 {
     let mut now = libc::timespec { tv_sec: 0, tv_nsec: 0 };

@@ -480,6 +480,15 @@ fn route(kit: &Kit, row: &FingerRow, rail: Option<&str>, layout: &mut Layout) ->
             }
         }
     }
+    // A strap over one pad is shorter than the Metal1 minimum area allows, even with the Via1
+    // landing a riser adds, so it grows along the row about its gate.
+    let least = (kit.rule("M1_d")? * 1e6).ceil() as Nm;
+    for (_, _, strap) in &mut straps {
+        if strap.width() * strap.height() < least {
+            let grow = kit.snap_up((least / strap.height() + 1 - strap.width() + 1) / 2);
+            *strap = strap.grow_xy(grow, 0);
+        }
+    }
     for (_, _, strap) in &straps {
         layout.add(Layer::Metal1, *strap);
     }
