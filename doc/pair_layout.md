@@ -44,7 +44,7 @@ shape that a pin covers is repeated under OBS. The straps and buses inside the r
 | vss (vdd in pair_p) | Metal1 | bottom side of the ring | |
 
 `mos_n` and `mos_p` get the same treatment, with `g` on the left running south and `s` (left) and `d`
-(right) running north.
+(right) running north (`doc/mos_layout.md`).
 
 ## Ring margin and outline
 

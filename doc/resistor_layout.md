@@ -30,8 +30,7 @@ XRD1 vss vss vss rhigh w=1u l=20u b=0 m=1
 XRD2 vss vss vss rhigh w=1u l=20u b=0 m=1
 ```
 
-The dummies are in the netlist with all three terminals on `vss`, the same way `Mos` carries its dummy
-fingers. The model adds the resistance of both heads to each segment, so `l` is the body length alone.
+The dummies are in the netlist with all three terminals on `vss`. The model adds the resistance of both heads to each segment, so `l` is the body length alone.
 
 ## Bar
 

@@ -43,21 +43,23 @@ it passes up: `g` is an input, `da` and `db` are outputs, `sa` and `sb` are inou
 ## Sign-off and extraction
 
 `signoff run signoff/sc_biquad.toml` at commit c5e5f41 passed drc, lvs, pex and lef for `twin_n`, with an
-area of 94.44 um2. The cell is 17.36 by 5.44 um, two 8.68 by 5.24 um cells and the 0.2 um bar. The
-capacitances below come from `signoff extract signoff/sc_biquad.toml twin_n mos_n` at the same commit.
+area of 94.44 um2, and so does `--only drc,lvs,pex,lef` at bbc37d3, where the dummy gates of `mos_n` are
+on `vss` (`doc/mos_layout.md`). The cell is 17.36 by 5.44 um, two 8.68 by 5.24 um cells and the 0.2 um
+bar. The capacitances below come from `signoff extract signoff/sc_biquad.toml twin_n mos_n` at bbc37d3.
 They are the coupling terms of Magic's extraction, in fF:
 
 | Between | First placement | Mirrored placement |
 |---|---|---|
-| drain and gate | da-g 0.297 | db-g 0.297 |
-| drain and source | da-sa 0.778 | db-sb 0.778 |
-| drain and vss | da-vss 0.790 | db-vss 0.790 |
-| source and gate | sa-g 0.601 | sb-g 0.601 |
-| source and vss | sa-vss 0.721 | sb-vss 0.721 |
-| total on drain | da 1.946 | db 1.946 |
-| total on source | sa 2.100 | sb 2.100 |
+| drain and gate | da-g 0.257 | db-g 0.257 |
+| drain and source | da-sa 0.768 | db-sb 0.768 |
+| drain and vss | da-vss 0.580 | db-vss 0.580 |
+| source and gate | sa-g 0.532 | sb-g 0.532 |
+| source and vss | sa-vss 0.510 | sb-vss 0.510 |
+| total on drain | da 1.685 | db 1.685 |
+| total on source | sa 1.811 | sb 1.811 |
 
-The two halves agree to the last digit Magic prints. The drains couple to each other by 0.082 fF, across
-the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.571 fF in all. One `mos_n`
-alone carries 2.266 fF on its gate, so the two placements account for 4.53 fF and the bar and its stubs
-add 1.04 fF, nearly all of it to vss.
+The two halves agree to the last digit Magic prints. The drains couple to each other by 0.080 fF, across
+the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.569 fF in all. One `mos_n`
+alone carries 2.265 fF on its gate, so the two placements account for 4.53 fF and the bar and its stubs
+add 1.04 fF, nearly all of it to vss. Until 8b376a4, with the dummy gates on the drain and source, each
+drain carried 1.946 fF and each source 2.100 fF.
