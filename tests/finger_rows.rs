@@ -1,6 +1,7 @@
 //! Finger rows drawn straight through `FingerRow` and `route_row`: dummies on a rail and long rows.
 
 use std::path::PathBuf;
+use std::process::Command;
 
 use praxsize::cells::mos::{nets, route_row, route_row_with_rail, FingerRow, GateContact};
 use praxsize::kit::{Kit, KIT_NAME};
@@ -86,42 +87,45 @@ fn a_gate_strap_over_one_pad_keeps_the_metal1_minimum_area() {
     assert_eq!(two.straps[0].2, two.drawn.gate_pads[0].union(&two.drawn.gate_pads[1]));
 }
 
-/// CPU time of this thread in seconds; other jobs on the machine do not count against it.
-fn thread_seconds() -> f64 {
-    let mut now = libc::timespec { tv_sec: 0, tv_nsec: 0 };
-    // SAFETY: clock_gettime writes one timespec, which lives on this stack frame.
-    let status = unsafe { libc::clock_gettime(libc::CLOCK_THREAD_CPUTIME_ID, &mut now) };
-    assert_eq!(status, 0, "the thread CPU clock cannot be read");
-    now.tv_sec as f64 + now.tv_nsec as f64 * 1e-9
+/// Instructions that one process spends drawing a row of `fingers`, counted by callgrind, so the
+/// figure is the same on a busy machine and on an idle one.
+fn instructions(fingers: usize) -> u64 {
+    let output = Command::new("valgrind")
+        .args(["--tool=callgrind", "--callgrind-out-file=/dev/null"])
+        .arg(std::env::current_exe().unwrap())
+        .args(["draw_one_row", "--exact", "--ignored", "--test-threads=1"])
+        .env("FINGERS", fingers.to_string())
+        .output()
+        .expect("valgrind must be on PATH for the drawing-work test");
+    let log = String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success(), "callgrind run of {fingers} fingers failed:\n{log}");
+    let collected = log.lines().find_map(|line| line.split("Collected :").nth(1)).unwrap_or_else(|| panic!("no instruction count in:\n{log}"));
+    collected.trim().parse().unwrap_or_else(|_| panic!("unreadable instruction count '{collected}'"))
 }
 
-/// Least CPU time of a few drawings of one row, and the shapes one drawing adds.
-fn draw_time(kit: &Kit, fingers: usize, repeats: usize) -> (f64, usize) {
-    let row = row(fingers);
-    let mut least = f64::MAX;
-    let mut shapes = 0;
-    for _ in 0..repeats {
-        let mut layout = Layout::default();
-        let start = thread_seconds();
-        route_row(kit, &row, &mut layout).unwrap();
-        least = least.min(thread_seconds() - start);
-        shapes = layout.shapes.len();
-    }
-    (least, shapes)
+#[test]
+#[ignore = "drawn once under callgrind by the drawing-work test"]
+fn draw_one_row() {
+    let fingers: usize = std::env::var("FINGERS").expect("FINGERS").parse().unwrap();
+    route_row(&kit(), &row(fingers), &mut Layout::default()).unwrap();
 }
 
 #[test]
 fn a_row_four_times_as_long_takes_about_four_times_the_work() {
-    let kit = kit();
-    let (short, short_shapes) = draw_time(&kit, 2_000, 5);
-    let (long, long_shapes) = draw_time(&kit, 8_000, 3);
-    let drawn = long_shapes as f64 / short_shapes as f64;
-    assert!((drawn - 4.0).abs() < 0.01, "{short_shapes} and {long_shapes} shapes");
-    // Linear drawing gives a ratio near 4 and a quadratic step near 16; the limit sits between them
-    // with room for a busy machine.
-    let ratio = long / short;
-    println!("2,000 fingers {short:.4} s, 8,000 fingers {long:.4} s, ratio {ratio:.2}");
-    assert!(ratio < 8.0, "8,000 fingers took {ratio:.1} times as long as 2,000 ({long:.4} s against {short:.4} s)");
+    // The differences cancel what every run spends on the kit and the harness. Linear drawing gives
+    // 3 and a quadratic step 5.
+    let [one, two, four] = [1_000, 2_000, 4_000].map(instructions);
+    let growth = (four - one) as f64 / (two - one) as f64;
+    println!("instructions: {one} for 1,000 fingers, {two} for 2,000, {four} for 4,000; growth {growth:.2}");
+    assert!(growth < 4.0, "from 1,000 to 4,000 fingers the work grew {growth:.2} times its growth to 2,000");
+}
+
+/// Wall time of one drawing of a row, and the shapes it adds.
+fn draw_time(kit: &Kit, fingers: usize) -> (f64, usize) {
+    let mut layout = Layout::default();
+    let start = std::time::Instant::now();
+    route_row(kit, &row(fingers), &mut layout).unwrap();
+    (start.elapsed().as_secs_f64(), layout.shapes.len())
 }
 
 #[test]
@@ -129,7 +133,7 @@ fn a_row_four_times_as_long_takes_about_four_times_the_work() {
 fn row_timing() {
     let kit = kit();
     for fingers in [1_000, 10_000, 100_000] {
-        let (seconds, shapes) = draw_time(&kit, fingers, 1);
+        let (seconds, shapes) = draw_time(&kit, fingers);
         println!("{fingers} fingers: {seconds:.3} s, {shapes} shapes");
     }
 }
