@@ -109,7 +109,7 @@ minimum area along the row about its gate, to 0.57 um in a 0.16 um pad (0.091 um
 net up in the list of diffusion nets, which made a row quadratic. It now gathers the columns of every
 net in one pass and keeps the straps in a map. `cargo test --locked --test finger_rows row_timing --
 --ignored --nocapture` draws one device of 5 um fingers straight through `route_row` and prints the
-thread's CPU time. It ran at bbc37d3, and at 8b376a4 with the test file cut to its timing part:
+time it took (the thread's CPU time in the runs below). It ran at bbc37d3, and at 8b376a4 with the test file cut to its timing part:
 
 | Fingers | 8b376a4 | bbc37d3 |
 |---|---|---|
@@ -117,6 +117,8 @@ thread's CPU time. It ran at bbc37d3, and at 8b376a4 with the test file cut to i
 | 10,000 | 2.06 s | 0.050 s |
 | 100,000 | 170.7 s | 0.480 s |
 
-The test `a_row_four_times_as_long_takes_about_four_times_the_work` holds the ratio of 8,000 to 2,000
-fingers below 8, between the 4 of a linear drawing and the 16 of a quadratic one. It measures the
-thread's CPU time rather than wall time, since this machine has no instruction counter to read.
+The test `a_row_four_times_as_long_takes_about_four_times_the_work` does not read a clock. It runs
+valgrind's callgrind on rows of 1,000, 2,000 and 4,000 fingers and compares the instruction counts.
+The growth from 1,000 to 4,000 fingers over the growth from 1,000 to 2,000 is 3 for a linear drawing
+and 5 for a quadratic one, and the test requires less than 4. At 927f8d0 it read 3.01. With one
+`Vec::contains` over the diffusions added per gate, it read 4.88 and failed.
