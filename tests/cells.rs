@@ -1,6 +1,6 @@
 use std::path::PathBuf;
 
-use praxsize::cells::{GuardRing, Mos, Pair, Polarity};
+use praxsize::cells::{edge, GuardRing, Mirror, Mos, Pair, Polarity, Resistor};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::kit::layers::{Layer, Metal};
 use praxsize::views::{Cell, CellViews, Layout, Rect, Transform};
@@ -207,8 +207,9 @@ fn source_riser_lies_between_each_gate_and_its_drain() {
 }
 
 #[test]
-fn metal3_pins_reach_the_outline_on_their_own_edge() {
+fn metal3_pins_stop_at_the_edge_margin_on_their_own_edge() {
     let kit = kit();
+    let margin = edge::margin(&kit, Layer::Metal3).unwrap();
     let (pair_south, pair_north) = (&["ga", "gb"][..], &["da", "db", "s"][..]);
     let (mos_south, mos_north) = (&["g"][..], &["d", "s"][..]);
     let cells = [
@@ -219,15 +220,60 @@ fn metal3_pins_reach_the_outline_on_their_own_edge() {
     ];
     for (layout, south, north) in cells {
         let edge = outline(&layout);
-        for (names, reaches) in [(south, edge.y0), (north, edge.y1)] {
+        for (names, reaches) in [(south, edge.y0 + margin), (north, edge.y1 - margin)] {
             for name in names {
                 let pins = metal3_pins(&layout, name);
                 assert!(!pins.is_empty(), "{name} has no Metal3 pin");
                 for pin in pins {
-                    assert!(pin.y0 == reaches || pin.y1 == reaches, "{name} pin {pin:?} stops short of the edge at y = {reaches}");
+                    assert!(pin.y0 == reaches || pin.y1 == reaches, "{name} pin {pin:?} does not stop at y = {reaches}");
                     assert!(edge.x0 <= pin.x0 && pin.x1 <= edge.x1 && edge.y0 <= pin.y0 && pin.y1 <= edge.y1);
                 }
             }
+        }
+    }
+}
+
+/// One cell of every ring cell kind, with the variants that move its risers: one and two rows, an odd
+/// and an even count of resistor segments.
+fn ring_cells() -> Vec<(&'static str, Box<dyn CellViews>)> {
+    let mirror = |fingers: &[u32], diode: bool| Mirror { name: "mirror".into(), polarity: Polarity::N, l: 1000, finger: 5000, fingers: fingers.to_vec(), diode };
+    let resistor = |segments: u32| Resistor { name: "resistor".into(), w: 1_000, l: 20_000, segments };
+    vec![
+        ("pair_n", Box::new(drawn_pair(Polarity::N))),
+        ("pair_p", Box::new(drawn_pair(Polarity::P))),
+        ("pair in one row", Box::new(pair(Polarity::N, 10_000, 4))),
+        ("mos_n", Box::new(drawn_mos(Polarity::N))),
+        ("mos_p", Box::new(drawn_mos(Polarity::P))),
+        ("mirror in one row", Box::new(mirror(&[2, 4], true))),
+        ("mirror in two rows", Box::new(Mirror { polarity: Polarity::P, ..mirror(&[8, 16], false) })),
+        ("resistor of 8 segments", Box::new(resistor(8))),
+        ("resistor of 3 segments", Box::new(resistor(3))),
+    ]
+}
+
+#[test]
+fn every_ring_cell_kind_keeps_its_riser_ends_at_the_edge_margin() {
+    let kit = kit();
+    let (grid, margin) = (kit.grid(), edge::margin(&kit, Layer::Metal3).unwrap());
+    for (name, cell) in ring_cells() {
+        let layout = cell.layout(&kit).unwrap();
+        let edge = outline(&layout);
+        let found = edge::breaches(&kit, &layout, edge).unwrap();
+        assert!(found.is_empty(), "{name}: {}", found[0]);
+
+        // every riser stops exactly at the margin, and one grid step further is caught
+        let risers: Vec<Rect> = layout.pins.iter().filter(|pin| pin.metal == Metal::Metal3).map(|pin| pin.rect).collect();
+        assert!(risers.len() >= 2, "{name} has {} risers", risers.len());
+        for riser in risers {
+            let (south, north) = (riser.y0 - edge.y0, edge.y1 - riser.y1);
+            assert_eq!(south.min(north), margin, "{name}: riser {riser:?}");
+            let longer = if south < north { Rect { y0: riser.y0 - grid, ..riser } } else { Rect { y1: riser.y1 + grid, ..riser } };
+            let mut nearer = layout.clone();
+            let shape = nearer.shapes.iter_mut().find(|shape| shape.layer == Layer::Metal3 && shape.rect == riser).expect("a drawn riser under the pin");
+            shape.rect = longer;
+            let found = edge::breaches(&kit, &nearer, edge).unwrap();
+            assert_eq!(found.len(), 1, "{name}: riser {riser:?} one step nearer");
+            assert_eq!((found[0].layer, found[0].rect, found[0].gap), (Layer::Metal3, longer, margin - grid), "{name}");
         }
     }
 }
@@ -284,12 +330,7 @@ fn ring_cells_abut_in_every_pairing() {
     assert_eq!(least_gap(&[near, far], &probe), Some(200 * 200));
     assert_eq!(least_gap(&[far, near], &probe), Some(200 * 200));
 
-    let cells: Vec<(&str, Layout)> = vec![
-        ("pair_n", drawn_pair(Polarity::N).layout(&kit).unwrap()),
-        ("pair_p", drawn_pair(Polarity::P).layout(&kit).unwrap()),
-        ("mos_n", drawn_mos(Polarity::N).layout(&kit).unwrap()),
-        ("mos_p", drawn_mos(Polarity::P).layout(&kit).unwrap()),
-    ];
+    let cells: Vec<(&str, Layout)> = ring_cells().into_iter().map(|(name, cell)| (name, cell.layout(&kit).unwrap())).collect();
     // a layer, or the ties of one kind: ptap is Activ in pSD outside the well, ntap Activ in the well
     #[derive(Debug, Clone, Copy)]
     enum Of {
@@ -316,22 +357,37 @@ fn ring_cells_abut_in_every_pairing() {
         ("pSD_d1", Of::Layer(Layer::PSd), Of::Ntap),
         ("Act_b", Of::Layer(Layer::Activ), Of::Layer(Layer::Activ)),
         ("M1_b", Of::Layer(Layer::Metal1), Of::Layer(Layer::Metal1)),
+        ("Mn_b", Of::Layer(Layer::Metal2), Of::Layer(Layer::Metal2)),
+        ("Mn_b", Of::Layer(Layer::Metal3), Of::Layer(Layer::Metal3)),
     ];
+    // the second cell east of the first with bottom or top edges level, or north of it with west or
+    // east edges level, as drawn or as its mirror image
     for (first_name, first) in &cells {
-        for (second_name, second) in &cells {
-            let (a, b) = (outline(first), outline(second));
-            for (side, dx, dy) in [("east", a.x1 - b.x0, a.y0 - b.y0), ("north", a.x0 - b.x0, a.y1 - b.y0)] {
-                let mut moved = Layout::default();
-                moved.absorb(second, &Transform::translate(dx, dy));
-                for (rule, one, other) in rules {
-                    let space = kit.nm(rule).unwrap();
-                    for (x, y) in [(one, other), (other, one)] {
-                        if let Some(gap) = least_gap(&layers(first, x), &layers(&moved, y)) {
-                            assert!(
-                                gap >= space * space,
-                                "{second_name} {side} of {first_name}: {x:?} to {y:?} is {:.0} nm, {rule} asks {space} nm",
-                                (gap as f64).sqrt()
-                            );
+        let a = outline(first);
+        for (second_name, drawn) in &cells {
+            for (orientation, flip) in [("", Transform::IDENTITY), (" mirrored", Transform::mirror_y(0, 0))] {
+                let mut second = Layout::default();
+                second.absorb(drawn, &flip);
+                let b = outline(&second);
+                let places = [
+                    ("east, bottoms level", a.x1 - b.x0, a.y0 - b.y0),
+                    ("east, tops level", a.x1 - b.x0, a.y1 - b.y1),
+                    ("north, west edges level", a.x0 - b.x0, a.y1 - b.y0),
+                    ("north, east edges level", a.x1 - b.x1, a.y1 - b.y0),
+                ];
+                for (side, dx, dy) in places {
+                    let mut moved = Layout::default();
+                    moved.absorb(&second, &Transform::translate(dx, dy));
+                    for (rule, one, other) in rules {
+                        let space = kit.nm(rule).unwrap();
+                        for (x, y) in [(one, other), (other, one)] {
+                            if let Some(gap) = least_gap(&layers(first, x), &layers(&moved, y)) {
+                                assert!(
+                                    gap >= space * space,
+                                    "{second_name}{orientation} {side} of {first_name}: {x:?} to {y:?} is {:.0} nm, {rule} asks {space} nm",
+                                    (gap as f64).sqrt()
+                                );
+                            }
                         }
                     }
                 }

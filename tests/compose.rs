@@ -6,7 +6,7 @@ use std::process::Command;
 use std::sync::Arc;
 
 use praxsize::blocks::twin::Twin;
-use praxsize::cells::{Mos, Polarity};
+use praxsize::cells::{edge, Mos, Polarity};
 use praxsize::kit::layers::{Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::{self, Cell, Instance, Layout, Port, Rect, Transform};
@@ -87,15 +87,18 @@ fn the_block_pins_sit_on_its_edges() {
     let kit = kit();
     let block = twin(&kit);
     let outline = block.bbox().unwrap();
+    let margin = edge::margin(&kit, Layer::Metal3).unwrap();
     assert_eq!((outline.x0, outline.y0), (0, 0));
     let gate = pins(&block, "g");
     assert_eq!(gate.len(), 1);
-    assert_eq!(gate[0].y0, outline.y0, "the gate leaves at the south edge");
+    assert_eq!(gate[0].y0, outline.y0 + margin, "the gate leaves at the south edge");
     for port in ["da", "db", "sa", "sb"] {
         for pin in pins(&block, port) {
-            assert_eq!(pin.y1, outline.y1, "{port} leaves at the north edge");
+            assert_eq!(pin.y1, outline.y1 - margin, "{port} leaves at the north edge");
         }
     }
+    let found = edge::breaches(&kit, &block.flatten(), outline).unwrap();
+    assert!(found.is_empty(), "{}", found[0]);
     assert!(block.layout.pins.iter().all(|pin| pin.metal == Metal::Metal3 || pin.name == "vss"));
     assert_eq!(block.port_names(), ["da", "db", "g", "sa", "sb", "vss"]);
 }

@@ -4,7 +4,7 @@ use std::path::PathBuf;
 
 use praxsize::blocks::read_design;
 use praxsize::cells::mirror::arrange;
-use praxsize::cells::{Mirror, Polarity};
+use praxsize::cells::{edge, Mirror, Polarity};
 use praxsize::kit::layers::{Layer, Metal};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::{Cell, CellViews, Rect};
@@ -129,11 +129,14 @@ fn pins_are_mirror_images_on_their_edges() {
         let layout = cell.layout(&kit).unwrap();
         let outline = *layout.on(Layer::PrBoundary).next().unwrap();
         let axis = outline.x0 + outline.x1;
+        let margin = edge::margin(&kit, Layer::Metal3).unwrap();
         let risers: Vec<(String, Rect)> =
             layout.pins.iter().filter(|pin| pin.metal == Metal::Metal3).map(|pin| (pin.name.clone(), pin.rect)).collect();
         for (name, rect) in &risers {
-            let edge = if name == "g" { outline.y0 } else { outline.y1 };
-            assert!(rect.y0 == edge || rect.y1 == edge, "{name} {rect:?} misses its edge");
+            // a riser stops at the edge margin
+            let (south, north) = (rect.y0 - outline.y0, outline.y1 - rect.y1);
+            let reach = if name == "g" { south } else { north };
+            assert_eq!(reach, margin, "{name} {rect:?} misses its edge");
             // the mirror image of every riser is a riser of the same net, or of its matched partner
             let image = Rect::new(axis - rect.x1, rect.y0, axis - rect.x0, rect.y1);
             let partner = risers.iter().find(|(_, r)| *r == image).map(|(n, _)| n.as_str());

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 
 use praxsize::blocks::read_design;
-use praxsize::cells::Resistor;
+use praxsize::cells::{edge, Resistor};
 use praxsize::kit::layers::{Layer, Metal};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::{Cell, CellViews};
@@ -65,10 +65,11 @@ fn the_bars_keep_the_kit_space_and_the_pins_mirror_each_other() {
     }
 
     let width = cell.bbox().unwrap().x1;
+    let margin = edge::margin(&kit, Layer::Metal3).unwrap();
     let pin = |name: &str| cell.layout.pins.iter().find(|pin| pin.name == name).unwrap().clone();
     let (a, b) = (pin("a"), pin("b"));
     assert_eq!((a.metal, b.metal), (Metal::Metal3, Metal::Metal3));
-    assert_eq!((a.rect.y0, b.rect.y0), (0, 0));
+    assert_eq!((a.rect.y0, b.rect.y0), (margin, margin));
     assert_eq!((b.rect.x0, b.rect.x1), (width - a.rect.x1, width - a.rect.x0));
 }
 
@@ -78,7 +79,7 @@ fn an_odd_count_brings_b_out_at_the_north_edge() {
     let cell = Cell::leaf(&kit, &resistor(500, 5_000, 3)).unwrap();
     let top = cell.bbox().unwrap().y1;
     let b = cell.layout.pins.iter().find(|pin| pin.name == "b").unwrap();
-    assert_eq!(b.rect.y1, top);
+    assert_eq!(b.rect.y1, top - edge::margin(&kit, Layer::Metal3).unwrap());
     cell.layout.check_grid(kit.grid()).unwrap();
     assert_eq!(resistor(500, 5_000, 3).layout(&kit).unwrap().on(Layer::PolyRes).count(), 5);
 }

@@ -6,6 +6,7 @@ use std::sync::Arc;
 
 use anyhow::{bail, Result};
 
+use crate::cells::edge;
 use crate::geom::{Rect, Transform};
 use crate::kit::layers::{Layer, Metal};
 use crate::kit::Kit;
@@ -62,18 +63,21 @@ impl Twin {
         let right = Instance::new("XB", device, Transform::mirror_y(2 * extent.x1, 0), &[("d", "db"), ("g", "g"), ("s", "sb"), (b, b)])?;
 
         let mut layout = Layout::default();
-        // the gate bar runs below both cells and reaches up over the end of each gate pin
+        // The gate bar runs below both cells and reaches up over the end of each gate pin. It stays a
+        // full Metal3 space below the cells, which keep only half of it from their edge.
+        let margin = edge::metal_margin(kit, Metal::Metal3)?;
         let gates = [only_pin(&left, "g", Metal::Metal3)?, only_pin(&right, "g", Metal::Metal3)?];
         for gate in &gates {
-            if gate.rect.y0 != extent.y0 {
+            if gate.rect.y0 > extent.y0 + margin {
                 bail!("{}: the gate pin of {} does not reach its south edge", self.name, device.name);
             }
         }
-        let width = Tracks::new(kit, Metal::Metal3, Axis::Horizontal)?.width;
-        let bar = Rect::new(gates[0].rect.x0, extent.y0 - width, gates[1].rect.x1, extent.y0);
+        let tracks = Tracks::new(kit, Metal::Metal3, Axis::Horizontal)?;
+        let top = extent.y0 - (tracks.space - margin);
+        let bar = Rect::new(gates[0].rect.x0, top - tracks.width, gates[1].rect.x1, top);
         layout.add(Layer::Metal3, bar);
         for gate in &gates {
-            layout.add(Layer::Metal3, Rect::new(gate.rect.x0, bar.y0, gate.rect.x1, gate.rect.y0 + width));
+            layout.add(Layer::Metal3, Rect::new(gate.rect.x0, bar.y0, gate.rect.x1, gate.rect.y0 + tracks.width));
         }
         layout.pin("g", Metal::Metal3, bar);
 
@@ -97,7 +101,8 @@ impl Twin {
                 }
             }
         }
-        let whole = [left.bbox(), right.bbox()].into_iter().flatten().fold(bar, |whole, part| whole.union(&part));
+        let below = Rect::new(bar.x0, bar.y0 - margin, bar.x1, bar.y1);
+        let whole = [left.bbox(), right.bbox()].into_iter().flatten().fold(below, |whole, part| whole.union(&part));
         layout.add(Layer::PrBoundary, whole);
 
         let ports = vec![d.renamed("da"), d.renamed("db"), g, s.renamed("sa"), s.renamed("sb"), body];

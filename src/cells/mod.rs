@@ -1,6 +1,7 @@
 //! Typed cells: each struct writes its netlist, its GDS and its LEF.
 
 pub mod cap_array;
+pub mod edge;
 pub mod guard_ring;
 pub mod mirror;
 pub mod mos;

@@ -7,6 +7,7 @@ use crate::kit::Kit;
 use crate::route::{Axis, CutArray, Tracks};
 use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
 
+use super::edge;
 use super::guard_ring::GuardRing;
 use super::polarity::Polarity;
 
@@ -472,11 +473,34 @@ pub fn riser_tracks(kit: &Kit) -> Result<Tracks> {
     Tracks::new(kit, Metal::Metal3, Axis::Vertical)?.with_pitch(pitch)
 }
 
+/// The part of each riser between its lowest and highest via, and the room a riser's end keeps from
+/// the outline once `finish_risers` runs it to its edge.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub struct Spans {
+    pub lines: Vec<Rect>,
+    pub margin: Nm,
+}
+
+impl Spans {
+    /// Spans whose ends will keep the Metal3 edge margin.
+    pub fn new(kit: &Kit, lines: Vec<Rect>) -> Result<Spans> {
+        Ok(Spans { lines, margin: edge::margin(kit, Layer::Metal3)? })
+    }
+}
+
+impl std::ops::Deref for Spans {
+    type Target = [Rect];
+
+    fn deref(&self) -> &[Rect] {
+        &self.lines
+    }
+}
+
 /// Joins every bus and gate strap of the placed rows to the riser of its net: a bus runs on in
 /// Metal2 to its riser, a strap climbs to Metal2 at the end facing its riser. Returns the part of
 /// each riser between its lowest and highest via; every riser gets the same span, so risers placed
 /// as mirror images keep equal length.
-pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout: &mut Layout) -> Result<Vec<Rect>> {
+pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout: &mut Layout) -> Result<Spans> {
     let via2 = CutArray::new(kit, Cut::Via2)?;
     let via1 = CutArray::new(kit, Cut::Via1)?;
     let (via, endcap) = (via2.size, kit.nm("Vn_c1")?);
@@ -523,15 +547,17 @@ pub fn draw_risers(kit: &Kit, rows: &[(RoutedRow, Nm)], risers: &[Riser], layout
     }
     let low = levels.iter().min().copied().unwrap_or(0) - via / 2 - endcap;
     let high = levels.iter().max().copied().unwrap_or(0) + via / 2 + endcap;
-    Ok(risers.iter().map(|riser| tracks.at(riser.x).line(0, low, high)).collect())
+    Spans::new(kit, risers.iter().map(|riser| tracks.at(riser.x).line(0, low, high)).collect())
 }
 
-/// Runs each riser from its span to its edge of the outline and makes it the pin of its net.
-pub fn finish_risers(risers: &[Riser], cores: &[Rect], outline: Rect, layout: &mut Layout) {
-    for (riser, core) in risers.iter().zip(cores) {
+/// Runs each riser from its span toward its edge of the outline and makes it the pin of its net. The
+/// riser stops at the Metal3 edge margin, so a neighbour's riser end across the edge keeps its space
+/// in any alignment; a block that joins two cells bridges the gap.
+pub fn finish_risers(risers: &[Riser], cores: &Spans, outline: Rect, layout: &mut Layout) {
+    for (riser, core) in risers.iter().zip(cores.iter()) {
         let line = match riser.edge {
-            Edge::North => Rect::new(core.x0, core.y0, core.x1, outline.y1),
-            Edge::South => Rect::new(core.x0, outline.y0, core.x1, core.y1),
+            Edge::North => Rect::new(core.x0, core.y0, core.x1, outline.y1 - cores.margin),
+            Edge::South => Rect::new(core.x0, outline.y0 + cores.margin, core.x1, core.y1),
         };
         layout.add(Layer::Metal3, line);
         layout.pin(&riser.net, Metal::Metal3, line);

@@ -8,7 +8,7 @@ use crate::route::{Axis, CutArray, Tracks};
 use crate::views::{microns, CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
-use super::mos::{finish_risers, Edge, Riser};
+use super::mos::{finish_risers, Edge, Riser, Spans};
 use super::polarity::Polarity;
 
 pub const MODEL: &str = "rhigh";
@@ -239,10 +239,11 @@ impl CellViews for Resistor {
         let (b_pad, b_edge) = self.b_end(&bars);
         let over = |bar: &Bar| kit.snap_down(bar.body.centre().0);
         let risers = [Riser::new(A, over(&bars[0]), Edge::South), Riser::new(B, over(&bars[last]), b_edge)];
-        let mut cores = Vec::new();
+        let mut lines = Vec::new();
         for (riser, pad) in risers.iter().zip([bars[1].south, b_pad]) {
-            cores.push(climb(kit, riser, pad, &mut layout)?);
+            lines.push(climb(kit, riser, pad, &mut layout)?);
         }
+        let cores = Spans::new(kit, lines)?;
 
         // the ring's pSD keeps pSD.b and EXTB.c from the resistor's implants
         let extent = cores.iter().fold(layout.bbox().unwrap_or(implant), |extent, core| extent.union(core));
