@@ -5,11 +5,12 @@ use std::path::PathBuf;
 use std::process::Command;
 use std::sync::Arc;
 
+use praxsize::blocks::stack::Stack;
 use praxsize::blocks::twin::Twin;
-use praxsize::cells::{edge, Mos, Polarity};
+use praxsize::cells::{edge, Mos, Pair, Polarity};
 use praxsize::kit::layers::{Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::views::{self, Cell, Instance, Layout, Port, Rect, Transform};
+use praxsize::views::{self, Cell, Direction, Instance, Layout, Port, Rect, Transform, Use};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -277,7 +278,7 @@ for index in layout.layer_indexes():
 fn klayout_flattens_the_placements_where_praxsize_puts_them() {
     let kit = kit();
     let folder = tempfile::tempdir().unwrap();
-    for cell in [twin(&kit), every_orientation(&kit)] {
+    for cell in [twin(&kit), every_orientation(&kit), pair_stack(&kit)] {
         let path = folder.path().join(format!("{}.gds", cell.name));
         views::gds::write(&kit, &cell, &path).unwrap();
         let mut ours: Vec<String> = cell
@@ -323,4 +324,141 @@ fn the_flattened_block_is_on_the_grid_and_its_devices_mirror_each_other() {
     // and each placement holds as many gate fingers as the device cell
     let fingers = mos_n(&kit).layout.on(Layer::GatPoly).count();
     assert_eq!(flat.on(Layer::GatPoly).count(), 2 * fingers);
+}
+
+/// The input pair of the design file in either polarity.
+fn input_pair(kit: &Kit, polarity: Polarity) -> Arc<Cell> {
+    let name = if polarity == Polarity::N { "pair_n" } else { "pair_p" };
+    Arc::new(Cell::leaf(kit, &Pair { name: name.into(), polarity, w: 20_000, l: 1_000, fingers: 8, rows: 2 }).unwrap())
+}
+
+/// pair_n placed on pair_p, west edges level.
+fn pair_stack(kit: &Kit) -> Cell {
+    Stack { name: "pair_stack".into(), lower: input_pair(kit, Polarity::P), upper: input_pair(kit, Polarity::N) }.build(kit).unwrap()
+}
+
+#[test]
+fn the_stack_places_pair_n_on_pair_p_and_names_each_port_by_its_pair() {
+    let kit = kit();
+    let (lower, upper) = (input_pair(&kit, Polarity::P), input_pair(&kit, Polarity::N));
+    let block = pair_stack(&kit);
+    let [placed_lower, placed_upper] = &block.instances[..] else { panic!("two placements") };
+    assert_eq!(placed_lower.transform, Transform::IDENTITY);
+    assert_eq!(placed_upper.transform, Transform::translate(0, lower.bbox().unwrap().y1));
+    let outline = block.bbox().unwrap();
+    assert_eq!(outline, Rect::new(0, 0, lower.bbox().unwrap().x1.max(upper.bbox().unwrap().x1), lower.bbox().unwrap().y1 + upper.bbox().unwrap().y1));
+
+    let signals = ["ga", "gb", "da", "db", "s"];
+    let mut expected: Vec<String> = Vec::new();
+    for pair in ["pair_p", "pair_n"] {
+        expected.extend(signals.iter().map(|port| format!("{pair}_{port}")));
+    }
+    expected.extend(["vdd".to_string(), "vss".to_string()]);
+    assert_eq!(block.port_names(), expected);
+    for (port, direction) in [("pair_n_ga", Direction::Input), ("pair_p_db", Direction::Output), ("pair_n_s", Direction::Inout)] {
+        assert_eq!(block.port(port).unwrap().direction, direction, "{port}");
+    }
+    assert_eq!((block.port("vdd").unwrap().use_, block.port("vss").unwrap().use_), (Use::Power, Use::Ground));
+
+    let text = views::spice::text(&block);
+    assert!(text.contains("\nXL pair_p_ga pair_p_gb pair_p_da pair_p_db pair_p_s vdd pair_p\n"), "{text}");
+    assert!(text.contains("\nXU pair_n_ga pair_n_gb pair_n_da pair_n_db pair_n_s vss pair_n\n"), "{text}");
+}
+
+#[test]
+fn every_stack_pin_sits_on_its_own_edge_of_the_block() {
+    let kit = kit();
+    let block = pair_stack(&kit);
+    let outline = block.bbox().unwrap();
+    let (margin3, margin4) = (edge::margin(&kit, Layer::Metal3).unwrap(), edge::margin(&kit, Layer::Metal4).unwrap());
+    let found = edge::breaches(&kit, &block.flatten(), outline).unwrap();
+    assert!(found.is_empty(), "{}", found[0]);
+
+    // gates of the lower pair leave south and drains and sources of the upper pair north, as the
+    // pairs draw them; the pins that meet at the seam leave west or east on Metal4
+    let south = ["pair_p_ga", "pair_p_gb"];
+    let north = ["pair_n_da", "pair_n_db", "pair_n_s"];
+    let (west, east) = (["pair_p_da", "pair_p_s", "pair_n_ga"], ["pair_p_db", "pair_p_s", "pair_n_gb"]);
+    for pin in &block.layout.pins {
+        let r = pin.rect;
+        let name = pin.name.as_str();
+        match pin.metal {
+            Metal::Metal3 if south.contains(&name) => assert_eq!(r.y0, outline.y0 + margin3, "{name}"),
+            Metal::Metal3 if north.contains(&name) => assert_eq!(r.y1, outline.y1 - margin3, "{name}"),
+            Metal::Metal4 if r.x0 == outline.x0 + margin4 => assert!(west.contains(&name), "{name} leaves west"),
+            Metal::Metal4 if r.x1 == outline.x1 - margin4 => assert!(east.contains(&name), "{name} leaves east"),
+            Metal::Metal1 => assert!(name == "vdd" || name == "vss", "{name}"),
+            _ => panic!("{name} on {} at {r:?} is on no edge of {outline:?}", pin.metal.name()),
+        }
+    }
+    for port in west.iter().chain(&east) {
+        assert!(!pins(&block, port).is_empty(), "{port} has no pin");
+    }
+
+    // each Metal4 pin climbs from its own pair's riser, through one Via3 inside both
+    let vias: Vec<Rect> = block.layout.on(Layer::Via3).copied().collect();
+    assert_eq!(vias.len(), 6);
+    for pin in block.layout.pins.iter().filter(|pin| pin.metal == Metal::Metal4) {
+        let (instance, port) = block
+            .instances
+            .iter()
+            .find_map(|instance| pin.name.strip_prefix(&format!("{}_", instance.cell.name)).map(|port| (instance, port)))
+            .unwrap();
+        let risers = instance.pins(port);
+        let landed: Vec<&Rect> = vias.iter().filter(|via| pin.rect.contains(via) && risers.iter().any(|riser| riser.rect.contains(via))).collect();
+        assert_eq!(landed.len(), 1, "{}", pin.name);
+    }
+}
+
+#[test]
+fn the_stack_runs_the_lower_pair_out_as_mirror_images() {
+    let kit = kit();
+    let block = pair_stack(&kit);
+    let axis = block.instances[0].bbox().unwrap().x1;
+    let line = |name: &str, west: bool| -> Rect {
+        let found: Vec<Rect> = pins(&block, name).into_iter().filter(|r| (r.x0 < axis - r.x1) == west).collect();
+        assert_eq!(found.len(), 1, "{name}");
+        found[0]
+    };
+    for (a, b) in [("pair_p_da", "pair_p_db"), ("pair_p_s", "pair_p_s")] {
+        let (a, b) = (line(a, true), line(b, false));
+        assert_eq!((a.x0 + b.x1, a.y0, a.y1), (axis, b.y0, b.y1), "{a:?} against {b:?}");
+    }
+    // the upper pair is narrower, so gb runs further east than ga runs west, on the same track
+    let (ga, gb) = (line("pair_n_ga", true), line("pair_n_gb", false));
+    assert_eq!((ga.y0, ga.y1), (gb.y0, gb.y1));
+}
+
+#[test]
+fn a_stack_refuses_a_cell_it_cannot_place() {
+    let kit = kit();
+    let stack = |lower: &Arc<Cell>, upper: &Arc<Cell>| {
+        let built = Stack { name: "stack".into(), lower: Arc::clone(lower), upper: Arc::clone(upper) }.build(&kit);
+        format!("{:#}", built.unwrap_err())
+    };
+    let (pair_n, pair_p) = (input_pair(&kit, Polarity::N), input_pair(&kit, Polarity::P));
+
+    // both rings on vss
+    let error = stack(&mos_n(&kit), &pair_n);
+    assert!(error.contains("mos_n and pair_n both have the supply vss"), "{error}");
+
+    // a signal pin away from the north and south edges
+    let mut layout = pinned(&["a"]);
+    layout.add(Layer::PrBoundary, Rect::new(-500, -500, 1_000, 1_000));
+    let loose = Arc::new(Cell::new(&kit, "loose", vec![Port::input("a")], Vec::new(), Vec::new(), layout).unwrap());
+    let error = stack(&pair_p, &loose);
+    assert!(error.contains("port a of loose has a Metal1 pin") && error.contains("expects a Metal3 riser"), "{error}");
+
+    // a shape one grid step inside the margin, and a schematic with no layout
+    let margin = edge::margin(&kit, Layer::Metal3).unwrap();
+    let mut near = (*pair_n).clone();
+    let outline = near.bbox().unwrap();
+    near.layout.add(Layer::Metal3, Rect::new(outline.x0 + margin - kit.grid(), 2_000, outline.x0 + margin + 195, 3_000));
+    let error = stack(&pair_p, &Arc::new(near));
+    let gap = format!("lies {} nm from the outline", margin - kit.grid());
+    assert!(error.contains("pair_n does not keep the edge margin") && error.contains(&gap), "{error}");
+    let instance = Instance::new("X1", &pair_n, Transform::IDENTITY, &[("ga", "a"), ("gb", "b"), ("da", "c"), ("db", "d"), ("s", "s"), ("vss", "vss")]).unwrap();
+    let sketch = Arc::new(Cell::schematic("sketch", vec![Port::input("a")], vec![instance]).unwrap());
+    let error = stack(&pair_p, &sketch);
+    assert!(error.contains("sketch has no layout"), "{error}");
 }

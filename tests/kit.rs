@@ -119,6 +119,19 @@ fn emit_refuses_an_unknown_kind_and_a_block_without_its_device() {
     emit_refuses("twin_of_pair.toml", "device pair_n has no port d");
 }
 
+#[test]
+fn emit_refuses_a_stack_of_a_later_cell_or_of_a_cell_without_risers() {
+    let cases = [
+        ("stack_before_child.toml", "pair_stack", "upper = \"pair_n\" is not a cell listed before it"),
+        ("stack_of_cap_array.toml", "cap_on_pair", "port cint_top of cap_small has a TopMetal2 pin"),
+        ("stack_without_upper.toml", "stack", "missing field `upper`"),
+    ];
+    for (case, entry, reason) in cases {
+        emit_refuses(case, entry);
+        emit_refuses(case, reason);
+    }
+}
+
 /// A kit folder whose layer table is the kit's own with one line edited; the other files are links.
 fn kit_with_layer_table(folder: &Path, from: &str, to: &str) -> PathBuf {
     let source = pdk_root().join(KIT_NAME);

@@ -8,6 +8,7 @@ use std::sync::Arc;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
+use super::stack::Stack;
 use super::twin::Twin;
 use crate::cells::cap_array::CapArray;
 use crate::cells::{Mirror, Mos, Pair, Polarity, Resistor};
@@ -31,6 +32,7 @@ pub enum Entry {
     Twin(TwinEntry),
     Mirror(MirrorEntry),
     Resistor(ResistorEntry),
+    Stack(StackEntry),
     Schematic(SchematicEntry),
 }
 
@@ -49,6 +51,7 @@ impl Entry {
             Entry::Twin(entry) => ("twin", entry),
             Entry::Mirror(entry) => ("mirror", entry),
             Entry::Resistor(entry) => ("resistor", entry),
+            Entry::Stack(entry) => ("stack", entry),
             Entry::Schematic(entry) => ("schematic", entry),
         }
     }
@@ -195,6 +198,31 @@ impl Kind for ResistorEntry {
         let l = size(kit, label, "l_um", self.l_um)?;
         let resistor = Resistor { name: self.name.clone(), w, l, segments: self.segments };
         Cell::leaf(kit, &resistor)
+    }
+}
+
+/// Two cells listed earlier, the upper one placed on the lower one with their west edges aligned.
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StackEntry {
+    pub name: String,
+    pub lower: String,
+    pub upper: String,
+}
+
+impl Kind for StackEntry {
+    fn name(&self) -> &str {
+        &self.name
+    }
+
+    fn build(&self, kit: &Kit, label: &str, earlier: &HashMap<String, Arc<Cell>>) -> Result<Cell> {
+        let child = |field: &str, cell: &str| -> Result<Arc<Cell>> {
+            match earlier.get(cell) {
+                Some(child) => Ok(Arc::clone(child)),
+                None => bail!("{label}: {field} = \"{cell}\" is not a cell listed before it"),
+            }
+        };
+        Stack { name: self.name.clone(), lower: child("lower", &self.lower)?, upper: child("upper", &self.upper)? }.build(kit)
     }
 }
 

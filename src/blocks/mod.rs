@@ -1,6 +1,7 @@
 //! Blocks built from placed cells, the design file that lists every cell, and `praxsize emit`.
 
 pub mod design;
+pub mod stack;
 pub mod twin;
 
 use std::path::{Path, PathBuf};
