@@ -115,8 +115,10 @@ impl Stack {
         }
 
         // Each pin at the seam climbs to Metal4 near its end and runs to the nearer side edge. Every
-        // pin of one cell and side gets a track of its own, counted from the seam outward, so a line
-        // crosses the other risers without a via.
+        // pin of one cell and side gets a track of its own, so a line crosses the other risers without
+        // a via. The tracks start one pitch in from the seam on either side, because exits of the two
+        // cells running side by side at the least space unbalance the upper cell's halves
+        // (doc/pair_layout.md).
         let via3 = CutArray::new(kit, Cut::Via3)?;
         let metal4 = Tracks::new(kit, Metal::Metal4, Axis::Horizontal)?;
         let (endcap, edge_margin) = (kit.nm("Vn_c1")?, edge::metal_margin(kit, Metal::Metal4)?);
@@ -131,7 +133,7 @@ impl Stack {
                 own.sort_by_key(|pin| if west { pin.rect.x0 } else { -pin.rect.x1 });
                 for (track, pin) in own.iter().enumerate() {
                     let end = if inward < 0 { pin.rect.y1 } else { pin.rect.y0 };
-                    let cy = end + inward * (reach + track as Nm * metal4.pitch);
+                    let cy = end + inward * (reach + (track as Nm + 1) * metal4.pitch);
                     if cy - reach < pin.rect.y0 || cy + reach > pin.rect.y1 {
                         bail!("{name}: pin {} is too short to hold its Via3 on track {track}", pin.name);
                     }
