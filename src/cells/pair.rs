@@ -1,5 +1,5 @@
 //! Common-centroid differential pair: ABBA units of two fingers around a shared source, a dummy
-//! finger at each row end and a tie ring around the whole. Two rows are cross-coupled (ABBA over BAAB).
+//! finger at each row end and a tie ring around the whole. Two rows are cross-coupled, BAAB over ABBA.
 //! Both halves reach their pins the same way: each gate and each drain climbs to a Metal3 riser on its
 //! own side, and the risers of one half are the mirror image of the other's.
 

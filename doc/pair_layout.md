@@ -1,18 +1,28 @@
 # Input pair layout
 
 The input pairs `pair_n` and `pair_p` are drawn by `Pair` in `src/cells/pair.rs`. Each device is
-20/1 um in 8 fingers, placed in two cross-coupled rows (ABBA over BAAB) with a dummy finger at each row
-end, inside a closed tie ring with contacts and Metal1. The device sizes and the finger placement are
-the same as before this change. What changed is how the gates and drains are wired to their pins, and
-the room the cell keeps around its ring.
+20/1 um in 8 fingers, placed in two cross-coupled rows with a dummy finger at each row end, inside a
+closed tie ring with contacts and Metal1. The bottom row is ABBA and the top row is BAAB, each letter a
+two-finger unit around a shared source.
 
 ## Gate and drain routing
 
-Both rows contact their A gates from above and their B gates from below. The channel between the rows
-therefore holds two Metal1 straps, the A strap of the lower row and the B strap of the upper row, and
-each gate net has one more strap outside the rows (B below the lower row, A above the upper row). The
-dummies are contacted on the outer side of their row. Because the A heads of the lower row now face the
-B heads of the upper row, the row pitch grew by 0.21 um (finger width plus two gate heads and Gat.b1).
+Both rows contact their A gates from above and their B gates from below. Each gate net therefore has
+two Metal1 straps, one in the channel between the rows and one outside them. In `pair_n` they lie at:
+
+| Strap | Net | y in pair_n (um) | x in pair_n (um) |
+|-------|-----|------------------|------------------|
+| above the top row | ga | 7.335 to 7.495 | 7.95 to 12.35 |
+| channel, top side | gb | 4.355 to 4.515 | 5.19 to 15.11 |
+| channel, bottom side | ga | 3.805 to 3.965 | 5.19 to 15.11 |
+| below the bottom row | gb | 0.825 to 0.985 | 7.95 to 12.35 |
+
+The gate straps are therefore not mirror images of each other. They are the same under a half turn
+about the middle of the channel: turned by 180 degrees, each `ga` strap lands on a `gb` strap. The two
+channel straps run side by side for 9.92 um, 0.39 um apart, and couple the gates by 1.725 fF (table
+below). Because the A heads of the bottom row face the B heads of the top row, the row pitch holds two
+gate heads, Gat.b1 and a Via1 landing on each channel strap. The dummies are contacted on the outer
+side of their row.
 
 Every strap climbs to Metal2 at the end that faces its riser, and every Metal2 bus runs on to its own
 riser. Each row has three Metal2 tracks in the order `da`, `s`, `db` from the bottom up, so the source
@@ -21,79 +31,142 @@ track shields the two drain tracks from each other.
 The risers are vertical Metal3 lines beside the rows, placed as mirror images about the pair's axis:
 
 ```
-  ga  s  da  [ rows ABBA / BAAB ]  db  s  gb
+  ga  s  da  [ BAAB over ABBA ]  db  s  gb
 ```
 
-So the `ga` and `gb` wiring is the same shape mirrored, and likewise for `da` and `db`. An `s` riser
-lies between each gate riser and its drain riser. All six risers share one span over the rows, so a
-gate stub crosses the same risers on either side.
+So the risers and buses of `ga` and `gb` are mirror images, and likewise for `da` and `db`, while the
+straps are half-turn images. An `s` riser lies between each gate riser and its drain riser. All six
+risers share one span over the rows, so a gate stub crosses the same risers on either side.
 
 ## Pins
 
 The risers are the pins. Gates leave at the south edge, toward the input network, and drains and source
-leave at the north edge, toward the folded cascode. In the LEF the Metal3 risers are PIN shapes, and no
-shape that a pin covers is repeated under OBS. The straps and buses inside the ring stay OBS.
+leave at the north edge, toward the folded cascode. Each riser stops 0.105 um inside its edge (see the
+edge margin below). In the LEF the Metal3 risers are PIN shapes, and no shape that a pin covers is
+repeated under OBS. The straps and buses inside the ring stay OBS.
 
-| Pin | Layer | Edge | x in pair_n (um) |
-|-----|-------|------|------------------|
-| ga | Metal3 | south | 0.78 to 0.98 |
-| s | Metal3 | north | 1.52 to 1.72 and 18.58 to 18.78 |
-| da | Metal3 | north | 2.26 to 2.46 |
-| db | Metal3 | north | 17.84 to 18.04 |
-| gb | Metal3 | south | 19.32 to 19.52 |
-| vss (vdd in pair_p) | Metal1 | bottom side of the ring | |
+| Pin | Layer | Edge | pair_n x (um) | pair_n y (um) | pair_p x (um) | pair_p y (um) |
+|-----|-------|------|---------------|---------------|---------------|---------------|
+| ga | Metal3 | south | 0.78 to 0.98 | 0.105 to 7.585 | 1.145 to 1.345 | 0.105 to 7.95 |
+| s | Metal3 | north | 1.52 to 1.72, 18.58 to 18.78 | 0.735 to 8.215 | 1.885 to 2.085, 18.945 to 19.145 | 1.10 to 8.945 |
+| da | Metal3 | north | 2.26 to 2.46 | 0.735 to 8.215 | 2.625 to 2.825 | 1.10 to 8.945 |
+| db | Metal3 | north | 17.84 to 18.04 | 0.735 to 8.215 | 18.205 to 18.405 | 1.10 to 8.945 |
+| gb | Metal3 | south | 19.32 to 19.52 | 0.105 to 7.585 | 19.685 to 19.885 | 0.105 to 7.95 |
+| vss, vdd | Metal1 | south side of the ring | 0.185 to 20.115 | 0.185 to 0.485 | 0.55 to 20.48 | 0.55 to 0.85 |
 
-`mos_n` and `mos_p` get the same treatment, with `g` on the left running south and `s` (left) and `d`
-(right) running north.
+`pair_n` is 20.30 by 8.32 um and `pair_p` 21.03 by 9.05 um. `mos_n` and `mos_p` get the same treatment,
+with `g` on the left running south and `s` (left) and `d` (right) running north.
 
-## Ring margin and outline
+## Edge margin and outline
 
-Every ring cell (`Pair`, `Mos` and `GuardRing`) draws a `prBoundary.drawing` rectangle as its outline,
-so the LEF SIZE and the GDS origin include the margin. Between its outermost ring layer and the outline
-each cell keeps half of every space that its ring needs from a neighbour's ring. Two cells of any
-polarity can then be placed edge to edge. The values are read from the kit's rule file at run time
-(`GuardRing::margin`).
+Every cell and block draws a `prBoundary.drawing` rectangle as its outline, so the LEF SIZE and the GDS
+origin include the margin. The rule is that every shape keeps half of its layer's least space from the
+outline, rounded up onto the 5 nm grid (`cells::edge::margin`). Two cells that both keep it hold the
+full space across a shared edge, whatever each brings to that edge, so any two cells and blocks can be
+placed edge to edge in any order and with any alignment. The tie rings keep more, because they also
+hold the spaces between different ring layers of two neighbours (`GuardRing::margin`): NW.f between an
+NWell and a ptap, pSD.d1 between pSD and an ntap, and pSD.b and NW.b themselves. The values are read
+from the kit's rule file at run time.
 
-| Cell type | Outermost layer | Margin | Set by |
-|-----------|-----------------|--------|--------|
-| n (ptap ring) | pSD | 0.155 um | pSD.b / 2 |
-| p (ntap ring) | NWell | 0.31 um | NW.b / 2 |
+The layers that a ring cell draws nearest its outline are these:
 
-With these values a ptap ring sits 0.185 um inside its outline and an NWell 0.31 um, so an n cell next
-to a p cell leaves 0.495 um from NWell to ptap against the 0.24 um of NW.f. The other rules in the
-margin (NW.f, pSD.d1, Act.b and M1.b, each halved) are met with room to spare. The test
-`ring_cells_abut_in_every_pairing` places every pairing of the four ring cells east and north of each
-other and checks these spaces on the drawn shapes.
+| Layer | Nearest shape | Half of its space | Kept in n cells | Kept in p cells |
+|-------|---------------|-------------------|-----------------|-----------------|
+| Metal3 | riser ends | Mn.b 0.21 / 2 = 0.105 | 0.105 | 0.105 |
+| pSD | ptap ring | pSD.b 0.31 / 2 = 0.155 | 0.155 | 1.11 (device implant) |
+| NWell | ntap ring | NW.b 0.62 / 2 = 0.31 | none drawn | 0.31 |
+| Activ | ring | Act.b 0.21 / 2 = 0.105 | 0.185 | 0.55 |
+| Metal1 | ring | M1.b 0.18 / 2 = 0.09 | 0.185 | 0.55 |
+| Cont | ring | Cnt.b 0.18 / 2 = 0.09 | 0.255 | 0.62 |
+| Metal2 | buses | Mn.b 0.21 / 2 = 0.105 | 0.735 | 1.10 |
+| GatPoly | dummy fingers | Gat.b1 0.25 / 2 = 0.125 | 0.755 | 1.12 |
+| ThickGateOx | devices | TGO.b 0.27 / 2 = 0.135 | 0.805 | 1.17 |
 
-An assembly of all 16 east pairings, drawn once for this note and not committed, was run through the
-kit's KLayout decks. Before this change it gave 8 NW.f and 22 Act.b errors. Now it is clean, provided the
-two vdd rings of a p|p pairing are joined, as the block routing will do. Left on different nets, the
-wells fall under the net-aware rules NW.b1 (1.8 um), NBL.c and NBL.d instead. Cells placed north of each
-other meet pin to pin on Metal3, and unaligned pins give M3.b errors there, so we place these cells side
-by side or leave a routing channel above them.
+The figures are those of `pair_n` and `pair_p`; `mos_n`, `mirror_n`, `res_eight`, `bias_n` and `res_cm`
+keep the same n values, and `mos_p` the p values. An n cell next to a p cell leaves 0.495 um from
+NWell to ptap against the 0.24 um of NW.f. No shape near an edge is wide enough for the wide-line
+spaces: a riser end is 0.2 um wide and a ring side 0.3 um, which M1.e (lines wider than 0.3 um) does
+not reach.
+
+Before this rule, riser ends and the gate bar of `twin_n` were the only shapes that reached the outline. Two cells stacked with an
+edge aligned then brought riser ends of different nets diagonally close (M3.b), or made them touch
+(M3.a and a short). A block that joins two cells bridges the margins of both: `twin_n` runs its gate
+bar a full Metal3 space below its cells, and `pair_stack` brings the pins at its seam out on Metal4.
+
+The tests `every_ring_cell_kind_keeps_its_riser_ends_at_the_edge_margin` and
+`ring_cells_abut_in_every_pairing` (`tests/cells.rs`) check every ring cell kind: each riser stops
+exactly at the margin, one grid step further is caught, and every pairing east and north of each other,
+with either edge level and either orientation, keeps the spaces of the table and NW.f and pSD.d1.
+
+An assembly of every ordered pairing of `mos_n`, `mos_p`, `pair_n`, `pair_p`, `mirror_n`, `res_eight`,
+`twin_n`, `bias_n` and `res_cm`, east of each other with bottoms or tops level and north of each other
+with west or east edges level, each second cell as drawn and mirrored (648 placements), was drawn once
+for this note and not committed, and run through `signoff run` with `--only drc` on a scratch
+configuration. On the views of commit 8b376a4 it gave 45 M3.b and 36 M3.a errors, among them the
+issue's 0.175 um at (19.232, 9.05) for `pair_n` on `pair_p` with west edges level. On the views of
+commit 0ffcbd5, with `pair_stack` added (800 placements), it gives no Metal3 error. What is left is the
+net-aware well rules NW.b1, NBL.c and NBL.d, and only where two p cells meet: their two vdd rings are
+different nets until the block above joins them, as it must.
+
+## Stacked pairs
+
+`pair_stack` (`Stack` in `src/blocks/stack.rs`) places `pair_n` on `pair_p` with their west edges
+level. The gates of `pair_p` keep their pins at the block's south edge, and the drains and source of
+`pair_n` keep theirs at the north edge. The pins that meet at the seam (`da`, `db` and `s` of
+`pair_p`, `ga` and `gb` of `pair_n`) each climb through a Via3 near the end of their riser and run on
+Metal4 to the nearer side edge, stopping at its margin. Each pin of one cell and side has its own
+Metal4 track, and the tracks start one pitch in from the seam on either side. The block is 21.03 by
+17.37 um.
+
+A signal port takes the name of its cell in front (`pair_n_ga`, `pair_p_db`), and the supplies keep
+theirs, `vdd` from `pair_p` and `vss` from `pair_n`. A stack whose two cells have a supply of one name
+is refused, since the block does not join rings. A cell is also refused when it does not keep the edge
+margin, draws on Metal4, or has a signal pin that is not a Metal3 riser stopping at the margin of its
+north or south edge.
+
+| Pin | Layer | Edge | x (um) | y (um) |
+|-----|-------|------|--------|--------|
+| pair_p_ga, pair_p_gb | Metal3 | south | as in pair_p | 0.105 to 7.95 |
+| pair_p_s | Metal4 | west and east | 0.105 to 2.13, 18.90 to 20.925 | 8.29 to 8.49 |
+| pair_p_da | Metal4 | west | 0.105 to 2.87 | 7.88 to 8.08 |
+| pair_p_db | Metal4 | east | 18.16 to 20.925 | 7.88 to 8.08 |
+| pair_n_ga | Metal4 | west | 0.105 to 1.025 | 9.61 to 9.81 |
+| pair_n_gb | Metal4 | east | 19.275 to 20.925 | 9.61 to 9.81 |
+| pair_n_da, pair_n_db, pair_n_s | Metal3 | north | as in pair_n | 9.785 to 17.265 |
+| vdd | Metal1 | pair_p's ring | 0.55 to 20.48 | 0.55 to 0.85 |
+| vss | Metal1 | pair_n's ring | 0.185 to 20.115 | 9.235 to 9.535 |
 
 ## Extracted wiring capacitance
 
-The figures come from `make emit` followed by `signoff extract signoff/sc_biquad.toml pair_n pair_p`.
-A net's total is the sum of every `Cw*` element in `build/extracted/CELL.spice` that touches the net,
-the body and (in pair_p) the untied substrate included. The figures before the change were extracted
-at commit 165f8db, whose pair layout is the one of 32bedf1, and the figures after it at commit 748d35d.
-All values are in fF.
+The figures come from `make emit` followed by `signoff run signoff/sc_biquad.toml --only
+drc,lvs,pex,lef` at commit 0ffcbd5, which passed all four checks for every cell. A net's total is the
+sum of every `Cw*` element in `build/signoff/sc_biquad/netlists/CELL.spice` that touches the net, the
+ring, the substrate (lumped with vss) and the other pair of the stack included. All values are in fF.
 
-| Figure | pair_n before | pair_n after | pair_p before | pair_p after |
-|--------|---------------|--------------|---------------|--------------|
-| ga total | 6.32 | 9.50 | 6.37 | 9.57 |
-| gb total | 9.05 | 9.49 | 9.10 | 9.56 |
-| da total | 8.76 | 8.67 | 8.78 | 8.73 |
-| db total | 8.37 | 8.66 | 8.39 | 8.72 |
-| ga to da | 0.841 | 1.014 | 0.841 | 1.015 |
-| gb to db | 1.225 | 1.010 | 1.225 | 1.010 |
-| ga to db | 0.291 | 0.399 | 0.291 | 0.399 |
-| gb to da | 0.229 | 0.399 | 0.229 | 0.399 |
-| da to db | 2.767 | 0.196 | 2.767 | 0.196 |
+| Figure | pair_n alone | pair_n in pair_stack | pair_p alone | pair_p in pair_stack |
+|--------|--------------|----------------------|--------------|----------------------|
+| ga total | 9.489 | 9.586 | 9.560 | 9.587 |
+| gb total | 9.482 | 9.640 | 9.552 | 9.578 |
+| da total | 8.656 | 8.629 | 8.716 | 9.359 |
+| db total | 8.653 | 8.655 | 8.712 | 9.320 |
+| ga to da | 1.013 | 1.014 | 1.014 | 1.035 |
+| gb to db | 1.010 | 1.010 | 1.010 | 1.026 |
+| ga to db | 0.399 | 0.399 | 0.399 | 0.399 |
+| gb to da | 0.399 | 0.399 | 0.399 | 0.399 |
+| da to db | 0.196 | 0.196 | 0.196 | 0.196 |
+| ga to gb | 1.725 | 1.725 | 1.725 | 1.725 |
 
-The two halves now match within 0.01 fF. The price is on `ga`, which used to be a short Metal1 bridge
-and now has a riser to the south edge like `gb`, so it carries 3.2 fF more. In pair_n that is 1.4 fF
-more to the ring and substrate, 0.8 fF more to `s` and 0.6 fF more to `gb`, whose strap now faces it
-across the channel between the rows. The drain to drain coupling fell by more
-than a factor of ten, because the source track now sits between the drain tracks.
+Alone, the two halves of each pair match within 0.008 fF. Shortening the risers to the margin took
+0.007 to 0.012 fF off each total (at commit 8b376a4 `pair_n` had 9.496, 9.489, 8.668 and 8.664).
+
+In the stack the halves match within 0.054 fF (`pair_n` gates) and 0.039 fF (`pair_p` drains). The
+seam is not symmetric, for two reasons. `pair_n` is 0.73 um narrower than `pair_p`, so with west edges
+level its `gb` riser end sits 0.175 um diagonally from the east `s` riser end of `pair_p`, while its
+`ga` riser end faces nothing comparable at the west. Its `gb` line also runs 0.73 um further to its
+edge. This gives `gb` 0.098 fF to `pair_p_s` against 0.045 fF for `ga`, and 0.101 fF to `pair_p_db`
+against 0.001 fF from `ga` to `pair_p_da`. Second, the south edge of `pair_n` carries only `gb`'s strap,
+which climbs at the east end, so `pair_p_db` couples 0.139 fF to `pair_n` nets where `pair_p_da` couples
+0.008 fF, and `da` takes the difference from the substrate and the `vss` ring (0.363 against 0.200 fF).
+With the first Metal4 tracks at the least space from the seam (commit 49281d9, same command), the
+`pair_n` gates differed by 0.141 fF (9.698 against 9.839 fF), which is why the tracks now start one
+pitch in. `pair_stack.wiring_fF` is 72.71 fF.

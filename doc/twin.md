@@ -14,15 +14,17 @@ outer ends, at the south edge of each cell.
 
 ## Wiring the block draws itself
 
-- **Gate bar.** A Metal3 bar 0.2 um wide runs under both cells from one gate pin to the other. A stub
-  overlaps the end of each gate riser by the bar's width. The bar is the block's `g` pin, on its south
-  edge.
+- **Gate bar.** A Metal3 bar 0.2 um wide runs under both cells from one gate pin to the other. The
+  cells keep only half of the Metal3 space from their outline (`doc/pair_layout.md`, edge margin), so
+  the bar lies a full space, 0.21 um, below them. A stub runs from the bar over the end of each gate
+  riser, overlapping it by the bar's width. The bar is the block's `g` pin and keeps the edge margin
+  (0.105 um) from the block's south edge.
 - **Body.** The Metal1 south sides of the two tie rings are level and face each other across the gap
   between the cells. A Metal1 bridge joins them, overlapping each ring side by the ring's width. The two
   ring sides and the bridge are the block's `vss` pin.
-- **Drains and sources.** These stay the children's Metal3 risers at the north edge. The block labels
-  them `da`, `sa` (first placement) and `db`, `sb` (mirrored placement).
-- **Outline.** A prBoundary outline covers both cells and the bar.
+- **Drains and sources.** These stay the children's Metal3 risers at the north edge, which stop at the
+  edge margin. The block labels them `da`, `sa` (first placement) and `db`, `sb` (mirrored placement).
+- **Outline.** A prBoundary outline covers both cells, the bar and the bar's margin.
 
 The block's ports are `da db g sa sb vss`. Each takes its direction and use from the child's port that
 it passes up: `g` is an input, `da` and `db` are outputs, `sa` and `sb` are inout, and `vss` is ground.
@@ -42,22 +44,23 @@ it passes up: `g` is an input, `da` and `db` are outputs, `sa` and `sb` are inou
 
 ## Sign-off and extraction
 
-`signoff run signoff/sc_biquad.toml` at commit c5e5f41 passed drc, lvs, pex and lef for `twin_n`, with an
-area of 94.44 um2. The cell is 17.36 by 5.44 um, two 8.68 by 5.24 um cells and the 0.2 um bar. The
-capacitances below come from `signoff extract signoff/sc_biquad.toml twin_n mos_n` at the same commit.
-They are the coupling terms of Magic's extraction, in fF:
+`signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef` at commit 0ffcbd5 passed drc, lvs, pex and
+lef for `twin_n`, with an area of 98.08 um2. The cell is 17.36 by 5.65 um: two 8.68 by 5.24 um cells,
+the 0.105 um gap to the bar, the 0.2 um bar and its 0.105 um margin. The capacitances below are the
+coupling terms of Magic's extraction in `build/signoff/sc_biquad/netlists/twin_n.spice` of that run,
+in fF:
 
 | Between | First placement | Mirrored placement |
 |---|---|---|
-| drain and gate | da-g 0.297 | db-g 0.297 |
-| drain and source | da-sa 0.778 | db-sb 0.778 |
-| drain and vss | da-vss 0.790 | db-vss 0.790 |
-| source and gate | sa-g 0.601 | sb-g 0.601 |
-| source and vss | sa-vss 0.721 | sb-vss 0.721 |
-| total on drain | da 1.946 | db 1.946 |
-| total on source | sa 2.100 | sb 2.100 |
+| drain and gate | da-g 0.296 | db-g 0.296 |
+| drain and source | da-sa 0.777 | db-sb 0.777 |
+| drain and vss | da-vss 0.787 | db-vss 0.787 |
+| source and gate | sa-g 0.599 | sb-g 0.599 |
+| source and vss | sa-vss 0.715 | sb-vss 0.715 |
+| total on drain | da 1.939 | db 1.939 |
+| total on source | sa 2.093 | sb 2.093 |
 
-The two halves agree to the last digit Magic prints. The drains couple to each other by 0.082 fF, across
-the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.571 fF in all. One `mos_n`
-alone carries 2.266 fF on its gate, so the two placements account for 4.53 fF and the bar and its stubs
-add 1.04 fF, nearly all of it to vss.
+The two halves agree to the last digit Magic prints. The drains couple to each other by 0.079 fF, across
+the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.581 fF in all. One `mos_n`
+alone carries 2.259 fF on its gate in the same run, so the two placements account for 4.52 fF and the
+bar and its stubs add 1.06 fF, nearly all of it to vss.
