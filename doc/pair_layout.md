@@ -85,8 +85,8 @@ The layers that a ring cell draws nearest its outline are these:
 The figures are those of `pair_n` and `pair_p`; `mos_n`, `mirror_n`, `res_eight`, `bias_n` and `res_cm`
 keep the same n values, and `mos_p` the p values. An n cell next to a p cell leaves 0.495 um from
 NWell to ptap against the 0.24 um of NW.f. No shape near an edge is wide enough for the wide-line
-spaces: a riser end is 0.2 um wide and a ring side 0.3 um, which M1.e (lines wider than 0.3 um) does
-not reach.
+spaces. A riser end is 0.2 um wide against the 0.39 um of Mn.e, and two ring sides, 0.3 um wide, stand
+0.37 um apart, more than the 0.22 um that M1.e asks of wider lines.
 
 Before this rule, riser ends and the gate bar of `twin_n` were the only shapes that reached the outline. Two cells stacked with an
 edge aligned then brought riser ends of different nets diagonally close (M3.b), or made them touch
