@@ -63,8 +63,8 @@ impl Twin {
         let right = Instance::new("XB", device, Transform::mirror_y(2 * extent.x1, 0), &[("d", "db"), ("g", "g"), ("s", "sb"), (b, b)])?;
 
         let mut layout = Layout::default();
-        // The gate bar runs below both cells and reaches up over the end of each gate pin. It stays a
-        // full Metal3 space below the cells, which keep only half of it from their edge.
+        // The gate bar runs below both cells and reaches up over the end of each gate pin. The cells
+        // keep half a Metal3 space inside their outline, so the bar keeps the other half below it.
         let margin = edge::metal_margin(kit, Metal::Metal3)?;
         let gates = [only_pin(&left, "g", Metal::Metal3)?, only_pin(&right, "g", Metal::Metal3)?];
         for gate in &gates {
