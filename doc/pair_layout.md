@@ -108,6 +108,11 @@ commit 0ffcbd5, with `pair_stack` added (800 placements), it gives no Metal3 err
 net-aware well rules NW.b1, NBL.c and NBL.d, and only where two p cells meet: their two vdd rings are
 different nets until the block above joins them, as it must.
 
+The capacitor arrays do not keep the margin yet. Their plates, mesh and pins reach the outline, and in
+a second assembly of the same kind (`cap_int`, `pair_n` and `mos_p`, commit 0ffcbd5) `cap_int` north of
+`pair_n` broke M3.b and `cap_int` north of `cap_int` broke TM2.b. Until they do, an array needs a
+channel of half its widest space next to another cell.
+
 ## Stacked pairs
 
 `pair_stack` (`Stack` in `src/blocks/stack.rs`) places `pair_n` on `pair_p` with their west edges
