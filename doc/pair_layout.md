@@ -111,8 +111,8 @@ different nets until the block above joins them, as it must.
 The capacitor arrays do not keep the margin yet. Their plates, mesh and pins reach the outline, and in
 a second assembly of the same kind (`cap_int`, `pair_n` and `mos_p`, commit 0ffcbd5) `cap_int` north of
 `pair_n` broke M3.b and `cap_int` north of `cap_int` broke TM2.b. Until they do, an array needs a
-channel next to another cell of half the largest space among the layers at its edge (1 um for
-TopMetal2).
+channel of half the largest space among the layers at its edge next to a cell that keeps the margin
+(1 um for TopMetal2), and of the whole space next to another array.
 
 ## Stacked pairs
 
