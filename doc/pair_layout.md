@@ -88,9 +88,9 @@ NWell to ptap against the 0.24 um of NW.f. No shape near an edge is wide enough 
 spaces. A riser end is 0.2 um wide against the 0.39 um of Mn.e, and two ring sides, 0.3 um wide, stand
 0.37 um apart, more than the 0.22 um that M1.e asks of wider lines.
 
-Before this rule, riser ends and the gate bar of `twin_n` were the only shapes that reached the outline. Two cells stacked with an
-edge aligned then brought riser ends of different nets diagonally close (M3.b), or made them touch
-(M3.a and a short). A block that joins two cells bridges the margins of both: `twin_n` runs its gate
+Before this rule, riser ends and the gate bar of `twin_n` were the only shapes that reached the
+outline. Two cells stacked with an edge aligned then brought riser ends of different nets diagonally
+close (M3.b), or made them touch (M3.a and a short). A block that joins two cells bridges the margins of both: `twin_n` runs its gate
 bar a full Metal3 space below its cells, and `pair_stack` brings the pins at its seam out on Metal4.
 
 The tests `every_ring_cell_kind_keeps_its_riser_ends_at_the_edge_margin` and
@@ -102,8 +102,8 @@ An assembly of every ordered pairing of `mos_n`, `mos_p`, `pair_n`, `pair_p`, `m
 `twin_n`, `bias_n` and `res_cm`, east of each other with bottoms or tops level and north of each other
 with west or east edges level, each second cell as drawn and mirrored (648 placements), was drawn once
 for this note and not committed, and run through `signoff run` with `--only drc` on a scratch
-configuration. On the views of commit 8b376a4 it gave 45 M3.b and 36 M3.a errors, among them the
-issue's 0.175 um at (19.232, 9.05) for `pair_n` on `pair_p` with west edges level. On the views of
+configuration. On the views of commit 8b376a4 it gave 45 M3.b and 36 M3.a errors. The one pairing of
+the issue alone (`pair_n` on `pair_p`, west edges level) gave its 0.175 um at (19.232, 9.05). On the views of
 commit 0ffcbd5, with `pair_stack` added (800 placements), it gives no Metal3 error. What is left is the
 net-aware well rules NW.b1, NBL.c and NBL.d, and only where two p cells meet: their two vdd rings are
 different nets until the block above joins them, as it must.
