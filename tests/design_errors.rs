@@ -7,6 +7,9 @@ use std::time::{Duration, Instant};
 use praxsize::blocks::read_design;
 use praxsize::kit::{Kit, KIT_NAME};
 
+mod folders;
+use folders::snapshot;
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -116,24 +119,6 @@ fn a_build_error_names_the_entry_and_its_line() {
 
     let error = refusal(&root().join("tests/cases/design/unknown_child.toml"));
     assert!(error.contains("unknown_child.toml, line 10, schematic switches: instance Xoff places sw_x"), "{error}");
-}
-
-/// Every file under a folder with its bytes.
-fn snapshot(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
-    let mut files = Vec::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(next) = pending.pop() {
-        for entry in std::fs::read_dir(&next).unwrap() {
-            let path = entry.unwrap().path();
-            if path.is_dir() {
-                pending.push(path);
-            } else {
-                files.push((path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap()));
-            }
-        }
-    }
-    files.sort();
-    files
 }
 
 /// Runs emit on a design case and stops it if it is still running after a few seconds, so a case that

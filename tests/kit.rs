@@ -6,6 +6,9 @@ use praxsize::kit::layers::{Layer, Purpose};
 use praxsize::kit::{Kit, Round, KIT_NAME};
 use praxsize::views::CellViews;
 
+mod folders;
+use folders::snapshot;
+
 fn pdk_root() -> PathBuf {
     PathBuf::from(std::env::var("PDK_ROOT").expect("tests need PDK_ROOT"))
 }
@@ -248,24 +251,6 @@ fn emit_refuses_a_design_without_cells_and_writes_nothing() {
     for case in ["empty.toml", "comments_only.toml"] {
         emit_refuses(case, "lists no cells");
     }
-}
-
-/// Every file under a folder with its bytes, by path relative to the folder.
-fn snapshot(folder: &Path) -> Vec<(PathBuf, Vec<u8>)> {
-    let mut files = Vec::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(next) = pending.pop() {
-        for entry in std::fs::read_dir(&next).unwrap() {
-            let path = entry.unwrap().path();
-            if path.is_dir() {
-                pending.push(path);
-            } else {
-                files.push((path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap()));
-            }
-        }
-    }
-    files.sort();
-    files
 }
 
 fn two_devices(first_w_um: f64) -> String {

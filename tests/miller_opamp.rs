@@ -6,6 +6,9 @@ use praxsize::gmid::{table, Corner, Tables};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::sizing::miller::{self, MillerDesign};
 
+mod folders;
+use folders::snapshot;
+
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
 }
@@ -152,24 +155,6 @@ fn a_missing_or_unreadable_bench_stops_miller_before_it_writes() {
         assert!(stderr.contains(expected) && stderr.contains(deck.to_str().unwrap()), "{stderr}");
         assert!(!out.exists(), "{} left {}", deck.display(), out.display());
     }
-}
-
-/// Every file under a folder with its bytes.
-fn snapshot(folder: &std::path::Path) -> Vec<(PathBuf, Vec<u8>)> {
-    let mut files = Vec::new();
-    let mut pending = vec![folder.to_path_buf()];
-    while let Some(next) = pending.pop() {
-        for entry in std::fs::read_dir(&next).unwrap() {
-            let path = entry.unwrap().path();
-            if path.is_dir() {
-                pending.push(path);
-            } else {
-                files.push((path.strip_prefix(folder).unwrap().to_path_buf(), std::fs::read(&path).unwrap()));
-            }
-        }
-    }
-    files.sort();
-    files
 }
 
 #[test]
