@@ -9,27 +9,38 @@ What exists today are the first drawn cells and one block built from them, liste
 
 | Cell | Struct | What it holds |
 |---|---|---|
-| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (ABBA over BAAB, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; mirrored Metal3 risers are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
-| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
-| `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins |
+| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (BAAB over ABBA, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; Metal3 risers placed as mirror images are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
+| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; each unit is drawn once as a cell of its own (`cap_unit_5u8`) and placed by reference; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
+| `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins; `mos_n` has a dummy finger at each end with its gate on the off rail (`doc/mos_layout.md`) |
 | `res_eight` | `Resistor` | a test resistor of the sense resistor's struct, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
-| `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar that is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
+| `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar a full Metal3 space below the cells, which is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
+| `pair_stack` | `Stack` | `pair_n` placed on `pair_p` with their west edges level; the pins that meet at the seam leave on Metal4 at the west and east edges, each port named after its pair (`pair_n_ga`, `pair_p_db`), with the supplies `vdd` and `vss` (`doc/pair_layout.md`) |
 
 A unit is 51.4 fF at the typical corner, so the two capacitors are 0.822 and 0.257 pF. The figure comes from
 `PDK=ihp-sg13g2 ngspice -b doc/figures/cap_unit.sp` at commit 4ff8c2a, which also prints the hand value from
 the model card's area and perimeter terms (1.5 fF/um2 and 0.04 fF/um), and the two agree.
 
 Each `[[cell]]` of the design file names the struct that draws it with `kind` (`mos`, `pair`, `cap_array`,
-`resistor`, `twin`), and a polarity is `"n"` or `"p"`; an unknown kind or field is refused. A block lists
+`mirror`, `resistor`, `twin`, `stack`, `schematic`), and a polarity is `"n"` or `"p"`; an unknown kind or field is refused. A block lists
 the cells it places before itself. Sizes are in micrometres and must fall on the kit's 5 nm grid; a size off
-the grid, below the kit's minimum or a name used twice is refused with the entry and the field.
+the grid, below the kit's minimum or a name used twice is refused. Every error names the file, the line of
+the entry's `[[cell]]` header, the entry's kind and name, and the field.
+
+Before any cell is drawn, every entry is held to the limits in `blocks::design::limits`: 1000 um of gate
+width per device, 50 um per finger, 20 um of gate length, 200 fingers per device and 400 per mirror, 400
+capacitor units per array, and 100 resistor bars of at most 200 um. Each sits far above every sized cell
+and far below a cell whose views would take minutes or gigabytes to write. Finger rows are drawn in time
+linear in the finger count (`doc/mos_layout.md`).
 
 Every cell declares its ports once, each with a direction and a use (signal, power or ground). The
 `.subckt` line, the layout pins and the LEF `PIN` with its `DIRECTION` and `USE` come from that list, and a
 cell with a declared port and no pin, or a pin that no port declares, is refused. A block places child cells
 with a transform (a move, a mirror image, quarter turns): its GDS holds each child once and places it by
 structure references, its netlist holds each child's subcircuit once and an `X` line per placement, and the
-child's pins follow the transform so the block routes to them. `praxsize emit` writes every
+child's pins follow the transform so the block routes to them. A cell struct can place child cells too, as
+`CapArray` places its unit cell. Every cell keeps half of each layer's least space between its shapes and
+its outline, so any two cells can be placed edge to edge, and a block that joins two cells bridges that
+margin ("Edge margin and outline" in `doc/pair_layout.md`). `praxsize emit` writes every
 view into `OUT/.staging` first and moves them into place only when all are written, so a failed run leaves
 the earlier views as they were.
 
@@ -50,6 +61,11 @@ is shown on the two-stage Miller op-amp of the lecture slides, sized from the ta
 | `praxsize miller --design D [--bench B]` | sizes the Miller op-amp and, with a bench, compares the hand model with ngspice |
 | `praxsize size [--design design/classab_opamp.toml]` | sizes the class-AB op-amp from the tables and the biquad's capacitor arrays into `build/sizing/` (`doc/sizing.md`) |
 | `praxsize emit --design A --design B [--biquad design/sc_biquad.toml]` | writes the views of every cell of the design files, in order; a schematic-only block gets its netlist alone; with `--biquad`, also the feedback networks of the benches in `build/benches/` |
+
+Numeric options take negative values as numbers (`--vds -0.6`), and a value out of range is refused by the
+option's name. `praxsize miller` reads the design, the bench deck and the tables before it sizes, gives
+every number of its design file a range, refuses a device wider than the 1000 um limit, and stages
+`sizing.param` and the bench folders, so a failed run leaves the earlier one as it was.
 
 The class-AB op-amp (`classab_opamp`) is sized from `design/classab_opamp.toml` and
 `design/sc_biquad.toml`. Its cells and schematic are committed in `sizing/classab_opamp.cells.toml`,
@@ -98,6 +114,7 @@ such rule.
 | `signoff` | sign-off |
 | KLayout Python module (`$PYTHON_EXE`) | own guard-ring check |
 | ngspice 45 | gm/ID sweeps and the comparison benches; also called by `signoff` |
+| valgrind | callgrind's instruction counts in the test that finger rows are drawn in linear time |
 | KLayout, Magic, netgen | called by `signoff` |
 
 `.ci/run` checks for these tools, installs the crates and the Python KLayout module where it is missing,
@@ -112,8 +129,8 @@ calls `make check` and prints `signoff/pending`.
 | `src/route/` | `Tracks` on each metal from its width and space rules, and the one cut-array and via-stack maker (`vias.rs`) that every cell draws its contacts and vias with; snapping is the kit's `snap` |
 | `src/gmid/` | sweep decks, the ngspice runner, table files and lookups |
 | `src/sizing/` | gain requirement, hand model, the Miller op-amp example |
-| `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `CapArray`, `Resistor` |
-| `src/blocks/` | blocks of placed cells (`twin.rs`), the design file reader (`design.rs`, one entry kind per cell struct) and `praxsize emit` |
+| `src/cells/` | `Polarity`, `Mos`, `GuardRing`, `Pair`, `Mirror`, `CapArray` with its unit cell, `Resistor`, and the edge margin every cell keeps (`edge.rs`) |
+| `src/blocks/` | blocks of placed cells (`twin.rs`, `stack.rs`), the design file reader (`design.rs`, one entry kind per cell struct) and `praxsize emit` |
 | `src/views/` | `Cell` with its ports, devices and placed instances (`cell.rs`), and the SPICE, GDS and LEF writers |
 | `design/` | cell sizes and design targets |
 | `signoff/` | sign-off configuration, the locked specification and the open items |
