@@ -207,6 +207,82 @@ fn dummy_gates_reach_the_tie_ring_on_metal1_alone() {
     }
 }
 
+/// Pairs of both polarities in one and two rows.
+fn pairs_with_dummies() -> Vec<Pair> {
+    let mut cells = Vec::new();
+    for polarity in [Polarity::N, Polarity::P] {
+        for (fingers, rows) in [(4, 1), (8, 1), (8, 2), (16, 2)] {
+            cells.push(Pair { rows, ..pair(polarity, 2_500 * fingers as i64, fingers) });
+        }
+    }
+    cells
+}
+
+#[test]
+fn no_pair_dummy_has_its_gate_on_a_signal_net() {
+    let kit = kit();
+    for pair in pairs_with_dummies() {
+        let body = pair.polarity.body();
+        let devices = pair.devices(&kit).unwrap();
+        let dummies: Vec<_> = devices.iter().filter(|device| device.name.starts_with("XMD")).collect();
+        assert_eq!(dummies.len(), 2 * pair.rows as usize);
+        for dummy in dummies {
+            assert_eq!(dummy.nets, ["s", body, "s", body], "{} of {:?} in {} rows", dummy.name, pair.polarity, pair.rows);
+        }
+    }
+}
+
+#[test]
+fn pair_dummy_gates_reach_the_tie_ring_on_metal1_alone() {
+    let kit = kit();
+    let space = kit.nm("M1_b").unwrap();
+    for pair in pairs_with_dummies() {
+        let case = format!("{:?} pair of {} fingers in {} rows", pair.polarity, pair.fingers, pair.rows);
+        let layout = pair.layout(&kit).unwrap();
+        let ring = layout.pins.iter().find(|pin| pin.name == pair.polarity.body()).unwrap().rect;
+        let ring_net = metal1_net(&layout, &ring);
+        let metal: Vec<Rect> = layout.on(Layer::Metal1).copied().collect();
+        let head = |gate: &Rect| *layout.on(Layer::Cont).find(|cut| gate.contains(cut)).unwrap();
+
+        // gates by row, left to right; a strip is an Activ shape that a gate crosses
+        let poly: Vec<Rect> = layout.on(Layer::GatPoly).copied().collect();
+        let strips: Vec<Rect> = layout.on(Layer::Activ).filter(|strip| poly.iter().any(|gate| touches(gate, strip))).copied().collect();
+        assert_eq!(strips.len(), pair.rows as usize, "{case}");
+        let row_of = |gate: &Rect| strips.iter().position(|strip| touches(gate, strip)).unwrap();
+        let mut gates = poly.clone();
+        gates.sort_by_key(|gate| (strips[row_of(gate)].y0, gate.x0));
+        let per_row = gates.len() / pair.rows as usize;
+        assert_eq!(per_row, (2 * pair.fingers / pair.rows) as usize + 2, "{case}");
+
+        let mut ties = Vec::new();
+        for (index, gate) in gates.iter().enumerate() {
+            let cut = head(gate);
+            let net = metal1_net(&layout, &cut);
+            let on_ring = net.contains(&ring);
+            if index % per_row == 0 || index % per_row == per_row - 1 {
+                assert!(on_ring, "dummy gate {index} of {case} does not reach the ring");
+                let via = layout.on(Layer::Via1).find(|via| net.iter().any(|metal| metal.contains(via)));
+                assert!(via.is_none(), "dummy gate {index} of {case} climbs to Metal2 at {via:?}");
+                ties.extend(metal.iter().filter(|rect| rect.contains(&cut)).copied());
+            } else {
+                assert!(!on_ring, "gate {index} of {case} is shorted to the ring");
+            }
+        }
+
+        // clear of every strap, landing and column, and the same on both halves
+        let others: Vec<Rect> = metal.iter().filter(|rect| !ring_net.contains(rect)).copied().collect();
+        let gap = least_gap(&ties, &others).unwrap();
+        assert!(gap >= space * space, "a tie of {case} comes {:.0} nm from other Metal1", (gap as f64).sqrt());
+        let axis = strips[0].x0 + strips[0].x1;
+        let mut mirrored: Vec<Rect> = ties.iter().map(|tie| Rect::new(axis - tie.x1, tie.y0, axis - tie.x0, tie.y1)).collect();
+        let mut drawn = ties.clone();
+        for set in [&mut mirrored, &mut drawn] {
+            set.sort_by_key(|rect| (rect.x0, rect.y0, rect.x1, rect.y1));
+        }
+        assert_eq!(drawn, mirrored, "the ties of {case} are not mirror images about the pair's axis");
+    }
+}
+
 #[test]
 fn a_size_off_the_grid_or_below_the_minimum_is_refused_by_field() {
     let kit = kit();
