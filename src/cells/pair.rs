@@ -1,5 +1,6 @@
 //! Common-centroid differential pair: ABBA units of two fingers around a shared source, a dummy
-//! finger at each row end and a tie ring around the whole. Two rows are cross-coupled, BAAB over ABBA.
+//! finger at each row end with its gate on the body net, and a tie ring around the whole. Two rows are
+//! cross-coupled, BAAB over ABBA.
 //! Both halves reach their pins the same way: each gate and each drain climbs to a Metal3 riser on its
 //! own side, and the risers of one half are the mirror image of the other's.
 
@@ -12,7 +13,7 @@ use crate::views::{CellViews, Device, Layout, Nm, Port, Rect};
 
 use super::guard_ring::GuardRing;
 use super::mos::{
-    device_layers, device_line, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row, Edge, FingerRow, GateContact,
+    device_layers, device_line, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row_with_rail, Edge, FingerRow, GateContact,
     Riser, RowRules,
 };
 use super::polarity::Polarity;
@@ -61,10 +62,12 @@ impl Pair {
 
     /// Gates and diffusions of one row, on the pair's named nets. Every row contacts its A gates
     /// from above and its B gates from below, so each gate net has one strap between the rows and one
-    /// outside them. Dummies are contacted on the outer side of their row.
+    /// outside them. Dummies sit on `s` with their gates on the body net, and are contacted on the
+    /// outer side of their row, facing the nearest side of the ring.
     pub fn row(&self, finger: Nm, row: u32) -> FingerRow {
         let dummy = if self.rows == 2 && row == 0 { GateContact::Below } else { GateContact::Above };
-        let mut gates = vec![(S.to_string(), dummy)];
+        let body = self.polarity.body();
+        let mut gates = vec![(body.to_string(), dummy)];
         let mut diffusions = vec![S, S];
         for unit in self.units(row) {
             let (gate, drain, side) = if unit == 'A' { (GA, DA, GateContact::Above) } else { (GB, DB, GateContact::Below) };
@@ -73,7 +76,7 @@ impl Pair {
             gates.push((gate.to_string(), side));
             diffusions.push(S);
         }
-        gates.push((S.to_string(), dummy));
+        gates.push((body.to_string(), dummy));
         diffusions.push(S);
         // the source track between the two drain tracks
         FingerRow { finger_width: finger, length: self.l, gates, diffusions: nets(&diffusions), tracks: nets(&[DA, S, DB]) }
@@ -135,25 +138,29 @@ impl CellViews for Pair {
 
     fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
         let finger = self.finger_width(kit)?;
+        let body = self.polarity.body();
         let device = |name: String, d: &str, g: &str, s: &str, w: Nm, fingers: u32| device_line(self.polarity, name, [d, g, s], w, self.l, fingers);
         let mut devices =
             vec![device("XMA".into(), DA, GA, S, self.w, self.fingers), device("XMB".into(), DB, GB, S, self.w, self.fingers)];
         for row in 0..self.rows {
-            devices.push(device(format!("XMDL{row}"), S, S, S, finger, 1));
-            devices.push(device(format!("XMDR{row}"), S, S, S, finger, 1));
+            devices.push(device(format!("XMDL{row}"), S, body, S, finger, 1));
+            devices.push(device(format!("XMDR{row}"), S, body, S, finger, 1));
         }
         Ok(devices)
     }
 
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let finger = self.finger_width(kit)?;
+        let body = self.polarity.body();
         let mut layout = Layout::default();
         let mut routed = Vec::new();
+        let mut ties = Vec::new();
         for row in 0..self.rows {
             let mut part = Layout::default();
-            let result = route_row(kit, &self.row(finger, row), &mut part)?;
+            let result = route_row_with_rail(kit, &self.row(finger, row), body, &mut part)?;
             let offset = row as Nm * self.row_pitch(kit, finger)?;
             layout.absorb(&part, &Transform::translate(0, offset));
+            ties.extend(result.ties.iter().map(|(side, pad)| (*side, pad.shift(0, offset))));
             routed.push((result, offset));
         }
         let activ = routed.iter().map(|(result, offset)| result.drawn.activ.shift(0, *offset)).reduce(|a, b| a.union(&b)).unwrap();
@@ -165,12 +172,22 @@ impl CellViews for Pair {
         let ring = GuardRing {
             polarity: self.polarity,
             inner: region.union(&activ.grow(ring_clearance(kit)?)).union(&extent.grow(kit.nm("M1_b")? + kit.nm("Cnt_c")?)),
-            net: self.polarity.body().to_string(),
+            net: body.to_string(),
         };
         let outline = ring.boundary(kit)?;
         layout.add(Layer::PrBoundary, outline);
         finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
+
+        // dummy gates run straight on Metal1 into the ring side they face
+        let [bottom, top, _, _] = ring.sides(kit)?;
+        for (side, pad) in &ties {
+            let tie = match side {
+                GateContact::Above => Rect::new(pad.x0, pad.y0, pad.x1, top.y1),
+                GateContact::Below => Rect::new(pad.x0, bottom.y0, pad.x1, pad.y1),
+            };
+            layout.add(Layer::Metal1, tie);
+        }
         Ok(layout)
     }
 }
