@@ -14,7 +14,7 @@ TABLES := build/tables
 MILLER := tests/cases/miller_opamp
 
 # cells that hold an input pair and must sit in a closed tie ring
-GUARDED := pair_n pair_p
+GUARDED := pair_n pair_p pair_stack
 
 .PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff clean
 
