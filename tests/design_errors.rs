@@ -62,7 +62,7 @@ fn an_unknown_field_is_reported_at_its_own_entry_for_every_kind() {
     }
     kinds.sort();
     kinds.dedup();
-    assert_eq!(kinds, ["cap_array", "mirror", "mos", "pair", "resistor", "schematic", "twin"]);
+    assert_eq!(kinds, ["cap_array", "mirror", "mos", "pair", "resistor", "schematic", "stack", "twin"]);
 }
 
 #[test]
