@@ -13,6 +13,8 @@ The figures below were taken on the Mirror code that landed in commit fee7828.
 There is one device per entry of `fingers`, named `XM0`, `XM1` and so on, with w = finger times
 fingers and ng = fingers. Each row has a dummy finger at each end, `XMDL0` and `XMDR0` (and `XMDL1`
 and `XMDR1` in a second row). A dummy has its gate, source and drain on `s`, so netgen drops it.
+Unlike the dummies of `Pair` and `Mos`, these keep their gates on `s`, because `s` is a supply rail
+(`vss` or `vdd`) in every mirror of the amplifier.
 
 The ports come in this order: `g`, then one drain port per device, then `s` and the body (`vss` or
 `vdd`). A diode-connected device 0 has `g` as its drain and no port of its own, so `mirror_n` has

@@ -21,8 +21,7 @@ The gate straps are therefore not mirror images of each other. They are the same
 about the middle of the channel: turned by 180 degrees, each `ga` strap lands on a `gb` strap. The two
 channel straps run side by side for 9.92 um, 0.39 um apart, and couple the gates by 1.725 fF (table
 below). Because the A heads of the bottom row face the B heads of the top row, the row pitch holds two
-gate heads, Gat.b1 and a Via1 landing on each channel strap. The dummies are contacted on the outer
-side of their row.
+gate heads, Gat.b1 and a Via1 landing on each channel strap.
 
 Every strap climbs to Metal2 at the end that faces its riser, and every Metal2 bus runs on to its own
 riser. Each row has three Metal2 tracks in the order `da`, `s`, `db` from the bottom up, so the source
@@ -37,6 +36,40 @@ The risers are vertical Metal3 lines beside the rows, placed as mirror images ab
 So the risers and buses of `ga` and `gb` are mirror images, and likewise for `da` and `db`, while the
 straps are half-turn images. An `s` riser lies between each gate riser and its drain riser. All six
 risers share one span over the rows, so a gate stub crosses the same risers on either side.
+
+## Dummies
+
+Each row has a dummy finger at each end, of the devices' finger width and length. Both of its
+diffusions are on `s` (the inner one is shared with the unit beside it), and its gate is on the body
+net, `vss` in `pair_n` and `vdd` in `pair_p`. In the amplifier `s` is the tail node (`tailn`, `tailp`,
+and `es` of the error amplifier), so a dummy gate on `s` would load a signal net. The netlist of
+`pair_n` holds four dummies:
+
+```
+XMDL0 s vss s vss sg13_hv_nmos w=2.5u l=1u ng=1 m=1
+XMDR0 s vss s vss sg13_hv_nmos w=2.5u l=1u ng=1 m=1
+XMDL1 s vss s vss sg13_hv_nmos w=2.5u l=1u ng=1 m=1
+XMDR1 s vss s vss sg13_hv_nmos w=2.5u l=1u ng=1 m=1
+```
+
+A dummy is contacted on the outer side of its row, below the bottom row and above the top row (above
+the row when there is only one). Its gate pad is not strapped to anything else and runs straight on
+Metal1 into the ring side it faces, as in `Mos` (`doc/mos_layout.md`). The outer diffusion keeps its
+own contact column and its Via1 onto the `s` bus. The ties are 0.26 um wide:
+
+| Tie | pair_n x (um) | pair_n y (um) | pair_p x (um) | pair_p y (um) |
+|-----|---------------|---------------|---------------|---------------|
+| bottom row | 3.81 to 4.07, 16.23 to 16.49 | 0.185 to 0.985 | 4.175 to 4.435, 16.595 to 16.855 | 0.55 to 1.35 |
+| top row | 3.81 to 4.07, 16.23 to 16.49 | 7.335 to 8.135 | 4.175 to 4.435, 16.595 to 16.855 | 7.70 to 8.50 |
+
+The gate straps outside the rows end 3.88 um further in (x 7.95 and 12.35 in `pair_n`), so the ties
+stand far more than M1.b (0.18 um) from the straps and their Via1 landings. In a single row the `ga`
+strap above the row reaches the finger next to each dummy, and in `in_n` the tie still stands 1.12 um
+from the strap's landing. The ties are mirror images about the pair's axis, so `ga` and `gb`, and `da`
+and `db`, see the same ties. The coordinates are those of the LEF abstracts that `make emit` wrote at
+commit bb1d52a. The test `pair_dummy_gates_reach_the_tie_ring_on_metal1_alone` (`tests/cells.rs`)
+checks the ties for both polarities in one and two rows, together with the M1.b space to every other
+Metal1 shape.
 
 ## Pins
 
@@ -145,34 +178,43 @@ north or south edge.
 ## Extracted wiring capacitance
 
 The figures come from `make emit` followed by `signoff run signoff/sc_biquad.toml --only
-drc,lvs,pex,lef` at commit 0ffcbd5, which passed all four checks for every cell. A net's total is the
+drc,lvs,pex,lef` at commit bb1d52a, which passed all four checks for every cell. A net's total is the
 sum of every `Cw*` element in `build/signoff/sc_biquad/netlists/CELL.spice` that touches the net, the
 ring, the substrate (lumped with vss) and the other pair of the stack included. All values are in fF.
 
 | Figure | pair_n alone | pair_n in pair_stack | pair_p alone | pair_p in pair_stack |
 |--------|--------------|----------------------|--------------|----------------------|
-| ga total | 9.489 | 9.586 | 9.560 | 9.587 |
-| gb total | 9.482 | 9.640 | 9.552 | 9.578 |
-| da total | 8.656 | 8.629 | 8.716 | 9.359 |
-| db total | 8.653 | 8.655 | 8.712 | 9.320 |
+| s total | 17.946 | 17.959 | 18.058 | 19.294 |
+| ga total | 9.485 | 9.583 | 9.557 | 9.585 |
+| gb total | 9.479 | 9.637 | 9.549 | 9.575 |
+| da total | 8.653 | 8.626 | 8.713 | 9.356 |
+| db total | 8.650 | 8.652 | 8.709 | 9.318 |
 | ga to da | 1.013 | 1.014 | 1.014 | 1.035 |
 | gb to db | 1.010 | 1.010 | 1.010 | 1.026 |
 | ga to db | 0.399 | 0.399 | 0.399 | 0.399 |
 | gb to da | 0.399 | 0.399 | 0.399 | 0.399 |
 | da to db | 0.196 | 0.196 | 0.196 | 0.196 |
 | ga to gb | 1.725 | 1.725 | 1.725 | 1.725 |
+| s to the body | 1.605 | 1.584 | 1.568 | 1.601 |
 
 Alone, the two halves of each pair match within 0.008 fF. Shortening the risers to the margin took
 0.007 to 0.012 fF off each total (at commit 8b376a4 `pair_n` had 9.496, 9.489, 8.668 and 8.664).
 
-In the stack the halves match within 0.054 fF (`pair_n` gates) and 0.039 fF (`pair_p` drains). The
+Tying the dummy gates to the body took 1.75 to 1.78 fF off `s` in every column, against the same
+command at commit 8945034, where the dummies' gates were still on `s` (`s` had 19.693, 19.714, 19.826
+and 21.069 fF). Most of it is the Metal1 that joined each dummy's gate pad to its outer column, which
+sat between `s` and the ring: `s` to the body fell from 3.000 to 1.605 fF in `pair_n`. Each gate and
+each drain lost 0.002 to 0.003 fF, with the two halves of every pair moving alike, and each gate now
+has 0.099 fF less to `s` and 0.096 fF more to the body.
+
+In the stack the halves match within 0.054 fF (`pair_n` gates) and 0.038 fF (`pair_p` drains). The
 seam is not symmetric, for two reasons. `pair_n` is 0.73 um narrower than `pair_p`, so with west edges
 level its `gb` riser end sits 0.175 um diagonally from the east `s` riser end of `pair_p`, while its
 `ga` riser end faces nothing comparable at the west. Its `gb` line also runs 0.73 um further to its
-edge. This gives `gb` 0.098 fF to `pair_p_s` against 0.045 fF for `ga`, and 0.101 fF to `pair_p_db`
+edge. This gives `gb` 0.092 fF to `pair_p_s` against 0.045 fF for `ga`, and 0.101 fF to `pair_p_db`
 against 0.001 fF from `ga` to `pair_p_da`. Second, the south edge of `pair_n` carries only `gb`'s strap,
-which climbs at the east end, so `pair_p_db` couples 0.139 fF to `pair_n` nets where `pair_p_da` couples
-0.008 fF, and `da` takes the difference from the substrate and the `vss` ring (0.363 against 0.200 fF).
+which climbs at the east end, so `pair_p_db` couples 0.140 fF to `pair_n` nets where `pair_p_da` couples
+0.007 fF, and `da` takes the difference from the substrate and the `vss` ring (0.363 against 0.200 fF).
 With the first Metal4 tracks at the least space from the seam (commit 49281d9, same command), the
 `pair_n` gates differed by 0.141 fF (9.698 against 9.839 fF), which is why the tracks now start one
-pitch in. `pair_stack.wiring_fF` is 72.71 fF.
+pitch in. `pair_stack.wiring_fF` is 69.88 fF (72.71 fF with the dummy gates on `s`).
