@@ -9,7 +9,7 @@ What exists today are the first drawn cells and one block built from them, liste
 
 | Cell | Struct | What it holds |
 |---|---|---|
-| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (BAAB over ABBA, two-finger units around a shared source), a tied-off dummy finger at each row end, a closed ptap or ntap ring; Metal3 risers placed as mirror images are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
+| `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (BAAB over ABBA, two-finger units around a shared source), a dummy finger at each row end with its gate tied on Metal1 to the ring (`vss` or `vdd`), a closed ptap or ntap ring; Metal3 risers placed as mirror images are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
 | `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; each unit is drawn once as a cell of its own (`cap_unit_5u8`) and placed by reference; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins; `mos_n` has a dummy finger at each end with its gate on the off rail (`doc/mos_layout.md`) |
 | `res_eight` | `Resistor` | a test resistor of the sense resistor's struct, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
@@ -102,7 +102,8 @@ prints after each run.
 The specification is `signoff/sc_biquad.limits.toml`, a locked copy that `signoff/sc_biquad.toml` includes.
 
 Our own rule check `rules/guard_rings.py` (KLayout Python, `make guard-rings`) requires a closed tie ring
-with Metal1 and contacts around every device of the cells that hold an input pair. The kit's deck has no
+with Metal1 and contacts around every device of the cells that hold an input pair (`pair_n`, `pair_p` and
+`pair_stack`). The kit's deck has no
 such rule.
 
 ## Requirements

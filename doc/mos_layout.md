@@ -44,8 +44,8 @@ straight up into the top side of the tie ring. The outer diffusion keeps its own
 the net's Metal2 bus. In `mos_n` the tie crosses the 0.34 um between the gate heads and the ring, and it
 stays 0.62 um from the end of the gate strap and from the strap's Via1 landing, where M1.b asks for
 0.18 um. `route_row_with_rail` leaves the dummies' pads to the cell, which draws the ties once the
-ring is placed. `route_row` without a rail still ties a dummy gate to its outer diffusion, as `Pair`
-and `Mirror` draw theirs.
+ring is placed. `route_row` without a rail still ties a dummy gate to its outer diffusion, as `Mirror`
+draws its own, whose source is a rail in every mirror of the amplifier.
 
 Before commit 5de159c the dummies had all three terminals on their end net (`XMD2 d d d vss`), which
 hung a dummy gate on the drain. The read-back below compares `signoff extract signoff/sc_biquad.toml
