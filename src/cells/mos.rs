@@ -356,17 +356,23 @@ impl CellViews for Mos {
         finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
 
-        // dummy gates run straight on Metal1 into the ring side they face
-        let [bottom, top, _, _] = ring.sides(kit)?;
-        for (side, pad) in &ties {
-            let tie = match side {
-                GateContact::Above => Rect::new(pad.x0, pad.y0, pad.x1, top.y1),
-                GateContact::Below => Rect::new(pad.x0, bottom.y0, pad.x1, pad.y1),
-            };
-            layout.add(Layer::Metal1, tie);
-        }
+        tie_dummies(kit, &ring, &ties, &mut layout)?;
         Ok(layout)
     }
+}
+
+/// Runs each dummy gate pad left unstrapped by `route_row_with_rail` straight on Metal1 into the
+/// side of the tie ring it faces.
+pub fn tie_dummies(kit: &Kit, ring: &GuardRing, ties: &[(GateContact, Rect)], layout: &mut Layout) -> Result<()> {
+    let [bottom, top, _, _] = ring.sides(kit)?;
+    for (side, pad) in ties {
+        let tie = match side {
+            GateContact::Above => Rect::new(pad.x0, pad.y0, pad.x1, top.y1),
+            GateContact::Below => Rect::new(pad.x0, bottom.y0, pad.x1, pad.y1),
+        };
+        layout.add(Layer::Metal1, tie);
+    }
+    Ok(())
 }
 
 /// A routed row: the drawn row, its Metal2 bus per diffusion net and its Metal1 strap per gate net and

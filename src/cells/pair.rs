@@ -14,7 +14,7 @@ use crate::views::{CellViews, Device, Layout, Nm, Port, Rect};
 use super::guard_ring::GuardRing;
 use super::mos::{
     device_layers, device_line, draw_risers, finish_risers, finger_width, nets, ring_clearance, riser_tracks, route_row_with_rail, Edge, FingerRow, GateContact,
-    Riser, RowRules,
+    Riser, RowRules, tie_dummies,
 };
 use super::polarity::Polarity;
 
@@ -179,15 +179,7 @@ impl CellViews for Pair {
         finish_risers(&risers, &cores, outline, &mut layout);
         ring.draw(kit, &mut layout)?;
 
-        // dummy gates run straight on Metal1 into the ring side they face
-        let [bottom, top, _, _] = ring.sides(kit)?;
-        for (side, pad) in &ties {
-            let tie = match side {
-                GateContact::Above => Rect::new(pad.x0, pad.y0, pad.x1, top.y1),
-                GateContact::Below => Rect::new(pad.x0, bottom.y0, pad.x1, pad.y1),
-            };
-            layout.add(Layer::Metal1, tie);
-        }
+        tie_dummies(kit, &ring, &ties, &mut layout)?;
         Ok(layout)
     }
 }
