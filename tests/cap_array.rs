@@ -159,9 +159,10 @@ fn unshielded_coupling(
 #[test]
 fn the_two_capacitors_see_no_open_sidewall_between_them() {
     let kit = kit();
-    for array in arrays() {
+    for array in arrays().into_iter().chain(drawn_arrays()) {
         let wires = array.wiring(&kit).unwrap();
-        let plates = ("cint_bot", "cin_bot");
+        let (a, b) = (format!("{}_bot", array.roles[0]), format!("{}_bot", array.roles[1]));
+        let plates = (a.as_str(), b.as_str());
         for (layer, metal) in [
             (Layer::Metal5, "metal5"),
             (Layer::Metal4, "metal4"),
@@ -170,7 +171,7 @@ fn the_two_capacitors_see_no_open_sidewall_between_them() {
             let open = unshielded_coupling(&wires, layer, plates, 10_000, &sidewall(&kit, metal));
             assert!(
                 open < 0.01,
-                "{}: {layer}: {open:.3} fF of open sidewall between the bottom plates",
+                "{}: {layer}: {open:.4} fF of open sidewall between the bottom plates",
                 array.name
             );
         }
