@@ -2,9 +2,10 @@ use std::path::PathBuf;
 
 use gds21::GdsElement;
 use praxsize::cells::cap_array::{CapArray, Slot, Wire};
+use praxsize::cells::edge;
 use praxsize::kit::layers::{Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
-use praxsize::views::{self, Cell, CellViews, Rect};
+use praxsize::views::{self, Cell, CellViews, Pin, Rect};
 
 fn kit() -> Kit {
     Kit::open_at(&PathBuf::from(std::env::var("PDK_ROOT").unwrap()), KIT_NAME).unwrap()
@@ -255,11 +256,14 @@ fn every_unit_carries_the_same_wiring_over_and_under_its_plate() {
 }
 
 #[test]
-fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
+fn plate_exits_stop_at_the_edge_margin_of_one_edge_each_and_carry_the_roles() {
     let kit = kit();
     for array in arrays() {
         let layout = array.layout(&kit).unwrap();
-        let outline = layout.bbox().unwrap();
+        let outline = *layout.on(Layer::PrBoundary).next().unwrap();
+        assert_eq!(layout.bbox(), Some(outline), "{}: shapes outside the outline", array.name);
+        // west, south, east and north
+        let margin = |pin: &Pin, side: usize| edge::side_margins(&kit, pin.metal.layer(), pin.rect).unwrap()[side];
         assert_eq!(
             Cell::leaf(&kit, &array).unwrap().port_names(),
             ["cint_top", "cint_bot", "cin_top", "cin_bot", "vss"]
@@ -269,17 +273,18 @@ fn plate_exits_leave_on_one_edge_each_and_carry_the_roles() {
             assert!(!pins.is_empty(), "{port}");
             assert!(
                 pins.iter()
-                    .all(|p| p.rect.y1 == outline.y1 && p.metal == Metal::TopMetal2),
+                    .all(|p| p.rect.y1 == outline.y1 - margin(p, 3) && p.metal == Metal::TopMetal2),
                 "{port} leaves north"
             );
         }
         for port in ["cint_bot", "cin_bot"] {
             let pins: Vec<_> = layout.pins.iter().filter(|p| p.name == port).collect();
             assert!(!pins.is_empty(), "{port}");
-            assert!(pins.iter().all(|p| p.rect.y0 == outline.y0), "{port} leaves south");
+            assert!(pins.iter().all(|p| p.rect.y0 == outline.y0 + margin(p, 1)), "{port} leaves south");
         }
         let vss: Vec<_> = layout.pins.iter().filter(|p| p.name == "vss").collect();
-        assert!(vss.iter().any(|p| p.rect.x0 == outline.x0) && vss.iter().any(|p| p.rect.x1 == outline.x1));
+        assert!(vss.iter().any(|p| p.rect.x0 == outline.x0 + margin(p, 0)), "vss leaves west");
+        assert!(vss.iter().any(|p| p.rect.x1 == outline.x1 - margin(p, 2)), "vss leaves east");
 
         // each capacitor's top-plate exits come in pairs mirrored about the array's axis
         let axis = outline.x0 + outline.x1;
@@ -388,9 +393,13 @@ fn the_placed_units_and_the_array_draw_exactly_the_described_wiring() {
     let kit = kit();
     for array in drawn_arrays().into_iter().chain(arrays()) {
         let wires = array.wiring(&kit).unwrap();
-        let whole = wires.iter().map(|wire| wire.rect).reduce(|a, b| a.union(&b)).unwrap();
-        let mut described: Vec<(Layer, Rect)> =
-            wires.iter().map(|wire| (wire.layer, wire.rect.shift(-whole.x0, -whole.y0))).collect();
+        let outline = array.outline(&kit).unwrap();
+        let mut described: Vec<(Layer, Rect)> = wires
+            .iter()
+            .map(|wire| (wire.layer, wire.rect))
+            .chain([(Layer::PrBoundary, outline)])
+            .map(|(layer, r)| (layer, r.shift(-outline.x0, -outline.y0)))
+            .collect();
         let mut drawn: Vec<(Layer, Rect)> =
             Cell::leaf(&kit, &array).unwrap().flatten().shapes.into_iter().map(|shape| (shape.layer, shape.rect)).collect();
         let key = |(layer, r): &(Layer, Rect)| (layer.name(), r.x0, r.y0, r.x1, r.y1);

@@ -1,5 +1,6 @@
 use std::path::PathBuf;
 
+use praxsize::blocks::read_designs;
 use praxsize::cells::{edge, GuardRing, Mirror, Mos, Pair, Polarity, Resistor};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::kit::layers::{Layer, Metal};
@@ -396,6 +397,124 @@ fn least_gap(a: &[Rect], b: &[Rect]) -> Option<i64> {
     a.iter().flat_map(|p| b.iter().map(move |q| gap(p, q))).min()
 }
 
+/// A layer, or the ties of one kind: ptap is Activ in pSD outside the well, ntap Activ in the well.
+#[derive(Debug, Clone, Copy)]
+enum Of {
+    Layer(Layer),
+    Ptap,
+    Ntap,
+}
+
+fn shapes_of(layout: &Layout, of: Of) -> Vec<Rect> {
+    let nwell: Vec<Rect> = layout.on(Layer::NWell).copied().collect();
+    let psd: Vec<Rect> = layout.on(Layer::PSd).copied().collect();
+    let in_well = |r: &Rect| least_gap(&[*r], &nwell) == Some(0);
+    let in_implant = |r: &Rect| psd.iter().any(|p| p.x0 <= r.x0 && p.y0 <= r.y0 && r.x1 <= p.x1 && r.y1 <= p.y1);
+    let activ = layout.on(Layer::Activ).copied();
+    match of {
+        Of::Ptap => activ.filter(|r| in_implant(r) && !in_well(r)).collect(),
+        Of::Ntap => activ.filter(|r| in_well(r) && !in_implant(r)).collect(),
+        Of::Layer(layer) => layout.on(layer).copied().collect(),
+    }
+}
+
+/// The spaces between the layers of the ring cells.
+const RING_RULES: [(&str, Of, Of); 8] = [
+    ("NW_b", Of::Layer(Layer::NWell), Of::Layer(Layer::NWell)),
+    ("NW_f", Of::Layer(Layer::NWell), Of::Ptap),
+    ("pSD_b", Of::Layer(Layer::PSd), Of::Layer(Layer::PSd)),
+    ("pSD_d1", Of::Layer(Layer::PSd), Of::Ntap),
+    ("Act_b", Of::Layer(Layer::Activ), Of::Layer(Layer::Activ)),
+    ("M1_b", Of::Layer(Layer::Metal1), Of::Layer(Layer::Metal1)),
+    ("Mn_b", Of::Layer(Layer::Metal2), Of::Layer(Layer::Metal2)),
+    ("Mn_b", Of::Layer(Layer::Metal3), Of::Layer(Layer::Metal3)),
+];
+
+/// The spaces between the layers an array draws near its edges.
+const ARRAY_RULES: [(&str, Of, Of); 10] = [
+    ("Mn_b", Of::Layer(Layer::Metal3), Of::Layer(Layer::Metal3)),
+    ("Vn_b", Of::Layer(Layer::Via3), Of::Layer(Layer::Via3)),
+    ("Mn_b", Of::Layer(Layer::Metal4), Of::Layer(Layer::Metal4)),
+    ("Vn_b", Of::Layer(Layer::Via4), Of::Layer(Layer::Via4)),
+    ("Mn_b", Of::Layer(Layer::Metal5), Of::Layer(Layer::Metal5)),
+    ("TV1_b", Of::Layer(Layer::TopVia1), Of::Layer(Layer::TopVia1)),
+    ("TM1_b", Of::Layer(Layer::TopMetal1), Of::Layer(Layer::TopMetal1)),
+    ("TV2_b", Of::Layer(Layer::TopVia2), Of::Layer(Layer::TopVia2)),
+    ("TM2_b", Of::Layer(Layer::TopMetal2), Of::Layer(Layer::TopMetal2)),
+    ("Mim_b", Of::Layer(Layer::Mim), Of::Layer(Layer::Mim)),
+];
+
+/// Each rule's least gap, in nm, between the shapes of two placed cells, where both have the layers.
+fn least_spaces(first: &Layout, second: &Layout, rules: &[(&'static str, Of, Of)]) -> Vec<(&'static str, Of, Of, f64)> {
+    let mut found = Vec::new();
+    for &(rule, one, other) in rules {
+        for (x, y) in [(one, other), (other, one)] {
+            if let Some(gap) = least_gap(&shapes_of(first, x), &shapes_of(second, y)) {
+                found.push((rule, x, y, (gap as f64).sqrt()));
+            }
+        }
+    }
+    found
+}
+
+/// Mn.e: the least gap between two Metal3, Metal4 or Metal5 shapes of which one is wider than Mn.e's
+/// width, where they run side by side for longer than its run.
+fn least_wide_space(kit: &Kit, first: &Layout, second: &Layout) -> Option<i64> {
+    let (wide, run) = (kit.nm("Mn_e_w").unwrap(), kit.nm("Mn_e_cr").unwrap());
+    let is_wide = |r: &Rect| r.width().min(r.height()) > wide;
+    let mut least = None;
+    for layer in [Layer::Metal3, Layer::Metal4, Layer::Metal5] {
+        for p in first.on(layer) {
+            for q in second.on(layer).filter(|q| is_wide(p) || is_wide(q)) {
+                let dx = (q.x0 - p.x1).max(p.x0 - q.x1);
+                let dy = (q.y0 - p.y1).max(p.y0 - q.y1);
+                let (along_x, along_y) = (p.x1.min(q.x1) - p.x0.max(q.x0), p.y1.min(q.y1) - p.y0.max(q.y0));
+                let (gap, beside) = if dx > 0 && along_y > 0 { (dx, along_y) } else if dy > 0 && along_x > 0 { (dy, along_x) } else { continue };
+                if beside > run {
+                    least = Some(least.map_or(gap, |l: i64| l.min(gap)));
+                }
+            }
+        }
+    }
+    least
+}
+
+/// Shapes within `reach` of the outline; nothing further in can meet a neighbour's shapes.
+fn near_the_edge(layout: &Layout, reach: i64) -> Layout {
+    let edge = outline(layout);
+    let inner = edge.grow(-reach);
+    let shapes = layout
+        .shapes
+        .iter()
+        .filter(|shape| !(inner.x0 < shape.rect.x0 && shape.rect.x1 < inner.x1 && inner.y0 < shape.rect.y0 && shape.rect.y1 < inner.y1))
+        .cloned()
+        .collect();
+    Layout { shapes, pins: layout.pins.clone() }
+}
+
+/// The second cell beside the first: east of it with bottom or top edges level, or north of it with west
+/// or east edges level, as drawn or in each `orientation`. Calls `check` with each placement, the second
+/// cell moved into place.
+fn for_every_abutment(first: &Layout, second: &Layout, orientations: &[(&str, Transform)], mut check: impl FnMut(String, &Layout)) {
+    let a = outline(first);
+    for (orientation, flip) in orientations {
+        let mut turned = Layout::default();
+        turned.absorb(second, flip);
+        let b = outline(&turned);
+        let places = [
+            ("east, bottoms level", a.x1 - b.x0, a.y0 - b.y0),
+            ("east, tops level", a.x1 - b.x0, a.y1 - b.y1),
+            ("north, west edges level", a.x0 - b.x0, a.y1 - b.y0),
+            ("north, east edges level", a.x1 - b.x1, a.y1 - b.y0),
+        ];
+        for (side, dx, dy) in places {
+            let mut moved = Layout::default();
+            moved.absorb(&turned, &Transform::translate(dx, dy));
+            check(format!("{orientation} {side}"), &moved);
+        }
+    }
+}
+
 #[test]
 fn ring_cells_abut_in_every_pairing() {
     let kit = kit();
@@ -406,67 +525,129 @@ fn ring_cells_abut_in_every_pairing() {
     assert_eq!(least_gap(&[far, near], &probe), Some(200 * 200));
 
     let cells: Vec<(&str, Layout)> = ring_cells().into_iter().map(|(name, cell)| (name, cell.layout(&kit).unwrap())).collect();
-    // a layer, or the ties of one kind: ptap is Activ in pSD outside the well, ntap Activ in the well
-    #[derive(Debug, Clone, Copy)]
-    enum Of {
-        Layer(Layer),
-        Ptap,
-        Ntap,
-    }
-    let layers = |layout: &Layout, of: Of| -> Vec<Rect> {
-        let nwell: Vec<Rect> = layout.on(Layer::NWell).copied().collect();
-        let psd: Vec<Rect> = layout.on(Layer::PSd).copied().collect();
-        let in_well = |r: &Rect| least_gap(&[*r], &nwell) == Some(0);
-        let in_implant = |r: &Rect| psd.iter().any(|p| p.x0 <= r.x0 && p.y0 <= r.y0 && r.x1 <= p.x1 && r.y1 <= p.y1);
-        let activ = layout.on(Layer::Activ).copied();
-        match of {
-            Of::Ptap => activ.filter(|r| in_implant(r) && !in_well(r)).collect(),
-            Of::Ntap => activ.filter(|r| in_well(r) && !in_implant(r)).collect(),
-            Of::Layer(layer) => layout.on(layer).copied().collect(),
-        }
-    };
-    let rules = [
-        ("NW_b", Of::Layer(Layer::NWell), Of::Layer(Layer::NWell)),
-        ("NW_f", Of::Layer(Layer::NWell), Of::Ptap),
-        ("pSD_b", Of::Layer(Layer::PSd), Of::Layer(Layer::PSd)),
-        ("pSD_d1", Of::Layer(Layer::PSd), Of::Ntap),
-        ("Act_b", Of::Layer(Layer::Activ), Of::Layer(Layer::Activ)),
-        ("M1_b", Of::Layer(Layer::Metal1), Of::Layer(Layer::Metal1)),
-        ("Mn_b", Of::Layer(Layer::Metal2), Of::Layer(Layer::Metal2)),
-        ("Mn_b", Of::Layer(Layer::Metal3), Of::Layer(Layer::Metal3)),
-    ];
-    // the second cell east of the first with bottom or top edges level, or north of it with west or
-    // east edges level, as drawn or as its mirror image
+    let orientations = [("as drawn", Transform::IDENTITY), ("mirrored", Transform::mirror_y(0, 0))];
     for (first_name, first) in &cells {
-        let a = outline(first);
-        for (second_name, drawn) in &cells {
-            for (orientation, flip) in [("", Transform::IDENTITY), (" mirrored", Transform::mirror_y(0, 0))] {
-                let mut second = Layout::default();
-                second.absorb(drawn, &flip);
-                let b = outline(&second);
-                let places = [
-                    ("east, bottoms level", a.x1 - b.x0, a.y0 - b.y0),
-                    ("east, tops level", a.x1 - b.x0, a.y1 - b.y1),
-                    ("north, west edges level", a.x0 - b.x0, a.y1 - b.y0),
-                    ("north, east edges level", a.x1 - b.x1, a.y1 - b.y0),
-                ];
-                for (side, dx, dy) in places {
-                    let mut moved = Layout::default();
-                    moved.absorb(&second, &Transform::translate(dx, dy));
-                    for (rule, one, other) in rules {
-                        let space = kit.nm(rule).unwrap();
-                        for (x, y) in [(one, other), (other, one)] {
-                            if let Some(gap) = least_gap(&layers(first, x), &layers(&moved, y)) {
-                                assert!(
-                                    gap >= space * space,
-                                    "{second_name}{orientation} {side} of {first_name}: {x:?} to {y:?} is {:.0} nm, {rule} asks {space} nm",
-                                    (gap as f64).sqrt()
-                                );
-                            }
-                        }
+        for (second_name, second) in &cells {
+            for_every_abutment(first, second, &orientations, |place, moved| {
+                for (rule, x, y, gap) in least_spaces(first, moved, &RING_RULES) {
+                    let space = kit.nm(rule).unwrap();
+                    assert!(gap >= space as f64, "{second_name} {place} of {first_name}: {x:?} to {y:?} is {gap:.0} nm, {rule} asks {space} nm");
+                }
+            });
+        }
+    }
+}
+
+/// The capacitor arrays the design files draw, then the ring cells the amplifier will place beside them,
+/// each flattened with its outline at the origin.
+fn arrays_and_neighbours() -> Vec<(String, Layout)> {
+    let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+    let files = [root.join("design/first_cells.toml"), root.join("sizing/classab_opamp.cells.toml")];
+    let cells = read_designs(&kit(), &files).unwrap();
+    ARRAYS
+        .iter()
+        .chain(&["pair_n", "pair_p", "mos_p"])
+        .map(|name| {
+            let cell = cells.iter().find(|cell| cell.name == *name).unwrap_or_else(|| panic!("no cell {name}"));
+            (name.to_string(), cell.flatten())
+        })
+        .collect()
+}
+
+const ARRAYS: [&str; 3] = ["cap_int", "cap_cc", "cap_cm"];
+
+#[test]
+fn every_capacitor_array_keeps_the_edge_margin_and_ends_its_pins_at_it() {
+    let kit = kit();
+    let grid = kit.grid();
+    for (name, layout) in arrays_and_neighbours().into_iter().filter(|(name, _)| ARRAYS.contains(&name.as_str())) {
+        let edge = outline(&layout);
+        assert_eq!(layout.bbox(), Some(edge), "{name}: shapes outside the outline");
+        let found = edge::breaches(&kit, &layout, edge).unwrap();
+        assert!(found.is_empty(), "{name}: {}", found[0]);
+
+        // top plates north, bottom plates south and vss west and east, each exactly at its margin there,
+        // and one grid step further is caught
+        for pin in &layout.pins {
+            let r = pin.rect;
+            let [west, south, east, north] = edge::side_margins(&kit, pin.metal.layer(), r).unwrap();
+            let (gap, margin, longer) = if pin.name.ends_with("_top") {
+                (edge.y1 - r.y1, north, Rect { y1: r.y1 + grid, ..r })
+            } else if pin.name.ends_with("_bot") {
+                (r.y0 - edge.y0, south, Rect { y0: r.y0 - grid, ..r })
+            } else if r.x0 - edge.x0 < edge.x1 - r.x1 {
+                (r.x0 - edge.x0, west, Rect { x0: r.x0 - grid, ..r })
+            } else {
+                (edge.x1 - r.x1, east, Rect { x1: r.x1 + grid, ..r })
+            };
+            assert_eq!(gap, margin, "{name}: {} pin {r:?}", pin.name);
+            let mut nearer = layout.clone();
+            let shape = nearer.shapes.iter_mut().find(|shape| shape.layer == pin.metal.layer() && shape.rect == r).expect("a drawn shape under the pin");
+            shape.rect = longer;
+            let found = edge::breaches(&kit, &nearer, edge).unwrap();
+            // a pin exactly as wide as Mn.e's width turns wide one step further, so its margin may grow
+            assert_eq!(found.len(), 1, "{name}: {} pin {r:?} one step nearer", pin.name);
+            assert_eq!((found[0].rect, found[0].gap), (longer, margin - grid), "{name}: {}", pin.name);
+            assert!(found[0].margin >= margin, "{name}: {}", found[0]);
+        }
+    }
+}
+
+#[test]
+fn capacitor_arrays_abut_each_other_and_the_ring_cells() {
+    let kit = kit();
+    let wide = |a: Rect, b: Rect| {
+        let (mut first, mut second) = (Layout::default(), Layout::default());
+        first.add(Layer::Metal5, a);
+        second.add(Layer::Metal5, b);
+        least_wide_space(&kit, &first, &second)
+    };
+    // a wide frame beside a narrow line for more than 1 um, in both orders; a run of exactly 1 um, or a
+    // line exactly 0.39 um wide, is not judged
+    let frame = Rect::new(0, 0, 1_040, 20_000);
+    assert_eq!(wide(frame, Rect::new(1_280, 500, 1_480, 9_000)), Some(240));
+    assert_eq!(wide(Rect::new(1_280, 500, 1_480, 9_000), frame), Some(240));
+    assert_eq!(wide(frame, Rect::new(1_280, 500, 1_480, 1_500)), None);
+    assert_eq!(wide(Rect::new(0, 0, 390, 20_000), Rect::new(600, 0, 800, 9_000)), None);
+
+    // the widest space among the array's layers is TM2.b's 2 um
+    let cells: Vec<(String, Layout)> = arrays_and_neighbours().into_iter().map(|(name, layout)| (name, near_the_edge(&layout, 2_500))).collect();
+    let orientations = [
+        ("as drawn", Transform::IDENTITY),
+        ("mirrored east to west", Transform::mirror_y(0, 0)),
+        ("mirrored north to south", Transform::mirror_x(0, 0)),
+    ];
+    let wide_space = kit.nm("Mn_e").unwrap();
+    let mut tight = Vec::new();
+    for (first_name, first) in &cells {
+        for (second_name, second) in &cells {
+            if !ARRAYS.contains(&first_name.as_str()) && !ARRAYS.contains(&second_name.as_str()) {
+                continue;
+            }
+            for_every_abutment(first, second, &orientations, |place, moved| {
+                let case = format!("{second_name} {place} of {first_name}");
+                for (rule, x, y, gap) in least_spaces(first, moved, &ARRAY_RULES) {
+                    let space = kit.nm(rule).unwrap();
+                    assert!(gap >= space as f64, "{case}: {x:?} to {y:?} is {gap:.0} nm, {rule} asks {space} nm");
+                    if gap == space as f64 {
+                        tight.push((case.clone(), rule));
                     }
                 }
-            }
+                if let Some(gap) = least_wide_space(&kit, first, moved) {
+                    assert!(gap >= wide_space, "{case}: a wide metal line is {gap} nm from its neighbour, Mn_e asks {wide_space} nm");
+                }
+            });
         }
     }
+
+    // two arrays stacked hold exactly TM2.b between their top-plate lines and the bar below the upper one,
+    // and one grid step closer breaks it
+    let case = "cap_int as drawn north, west edges level of cap_int".to_string();
+    assert!(tight.contains(&(case, "TM2_b")), "{tight:?}");
+    let lower = &cells[0].1;
+    let mut upper = Layout::default();
+    upper.absorb(lower, &Transform::translate(0, outline(lower).height() - kit.grid()));
+    let spaces = least_spaces(lower, &upper, &ARRAY_RULES);
+    let (_, _, _, gap) = spaces.iter().find(|(rule, ..)| *rule == "TM2_b").unwrap();
+    assert_eq!(*gap, (kit.nm("TM2_b").unwrap() - kit.grid()) as f64);
 }

@@ -4,6 +4,7 @@ use std::sync::Arc;
 
 use anyhow::{bail, Result};
 
+use crate::cells::edge;
 use crate::kit::layers::{Cut, Layer, Metal};
 use crate::kit::Kit;
 use crate::route::{landing, via_stack, CutArray};
@@ -426,7 +427,8 @@ impl CapArray {
         let (Some(first), Some(end)) = (a_lines.first(), a_lines.last()) else {
             bail!("{}: no exit line for A", self.name);
         };
-        add(&self.top(Slot::A)?, Layer::TopMetal2, Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1));
+        let a_top_bar = Rect::new(first.x0, a_bar_y0, end.x1, a_bar_y1);
+        add(&self.top(Slot::A)?, Layer::TopMetal2, a_top_bar);
 
         // A signal track ends in the gap above its column's last signal unit; the piece beyond runs on under
         // the dummies on vss, so that every plate keeps the same Metal4 and no plate net reaches under a dummy.
@@ -440,7 +442,6 @@ impl CapArray {
         // bottom plates: Via4 onto the signal or the dummy Metal4 track of the column; a dummy above the split
         // lands on both
         let centre = placement.centre();
-        let south_edge = a_bar_y0 - g.track;
         for column in 0..columns {
             for row in 0..rows {
                 let slot = placement.at(column, row);
@@ -460,9 +461,26 @@ impl CapArray {
             }
         }
 
-        // Metal4 tracks under every unit; dummy tracks land on the frame, A drops onto a Metal3 bar at the south edge
+        // The south edge keeps the margin of A's TopMetal2 bar, and the bottom-plate pins end at their own
+        // margins from it: A's Metal3 bar and B's Metal4 exit.
         let band = Rect::new(outer.x0, outer.y0, outer.x1, inner.y0);
-        let mut a_bar: Option<Rect> = None;
+        let a_columns: Vec<usize> = (1..last).filter(|&column| column != centre).collect();
+        let (Some(&first_a), Some(&last_a)) = (a_columns.first(), a_columns.last()) else {
+            bail!("{}: no A column", self.name);
+        };
+        let south_margin = |layer: Layer, rect: Rect| -> Result<Nm> { Ok(edge::side_margins(kit, layer, rect)?[1]) };
+        let floor = a_top_bar.y0 - south_margin(Layer::TopMetal2, a_top_bar)?;
+        let (bar_x0, bar_x1) = (g.track(first_a, true).0, g.track(last_a, true).1);
+        let bar_y0 = floor + south_margin(Layer::Metal3, Rect::new(bar_x0, floor, bar_x1, floor + g.track))?;
+        let a_bar = Rect::new(bar_x0, bar_y0, bar_x1, bar_y0 + g.track);
+        if a_bar.y1 + g.track > band.y0 {
+            bail!("{}: no room for A's Metal3 risers between its bar and the frame", self.name);
+        }
+        add(&self.bottom(Slot::A)?, Layer::Metal3, a_bar);
+        pins.push(Pin { name: self.bottom(Slot::A)?, metal: Metal::Metal3, rect: a_bar });
+
+        // Metal4 tracks under every unit. Dummy tracks land on the frame. A's tracks drop through Via3 onto
+        // Metal3 risers above the bar, so that no A Metal4 comes below the shields beside B's exit.
         for column in 0..columns {
             let ring = column == 0 || column == last;
             for signal in [true, false] {
@@ -474,11 +492,16 @@ impl CapArray {
                     // without crossing it, to shield the two capacitors' exits from each other. The others end
                     // on the frame, where they land.
                     let shield = !signal && (column + 1 == centre || column == centre);
-                    let y0 = if shield { a_bar_y0 } else { band.y0 };
+                    let y0 = if shield { a_bar.y1 } else { band.y0 };
                     add(&net, Layer::Metal4, Rect::new(x0, y0, x1, plates.y1));
                 } else {
-                    // the stub below the frame is the exit; the rest runs under the units
-                    let exit = Rect::new(x0, south_edge, x1, band.y0);
+                    // the stub below the frame is B's exit or A's drop onto its riser; the rest runs under the units
+                    let exit = if slot == Slot::B {
+                        let reach = Rect::new(x0, floor, x1, band.y0);
+                        Rect::new(x0, floor + south_margin(Layer::Metal4, reach)?, x1, band.y0)
+                    } else {
+                        Rect::new(x0, a_bar.y1, x1, band.y0)
+                    };
                     add(&net, Layer::Metal4, exit);
                     match last_signal(column) {
                         Some(last) if last < top => {
@@ -500,23 +523,38 @@ impl CapArray {
                         }
                     }
                     Slot::A => {
-                        let landing = Rect::new(x0, south_edge, x1, a_bar_y0);
-                        for via in via3s.fill_some(landing.grow(-g.endcap))? {
+                        let riser = Rect::new(x0, a_bar.y1, x1, a_bar.y1 + g.track);
+                        add(&net, Layer::Metal3, riser);
+                        for via in via3s.fill_some(riser.grow(-g.endcap))? {
                             add(&net, Layer::Via3, via);
                         }
-                        a_bar = Some(a_bar.map_or(landing, |bar| bar.union(&landing)));
                     }
                     Slot::B => {}
                 }
             }
         }
-        let Some(a_bar) = a_bar else {
-            bail!("{}: no A column", self.name);
-        };
-        add(&self.bottom(Slot::A)?, Layer::Metal3, a_bar);
-        pins.push(Pin { name: self.bottom(Slot::A)?, metal: Metal::Metal3, rect: a_bar });
         Ok((wires, pins))
     }
+
+    /// The cell outline: the least rectangle that every shape keeps its edge margin from.
+    pub fn outline(&self, kit: &Kit) -> Result<Rect> {
+        let wires = self.wiring(kit)?;
+        match edge::least_outline(kit, wires.iter().map(|wire| (wire.layer, wire.rect)))? {
+            Some(outline) => Ok(outline),
+            None => bail!("{}: nothing drawn", self.name),
+        }
+    }
+}
+
+/// A pin must end exactly at its edge margin on one side of the outline, as the risers of the ring cells do.
+fn check_pin(kit: &Kit, cell: &str, pin: &Pin, outline: Rect) -> Result<()> {
+    let r = pin.rect;
+    let gaps = [r.x0 - outline.x0, r.y0 - outline.y0, outline.x1 - r.x1, outline.y1 - r.y1];
+    let margins = edge::side_margins(kit, pin.metal.layer(), r)?;
+    if !gaps.into_iter().zip(margins).any(|(gap, margin)| gap == margin) {
+        bail!("{cell}: pin {} at {r:?} does not reach the edge margin", pin.name);
+    }
+    Ok(())
 }
 
 /// Rule values and the sizes built on them, in nm.
@@ -721,16 +759,12 @@ impl CellViews for CapArray {
         for wire in &wires {
             layout.add(wire.layer, wire.rect);
         }
-        let Some(outline) = layout.bbox() else {
-            bail!("{}: nothing drawn", self.name);
-        };
-        for pin in pins {
-            let r = pin.rect;
-            if r.x0 != outline.x0 && r.y0 != outline.y0 && r.x1 != outline.x1 && r.y1 != outline.y1 {
-                bail!("{}: pin {} at {r:?} does not reach the cell edge", self.name, pin.name);
-            }
-            layout.pins.push(pin);
+        let outline = self.outline(kit)?;
+        layout.add(Layer::PrBoundary, outline);
+        for pin in &pins {
+            check_pin(kit, &self.name, pin, outline)?;
         }
+        layout.pins = pins;
         Ok(layout)
     }
 }
@@ -832,6 +866,30 @@ d d d d d d d
     fn every_shape_sits_on_the_grid() {
         let kit = kit();
         cap_int().layout(&kit).unwrap().check_grid(kit.grid()).unwrap();
+    }
+
+    #[test]
+    fn a_pin_must_end_exactly_at_its_edge_margin() {
+        let kit = kit();
+        let outline = Rect::new(0, 0, 20_000, 20_000);
+        let pin = |metal: Metal, rect: Rect| Pin { name: "cin_bot".into(), metal, rect };
+        // Mn.b 0.21 um gives Metal4 105 nm; a bar 0.77 um tall keeps Mn.e 0.24 um less that on its long side
+        for (metal, rect, fits) in [
+            (Metal::Metal4, Rect::new(5_000, 105, 5_770, 9_000), true),
+            (Metal::Metal4, Rect::new(5_000, 100, 5_770, 9_000), false),
+            (Metal::Metal4, Rect::new(5_000, 110, 5_770, 9_000), false),
+            (Metal::Metal3, Rect::new(2_000, 135, 18_000, 905), true),
+            (Metal::Metal3, Rect::new(2_000, 105, 18_000, 875), false),
+            (Metal::TopMetal2, Rect::new(2_000, 9_000, 4_000, 19_000), true),
+            (Metal::TopMetal2, Rect::new(2_000, 9_000, 4_000, 19_005), false),
+        ] {
+            let checked = check_pin(&kit, "cap", &pin(metal, rect), outline);
+            assert_eq!(checked.is_ok(), fits, "{metal:?} {rect:?}");
+            if let Err(error) = checked {
+                assert!(error.to_string().contains("cap: pin cin_bot at"), "{error}");
+                assert!(error.to_string().contains("does not reach the edge margin"), "{error}");
+            }
+        }
     }
 
     #[test]
