@@ -108,11 +108,8 @@ commit 0ffcbd5, with `pair_stack` added (800 placements), it gives no Metal3 err
 net-aware well rules NW.b1, NBL.c and NBL.d, and only where two p cells meet: their two vdd rings are
 different nets until the block above joins them, as it must.
 
-The capacitor arrays do not keep the margin yet. Their plates, mesh and pins reach the outline, and in
-a second assembly of the same kind (`cap_int`, `pair_n` and `mos_p`, commit 0ffcbd5) `cap_int` north of
-`pair_n` broke M3.b and `cap_int` north of `cap_int` broke TM2.b. Until they do, an array needs a
-channel of half the largest space among the layers at its edge next to a cell that keeps the margin
-(1 um for TopMetal2), and of the whole space next to another array.
+The capacitor arrays keep the same margins, and a wider one along their wide Metal lines, as
+`doc/cap_array.md` describes under Edges and pins.
 
 ## Stacked pairs
 
