@@ -752,7 +752,8 @@ impl CellViews for CapArray {
     }
 
     /// Top plates leave at the north edge, toward the amplifier's input, on TopMetal2; bottom plates leave at
-    /// the south edge on Metal3 (A) and Metal4 (B); vss is the Metal5 frame on the west and east edges.
+    /// the south edge on Metal3 (A) and Metal4 (B); vss is the Metal5 frame on the west and east edges. Every
+    /// pin ends at its edge margin inside the outline.
     fn layout(&self, kit: &Kit) -> Result<Layout> {
         let (wires, pins) = self.draw(kit)?;
         let mut layout = Layout::default();
