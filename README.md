@@ -10,7 +10,7 @@ What exists today are the first drawn cells and one block built from them, liste
 | Cell | Struct | What it holds |
 |---|---|---|
 | `pair_n`, `pair_p` | `Pair` | thick-oxide input pairs, W/L = 20/1 um per device in 8 fingers, cross-coupled in two rows (BAAB over ABBA, two-finger units around a shared source), a dummy finger at each row end with its gate tied on Metal1 to the ring (`vss` or `vdd`), a closed ptap or ntap ring; Metal3 risers placed as mirror images are the pins, gates at the south edge and drains and source at the north edge (`doc/pair_layout.md`) |
-| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; each unit is drawn once as a cell of its own (`cap_unit_5u8`) and placed by reference; top plates leave at the north edge, bottom plates at the south edge (`doc/cap_array.md`) |
+| `cap_int` | `CapArray` | the 16:5 integrating and input capacitors (`cint`, `cin`) of one integrator half, `cap_cmim` units 5.8 um square in common centroid with a ring of dummy units, each plate in a grounded Metal5 mesh; each unit is drawn once as a cell of its own (`cap_unit_5u8`) and placed by reference; top plates leave at the north edge, bottom plates at the south edge, each pin ending at the edge margin inside the outline (`doc/cap_array.md`) |
 | `mos_n`, `mos_p` | `Mos` | single thick-oxide devices in their own tie ring, with Metal3 risers as pins; `mos_n` has a dummy finger at each end with its gate on the off rail (`doc/mos_layout.md`) |
 | `res_eight` | `Resistor` | a test resistor of the sense resistor's struct, 237.8 kOhm at tt and 27 C from eight straight `rhigh` bars (1 by 20 um) in series, joined by Metal1 at alternate ends, with a tied-off dummy bar at each end and a closed ptap ring; `a` and `b` leave on mirrored Metal3 risers at the south edge (`doc/resistor_layout.md`) |
 | `twin_n` | `Twin` | a block of two `mos_n` placements side by side, the right one mirrored so the drains face each other; the gates meet on a Metal3 bar a full Metal3 space below the cells, which is the block's gate pin at its south edge, and the two tie rings are joined in Metal1 (`doc/twin.md`) |
@@ -73,8 +73,9 @@ which `make sized` refreshes and `signoff` holds to a fresh sizing. The amplifie
 layout yet. `benches/dc.sp` holds the schematic to the `dc_gain` row and `benches/loop.sp`, with
 `benches/loop_figures.py` after each run, to the `phase_margin` and `cm_phase_margin` rows, at all
 27 points. Of its cells,
-the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`) and the sense resistor `res_cm` (`Resistor`,
-`doc/resistor_layout.md`) are signed off on their own.
+the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor `res_cm` (`Resistor`,
+`doc/resistor_layout.md`), the compensation array `cap_cc` and the common-mode sense array `cap_cm`
+(`CapArray`, `doc/cap_array.md`) are signed off on their own.
 
 ## Commands
 
