@@ -69,7 +69,10 @@ The wiring capacitances of Magic's extraction, in fF:
 | s and vss | 0.727 | 0.516 |
 
 The Metal1 that joined each dummy's pad to its outer column is gone, so `d` and `s` lose about 0.2 fF to
-`vss`, and the gate strap gains 0.09 fF to the vss ties beside it. With the devices included,
+`vss`, and the gate strap gains 0.09 fF to the vss ties beside it. The riser ends moved half a Metal3 space
+inside the outline later, and `signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef` at 5dc3783 reads
+d and g 0.237, d and s 0.767, d and vss 0.651, g and s 0.510, g and vss 1.510, and s and vss 0.510 fF,
+within 0.007 fF of the bbc37d3 column. With the devices included,
 `doc/figures/mos_n_dummies.sp` (both extractions inline, g at 1.2 V, d at 1.65 V, tt, 27 C) gives the
 whole capacitance of each node:
 

@@ -44,23 +44,24 @@ it passes up: `g` is an input, `da` and `db` are outputs, `sa` and `sb` are inou
 
 ## Sign-off and extraction
 
-`signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef` at commit 0ffcbd5 passed drc, lvs, pex and
+`signoff run signoff/sc_biquad.toml --only drc,lvs,pex,lef` at commit 5dc3783 passed drc, lvs, pex and
 lef for `twin_n`, with an area of 98.08 um2. The cell is 17.36 by 5.65 um: two 8.68 by 5.24 um cells,
-the 0.105 um gap to the bar, the 0.2 um bar and its 0.105 um margin. The capacitances below are the
-coupling terms of Magic's extraction in `build/signoff/sc_biquad/netlists/twin_n.spice` of that run,
-in fF:
+the 0.105 um gap to the bar, the 0.2 um bar and its 0.105 um margin. The dummy gates of `mos_n` are on
+`vss` (`doc/mos_layout.md`). The capacitances below are the coupling terms of Magic's extraction in
+`build/signoff/sc_biquad/netlists/twin_n.spice` of that run, in fF:
 
 | Between | First placement | Mirrored placement |
 |---|---|---|
-| drain and gate | da-g 0.296 | db-g 0.296 |
-| drain and source | da-sa 0.777 | db-sb 0.777 |
-| drain and vss | da-vss 0.787 | db-vss 0.787 |
-| source and gate | sa-g 0.599 | sb-g 0.599 |
-| source and vss | sa-vss 0.715 | sb-vss 0.715 |
-| total on drain | da 1.939 | db 1.939 |
-| total on source | sa 2.093 | sb 2.093 |
+| drain and gate | da-g 0.256 | db-g 0.256 |
+| drain and source | da-sa 0.767 | db-sb 0.767 |
+| drain and vss | da-vss 0.577 | db-vss 0.577 |
+| source and gate | sa-g 0.531 | sb-g 0.531 |
+| source and vss | sa-vss 0.504 | sb-vss 0.504 |
+| total on drain | da 1.678 | db 1.678 |
+| total on source | sa 1.803 | sb 1.803 |
 
-The two halves agree to the last digit Magic prints. The drains couple to each other by 0.079 fF, across
-the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.581 fF in all. One `mos_n`
-alone carries 2.259 fF on its gate in the same run, so the two placements account for 4.52 fF and the
-bar and its stubs add 1.06 fF, nearly all of it to vss.
+The two halves agree to the last digit Magic prints. The drains couple to each other by 0.077 fF, across
+the two abutted outlines. The sources couple by 0.001 fF. The gate carries 5.579 fF in all. One `mos_n`
+alone carries 2.257 fF on its gate in the same run, so the two placements account for 4.51 fF and the
+bar and its stubs add 1.06 fF, nearly all of it to vss. At 8b376a4, with the riser ends on the outline
+and the dummy gates on the drain and source, each drain carried 1.946 fF and each source 2.100 fF.
