@@ -163,3 +163,52 @@ whose covering part is not built yet stays open in the sign-off's pending list u
        value, taken from an identical step held for about 1 us.
      - The ``sc`` and ``yield`` benches, not built yet (``unbuilt:cell:classab_opamp``,
        ``unbuilt:cell:sc_biquad``). Open as ``miss:review:settle_reference``.
+
+Review of the design-file input and the drawn cells
+---------------------------------------------------
+
+A probe of every subcommand with bad input and a read-back of every drawn cell found the cases below
+(I1, L6 and L7 of the review). None of them moved a specification row; each is now covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 26 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - **I1** An error inside the third ``[[cell]]`` was reported at the first one, without a name. A
+       10 mm device and a ``[100000, 2]`` cap array (3.5 GB, a 773 MB GDS left in ``.staging``) were
+       accepted, 100,000 fingers were drawn in quadratic time, ``--vds -0.6`` was read as a flag, and
+       ``praxsize miller`` wrote ``sizing.param`` before it found its bench missing.
+     - medium
+     - Each entry is read on its own, and every error names the file, the line of the entry's
+       ``[[cell]]`` header, its kind and name, and the field. Named limits by count are checked before
+       any cell is drawn, and finger rows are routed in linear time. Numeric options take negative
+       values and refuse them by range. ``miller`` checks every input first and stages its output.
+     - ``tests/design_errors.rs`` (every kind and instance of both committed design files, the four
+       oversized cases refused with nothing written), ``tests/options.rs``, ``tests/miller_opamp.rs``,
+       and ``tests/finger_rows.rs``, which counts callgrind's instructions at 1,000, 2,000 and 4,000
+       fingers (growth 3.01 against 4.88 with one quadratic lookup, ``doc/mos_layout.md``).
+   * - **L6** Two different ring cells stacked north and south with an edge aligned broke M3.b at a
+       corner (0.175 um against 0.21 um), because the risers ran to the outline. The capacitor arrays
+       reached their outline on every metal, and ``cap_int`` on ``cap_int`` broke TM2.b.
+     - medium
+     - Every cell keeps half of each layer's least space between its shapes and its outline
+       (``src/cells/edge.rs``), and pins end at that margin. A block bridges it, as ``twin_n`` does with
+       its gate bar and ``pair_stack`` with Metal4 exits at its side edges.
+     - ``pair_stack`` (``pair_n`` on ``pair_p``, west edges level) in the sign-off list, clean in drc,
+       lvs, pex and lef; the abutment tests of ``tests/cells.rs`` over every ring cell and array, with
+       a case one grid step past each margin; scratch assemblies of every pairing run through the kit's
+       deck (``doc/pair_layout.md``, ``doc/cap_array.md``).
+   * - **L7** ``cap_int`` drew its 49 units flat, nine vss Metal4 stubs hung from its frame with nothing
+       below them, four of them across the ``cint_bot`` bar, and ``mos_n``'s drain-side dummy hung its
+       gate on ``d``.
+     - low
+     - The unit is drawn once and placed by reference, every shape that carried nothing is gone, and
+       the dummy gates of ``Mos`` and ``Pair`` sit on the body rail, tied to the ring on Metal1.
+     - ``tests/cap_array.rs`` (one structure reference and one subcircuit line per unit, Metal4 below
+       the frame), ``tests/cells.rs`` (no dummy gate on a signal net); ``cint_bot`` 78.78 fF before and
+       70.45 fF after, and ``mos_n``'s ``d`` with ``vss`` 0.869 fF before and 0.651 fF after, from the
+       extractions in ``doc/cap_array.md`` and ``doc/mos_layout.md``.
