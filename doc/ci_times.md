@@ -22,6 +22,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | dfd01a0 | 2 | 3 s | 198 s | 1219 s | 1420 s |
 | 568b360 | 2 | 3 s | 201 s | 1140 s | 1344 s |
 | 6e8785e | 2 | 2 s | 171 s | 1247 s | 1420 s |
+| fb99e49 | 2 | 2 s | 188 s | 1198 s | 1388 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -41,6 +42,10 @@ check took 465 s for both benches, faults 656 s for the three copies, drc 40 s a
 At 568b360 the spec check took 414 s, faults 634 s, drc 35 s and lvs and pex 12 s each. At 6e8785e the
 tests also run the loop bench at tt and the loop opened at the input, and the spec check took 426 s,
 faults 700 s.
+At fb99e49 the sign-off judges 13 drawn cells, with `pair_stack`, `cap_cc` and `cap_cm` new among them,
+and took drc 37 s, lvs and pex 31 s each, the spec check 409 s and faults 647 s. Of the tests added
+then, `finger_rows` took 7.2 s (three callgrind runs of a finger row), `miller_opamp` 10.2 s (a
+two-corner Miller bench run through the built binary) and `design_errors` 2.8 s.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 
