@@ -742,8 +742,11 @@ impl CellViews for CapArray {
     }
 
     /// The capacitors are the placed units; the array adds no device of its own.
-    fn devices(&self, kit: &Kit) -> Result<Vec<Device>> {
-        self.placements(kit)?;
+    /// The MIMs belong to the placed unit cells, so the array's own netlist holds none; counts that do
+    /// not place and roles that do not name two capacitors are still refused here.
+    fn devices(&self, _kit: &Kit) -> Result<Vec<Device>> {
+        self.placement()?;
+        self.role(Slot::A)?;
         Ok(Vec::new())
     }
 
