@@ -59,14 +59,14 @@ set tightest = none
 * the brackets go in variables, since $device[...] would index the variable
 set ds = "[vds]"
 set sat = "[vdss]"
-foreach device xcasc_n_l.xm1.nsg13_hv_nmos xab_n_l.xm1.nsg13_hv_nmos xout_n_l.xm1.nsg13_hv_nmos xcasc_n_r.xm1.nsg13_hv_nmos xab_n_r.xm1.nsg13_hv_nmos xout_n_r.xm1.nsg13_hv_nmos xrep_n.xm1.nsg13_hv_nmos xrep_ab_n0.xm1.nsg13_hv_nmos xcbias_n1.xm1.nsg13_hv_nmos xcbias_n2.xm1.nsg13_hv_nmos xbias_n.xm0.nsg13_hv_nmos xbias_n.xm1.nsg13_hv_nmos xbias_n.xm2.nsg13_hv_nmos xbias_n.xm3.nsg13_hv_nmos xbias_n.xm4.nsg13_hv_nmos xsrc_n.xm0.nsg13_hv_nmos xsrc_n.xm1.nsg13_hv_nmos xdyn_n.xm0.nsg13_hv_nmos xdyn_n.xm1.nsg13_hv_nmos xdyn_n.xm2.nsg13_hv_nmos xcm_n.xm0.nsg13_hv_nmos xcm_n.xm1.nsg13_hv_nmos xin_n.xma.nsg13_hv_nmos xin_n.xmb.nsg13_hv_nmos
+foreach device xab_n_l.xm1.nsg13_hv_nmos xab_n_r.xm1.nsg13_hv_nmos xbias_n.xm0.nsg13_hv_nmos xbias_n.xm1.nsg13_hv_nmos xbias_n.xm2.nsg13_hv_nmos xbias_n.xm3.nsg13_hv_nmos xbias_n.xm4.nsg13_hv_nmos xcasc_dyn.xm1.nsg13_hv_nmos xcasc_n_l.xm1.nsg13_hv_nmos xcasc_n_r.xm1.nsg13_hv_nmos xcasc_ref.xm1.nsg13_hv_nmos xcbias_n1.xm1.nsg13_hv_nmos xcbias_n2.xm1.nsg13_hv_nmos xdyn_n.xm0.nsg13_hv_nmos xdyn_n.xm1.nsg13_hv_nmos xfloat_n.xm1.nsg13_hv_nmos xfold_n.xma.nsg13_hv_nmos xfold_n.xmb.nsg13_hv_nmos xin_n.xma.nsg13_hv_nmos xin_n.xmb.nsg13_hv_nmos xload_n.xm1.nsg13_hv_nmos xout_n_l.xm1.nsg13_hv_nmos xout_n_r.xm1.nsg13_hv_nmos xrep_ab_n0.xm1.nsg13_hv_nmos xrep_n.xm1.nsg13_hv_nmos
   let margin = abs(@n.xdut.$device$ds) - @n.xdut.$device$sat
   if margin < least_margin
     let least_margin = margin
     set tightest = $device
   end
 end
-foreach device xcasc_p_l.xm1.nsg13_hv_pmos xab_p_l.xm1.nsg13_hv_pmos xout_p_l.xm1.nsg13_hv_pmos xcasc_p_r.xm1.nsg13_hv_pmos xab_p_r.xm1.nsg13_hv_pmos xout_p_r.xm1.nsg13_hv_pmos xrep_p.xm1.nsg13_hv_pmos xrep_ab_p0.xm1.nsg13_hv_pmos xcbias_p1.xm1.nsg13_hv_pmos xcbias_p2.xm1.nsg13_hv_pmos xbias_p.xm0.nsg13_hv_pmos xbias_p.xm1.nsg13_hv_pmos xbias_p.xm2.nsg13_hv_pmos xbias_p.xm3.nsg13_hv_pmos xbias_p.xm4.nsg13_hv_pmos xsrc_p.xm0.nsg13_hv_pmos xsrc_p.xm1.nsg13_hv_pmos xdyn_p.xm0.nsg13_hv_pmos xdyn_p.xm1.nsg13_hv_pmos xdyn_p.xm2.nsg13_hv_pmos xin_p.xma.nsg13_hv_pmos xin_p.xmb.nsg13_hv_pmos xerr.xma.nsg13_hv_pmos xerr.xmb.nsg13_hv_pmos
+foreach device xab_p_l.xm1.nsg13_hv_pmos xab_p_r.xm1.nsg13_hv_pmos xbias_p.xm0.nsg13_hv_pmos xbias_p.xm1.nsg13_hv_pmos xbias_p.xm2.nsg13_hv_pmos xbias_p.xm3.nsg13_hv_pmos xbias_p.xm4.nsg13_hv_pmos xcasc_p_l.xm1.nsg13_hv_pmos xcasc_p_r.xm1.nsg13_hv_pmos xcbias_p1.xm1.nsg13_hv_pmos xcbias_p2.xm1.nsg13_hv_pmos xerr.xma.nsg13_hv_pmos xerr.xmb.nsg13_hv_pmos xfloat_p.xm1.nsg13_hv_pmos xfold_p.xma.nsg13_hv_pmos xfold_p.xmb.nsg13_hv_pmos xin_p.xma.nsg13_hv_pmos xin_p.xmb.nsg13_hv_pmos xload_p.xm1.nsg13_hv_pmos xout_p_l.xm1.nsg13_hv_pmos xout_p_r.xm1.nsg13_hv_pmos xrep_ab_p0.xm1.nsg13_hv_pmos xrep_p.xm1.nsg13_hv_pmos
   let margin = abs(@n.xdut.$device$ds) - @n.xdut.$device$sat
   if margin < least_margin
     let least_margin = margin

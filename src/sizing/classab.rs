@@ -15,7 +15,7 @@ use crate::gmid::{Bias, Corner, Point, Tables};
 use crate::kit::Kit;
 
 use super::biquad::{self, Biquad};
-use super::hand::{Cascode, Margins, NonDominant, TwoStage};
+use super::hand::{Cascode, CommonMode, Margins, NonDominant, Path as LoopPath, TwoStage};
 
 /// gm/ID in 1/V of each role; the current mirrors take theirs from the bias diodes.
 #[derive(Debug, Clone, Copy, Deserialize, Serialize)]
@@ -28,6 +28,8 @@ pub struct GmId {
     pub mirror: f64,
     pub cmfb: f64,
     pub cascode_bias: f64,
+    /// The fold sources and their inverting amplifiers' diode loads.
+    pub fold: f64,
 }
 
 /// Gate length in um of each role.
@@ -40,7 +42,11 @@ pub struct Lengths {
     pub output_n: f64,
     pub output_p: f64,
     pub mirror: f64,
-    /// The steered sources and their diodes, inside the common-mode loop.
+    /// The fold sources and their diode loads, whose gate lines are inside the common-mode loop.
+    pub fold: f64,
+    /// The static floating current source of the fold sources' inverting amplifiers.
+    pub float: f64,
+    /// The dynamic device and its diode, driven by the error amplifier.
     pub steer: f64,
     pub cmfb: f64,
     pub cascode_bias: f64,
@@ -72,10 +78,16 @@ pub struct Design {
     pub headroom_mv: f64,
     /// Quiescent current, reference included, at the fast corner.
     pub supply_ua: f64,
+    /// Current of each cascode bias stack.
+    pub cascode_bias_ua: f64,
     /// Branch current of the folded cascode over half a tail.
     pub branch_ratio: f64,
     /// Share of each fold node's current that the common-mode loop steers.
     pub cmfb_share: f64,
+    /// Fold source over its inverting amplifier's diode load, in fingers.
+    pub fold_ratio: u32,
+    /// Least common-mode phase margin of the hand model over the biquad's networks.
+    pub cm_phase_margin_deg: f64,
     /// Averaging resistor over the output resistance.
     pub averaging_ratio: f64,
     pub resistor_w_um: f64,
@@ -125,6 +137,7 @@ impl Design {
             ("q_max", self.q_max),
             ("headroom_mv", self.headroom_mv),
             ("supply_ua", self.supply_ua),
+            ("cascode_bias_ua", self.cascode_bias_ua),
             ("branch_ratio", self.branch_ratio),
             ("cmfb_share", self.cmfb_share),
             ("averaging_ratio", self.averaging_ratio),
@@ -139,6 +152,8 @@ impl Design {
             ("gm_id.mirror", g.mirror),
             ("gm_id.cmfb", g.cmfb),
             ("gm_id.cascode_bias", g.cascode_bias),
+            ("gm_id.fold", g.fold),
+            ("cm_phase_margin_deg", self.cm_phase_margin_deg),
             ("l_um.input", l.input),
             ("l_um.cascode", l.cascode),
             ("l_um.class_ab", l.class_ab),
@@ -146,6 +161,8 @@ impl Design {
             ("l_um.output_p", l.output_p),
             ("l_um.mirror", l.mirror),
             ("l_um.steer", l.steer),
+            ("l_um.fold", l.fold),
+            ("l_um.float", l.float),
             ("l_um.cmfb", l.cmfb),
             ("l_um.cascode_bias", l.cascode_bias),
             ("l_um.switch_n", l.switch_n),
@@ -159,6 +176,7 @@ impl Design {
         ensure!(self.accuracy < 0.5, "accuracy = {} is a fraction of the step, below 0.5", self.accuracy);
         ensure!(self.sense_units >= 6 && self.sense_units % 3 == 0, "sense_units = {} must be a multiple of 3 from 6 up", self.sense_units);
         ensure!(self.cmfb_share < 1.0, "cmfb_share = {} must lie below 1", self.cmfb_share);
+        ensure!(matches!(self.fold_ratio, 1 | 2 | 4), "fold_ratio = {} must be 1, 2 or 4, since each fold source is drawn in fingers of four", self.fold_ratio);
         ensure!(self.amplify_ns < 500.0 / self.clock_mhz, "amplify_ns = {} does not fit in half a {} MHz period", self.amplify_ns, self.clock_mhz);
         ensure!(self.swing_vpp / 2.0 < self.vdd_min, "swing_vpp = {} does not fit in vdd_min = {}", self.swing_vpp, self.vdd_min);
         for (name, value) in positive.iter().filter(|(name, _)| name.starts_with("gm_id.")) {
@@ -220,7 +238,10 @@ pub struct Currents {
     pub tail: f64,
     pub branch: f64,
     pub fold: f64,
-    pub steered: f64,
+    /// Each inverting amplifier's diode load, static and dynamic parts together.
+    pub load: f64,
+    /// The static floating current source.
+    pub floating: f64,
     pub error_amplifier: f64,
     pub output: f64,
     pub replica_p: f64,
@@ -241,6 +262,8 @@ pub struct Report {
     pub pmos_pair_body: String,
     pub currents: Currents,
     pub figure: Vec<Figure>,
+    /// Every branch's current where the supply current is sized and at the typical corner.
+    pub branch_table: Vec<BranchTable>,
     pub device: Vec<Device>,
     pub capacitor: Vec<Capacitor>,
     pub resistor: Vec<Resistor>,
@@ -280,6 +303,9 @@ pub struct Sizing {
     pub small_tt: Small,
     /// The same at the corner where the loop is sized.
     pub small_stable: Small,
+    /// The same at ff, 2.7 V, 125 C, where the common-mode loop is sized, and its common-mode values.
+    pub small_hot: Small,
+    pub common_hot: CommonSmall,
     /// Compensation capacitance at cap_typ in F.
     pub cc_f_typical: f64,
 }
@@ -357,7 +383,8 @@ struct Plan {
     tail: f64,
     branch: f64,
     fold: f64,
-    steered: f64,
+    load: f64,
+    floating: f64,
     error: f64,
     output: f64,
     replica_p: f64,
@@ -369,10 +396,15 @@ struct Plan {
     input_p: Sized,
     tail_n: Sized,
     tail_p: Sized,
-    source_n: Sized,
-    source_p: Sized,
-    steer_n: Sized,
-    steer_p: Sized,
+    fold_n: Sized,
+    fold_p: Sized,
+    load_n: Sized,
+    load_p: Sized,
+    float_n: Sized,
+    float_p: Sized,
+    dynamic: Sized,
+    cascode_dynamic: Sized,
+    cascode_reference: Sized,
     cascode_n: Sized,
     cascode_p: Sized,
     ab_n: Sized,
@@ -455,7 +487,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     let mirror_finger = |name: &str, polarity: Polarity| -> Result<(f64, u32)> {
         let point = nominal.at(name, polarity, l.mirror, 0.9, 0.0, Bias::GmId(g.mirror))?;
         let w = ibias / point.id_per_um;
-        let fingers = ((w / 10.0).ceil() as u32).max(2).next_multiple_of(2);
+        let fingers = ((w / 10.0).ceil() as u32).max(4).next_multiple_of(2);
         Ok((on_grid((w / fingers as f64).clamp(super::MIN_FINGER_UM, 10.0)), fingers))
     };
     let (finger_bn, diode_bn) = mirror_finger("bias_n diode", Polarity::N)?;
@@ -513,12 +545,12 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
             let mut output = 2.0 * step;
             while output <= design.supply_ua * 1e-6 / 2.0 {
                 let plan = plan(design, &nominal, ibias, step, tail, output, input_n, input_p, cc_units, unit, (finger_bn, diode_bn), (finger_bp, diode_bp))?;
-                let at_stability = output_current(&stable, &plan, design.vdd(STABILITY.1))?;
-                if quiescent(&plan, at_stability) * 1e6 > design.supply_ua {
+                let at_stability = operating(&stable, design, &plan, design.vdd(STABILITY.1), corner_label(STABILITY, design, ""))?;
+                if at_stability.supply * 1e6 > design.supply_ua {
                     tried.push(format!("{cc_units} units of Cc, tail {:.0} uA: the output stage reaches the supply target of {} uA first", tail * 1e6, design.supply_ua));
                     break;
                 }
-                let small = small_signal(design, &stable, &plan, design.vdd(STABILITY.1))?;
+                let small = small_signal_with(design, &stable, &plan, design.vdd(STABILITY.1), at_stability.output)?;
                 let (margins, q) = least_margin(&biquad, &small, input_f, load_f, bcs, plan.cc_f_typical * bcs)?;
                 if margins.phase_margin_deg >= design.phase_margin_deg && q <= design.q_max {
                     best = Some((plan, unity, slew, settle, margins.phase_margin_deg));
@@ -612,6 +644,17 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     }
     check_q(q, design.q_max, &stable_corner)?;
     push("pole_pair_q", q, "", stable_corner);
+    let hot_corner = corner_label(AVERAGING, design, ", cap_bcs, res_bcs, least of the biquad's networks");
+    let common_hot = common_small(design, &averaging, &plan, design.vdd(AVERAGING.1), resistor_hot, bcs)?;
+    let common_margins = least_common_margin(&biquad, &hot, &common_hot, load_f, bcs, plan.cc_f_typical * bcs)?;
+    push("cm_phase_margin_deg", common_margins.phase_margin_deg, "deg", hot_corner.clone());
+    push("cm_loop_unity_mhz", common_margins.unity_hz * 1e-6, "MHz", hot_corner.clone());
+    ensure!(
+        common_margins.phase_margin_deg >= design.cm_phase_margin_deg,
+        "common-mode phase margin {:.1} deg at {hot_corner} falls short of the target of {} deg",
+        common_margins.phase_margin_deg,
+        design.cm_phase_margin_deg
+    );
     push("headroom_mv", least * 1e3, "mV", format!("{corner} ({tightest})"));
     push("averaging_loss_db", averaging_loss_db, "dB", corner_label(AVERAGING, design, ", res_bcs"));
     let mut small_tt = None;
@@ -628,8 +671,11 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         let corner = format!("{}, {vdd} V, {} C, mid-swing", at.0.name(), at.2);
         push("dc_gain_db", gain, "dB", corner);
     }
-    let quiescent = quiescent(&plan, output_current(&stable, &plan, design.vdd(STABILITY.1))?);
-    push("quiescent_ua", quiescent * 1e6, "uA", corner_label(STABILITY, design, ", as designed"));
+    let fast = operating(&stable, design, &plan, design.vdd(STABILITY.1), corner_label(STABILITY, design, ""))?;
+    let typical = operating(&nominal, design, &plan, vdd_nominal, format!("tt, {vdd_nominal} V, 27 C"))?;
+    let quiescent = fast.supply;
+    push("quiescent_ua", quiescent * 1e6, "uA", corner_label(STABILITY, design, ", reference included"));
+    push("quiescent_ua", typical.supply * 1e6, "uA", format!("tt, {vdd_nominal} V, 27 C, reference included"));
     ensure!(
         quiescent * 1e6 <= design.supply_ua,
         "quiescent current {:.0} uA at {} exceeds the target of {} uA",
@@ -663,7 +709,8 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
             tail: plan.tail * 1e6,
             branch: plan.branch * 1e6,
             fold: plan.fold * 1e6,
-            steered: plan.steered * 1e6,
+            load: plan.load * 1e6,
+            floating: plan.floating * 1e6,
             error_amplifier: plan.error * 1e6,
             output: plan.output * 1e6,
             replica_p: plan.replica_p * 1e6,
@@ -671,6 +718,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
             cascode_bias: plan.cascode_bias * 1e6,
         },
         figure,
+        branch_table: vec![fast.table, typical.table],
         device: report_devices.0,
         capacitor: report_devices.1,
         resistor: vec![Resistor {
@@ -689,7 +737,7 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         }
     }
     let small_tt = small_tt.expect("the tt corner is the first of the loop above");
-    Ok(Sizing { report, cells, small_tt, small_stable: small, cc_f_typical: plan.cc_f_typical })
+    Ok(Sizing { report, cells, small_tt, small_stable: small, small_hot: hot, common_hot, cc_f_typical: plan.cc_f_typical })
 }
 
 /// A pair device: at least four fingers of 5 um, a multiple of four (eight in two rows).
@@ -727,22 +775,28 @@ fn plan(
     let l = design.l_um;
     let branch = (design.branch_ratio * tail / 2.0 / step).round().max(2.0) * step;
     let fold = branch + tail / 2.0;
-    let steered = (design.cmfb_share * fold / step).round().max(2.0) * step;
-    let source = fold - steered;
-    ensure!(source > 0.0, "the common-mode loop would steer all of the fold current");
     let mirror = |polarity: Polarity, (finger, diode): (f64, u32)| Sized { polarity, l_um: l.mirror, finger_um: finger, fingers: diode };
     let bias_n = mirror(Polarity::N, bias_n);
     let bias_p = mirror(Polarity::P, bias_p);
     let per_finger_n = ibias / bias_n.fingers as f64;
     let per_finger_p = ibias / bias_p.fingers as f64;
     let copies = |base: Sized, current: f64, per_finger: f64| Sized { fingers: (((current / per_finger / 2.0).round() as u32).max(1)) * 2, ..base };
-    // the steered sources carry the bias mirrors' finger current at their own length
-    let steer_finger = |name: &str, polarity: Polarity, per_finger: f64| -> Result<Sized> {
-        let point = nominal.at(name, polarity, l.steer, 0.9, 0.0, Bias::GmId(g.mirror))?;
-        Ok(Sized { polarity, l_um: l.steer, finger_um: on_grid((per_finger / point.id_per_um).clamp(super::MIN_FINGER_UM, 10.0)), fingers: 2 })
+
+    // fold sources as matched pairs, each inverting amplifier's diode a quarter of one side or so
+    let ratio = design.fold_ratio;
+    let fold_p = pair_device(nominal, "fold_p", Polarity::P, l.fold, fold, g.fold, 0.45, 0.0)?;
+    let fold_n = pair_device(nominal, "fold_n", Polarity::N, l.fold, fold, g.fold, 0.45, 0.0)?;
+    let load_p = Sized { fingers: fold_p.fingers / ratio, ..fold_p };
+    let load_n = Sized { fingers: fold_n.fingers / ratio, ..fold_n };
+    // the error amplifier steers its tail between the two diode loads, one half each when balanced
+    let error = (2.0 * design.cmfb_share * fold / ratio as f64 / (2.0 * per_finger_p)).round().max(1.0) * 2.0 * per_finger_p;
+    let dynamic = {
+        let point = nominal.at("dynamic", Polarity::N, l.steer, 0.6, 0.0, Bias::GmId(g.mirror))?;
+        Sized { polarity: Polarity::N, l_um: l.steer, finger_um: on_grid((error / 4.0 / point.id_per_um).clamp(super::MIN_FINGER_UM, 10.0)), fingers: 2 }
     };
-    let steer_n = steer_finger("steer_n", Polarity::N, per_finger_n)?;
-    let steer_p = steer_finger("steer_p", Polarity::P, per_finger_p)?;
+    let cascode = |polarity: Polarity, current: f64| device_at(nominal, "cascode", polarity, l.cascode, current, g.cascode, 0.5, 0.4);
+    let cascode_dynamic = cascode(Polarity::N, error / 2.0)?;
+    let cascode_reference = cascode(Polarity::N, ibias)?;
 
     // class-AB pair and replicas; the output's finger is the replica's, so the ratio is a finger count
     let ab_current = branch / 2.0;
@@ -772,18 +826,19 @@ fn plan(
 
     let cascode_n = device_at(nominal, "cascode_n", Polarity::N, l.cascode, branch, g.cascode, 0.5, 0.4)?;
     let cascode_p = device_at(nominal, "cascode_p", Polarity::P, l.cascode, branch, g.cascode, 0.5, 0.4)?;
-    let cascode_bias = ibias;
+    let cascode_bias = (design.cascode_bias_ua * 1e-6 / step).round().max(1.0) * step;
     let cbias_n = device_at(nominal, "cascode_bias_n", Polarity::N, l.cascode_bias, cascode_bias, g.cascode_bias, 0.7, 0.0)?;
     let cbias_p = device_at(nominal, "cascode_bias_p", Polarity::P, l.cascode_bias, cascode_bias, g.cascode_bias, 0.7, 0.0)?;
-    let error = steered;
     let error_pair = pair_device(nominal, "error_pair", Polarity::P, l.cmfb, error / 2.0, g.cmfb, 1.2, 0.4)?;
+    let float = Sized { polarity: Polarity::N, l_um: l.float, finger_um: super::MIN_FINGER_UM, fingers: 1 };
 
-    Ok(Plan {
+    let mut plan = Plan {
         ibias,
         tail,
         branch,
         fold,
-        steered,
+        load: 0.0,
+        floating: 0.0,
         error,
         output: (output_n_current + output_p_current) / 2.0,
         replica_fingers_n,
@@ -795,10 +850,15 @@ fn plan(
         input_p,
         tail_n: copies(bias_n, tail, per_finger_n),
         tail_p: copies(bias_p, tail, per_finger_p),
-        source_n: copies(bias_n, source, per_finger_n),
-        source_p: copies(bias_p, source, per_finger_p),
-        steer_n: copies(steer_n, steered, per_finger_n),
-        steer_p: copies(steer_p, steered, per_finger_p),
+        fold_n,
+        fold_p,
+        load_n,
+        load_p,
+        float_n: float,
+        float_p: Sized { polarity: Polarity::P, ..float },
+        dynamic,
+        cascode_dynamic,
+        cascode_reference,
         cascode_n,
         cascode_p,
         ab_n,
@@ -815,32 +875,200 @@ fn plan(
         cc_units,
         cc_f_typical: cc_units as f64 * unit,
         resistor_ohm_typical: 0.0,
+    };
+    size_floating(nominal, design, &mut plan, vdd_nominal)?;
+    Ok(plan)
+}
+
+/// Gate lines of the class-AB pairs and the cascodes, from their replica and bias stacks.
+#[derive(Debug, Clone, Copy)]
+struct Lines {
+    vabp: f64,
+    vabn: f64,
+    vbpc: f64,
+    vbnc: f64,
+}
+
+fn lines(look: &Look, design: &Design, plan: &Plan, vdd: f64, replica_p: f64, replica_n: f64, cascode_p: f64, cascode_n: f64) -> Result<Lines> {
+    let l = &design.l_um;
+    let replica_p_sized = Sized { fingers: plan.replica_fingers_p, ..plan.output_p };
+    let replica_n_sized = Sized { fingers: plan.replica_fingers_n, ..plan.output_n };
+    let count_p = (plan.replica_p / (plan.branch / 2.0)).round().max(1.0);
+    let count_n = (plan.replica_n / (plan.branch / 2.0)).round().max(1.0);
+    let rep_p = look.diode("replica_p", Polarity::P, l.output_p, replica_p_sized.w(), replica_p, 0.0)?;
+    let rep_ab_p = look.diode("replica_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), replica_p / count_p, rep_p.vgs)?;
+    let rep_n = look.diode("replica_n", Polarity::N, l.output_n, replica_n_sized.w(), replica_n, 0.0)?;
+    let rep_ab_n = look.diode("replica_ab_n", Polarity::N, l.class_ab, plan.ab_n.w(), replica_n / count_n, rep_n.vgs)?;
+    let cbias_p1 = look.diode("cascode_bias_p", Polarity::P, l.cascode_bias, plan.cbias_p.w(), cascode_p, 0.0)?;
+    let cbias_p2 = look.diode("cascode_bias_p", Polarity::P, l.cascode_bias, plan.cbias_p.w(), cascode_p, cbias_p1.vgs)?;
+    let cbias_n1 = look.diode("cascode_bias_n", Polarity::N, l.cascode_bias, plan.cbias_n.w(), cascode_n, 0.0)?;
+    let cbias_n2 = look.diode("cascode_bias_n", Polarity::N, l.cascode_bias, plan.cbias_n.w(), cascode_n, cbias_n1.vgs)?;
+    Ok(Lines {
+        vabp: vdd - rep_p.vgs - rep_ab_p.vgs,
+        vabn: rep_n.vgs + rep_ab_n.vgs,
+        vbpc: vdd - cbias_p1.vgs - cbias_p2.vgs,
+        vbnc: cbias_n1.vgs + cbias_n2.vgs,
     })
 }
 
+/// Fold node voltages, each one cascode VGS from its cascode's gate line.
+fn fold_nodes(look: &Look, design: &Design, plan: &Plan, lines: &Lines, vdd: f64, branch: f64) -> Result<(f64, f64)> {
+    let l = &design.l_um;
+    let (mut fold_p, mut fold_n): (f64, f64) = (vdd - 0.45, 0.45);
+    for _ in 0..40 {
+        let p = look.vgs("cascode_p", Polarity::P, l.cascode, plan.cascode_p.w(), branch, 0.5, (vdd - fold_p).max(0.0))?;
+        let n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), branch, 0.5, fold_n.max(0.0))?;
+        let (next_p, next_n) = ((lines.vbpc + p.vgs).min(vdd - 0.05), (lines.vbnc - n.vgs).max(0.05));
+        let moved = (next_p - fold_p).abs() + (next_n - fold_n).abs();
+        (fold_p, fold_n) = (next_p, next_n);
+        if moved < 1e-6 {
+            break;
+        }
+    }
+    Ok((fold_p, fold_n))
+}
+
+/// The static floating source and the diode loads at one corner, given the dynamic currents into
+/// each diode: the load currents and the gate lines of the fold sources.
+struct Inverting {
+    load_p: f64,
+    load_n: f64,
+    float_p: f64,
+    float_n: f64,
+    vfp: f64,
+    vfn: f64,
+}
+
+fn inverting(look: &Look, design: &Design, plan: &Plan, lines: &Lines, vdd: f64, dynamic_p: f64, dynamic_n: f64) -> Result<Inverting> {
+    let l = &design.l_um;
+    // what the floating pair passes with `floating` through both diode loads
+    let pass = |floating: f64| -> Result<Inverting> {
+        let load_p = look.diode("load_p", Polarity::P, l.fold, plan.load_p.w(), floating + dynamic_p, 0.0)?;
+        let load_n = look.diode("load_n", Polarity::N, l.fold, plan.load_n.w(), floating + dynamic_n, 0.0)?;
+        let (vfp, vfn) = (vdd - load_p.vgs, load_n.vgs);
+        let across = (vfp - vfn).max(0.05);
+        let float_p = look.at("float_p", Polarity::P, plan.float_p.l_um, across, (vdd - vfp).max(0.0), Bias::Vgs((vfp - lines.vabp).max(0.0)))?.id_per_um * plan.float_p.w();
+        let float_n = look.at("float_n", Polarity::N, plan.float_n.l_um, across, vfn.max(0.0), Bias::Vgs((lines.vabn - vfn).max(0.0)))?.id_per_um * plan.float_n.w();
+        Ok(Inverting { load_p: floating + dynamic_p, load_n: floating + dynamic_n, float_p, float_n, vfp, vfn })
+    };
+    // more current through the loads leaves less across the pair, so the excess falls as it rises
+    let excess = |floating: f64| -> Result<f64> {
+        let at = pass(floating)?;
+        Ok(at.float_p + at.float_n - floating)
+    };
+    let (mut low, mut high) = (1e-9, 1e-6);
+    let (mut excess_low, mut excess_high) = (excess(low)?, excess(high)?);
+    while excess_high > 0.0 {
+        ensure!(high < 1e-2, "the floating source of the fold sources passes more than 10 mA at {}, {} C", look.corner.name(), look.temp_c);
+        (low, excess_low) = (high, excess_high);
+        high *= 2.0;
+        excess_high = excess(high)?;
+    }
+    ensure!(excess_low >= 0.0, "the floating source of the fold sources passes nothing at {}, {} C", look.corner.name(), look.temp_c);
+    // false position, halving the stale end's weight so both ends move
+    let mut stale = 0;
+    for _ in 0..60 {
+        let next = high - excess_high * (high - low) / (excess_high - excess_low);
+        let value = excess(next)?;
+        if value.abs() < 1e-12 || (high - low) < 1e-13 {
+            return pass(next);
+        }
+        if value > 0.0 {
+            (low, excess_low) = (next, value);
+            if stale == 1 {
+                excess_high /= 2.0;
+            }
+            stale = 1;
+        } else {
+            (high, excess_high) = (next, value);
+            if stale == -1 {
+                excess_low /= 2.0;
+            }
+            stale = -1;
+        }
+    }
+    bail!("the floating source of the fold sources does not settle at {}, {} C", look.corner.name(), look.temp_c)
+}
+
+/// Sizes the floating source for the fold current at the nominal corner: the diode loads carry the
+/// fold current over the ratio, corrected for the fold sources' lower VDS, and the nmos device of the
+/// floating pair carries what the pmos one, at its least size, leaves.
+fn size_floating(look: &Look, design: &Design, plan: &mut Plan, vdd: f64) -> Result<()> {
+    let l = design.l_um;
+    let lines = lines(look, design, plan, vdd, plan.replica_p, plan.replica_n, plan.cascode_bias, plan.cascode_bias)?;
+    let (fold_p_node, _) = fold_nodes(look, design, plan, &lines, vdd, plan.branch)?;
+    let half = plan.error / 2.0;
+    let mut load = plan.fold / design.fold_ratio as f64;
+    for _ in 0..40 {
+        let diode = look.diode("load_p", Polarity::P, l.fold, plan.load_p.w(), load, 0.0)?;
+        let source = look.at("fold_p", Polarity::P, l.fold, vdd - fold_p_node, 0.0, Bias::Vgs(diode.vgs))?.id_per_um * plan.fold_p.w();
+        let next = load * plan.fold / source;
+        if (next - load).abs() < 1e-11 {
+            break;
+        }
+        load = next;
+    }
+    let floating = load - half;
+    ensure!(floating > 0.0, "the floating source would carry {:.1} uA: the error amplifier's half current {:.1} uA exceeds the diode load's {:.1} uA; lower cmfb_share", floating * 1e6, half * 1e6, load * 1e6);
+
+    let load_p = look.diode("load_p", Polarity::P, l.fold, plan.load_p.w(), load, 0.0)?;
+    let load_n = look.diode("load_n", Polarity::N, l.fold, plan.load_n.w(), load, 0.0)?;
+    let (vfp, vfn) = (vdd - load_p.vgs, load_n.vgs);
+    let across = vfp - vfn;
+    // the shortest length from l_um.float on whose least width does not carry too much
+    let mut tried = Vec::new();
+    for l_um in FLOAT_LENGTHS_UM.iter().copied().filter(|&length| length >= l.float - 1e-9) {
+        let float_p = look.at("float_p", Polarity::P, l_um, across, vdd - vfp, Bias::Vgs((vfp - lines.vabp).max(0.0)))?.id_per_um * super::MIN_FINGER_UM;
+        let density_n = look.at("float_n", Polarity::N, l_um, across, vfn, Bias::Vgs(lines.vabn - vfn))?.id_per_um;
+        let width_n = (floating - float_p) / density_n;
+        if width_n >= super::MIN_FINGER_UM - 1e-9 {
+            let (finger_um, fingers) = split("float_n", width_n)?;
+            plan.float_p = Sized { l_um, ..plan.float_p };
+            plan.float_n = Sized { finger_um, fingers, l_um, ..plan.float_n };
+            plan.load = load;
+            plan.floating = floating;
+            return Ok(());
+        }
+        tried.push(format!("{width_n:.2} um at {l_um} um"));
+    }
+    bail!(
+        "float_n: {:.1} uA of the floating source needs less than one {} um finger at every length tried ({})",
+        floating * 1e6,
+        super::MIN_FINGER_UM,
+        tried.join(", ")
+    )
+}
+
+/// Lengths the floating source may take, from the tables' grid.
+const FLOAT_LENGTHS_UM: [f64; 7] = [0.5, 0.85, 1.2, 1.7, 2.45, 3.5, 4.95];
+
+
 /// Small-signal values at a corner; the output resistance is the output devices' alone.
 fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<Small> {
+    let output = operating(look, design, plan, vdd, String::new())?.output;
+    small_signal_with(design, look, plan, vdd, output)
+}
+
+/// The same with each output's quiescent current already solved.
+fn small_signal_with(design: &Design, look: &Look, plan: &Plan, vdd: f64, output: f64) -> Result<Small> {
     let vcm = vdd / 2.0;
     let half = plan.tail / 2.0;
     let l = &design.l_um;
     let input_n = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half, vdd - 0.5 - (vcm - 0.9), vcm - 0.9)?;
     let input_p = look.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), half, vcm + 0.9 - 0.4, 0.0_f64.max(vdd - vcm - 0.9))?;
-    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w(), plan.fold - plan.steered, 0.45, 0.0)?;
-    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w(), plan.fold - plan.steered, 0.45, 0.0)?;
-    let steer_p = look.vgs("steer_p", Polarity::P, l.steer, plan.steer_p.w(), plan.steered, 0.45, 0.0)?;
-    let steer_n = look.vgs("steer_n", Polarity::N, l.steer, plan.steer_n.w(), plan.steered, 0.45, 0.0)?;
+    let fold_p = look.vgs("fold_p", Polarity::P, l.fold, plan.fold_p.w(), plan.fold, 0.45, 0.0)?;
+    let fold_n = look.vgs("fold_n", Polarity::N, l.fold, plan.fold_n.w(), plan.fold, 0.45, 0.0)?;
     let cascode_p = look.vgs("cascode_p", Polarity::P, l.cascode, plan.cascode_p.w(), plan.branch, 0.45, 0.45)?;
     let cascode_n = look.vgs("cascode_n", Polarity::N, l.cascode, plan.cascode_n.w(), plan.branch, 0.45, 0.45)?;
     let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, 1.0, 0.9)?;
     let ab_n = look.vgs("class_ab_n", Polarity::N, l.class_ab, plan.ab_n.w(), plan.branch / 2.0, 1.0, 0.9)?;
-    let output = output_current(look, plan, vdd)?;
     let output_p = look.vgs("output_p", Polarity::P, l.output_p, plan.output_p.w(), output, vdd - vcm, 0.0)?;
     let output_n = look.vgs("output_n", Polarity::N, l.output_n, plan.output_n.w(), output, vcm, 0.0)?;
 
     let gm1 = input_n.gm_id * half + input_p.gm_id * half;
-    // each cascode sees its fold node: the source, the steered source and the pair's drain
-    let below_p = source_p.gds_id * (plan.fold - plan.steered) + steer_p.gds_id * plan.steered + input_n.gds_id * half;
-    let below_n = source_n.gds_id * (plan.fold - plan.steered) + steer_n.gds_id * plan.steered + input_p.gds_id * half;
+    // each cascode sees its fold node: the fold source and the pair's drain
+    let below_p = fold_p.gds_id * plan.fold + input_n.gds_id * half;
+    let below_n = fold_n.gds_id * plan.fold + input_p.gds_id * half;
     let up = (cascode_p.gm_id / cascode_p.gds_id) / below_p;
     let down = (cascode_n.gm_id / cascode_n.gds_id) / below_n;
     let r1 = 1.0 / (1.0 / up + 1.0 / down);
@@ -865,10 +1093,8 @@ fn small_signal(design: &Design, look: &Look, plan: &Plan, vdd: f64) -> Result<S
     let gmc = cascode_p.gm_id * plan.branch + cascode_n.gm_id * plan.branch;
     let cx = gate(&cascode_p, plan.cascode_p.w())
         + gate(&cascode_n, plan.cascode_n.w())
-        + source_p.cdd_per_um * plan.source_p.w()
-        + source_n.cdd_per_um * plan.source_n.w()
-        + steer_p.cdd_per_um * plan.steer_p.w()
-        + steer_n.cdd_per_um * plan.steer_n.w()
+        + fold_p.cdd_per_um * plan.fold_p.w()
+        + fold_n.cdd_per_um * plan.fold_n.w()
         + input_n.cdd_per_um * plan.input_n.w()
         + input_p.cdd_per_um * plan.input_p.w();
     let input_f = input_n.cgg_per_um * plan.input_n.w() + input_p.cgg_per_um * plan.input_p.w();
@@ -888,6 +1114,94 @@ pub fn stage_of(small: &Small, load_f: f64, cc_f: f64) -> TwoStage {
         cc: cc_f,
         cascode: Some(Cascode { gmc: small.gmc, cx: small.cx }),
     }
+}
+
+/// The common-mode loop's own values at a corner: the error amplifier, the three ways its currents
+/// reach the fold nodes and the sense network. The stage and the load come from the network.
+#[derive(Debug, Clone)]
+pub struct CommonSmall {
+    pub gm_error: f64,
+    pub paths: Vec<LoopPath>,
+    pub r_sense: f64,
+    pub c_sense: f64,
+    pub c_average: f64,
+}
+
+/// Small-signal values of the common-mode loop. The pmos path runs from the error amplifier's second
+/// output through the dynamic device's diode, its cascode and the pmos diode load's gate line; the
+/// nmos path from its first output straight into the nmos diode load's gate line. The floating source
+/// couples the two lines: a fall on the nmos line opens the nmos floating device, whose current also
+/// passes the pmos diode load, so a third path runs through both lines.
+fn common_small(design: &Design, look: &Look, plan: &Plan, vdd: f64, r_sense: f64, cap_scale: f64) -> Result<CommonSmall> {
+    let l = &design.l_um;
+    let operating = operating(look, design, plan, vdd, String::new())?;
+    let current = |name: &str| operating.table.branch.iter().find(|branch| branch.name == name).map(|branch| branch.current_ua * 1e-6).with_context(|| format!("no branch {name}"));
+    let (load_p_current, load_n_current) = (current("diode load, pmos (load_p)")?, current("diode load, nmos (load_n)")?);
+    let (fold_p_current, fold_n_current) = (current("fold source, pmos, each")?, current("fold source, nmos, each")?);
+    let (float_current, right) = (current("floating source, nmos (float_n)")?, current("error amplifier into dyn_n diode")?);
+    let left = current("error amplifier into load_n")?;
+
+    let load_p = look.diode("load_p", Polarity::P, l.fold, plan.load_p.w(), load_p_current, 0.0)?;
+    let load_n = look.diode("load_n", Polarity::N, l.fold, plan.load_n.w(), load_n_current, 0.0)?;
+    let fold_p = look.vgs("fold_p", Polarity::P, l.fold, plan.fold_p.w(), fold_p_current, 0.45, 0.0)?;
+    let fold_n = look.vgs("fold_n", Polarity::N, l.fold, plan.fold_n.w(), fold_n_current, 0.45, 0.0)?;
+    let across = vdd - load_p.vgs - load_n.vgs;
+    let float_n = look.vgs("float_n", Polarity::N, plan.float_n.l_um, plan.float_n.w(), float_current.max(1e-9), across, load_n.vgs)?;
+    let xe = look.diode("dynamic", Polarity::N, l.steer, plan.dynamic.w(), right, 0.0)?;
+    let cascode = look.vgs("cascode_dynamic", Polarity::N, plan.cascode_dynamic.l_um, plan.cascode_dynamic.w(), right, 0.5, 0.3)?;
+    let error_a = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), left, 1.0, 0.4)?;
+    let error_b = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), right, 1.0, 0.4)?;
+
+    let gm = |point: &Point, current: f64| point.gm_id * current;
+    let (gm_load_p, gm_load_n) = (gm(&load_p, load_p_current), gm(&load_n, load_n_current));
+    let (gm_fold_p, gm_fold_n) = (gm(&fold_p, fold_p_current), gm(&fold_n, fold_n_current));
+    let gm_float = gm(&float_n, float_current);
+    let drain = |point: &Point, w: f64| point.cdd_per_um * w;
+    let gate = |point: &Point, w: f64| point.cgg_per_um * w;
+    let c_vfp = gate(&load_p, plan.load_p.w()) + drain(&load_p, plan.load_p.w()) + 2.0 * gate(&fold_p, plan.fold_p.w()) + drain(&float_n, plan.float_n.w()) + drain(&cascode, plan.cascode_dynamic.w());
+    let c_vfn = gate(&load_n, plan.load_n.w()) + drain(&load_n, plan.load_n.w()) + 2.0 * gate(&fold_n, plan.fold_n.w()) + gate(&float_n, plan.float_n.w()) + drain(&error_a, plan.error_pair.w());
+    let c_xe = 2.0 * gate(&xe, plan.dynamic.w()) + drain(&xe, plan.dynamic.w()) + drain(&error_b, plan.error_pair.w());
+    let c_cascode = gate(&cascode, plan.cascode_dynamic.w()) + drain(&xe, plan.dynamic.w());
+    let hz = |gm: f64, c: f64| gm / (2.0 * PI * c);
+    let pole_vfp = hz(gm_load_p, c_vfp);
+    let pole_vfn = hz(gm_load_n + gm_float, c_vfn);
+    let pole_xe = hz(gm(&xe, right), c_xe);
+    let pole_cascode = hz(gm(&cascode, right), c_cascode);
+    let ratio = plan.dynamic.fingers as f64 / plan.dynamic.fingers as f64;
+    let paths = vec![
+        LoopPath { gain: ratio * gm_fold_p / gm_load_p, poles_hz: vec![pole_xe, pole_cascode, pole_vfp] },
+        LoopPath { gain: gm_fold_n / (gm_load_n + gm_float), poles_hz: vec![pole_vfn] },
+        LoopPath { gain: gm_fold_p / gm_load_p * gm_float / (gm_load_n + gm_float), poles_hz: vec![pole_vfn, pole_vfp] },
+    ];
+    let error = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), plan.error / 2.0, 1.0, 0.4)?;
+    Ok(CommonSmall {
+        gm_error: error.gm_id * plan.error / 2.0,
+        paths,
+        r_sense,
+        c_sense: design.sense_units as f64 * biquad::unit_capacitance(design.sense_unit_um, cap_scale),
+        c_average: gate(&error_a, plan.error_pair.w()),
+    })
+}
+
+/// The common-mode loop in every network of the biquad: the margins of the network with the least
+/// phase margin.
+pub fn least_common_margin(biquad: &Biquad, small: &Small, common: &CommonSmall, load_f: f64, area_scale: f64, cc_f: f64) -> Result<Margins> {
+    let mut least: Option<Margins> = None;
+    for load in biquad.loads(small.input_f, load_f, area_scale) {
+        let model = CommonMode {
+            stage: stage_of(small, load, cc_f),
+            gm_error: common.gm_error,
+            paths: common.paths.clone(),
+            r_sense: common.r_sense,
+            c_sense: common.c_sense,
+            c_average: common.c_average,
+        };
+        let margins = model.margins()?;
+        if least.map_or(true, |worst| margins.phase_margin_deg < worst.phase_margin_deg) {
+            least = Some(margins);
+        }
+    }
+    least.context("the biquad lists no feedback network")
 }
 
 /// The loop in every network of the biquad, each with its own feedback factor and load: the margins
@@ -919,24 +1233,210 @@ fn mirrored(look: &Look, name: &str, replica: &Sized, replica_current: f64, devi
     Ok(point.id_per_um * device.w())
 }
 
-/// Quiescent current of each output at a corner, both at mid-supply: the mean of what the nmos and
-/// the pmos device would carry at their replicas' VGS, since the two meet in between.
-fn output_current(look: &Look, plan: &Plan, vdd: f64) -> Result<f64> {
-    let replica_n = Sized { fingers: plan.replica_fingers_n, ..plan.output_n };
-    let replica_p = Sized { fingers: plan.replica_fingers_p, ..plan.output_p };
-    let n = mirrored(look, "output_n", &replica_n, plan.replica_n, &plan.output_n, vdd / 2.0)?;
-    let p = mirrored(look, "output_p", &replica_p, plan.replica_p, &plan.output_p, vdd / 2.0)?;
-    Ok((n + p) / 2.0)
+/// Fingers of the bias mirror outputs that feed the replica stacks, an even count.
+fn replica_feed(plan: &Plan, polarity: Polarity) -> u32 {
+    let (current, base) = match polarity {
+        Polarity::N => (plan.replica_p, plan.bias_n),
+        Polarity::P => (plan.replica_n, plan.bias_p),
+    };
+    2 * ((current / (plan.ibias / base.fingers as f64) / 2.0).round() as u32).max(1)
 }
 
-/// Current from vdd with the amplifier idle, reference included, with `output` in each output.
-fn quiescent(plan: &Plan, output: f64) -> f64 {
-    // the fixed sources as their whole fingers give them
-    let source_p = plan.source_p.fingers as f64 * plan.ibias / plan.bias_p.fingers as f64;
-    let branches = 2.0 * (source_p + plan.steered) + plan.tail;
-    let output = 2.0 * output;
-    let bias = plan.ibias + plan.ibias + plan.replica_p + plan.replica_n + 2.0 * plan.cascode_bias + plan.error + plan.error / 2.0;
-    branches + output + bias
+/// Fingers of the bias mirror outputs that feed the cascode bias stacks.
+fn cascode_feed(plan: &Plan, polarity: Polarity) -> u32 {
+    let base = match polarity {
+        Polarity::N => plan.bias_n,
+        Polarity::P => plan.bias_p,
+    };
+    2 * ((plan.cascode_bias / (plan.ibias / base.fingers as f64) / 2.0).round() as u32).max(1)
+}
+
+/// One branch of the amplifier at its operating point.
+#[derive(Debug, Clone, Serialize)]
+pub struct Branch {
+    pub name: String,
+    pub current_ua: f64,
+    /// Whether the branch draws its current from vdd, so it counts in the supply current.
+    pub from_vdd: bool,
+}
+
+/// Every branch current at one corner, the input pairs at vcm and the outputs at mid-supply.
+#[derive(Debug, Clone, Serialize)]
+pub struct BranchTable {
+    pub corner: String,
+    pub supply_ua: f64,
+    /// Output common mode against vcm from the error amplifier's imbalance.
+    pub cm_offset_mv: f64,
+    pub branch: Vec<Branch>,
+}
+
+#[derive(Debug, Clone)]
+struct Operating {
+    output: f64,
+    supply: f64,
+    table: BranchTable,
+}
+
+/// Solves the bias network, the common-mode loop's balance and the class-AB loop at one corner from
+/// the tables. Every mirror output is taken at its own VDS, so the supply's pull on each shows.
+fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String) -> Result<Operating> {
+    let l = &design.l_um;
+    let vcm = vdd / 2.0;
+    let half_tail = plan.tail / 2.0;
+    let at = |name: &str, sized: &Sized, vgs: f64, vds: f64, vsb: f64| -> Result<f64> {
+        Ok(look.at(name, sized.polarity, sized.l_um, vds.max(0.02), vsb.max(0.0), Bias::Vgs(vgs.max(0.0)))?.id_per_um * sized.w())
+    };
+    let with = |base: &Sized, fingers: u32| Sized { fingers, ..*base };
+
+    // input pair sources at vcm
+    let mut tail_node_n = vcm - 0.8;
+    let mut tail_node_p = vcm + 0.8;
+    for _ in 0..20 {
+        let n = look.vgs("input_n", Polarity::N, l.input, plan.input_n.w(), half_tail, 1.0, tail_node_n.max(0.0))?;
+        let vsb_p = if plan.pmos_body_at_source { 0.0 } else { (vdd - tail_node_p).max(0.0) };
+        let p = look.vgs("input_p", Polarity::P, l.input, plan.input_p.w(), half_tail, 1.0, vsb_p)?;
+        tail_node_n = (vcm - n.vgs).max(0.05);
+        tail_node_p = (vcm + p.vgs).min(vdd - 0.05);
+    }
+
+    // bias mirrors and the stacks they feed, iterated since each feed's VDS hangs on the stack it feeds
+    let bias_n = look.diode("bias_n", Polarity::N, l.mirror, plan.bias_n.w(), plan.ibias, 0.0)?;
+    let (mut replica_p, mut replica_n) = (plan.replica_p, plan.replica_n);
+    let (mut cascode_p, mut cascode_n) = (plan.cascode_bias, plan.cascode_bias);
+    let mut reference = plan.ibias;
+    let mut lines_now = lines(look, design, plan, vdd, replica_p, replica_n, cascode_p, cascode_n)?;
+    let mut bias_p_vgs = 0.0;
+    for _ in 0..6 {
+        let cascode = look.vgs("cascode_reference", Polarity::N, plan.cascode_reference.l_um, plan.cascode_reference.w(), reference, 0.5, 0.3)?;
+        let below = lines_now.vbnc - cascode.vgs;
+        reference = at("bias_n feed_p", &with(&plan.bias_n, plan.bias_n.fingers), bias_n.vgs, below, 0.0)?;
+        replica_p = at("bias_n replica_p", &with(&plan.bias_n, replica_feed(plan, Polarity::N)), bias_n.vgs, lines_now.vabp, 0.0)?;
+        cascode_p = at("bias_n cascode_bias_p", &with(&plan.bias_n, cascode_feed(plan, Polarity::N)), bias_n.vgs, lines_now.vbpc, 0.0)?;
+        let bias_p = look.diode("bias_p", Polarity::P, l.mirror, plan.bias_p.w(), reference, 0.0)?;
+        bias_p_vgs = bias_p.vgs;
+        replica_n = at("bias_p replica_n", &with(&plan.bias_p, replica_feed(plan, Polarity::P)), bias_p.vgs, vdd - lines_now.vabn, 0.0)?;
+        cascode_n = at("bias_p cascode_bias_n", &with(&plan.bias_p, cascode_feed(plan, Polarity::P)), bias_p.vgs, vdd - lines_now.vbnc, 0.0)?;
+        lines_now = lines(look, design, plan, vdd, replica_p, replica_n, cascode_p, cascode_n)?;
+    }
+    let lines_now = lines_now;
+    let tail_n = at("tail_n", &plan.tail_n, bias_n.vgs, tail_node_n, 0.0)?;
+    let tail_p = at("tail_p", &plan.tail_p, bias_p_vgs, vdd - tail_node_p, 0.0)?;
+    let error_pair = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), plan.error / 2.0, 1.0, 0.4)?;
+    let error = at("error_tail", &plan.error_tail, bias_p_vgs, vdd - vcm - error_pair.vgs, 0.0)?;
+
+    // the common-mode loop splits the error current so that both fold nodes pass the same branch current
+    let (fold_node_p, fold_node_n) = fold_nodes(look, design, plan, &lines_now, vdd, plan.branch)?;
+    let xe_ratio = plan.dynamic.fingers as f64 / plan.dynamic.fingers as f64;
+    let balance = |left: f64| -> Result<(f64, f64, Inverting)> {
+        let right = error - left;
+        let source = inverting(look, design, plan, &lines_now, vdd, xe_ratio * right, left)?;
+        let vsg_p = vdd - source.vfp;
+        let top = at("fold_p", &plan.fold_p, vsg_p, vdd - fold_node_p, 0.0)? - tail_n / 2.0;
+        let bottom = at("fold_n", &plan.fold_n, source.vfn, fold_node_n, 0.0)? - tail_p / 2.0;
+        Ok((top, bottom, source))
+    };
+    let (mut low, mut high) = (0.0, error);
+    let (top_low, bottom_low, _) = balance(low)?;
+    let (top_high, bottom_high, _) = balance(high)?;
+    ensure!(
+        top_low >= bottom_low && top_high <= bottom_high,
+        "the common-mode loop cannot balance the fold currents at {label}: the top branch ranges {:.1} to {:.1} uA against {:.1} to {:.1} uA at the bottom",
+        top_high * 1e6,
+        top_low * 1e6,
+        bottom_low * 1e6,
+        bottom_high * 1e6
+    );
+    for _ in 0..36 {
+        let middle = 0.5 * (low + high);
+        let (top, bottom, _) = balance(middle)?;
+        if top > bottom {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let left = 0.5 * (low + high);
+    let (branch, _, source) = balance(left)?;
+    let right = error - left;
+    let gm_error = error_pair.gm_id * plan.error / 2.0;
+    let cm_offset = -(left - right) / gm_error;
+    let fold_p = branch + tail_n / 2.0;
+    let fold_n = branch + tail_p / 2.0;
+
+    // class-AB loop: both outputs carry one current, and the pair between the gate nodes the branch
+    let output_n_at = |bottom: f64| at("output_n", &plan.output_n, bottom, vcm, 0.0);
+    let output_p_at = |top: f64| at("output_p", &plan.output_p, vdd - top, vdd - vcm, 0.0);
+    let top_for = |current: f64| -> Result<f64> {
+        let (mut low, mut high) = (vcm, vdd);
+        for _ in 0..36 {
+            let middle = 0.5 * (low + high);
+            if output_p_at(middle)? > current {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok(0.5 * (low + high))
+    };
+    let pair = |bottom: f64| -> Result<(f64, f64, f64)> {
+        let output = output_n_at(bottom)?;
+        let top = top_for(output)?;
+        let across = (top - bottom).max(0.02);
+        let ab_p = at("class_ab_p", &plan.ab_p, top - lines_now.vabp, across, vdd - top)?;
+        let ab_n = at("class_ab_n", &plan.ab_n, lines_now.vabn - bottom, across, bottom)?;
+        Ok((ab_p + ab_n, output, ab_p))
+    };
+    let (mut low, mut high) = (0.1, vcm);
+    for _ in 0..36 {
+        let middle = 0.5 * (low + high);
+        if pair(middle)?.0 > branch {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    let (_, output, ab_p) = pair(0.5 * (low + high))?;
+
+    let table = vec![
+        ("reference into ibias", plan.ibias, true),
+        ("pmos reference (bias_p diode)", reference, true),
+        ("nmos tail", tail_n, false),
+        ("pmos tail", tail_p, true),
+        ("fold source, pmos, each", fold_p, true),
+        ("fold source, nmos, each", fold_n, false),
+        ("branch through the cascodes, each", branch, false),
+        ("class-AB pmos, each", ab_p, false),
+        ("class-AB nmos, each", branch - ab_p, false),
+        ("output, each", output, true),
+        ("diode load, pmos (load_p)", source.load_p, true),
+        ("diode load, nmos (load_n)", source.load_n, false),
+        ("floating source, pmos (float_p)", source.float_p, false),
+        ("floating source, nmos (float_n)", source.float_n, false),
+        ("error amplifier tail", error, true),
+        ("error amplifier into load_n", left, false),
+        ("error amplifier into dyn_n diode", right, false),
+        ("replica stack, pmos", replica_p, true),
+        ("replica stack, nmos", replica_n, true),
+        ("cascode bias stack, pmos", cascode_p, true),
+        ("cascode bias stack, nmos", cascode_n, true),
+    ];
+    // the pmos fold sources and outputs come in two
+    let mut supply = 0.0;
+    for (name, current, from_vdd) in &table {
+        if *from_vdd {
+            supply += current * if name.ends_with(", each") { 2.0 } else { 1.0 };
+        }
+    }
+    Ok(Operating {
+        output,
+        supply,
+        table: BranchTable {
+            corner: label,
+            supply_ua: supply * 1e6,
+            cm_offset_mv: cm_offset * 1e3,
+            branch: table.into_iter().map(|(name, current, from_vdd)| Branch { name: name.into(), current_ua: current * 1e6, from_vdd }).collect(),
+        },
+    })
 }
 
 /// VDS - VDSsat of every device that carries signal or bias, at the headroom corner.
@@ -980,14 +1480,19 @@ fn headroom(design: &Design, tables: &Tables, plan: &Plan, pmos_body_at_source: 
     let (cascode_p, cascode_n) = (cascode_p.unwrap(), cascode_n.unwrap());
     margins.push(("cascode_p".to_string(), fold_p - top - cascode_p.vdsat));
     margins.push(("cascode_n".to_string(), bottom - fold_n - cascode_n.vdsat));
-    let source_p = look.vgs("source_p", Polarity::P, l.mirror, plan.source_p.w(), plan.fold - plan.steered, vdd - fold_p, 0.0)?;
-    let source_n = look.vgs("source_n", Polarity::N, l.mirror, plan.source_n.w(), plan.fold - plan.steered, fold_n, 0.0)?;
-    let steer_p = look.vgs("steer_p", Polarity::P, l.steer, plan.steer_p.w(), plan.steered, vdd - fold_p, 0.0)?;
-    let steer_n = look.vgs("steer_n", Polarity::N, l.steer, plan.steer_n.w(), plan.steered, fold_n, 0.0)?;
-    margins.push(("source_p".to_string(), vdd - fold_p - source_p.vdsat));
-    margins.push(("source_n".to_string(), fold_n - source_n.vdsat));
-    margins.push(("steer_p".to_string(), vdd - fold_p - steer_p.vdsat));
-    margins.push(("steer_n".to_string(), fold_n - steer_n.vdsat));
+    let source_p = look.vgs("fold_p", Polarity::P, l.fold, plan.fold_p.w(), plan.fold, vdd - fold_p, 0.0)?;
+    let source_n = look.vgs("fold_n", Polarity::N, l.fold, plan.fold_n.w(), plan.fold, fold_n, 0.0)?;
+    margins.push(("fold_p".to_string(), vdd - fold_p - source_p.vdsat));
+    margins.push(("fold_n".to_string(), fold_n - source_n.vdsat));
+
+    // the dynamic device under its cascode, which hangs from the pmos diode load's gate line
+    let load_p = look.diode("load_p", Polarity::P, l.fold, plan.load_p.w(), plan.load, 0.0)?;
+    let load_n = look.diode("load_n", Polarity::N, l.fold, plan.load_n.w(), plan.load, 0.0)?;
+    let cascode_dynamic = look.vgs("cascode_dynamic", Polarity::N, plan.cascode_dynamic.l_um, plan.cascode_dynamic.w(), plan.error / 2.0, 0.5, 0.3)?;
+    let below = gate_n - cascode_dynamic.vgs;
+    let dynamic = look.vgs("dynamic", Polarity::N, l.steer, plan.dynamic.w(), plan.error / 2.0, below, 0.0)?;
+    margins.push(("dynamic".to_string(), below - dynamic.vdsat));
+    margins.push(("cascode_dynamic".to_string(), vdd - load_p.vgs - below - cascode_dynamic.vdsat));
 
     // class-AB pair between the gate nodes
     let ab_p = look.vgs("class_ab_p", Polarity::P, l.class_ab, plan.ab_p.w(), plan.branch / 2.0, top - bottom, 0.0_f64.max(vdd - top))?;
@@ -1032,6 +1537,10 @@ fn headroom(design: &Design, tables: &Tables, plan: &Plan, pmos_body_at_source: 
     let error = look.vgs("error_pair", Polarity::P, l.cmfb, plan.error_pair.w(), plan.error / 2.0, 1.0, 0.4)?;
     let error_tail = look.vgs("error_tail", Polarity::P, l.mirror, plan.error_tail.w(), plan.error, vdd - vcm - error.vgs, 0.0)?;
     margins.push(("error_tail".to_string(), vdd - vcm - error.vgs - error_tail.vdsat));
+    // one error device drains into the nmos diode load, the other into the dynamic device's diode
+    let xe = look.diode("dynamic", Polarity::N, l.steer, plan.dynamic.w(), plan.error / 2.0, 0.0)?;
+    margins.push(("error_pair_a".to_string(), vcm + error.vgs - load_n.vgs - error.vdsat));
+    margins.push(("error_pair_b".to_string(), vcm + error.vgs - xe.vgs - error.vdsat));
     margins.push(("output_p".to_string(), vdd - vcm - swing - output_p.vdsat));
     margins.push(("output_n".to_string(), vcm - swing - output_n.vdsat));
     Ok(margins)
@@ -1117,6 +1626,12 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     mos(&mut cells, "rep_n", &Sized { fingers: plan.replica_fingers_n, ..plan.output_n }, plan.replica_n, true);
     mos(&mut cells, "cbias_p", &plan.cbias_p, plan.cascode_bias, false);
     mos(&mut cells, "cbias_n", &plan.cbias_n, plan.cascode_bias, false);
+    mos(&mut cells, "load_p", &plan.load_p, plan.load, true);
+    mos(&mut cells, "load_n", &plan.load_n, plan.load, true);
+    mos(&mut cells, "float_p", &plan.float_p, 0.0, false);
+    mos(&mut cells, "float_n", &plan.float_n, plan.floating, false);
+    mos(&mut cells, "casc_dyn", &plan.cascode_dynamic, plan.error / 2.0, false);
+    mos(&mut cells, "casc_ref", &plan.cascode_reference, plan.ibias, false);
     let switch_n = Sized { polarity: Polarity::N, l_um: l.switch_n, finger_um: super::MIN_FINGER_UM, fingers: 1 };
     let switch_p = Sized { polarity: Polarity::P, l_um: l.switch_p, finger_um: super::MIN_FINGER_UM, fingers: 1 };
     mos(&mut cells, "sw_n", &switch_n, 0.0, false);
@@ -1184,25 +1699,24 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
         }
     };
     let b = plan.ibias;
-    mirror(&mut cells, "bias_n", &plan.bias_n, vec![(plan.bias_n.fingers, "diode", b), (plan.tail_n.fingers, "tail", plan.tail), (plan.bias_n.fingers, "feed_p", b), (2 * ((plan.replica_p / (b / plan.bias_n.fingers as f64) / 2.0).round() as u32).max(1), "replica_p", plan.replica_p), (plan.bias_n.fingers, "cascode_bias_p", b)], true);
-    mirror(&mut cells, "src_n", &plan.bias_n, vec![(plan.source_n.fingers, "left", plan.fold - plan.steered), (plan.source_n.fingers, "right", plan.fold - plan.steered)], false);
-    mirror(&mut cells, "bias_p", &plan.bias_p, vec![(plan.bias_p.fingers, "diode", b), (plan.tail_p.fingers, "tail", plan.tail), (2 * ((plan.replica_n / (b / plan.bias_p.fingers as f64) / 2.0).round() as u32).max(1), "replica_n", plan.replica_n), (plan.bias_p.fingers, "cascode_bias_n", b), (plan.error_tail.fingers, "error_tail", plan.error)], true);
-    mirror(&mut cells, "src_p", &plan.bias_p, vec![(plan.source_p.fingers, "left", plan.fold - plan.steered), (plan.source_p.fingers, "right", plan.fold - plan.steered)], false);
-    // the steered sources: diodes at half the error current, outputs at the steered current
-    let dyn_n = plan.steer_n;
-    let dyn_p = plan.steer_p;
-    let half_steps_n = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_n.fingers as f64)).round().max(1.0) as u32;
-    let half_steps_p = 2 * (plan.error / 4.0 / (plan.ibias / plan.bias_p.fingers as f64)).round().max(1.0) as u32;
-    mirror(&mut cells, "dyn_n", &dyn_n, vec![(half_steps_n, "diode", plan.error / 2.0), (2 * half_steps_n, "left", plan.steered), (2 * half_steps_n, "right", plan.steered)], true);
-    mirror(&mut cells, "cm_n", &plan.bias_n, vec![(half_steps_n, "diode", plan.error / 2.0), (half_steps_n, "feed_p", plan.error / 2.0)], true);
-    mirror(&mut cells, "dyn_p", &dyn_p, vec![(half_steps_p, "diode", plan.error / 2.0), (2 * half_steps_p, "left", plan.steered), (2 * half_steps_p, "right", plan.steered)], true);
-    place("Xbias_n", "bias_n", &[("g", "ibias"), ("d1", "tailn"), ("d2", "vbp"), ("d3", "vabp"), ("d4", "vbpc"), ("s", "vss"), ("vss", "vss")]);
-    place("Xsrc_n", "src_n", &[("g", "ibias"), ("d0", "fnl"), ("d1", "fnr"), ("s", "vss"), ("vss", "vss")]);
+    mirror(&mut cells, "bias_n", &plan.bias_n, vec![(plan.bias_n.fingers, "diode", b), (plan.tail_n.fingers, "tail", plan.tail), (plan.bias_n.fingers, "feed_p", b), (replica_feed(plan, Polarity::N), "replica_p", plan.replica_p), (cascode_feed(plan, Polarity::N), "cascode_bias_p", plan.cascode_bias)], true);
+    mirror(&mut cells, "bias_p", &plan.bias_p, vec![(plan.bias_p.fingers, "diode", b), (plan.tail_p.fingers, "tail", plan.tail), (replica_feed(plan, Polarity::P), "replica_n", plan.replica_n), (cascode_feed(plan, Polarity::P), "cascode_bias_n", plan.cascode_bias), (plan.error_tail.fingers, "error_tail", plan.error)], true);
+    // the dynamic device: the error amplifier's second output mirrored onto the pmos diode load
+    mirror(&mut cells, "dyn_n", &plan.dynamic, vec![(plan.dynamic.fingers, "diode", plan.error / 2.0), (plan.dynamic.fingers, "dynamic", plan.error / 2.0)], true);
+    place("Xbias_n", "bias_n", &[("g", "ibias"), ("d1", "tailn"), ("d2", "vbpf"), ("d3", "vabp"), ("d4", "vbpc"), ("s", "vss"), ("vss", "vss")]);
+    place("Xcasc_ref", "casc_ref", &[("d", "vbp"), ("g", "vbnc"), ("s", "vbpf"), ("vss", "vss")]);
     place("Xbias_p", "bias_p", &[("g", "vbp"), ("d1", "tailp"), ("d2", "vabn"), ("d3", "vbnc"), ("d4", "es"), ("s", "vdd"), ("vdd", "vdd")]);
-    place("Xsrc_p", "src_p", &[("g", "vbp"), ("d0", "fpl"), ("d1", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
-    place("Xdyn_n", "dyn_n", &[("g", "tc3"), ("d1", "fnl"), ("d2", "fnr"), ("s", "vss"), ("vss", "vss")]);
-    place("Xcm_n", "cm_n", &[("g", "xe"), ("d1", "tc1"), ("s", "vss"), ("vss", "vss")]);
-    place("Xdyn_p", "dyn_p", &[("g", "tc1"), ("d1", "fpl"), ("d2", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xdyn_n", "dyn_n", &[("g", "xe"), ("d1", "dynd"), ("s", "vss"), ("vss", "vss")]);
+    place("Xcasc_dyn", "casc_dyn", &[("d", "vfp"), ("g", "vbnc"), ("s", "dynd"), ("vss", "vss")]);
+
+    // inverting amplifiers at the fold sources' gate lines: diode loads, the static floating source
+    // between them and the dynamic currents from the error amplifier
+    place("Xload_p", "load_p", &[("d", "vfp"), ("g", "vfp"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xload_n", "load_n", &[("d", "vfn"), ("g", "vfn"), ("s", "vss"), ("vss", "vss")]);
+    place("Xfloat_p", "float_p", &[("d", "vfn"), ("g", "vabp"), ("s", "vfp"), ("vdd", "vdd")]);
+    place("Xfloat_n", "float_n", &[("d", "vfp"), ("g", "vabn"), ("s", "vfn"), ("vss", "vss")]);
+    place("Xkill_fp", "sw_p", &[("d", "vfp"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xkill_fn", "sw_n", &[("d", "vfn"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
 
     // input pairs and the error amplifier
     let mut pair = |cells: &mut Vec<CellEntry>, name: &str, sized: &Sized, current: f64| {
@@ -1215,10 +1729,14 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     pair(&mut cells, "in_n", &plan.input_n, plan.tail / 2.0);
     pair(&mut cells, "in_p", &plan.input_p, plan.tail / 2.0);
     pair(&mut cells, "err_p", &plan.error_pair, plan.error / 2.0);
+    pair(&mut cells, "fold_p", &plan.fold_p, plan.fold);
+    pair(&mut cells, "fold_n", &plan.fold_n, plan.fold);
     let well = if plan.pmos_body_at_source { "tailp" } else { "vdd" };
     place("Xin_n", "in_n", &[("ga", "inp"), ("gb", "inn"), ("da", "fpl"), ("db", "fpr"), ("s", "tailn"), ("vss", "vss")]);
     place("Xin_p", "in_p", &[("ga", "inp"), ("gb", "inn"), ("da", "fnl"), ("db", "fnr"), ("s", "tailp"), ("vdd", well)]);
-    place("Xerr", "err_p", &[("ga", "vavg"), ("gb", "vcm"), ("da", "tc3"), ("db", "xe"), ("s", "es"), ("vdd", "vdd")]);
+    place("Xerr", "err_p", &[("ga", "vavg"), ("gb", "vcm"), ("da", "vfn"), ("db", "xe"), ("s", "es"), ("vdd", "vdd")]);
+    place("Xfold_p", "fold_p", &[("ga", "vfp"), ("gb", "vfp"), ("da", "fpl"), ("db", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xfold_n", "fold_n", &[("ga", "vfn"), ("gb", "vfn"), ("da", "fnl"), ("db", "fnr"), ("s", "vss"), ("vss", "vss")]);
 
     // compensation from each output to both cascode sources, and the common-mode sense
     let cc_third = plan.cc_units / 3;

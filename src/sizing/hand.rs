@@ -188,7 +188,7 @@ impl TwoStage {
     }
 
     /// Magnitude and continuous phase (rad, zero at DC) of A(j w) from the model's poles and zeros.
-    fn response(&self, w: f64) -> (f64, f64) {
+    pub fn response(&self, w: f64) -> (f64, f64) {
         let mut magnitude = self.dc_gain();
         let mut phase = 0.0;
 
@@ -253,6 +253,133 @@ fn bisect(mut low: f64, mut high: f64, inside: impl Fn(f64) -> bool) -> f64 {
         }
     }
     0.5 * (low + high)
+}
+
+/// One path of the common-mode loop from the error amplifier to the fold nodes: its DC current gain
+/// (fold current per error-amplifier output current) and the poles of the nodes it passes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Path {
+    pub gain: f64,
+    pub poles_hz: Vec<f64>,
+}
+
+/// The common-mode loop of a fully differential two-stage amplifier whose common-mode feedback steers
+/// the first stage's fold currents. The output common mode is averaged by resistors bypassed by
+/// capacitors onto the error amplifier's input, whose transconductance `gm_error` (one device) drives
+/// each path, and the paths' fold currents enter the two-stage model at the cascode source as its input
+/// current does. `stage.gm1` is ignored.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CommonMode {
+    pub stage: TwoStage,
+    pub gm_error: f64,
+    pub paths: Vec<Path>,
+    /// Averaging resistor from each output, the capacitor across it, and the capacitance of the
+    /// averaged node to ground.
+    pub r_sense: f64,
+    pub c_sense: f64,
+    pub c_average: f64,
+}
+
+impl CommonMode {
+    pub fn check(&self) -> Result<()> {
+        positive("gm_error", self.gm_error)?;
+        positive("r_sense", self.r_sense)?;
+        positive("c_sense", self.c_sense)?;
+        if !(self.c_average.is_finite() && self.c_average >= 0.0) {
+            bail!("c_average = {} must be finite and not negative", self.c_average);
+        }
+        if self.paths.is_empty() {
+            bail!("the common-mode loop has no path to the fold nodes");
+        }
+        for path in &self.paths {
+            positive("path gain", path.gain)?;
+            for &pole in &path.poles_hz {
+                positive("path pole", pole)?;
+            }
+        }
+        TwoStage { gm1: 1.0, ..self.stage }.check()
+    }
+
+    /// Loop gain at `w` rad/s as (real, imaginary), positive at DC for negative feedback.
+    fn loop_gain(&self, w: f64) -> (f64, f64) {
+        let stage = TwoStage { gm1: 1.0, ..self.stage };
+        let (magnitude, phase) = stage.response(w);
+        let mut gain = (magnitude * phase.cos(), magnitude * phase.sin());
+
+        // both resistors and both capacitors in parallel onto the averaged node
+        let r = self.r_sense / 2.0;
+        let c = 2.0 * self.c_sense;
+        gain = multiply(gain, divide((1.0, w * r * c), (1.0, w * r * (c + self.c_average))));
+
+        let mut paths = (0.0, 0.0);
+        for path in &self.paths {
+            let mut term = (path.gain, 0.0);
+            for &pole in &path.poles_hz {
+                term = divide(term, (1.0, w / (TWO_PI * pole)));
+            }
+            paths = (paths.0 + term.0, paths.1 + term.1);
+        }
+        let gain = multiply(gain, paths);
+        (gain.0 * self.gm_error / 2.0, gain.1 * self.gm_error / 2.0)
+    }
+
+    /// Crossover, phase margin and gain margin of the loop, read on a fine logarithmic grid.
+    pub fn margins(&self) -> Result<Margins> {
+        self.check()?;
+        let dc = self.loop_gain(0.0).0;
+        if dc <= 1.0 {
+            bail!("common-mode loop gain {dc:.4} never reaches unity, so the loop has no crossover");
+        }
+        let stage = TwoStage { gm1: 1.0, ..self.stage };
+        let lowest = stage.dominant_pole_hz() * TWO_PI;
+        let start = lowest * 1e-2;
+        let stop = 1e12 * TWO_PI;
+        let steps_per_decade = 200.0;
+        let steps = ((stop / start).log10() * steps_per_decade).ceil() as usize;
+        let grid: Vec<f64> = (0..=steps).map(|k| start * 10f64.powf(k as f64 / steps_per_decade)).collect();
+
+        // phase unwrapped along the grid from DC
+        let mut phases = Vec::with_capacity(grid.len());
+        let mut previous = 0.0;
+        for &w in &grid {
+            let (re, im) = self.loop_gain(w);
+            let mut phase = im.atan2(re);
+            while phase - previous > PI {
+                phase -= 2.0 * PI;
+            }
+            while phase - previous < -PI {
+                phase += 2.0 * PI;
+            }
+            phases.push(phase);
+            previous = phase;
+        }
+        let magnitude = |w: f64| {
+            let (re, im) = self.loop_gain(w);
+            re.hypot(im)
+        };
+        let Some(last) = (0..grid.len() - 1).rev().find(|&k| magnitude(grid[k]) >= 1.0 && magnitude(grid[k + 1]) < 1.0) else {
+            bail!("common-mode loop gain stays above unity up to {:.3e} Hz", stop / TWO_PI);
+        };
+        let unity = bisect(grid[last], grid[last + 1], |w| magnitude(w) >= 1.0);
+        let fraction = (unity - grid[last]) / (grid[last + 1] - grid[last]);
+        let phase = phases[last] + fraction * (phases[last + 1] - phases[last]);
+        let phase_margin_deg = 180.0 + phase.to_degrees();
+        let gain_margin_db = (0..grid.len() - 1).find(|&k| phases[k] > -PI && phases[k + 1] <= -PI).map(|k| {
+            let fraction = (-PI - phases[k]) / (phases[k + 1] - phases[k]);
+            let w180 = grid[k] + fraction * (grid[k + 1] - grid[k]);
+            -20.0 * magnitude(w180).log10()
+        });
+        Ok(Margins { unity_hz: unity / TWO_PI, phase_margin_deg, gain_margin_db })
+    }
+}
+
+fn multiply(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
+    (a.0 * b.0 - a.1 * b.1, a.0 * b.1 + a.1 * b.0)
+}
+
+fn divide(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
+    let norm = b.0 * b.0 + b.1 * b.1;
+    ((a.0 * b.0 + a.1 * b.1) / norm, (a.1 * b.0 - a.0 * b.1) / norm)
 }
 
 #[cfg(test)]
