@@ -1291,26 +1291,96 @@ mod tests {
         }
     }
 
+    /// Two integrators whose four networks differ in feedback factor and load. The lightest feedback
+    /// with the heaviest load, the first integrator's hold phase, has the least margin.
+    const UNEQUAL: &str = r#"
+[[cell]]
+kind = "cap_array"
+name = "a"
+units = [16, 5]
+roles = ["ca", "c1"]
+unit_um = 5.8
+
+[[cell]]
+kind = "cap_array"
+name = "b"
+units = [12, 4]
+roles = ["cb", "c2"]
+unit_um = 5.8
+"#;
+    const FIRST: &str = "[[integrator]]\nname = \"first\"\nfeedback = \"ca\"\ntransfer = [\"c1\"]\nhold = []\noutput = [\"c2\"]\nhold_output = [\"cb\"]\n";
+    const SECOND: &str = "[[integrator]]\nname = \"second\"\nfeedback = \"cb\"\ntransfer = [\"c1\", \"c2\"]\nhold = [\"c2\"]\noutput = []\nhold_output = []\n";
+
+    fn small() -> Small {
+        Small { gm1: 0.4e-3, r1: 2e8, c1: 0.3e-12, gm2: 1.5e-3, rout: 1e5, c2_device: 0.1e-12, gmc: 1.4e-3, cx: 0.4e-12, input_f: 0.15e-12 }
+    }
+
     #[test]
     fn the_least_margin_of_the_networks_in_either_order() {
-        let arrays = "[[cell]]\nkind = \"cap_array\"\nname = \"a\"\nunits = [16, 5]\nroles = [\"ca\", \"c1\"]\nunit_um = 5.8\n";
-        let light = "[[integrator]]\nname = \"light\"\nfeedback = \"ca\"\ntransfer = []\nhold = []\noutput = []\n";
-        let heavy = "[[integrator]]\nname = \"heavy\"\nfeedback = \"ca\"\ntransfer = [\"c1\"]\nhold = []\noutput = [\"c1\"]\n";
-        let small = Small { gm1: 0.4e-3, r1: 2e8, c1: 0.3e-12, gm2: 1.5e-3, rout: 1e5, c2_device: 0.1e-12, gmc: 1.4e-3, cx: 0.4e-12, input_f: 0.15e-12 };
-        let one = Biquad::parse(&format!("{arrays}{light}{heavy}")).unwrap();
-        let other = Biquad::parse(&format!("{arrays}{heavy}{light}")).unwrap();
-        let (first, first_q) = least_margin(&one, &small, small.input_f, 1e-12, 1.0, 0.6e-12).unwrap();
-        let (second, second_q) = least_margin(&other, &small, small.input_f, 1e-12, 1.0, 0.6e-12).unwrap();
-        assert_eq!((first, first_q), (second, second_q));
-        // the least is that of the network with the highest feedback factor, here the light one in its transfer phase
+        let small = small();
+        let (load_f, cc_f) = (1e-12, 0.6e-12);
+
+        // each network alone from its units: feedback, rest of the virtual ground, output
         let unit = biquad::unit_capacitance(5.8, 1.0);
-        let beta = 16.0 * unit / (16.0 * unit + small.input_f);
-        let load = 16.0 * unit * small.input_f / (16.0 * unit + small.input_f) + 1e-12;
-        let alone = stage_of(&small, load, 0.6e-12).loop_margins(beta).unwrap();
-        assert_eq!(first, alone);
-        let heavy_beta = 16.0 * unit / (21.0 * unit + small.input_f);
-        let heavy_load = 16.0 * unit * (5.0 * unit + small.input_f) / (21.0 * unit + small.input_f) + 5.0 * unit + 1e-12;
-        assert!(stage_of(&small, heavy_load, 0.6e-12).loop_margins(heavy_beta).unwrap().phase_margin_deg > alone.phase_margin_deg);
+        let alone = |feedback: f64, ground: f64, output: f64| {
+            let ground = ground * unit + small.input_f;
+            let beta = feedback * unit / (feedback * unit + ground);
+            let load = feedback * unit * ground / (feedback * unit + ground) + output * unit + load_f;
+            let stage = stage_of(&small, load, cc_f);
+            let q = match stage.non_dominant() {
+                NonDominant::Pair { q, .. } => q,
+                NonDominant::Real { .. } => 0.5,
+            };
+            (stage.loop_margins(beta).unwrap(), q)
+        };
+        let networks = [("first transfer", alone(16.0, 5.0, 4.0)), ("first hold", alone(16.0, 0.0, 12.0)), ("second transfer", alone(12.0, 9.0, 0.0)), ("second hold", alone(12.0, 4.0, 0.0))];
+        let margins: Vec<f64> = networks.iter().map(|(_, (margins, _))| margins.phase_margin_deg).collect();
+        let qs: Vec<f64> = networks.iter().map(|(_, (_, q))| *q).collect();
+
+        // unequal margins and Q, the least margin in the first hold phase and neither first nor last in one order
+        let mut sorted = margins.clone();
+        sorted.sort_by(f64::total_cmp);
+        assert!(sorted.windows(2).all(|pair| pair[1] - pair[0] > 0.5), "{margins:?}");
+        assert_eq!(sorted[0], margins[1]);
+        let mut sorted_q = qs.clone();
+        sorted_q.sort_by(f64::total_cmp);
+        assert!(sorted_q.windows(2).all(|pair| pair[1] - pair[0] > 1e-3), "{qs:?}");
+        let highest_q = sorted_q[3];
+
+        for order in [format!("{UNEQUAL}{FIRST}{SECOND}"), format!("{UNEQUAL}{SECOND}{FIRST}")] {
+            let biquad = Biquad::parse(&order).unwrap();
+            let (least, q) = least_margin(&biquad, &small, small.input_f, load_f, 1.0, cc_f).unwrap();
+            let expected = networks[1].1 .0;
+            assert!((least.phase_margin_deg - expected.phase_margin_deg).abs() < 1e-9 && (least.unity_hz / expected.unity_hz - 1.0).abs() < 1e-9, "{least:?} against {expected:?}");
+            assert!((q - highest_q).abs() < 1e-12, "Q {q} against {highest_q}");
+        }
+    }
+
+    #[test]
+    fn a_network_past_the_loop_gain_limit_or_none_at_all_is_refused() {
+        let biquad = Biquad::parse(&format!("{UNEQUAL}{FIRST}{SECOND}")).unwrap();
+        let swapped = Biquad::parse(&format!("{UNEQUAL}{SECOND}{FIRST}")).unwrap();
+
+        // the second transfer phase has the lowest feedback factor; its loop gain just below and just above 1
+        let unit = biquad::unit_capacitance(5.8, 1.0);
+        let base = small();
+        let beta = 12.0 * unit / (21.0 * unit + base.input_f);
+        let with_gain = |loop_gain: f64| Small { r1: loop_gain / (beta * base.gm1 * base.gm2 * base.rout), ..base };
+        for order in [&biquad, &swapped] {
+            let short = with_gain(0.999);
+            let error = least_margin(order, &short, short.input_f, 1e-12, 1.0, 0.6e-12).unwrap_err().to_string();
+            assert!(error.contains("never reaches unity"), "{error}");
+            let enough = with_gain(1.001);
+            assert!(least_margin(order, &enough, enough.input_f, 1e-12, 1.0, 0.6e-12).is_ok());
+        }
+
+        // no network, or a garbled transconductance
+        let empty = Biquad { integrators: Vec::new(), ..biquad.clone() };
+        let error = least_margin(&empty, &base, base.input_f, 1e-12, 1.0, 0.6e-12).unwrap_err().to_string();
+        assert!(error.contains("lists no feedback network"), "{error}");
+        let garbled = Small { gm1: f64::NAN, ..base };
+        let error = least_margin(&biquad, &garbled, garbled.input_f, 1e-12, 1.0, 0.6e-12).unwrap_err().to_string();
+        assert!(error.contains("gm1 = NaN"), "{error}");
     }
 
     #[test]
