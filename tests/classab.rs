@@ -90,12 +90,194 @@ fn the_emitted_schematic_has_the_ports_in_order_and_every_device() {
     assert_eq!(ports, PORTS);
     assert!(!out.join("gds/classab_opamp.gds").exists(), "the amplifier has no layout yet");
 
-    // every sized device is placed: instances of the amplifier against the report
-    let body: Vec<&str> = top.lines().skip(1).take_while(|line| !line.starts_with(".ends")).collect();
-    let placed = body.iter().filter(|line| line.starts_with('X')).count();
-    assert_eq!(placed, 54, "{body:#?}");
-    let devices = netlist.lines().filter(|line| line.contains("sg13_hv_nmos") || line.contains("sg13_hv_pmos")).count();
-    assert!(devices > 40, "{devices} device lines");
+    let report = &sizing.report;
+    let problems = unlike_the_report(report, &netlist);
+    assert!(problems.is_empty(), "the emitted netlist against the report:\n{}", problems.join("\n"));
+
+    // each device of the report, dropped from its cell or a grid step wider, is missed
+    let lines: Vec<&str> = netlist.lines().collect();
+    for device in &report.device {
+        let index = line_of(&netlist, device).unwrap_or_else(|| panic!("{} is not in the netlist", device.name));
+        let mut dropped = lines.clone();
+        dropped.remove(index);
+        let wider = lines[index].replace(&format!(" w={}u ", device.w_um), &format!(" w={}u ", device.w_um + 0.005));
+        let mut resized = lines.clone();
+        resized[index] = &wider;
+        for (change, text) in [("dropped", dropped.join("\n")), ("resized", resized.join("\n"))] {
+            let problems = unlike_the_report(report, &text);
+            assert!(!problems.is_empty() && problems.iter().all(|p| p.contains(&format!("subcircuit {}", device.cell))), "{} {change}: {problems:#?}", device.name);
+        }
+    }
+
+    // a cell the sizing did not write, a cell left unplaced, a garbled size and a missing amplifier
+    let stray = netlist.replace(".ends classab_opamp", "Xstray a b c d mos_n\n.ends classab_opamp");
+    assert_eq!(unlike_the_report(report, &stray), ["Xstray places mos_n, a cell the report does not list"]);
+    let cell = &report.device[0].cell;
+    let unplaced: String = netlist.lines().filter(|line| !(line.starts_with('X') && line.ends_with(&format!(" {cell}")))).map(|line| format!("{line}\n")).collect();
+    assert!(unlike_the_report(report, &unplaced).contains(&format!("{cell} is placed nowhere in classab_opamp")));
+    let garbled = lines[line_of(&netlist, &report.device[0]).unwrap()];
+    let problems = unlike_the_report(report, &netlist.replacen(garbled, &garbled.replace(" w=", " w=x"), 1));
+    assert!(problems.iter().any(|p| p.contains("w is missing or not a number")), "{problems:#?}");
+    let problems = unlike_the_report(report, &netlist.replace(".subckt classab_opamp ", ".subckt amplifier "));
+    assert!(problems.contains(&"no subcircuit classab_opamp".to_string()), "{problems:#?}");
+}
+
+/// Subcircuits of a netlist by name, each with its ports and its element lines split into words.
+type Subcircuits = BTreeMap<String, (Vec<String>, Vec<Vec<String>>)>;
+
+fn subcircuits(netlist: &str) -> Subcircuits {
+    let mut found = BTreeMap::new();
+    let mut current: Option<String> = None;
+    for line in netlist.lines() {
+        let words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        match words.first().map(String::as_str) {
+            Some(".subckt") if words.len() > 1 => {
+                found.insert(words[1].clone(), (words[2..].to_vec(), Vec::new()));
+                current = Some(words[1].clone());
+            }
+            Some(".ends") => current = None,
+            Some(first) if !first.starts_with('*') && !first.starts_with('.') => {
+                if let Some(entry) = current.as_ref().and_then(|name| found.get_mut(name)) {
+                    entry.1.push(words);
+                }
+            }
+            _ => {}
+        }
+    }
+    found
+}
+
+/// A size parameter of an element line, such as `w=20u`, in um.
+fn size_um(words: &[String], key: &str) -> Result<f64, String> {
+    let value = words.iter().find_map(|word| word.strip_prefix(&format!("{key}="))).map(|value| value.strip_suffix('u').unwrap_or(value));
+    value.and_then(|value| value.parse().ok()).ok_or_else(|| format!("{}: {key} is missing or not a number", words[0]))
+}
+
+/// A transistor line that carries current: its polarity, W, L, fingers and multiplier. Dummies,
+/// with drain and source on one net, give None.
+fn transistor(words: &[String]) -> Option<Result<(String, [f64; 4]), String>> {
+    let model = words.iter().position(|word| word.starts_with("sg13_hv_"))?;
+    if model < 4 || words[1] == words[3] {
+        return None;
+    }
+    let polarity = words[model].trim_start_matches("sg13_hv_").trim_end_matches("mos").to_string();
+    let sizes = ["w", "l", "ng", "m"].map(|key| size_um(words, key));
+    Some(match sizes {
+        [Ok(w), Ok(l), Ok(ng), Ok(m)] => Ok((polarity, [w, l, ng, m])),
+        _ => Err(sizes.into_iter().find_map(Result::err).unwrap()),
+    })
+}
+
+fn same(a: &(String, [f64; 4]), b: &(String, [f64; 4])) -> bool {
+    a.0 == b.0 && a.1.iter().zip(&b.1).all(|(x, y)| (x - y).abs() < 1e-6)
+}
+
+fn sizes(device: &classab::Device) -> (String, [f64; 4]) {
+    (device.polarity.clone(), [device.w_um, device.l_um, device.fingers as f64, device.m as f64])
+}
+
+/// Index in `netlist` of the first transistor line of the device's cell with its sizes.
+fn line_of(netlist: &str, device: &classab::Device) -> Option<usize> {
+    let mut inside = false;
+    for (index, line) in netlist.lines().enumerate() {
+        let words: Vec<String> = line.split_whitespace().map(String::from).collect();
+        if words.first().map(String::as_str) == Some(".subckt") {
+            inside = words.get(1) == Some(&device.cell);
+        } else if inside && matches!(transistor(&words), Some(Ok(found)) if same(&found, &sizes(device))) {
+            return Some(index);
+        }
+    }
+    None
+}
+
+/// Where the emitted netlist departs from the report: each device as a transistor of its cell's
+/// subcircuit with its W, L, fingers and multiplier, each capacitor array with its units, each
+/// resistor with its segments, every such cell placed in classab_opamp and no other cell placed there.
+fn unlike_the_report(report: &classab::Report, netlist: &str) -> Vec<String> {
+    let subcircuits = subcircuits(netlist);
+    let mut problems = Vec::new();
+    let mut cells: BTreeMap<&str, Vec<&classab::Device>> = BTreeMap::new();
+    for device in &report.device {
+        cells.entry(device.cell.as_str()).or_default().push(device);
+    }
+
+    for (cell, devices) in &cells {
+        let Some((_, lines)) = subcircuits.get(*cell) else {
+            problems.push(format!("no subcircuit {cell}"));
+            continue;
+        };
+        let mut drawn = Vec::new();
+        for found in lines.iter().filter_map(|words| transistor(words)) {
+            match found {
+                Ok(found) => drawn.push(found),
+                Err(error) => problems.push(format!("subcircuit {cell}: {error}")),
+            }
+        }
+        for device in devices {
+            match drawn.iter().position(|found| same(found, &sizes(device))) {
+                Some(index) => {
+                    drawn.remove(index);
+                }
+                None => problems.push(format!("subcircuit {cell} has no {}mos of W/L = {}/{} um in {} fingers (m = {}) for {}", device.polarity, device.w_um, device.l_um, device.fingers, device.m, device.name)),
+            }
+        }
+        for (polarity, [w, l, ng, m]) in drawn {
+            problems.push(format!("subcircuit {cell} holds a {polarity}mos of W/L = {w}/{l} um in {ng} fingers (m = {m}) that the report does not list"));
+        }
+    }
+
+    // capacitor units and resistor segments, dummies left out
+    fn count(subcircuits: &Subcircuits, cell: &str, size: (f64, f64), unit: impl Fn(&[String]) -> Option<(f64, f64)>) -> Result<usize, String> {
+        let (_, lines) = subcircuits.get(cell).ok_or_else(|| format!("no subcircuit {cell}"))?;
+        Ok(lines.iter().filter(|words| words.len() > 2 && words[1] != words[2]).filter_map(|words| unit(words)).filter(|found| (found.0 - size.0).abs() < 1e-6 && (found.1 - size.1).abs() < 1e-6).count())
+    }
+    let cap_unit = |words: &[String]| -> Option<(f64, f64)> {
+        let cap = |words: &[String]| Some((size_um(words, "w").ok()?, size_um(words, "l").ok()?));
+        if words.iter().any(|word| word == "cap_cmim") {
+            return cap(words);
+        }
+        let (_, child) = subcircuits.get(words.last()?)?;
+        child.iter().find(|line| line.iter().any(|word| word == "cap_cmim")).and_then(|line| cap(line))
+    };
+    for capacitor in &report.capacitor {
+        match count(&subcircuits, &capacitor.cell, (capacitor.unit_um, capacitor.unit_um), cap_unit) {
+            Ok(units) if units == capacitor.units as usize => {}
+            Ok(units) => problems.push(format!("subcircuit {} holds {units} units of {} um for {}, not {}", capacitor.cell, capacitor.unit_um, capacitor.name, capacitor.units)),
+            Err(error) => problems.push(error),
+        }
+    }
+    let bar = |words: &[String]| -> Option<(f64, f64)> {
+        if !words.iter().any(|word| word == "rhigh") {
+            return None;
+        }
+        Some((size_um(words, "w").ok()?, size_um(words, "l").ok()?))
+    };
+    for resistor in &report.resistor {
+        match count(&subcircuits, &resistor.cell, (resistor.w_um, resistor.segment_um), bar) {
+            Ok(segments) if segments == resistor.segments as usize => {}
+            Ok(segments) => problems.push(format!("subcircuit {} holds {segments} segments of {} by {} um for {}, not {}", resistor.cell, resistor.w_um, resistor.segment_um, resistor.name, resistor.segments)),
+            Err(error) => problems.push(error),
+        }
+    }
+
+    // placements in the amplifier
+    let Some((_, body)) = subcircuits.get("classab_opamp") else {
+        problems.push("no subcircuit classab_opamp".into());
+        return problems;
+    };
+    let listed: Vec<&str> = cells.keys().copied().chain(report.capacitor.iter().map(|c| c.cell.as_str())).chain(report.resistor.iter().map(|r| r.cell.as_str())).collect();
+    let placed: Vec<(&str, &str)> = body.iter().filter(|words| words[0].starts_with(['X', 'x'])).map(|words| (words[0].as_str(), words.last().unwrap().as_str())).collect();
+    for (instance, cell) in &placed {
+        if !listed.contains(cell) {
+            problems.push(format!("{instance} places {cell}, a cell the report does not list"));
+        }
+    }
+    for cell in listed {
+        if !placed.iter().any(|(_, placed)| *placed == cell) {
+            problems.push(format!("{cell} is placed nowhere in classab_opamp"));
+        }
+    }
+    problems
 }
 
 /// Devices of the amplifier that carry current, as `instance.device.model` paths below `xdut`.
