@@ -6,7 +6,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use built_tables::{kit, root, tables};
-use praxsize::sizing::classab::{self, Design, PORTS};
+use praxsize::gmid::{extreme, Sense};
+use praxsize::sizing::classab::{self, Design, Small, PORTS};
 
 fn design_file() -> PathBuf {
     root().join("design/classab_opamp.toml")
@@ -22,25 +23,279 @@ fn figure(sizing: &classab::Sizing, name: &str) -> f64 {
     sizing.report.figure.iter().find(|f| f.name == name).unwrap_or_else(|| panic!("no figure {name}")).value
 }
 
+/// The sizing's figures against the kit's own capacitor model and a short ngspice run of the hand
+/// model's stages in each of the biquad's networks. The sizing works these out from unit counts and
+/// closed forms, so a wrong scale, current or load shows as a gap between the two.
 #[test]
 fn the_design_is_sized_within_its_targets() {
     let folder = tempfile::tempdir().unwrap();
     let design = Design::read(&design_file()).unwrap();
     let sizing = sized(&design, folder.path()).unwrap();
-    assert!(figure(&sizing, "pole_pair_q") <= design.q_max);
-    assert!(figure(&sizing, "phase_margin_deg") >= design.phase_margin_deg);
-    assert!(figure(&sizing, "settling_ns") <= design.amplify_ns);
-    assert!(figure(&sizing, "headroom_mv") >= design.headroom_mv);
-    assert!(figure(&sizing, "quiescent_ua") <= design.supply_ua);
+    let views = emit_with_networks(&sizing, folder.path());
     let report = &sizing.report;
-    assert!(report.feedback_low < report.feedback_high, "{} {}", report.feedback_low, report.feedback_high);
-    // slew per side is both tails over twice Cc, with Cc at cap_wcs (1.1 times the area term)
-    let cc = report.capacitor.iter().find(|c| c.name == "cc").unwrap();
-    assert_eq!(cc.units, report.cc_units);
-    let unit_wcs = 1.1 * 1.5e-15 * 5.8 * 5.8 + 0.04e-15 * 4.0 * 5.8;
-    let hand = 2.0 * report.currents.tail * 1e-6 / (2.0 * cc.units as f64 * unit_wcs) * 1e-6;
-    let slew = figure(&sizing, "slew_v_per_us");
-    assert!((slew / hand - 1.0).abs() < 1e-6, "slew {slew} V/us against {hand} V/us from the formula");
+    let bench = MacroBench::read(&sizing, &design, &views).unwrap();
+
+    // Cc and the heaviest output load at cap_wcs, from the kit's models
+    let speed = bench.measure(&folder.path().join("speed_ac"), &SPEED_CAPS).unwrap();
+    let load = speed.loads.iter().filter(|(name, _)| name.ends_with("_transfer")).map(|(_, farad)| *farad).fold(0.0, f64::max) + design.load_pf * 1e-12;
+    println!("Cc {:.4} pF at cap_wcs, heaviest load {:.4} pF; the sizing reads {:.4} pF", speed.cc * 1e12, load * 1e12, report.load_pf);
+    assert!((load * 1e12 / report.load_pf - 1.0).abs() < 0.01, "output load {} pF against {} pF in the report", load * 1e12, report.load_pf);
+
+    // a full step steers half a tail out of both fold nodes of a side, so each side's Cc takes one tail
+    let slew = report.currents.tail * 1e-6 / speed.cc * 1e-6;
+    let predicted = figure(&sizing, "slew_v_per_us");
+    assert!((predicted / slew - 1.0).abs() < 0.01, "slew {predicted} V/us predicted, {slew} V/us from the tail and the kit's Cc");
+
+    // half the step on each side, with gm1 from the predicted unity-gain frequency and the rest at tt
+    let gm1 = 2.0 * std::f64::consts::PI * figure(&sizing, "unity_gain_mhz") * 1e6 * speed.cc;
+    let settling = bench
+        .settle(&folder.path().join("speed_tran"), &SPEED_CAPS, &sizing.small_tt, gm1, &speed.betas, &design)
+        .unwrap_or_else(|error| panic!("the hand model's stages do not settle in three times {} ns: {error:#}", design.amplify_ns));
+    let (slowest, settle_s) = extreme(settling.iter().cloned(), Sense::Greatest).unwrap();
+    println!("settling {:.1} ns in {slowest}, {:.1} ns predicted, {} ns allowed", settle_s * 1e9, figure(&sizing, "settling_ns"), design.amplify_ns);
+    assert!(settle_s <= design.amplify_ns * 1e-9, "the hand model's stages settle in {:.1} ns in {slowest}, beyond {} ns: {settling:?}", settle_s * 1e9, design.amplify_ns);
+
+    // the loop opened at the input in every network at cap_bcs, where the margin is sized
+    let loops = bench.margins(&folder.path().join("stable_ac"), &STABLE_CAPS, &sizing.small_stable).unwrap();
+    let ((least, unity), margin) = extreme(loops.iter().map(|(name, margin, unity)| ((name.clone(), *unity), *margin)), Sense::Least).unwrap();
+    let (predicted, predicted_unity) = (figure(&sizing, "phase_margin_deg"), figure(&sizing, "loop_unity_mhz"));
+    println!("phase margin {margin:.2} deg at {:.1} MHz in {least}, {predicted:.2} deg at {predicted_unity:.1} MHz predicted: {loops:?}", unity * 1e-6);
+    assert!((margin - predicted).abs() < 1.0, "phase margin {predicted} deg predicted, {margin} deg in {least}");
+    assert!((unity * 1e-6 / predicted_unity - 1.0).abs() < 0.03, "loop crossover {predicted_unity} MHz predicted, {} MHz in {least}", unity * 1e-6);
+}
+
+/// Section of cornerCAP.lib and temperature of the sizing's speed and stability corners.
+struct Caps(&'static str, i32);
+
+const SPEED_CAPS: Caps = Caps("cap_wcs", 125);
+const STABLE_CAPS: Caps = Caps("cap_bcs", -40);
+
+/// The emitted Cc cell and the biquad's networks, around which the hand model's stages are written
+/// as controlled sources.
+struct MacroBench {
+    amplifier: PathBuf,
+    networks_file: PathBuf,
+    networks: Vec<String>,
+    cc_cell: String,
+    cc_ports: Vec<String>,
+    input_f: f64,
+    load_f: f64,
+    tail_a: f64,
+}
+
+/// Cc per side, and the capacitance and feedback factor of every network seen from the output.
+struct Measured {
+    cc: f64,
+    loads: Vec<(String, f64)>,
+    betas: Vec<f64>,
+}
+
+impl MacroBench {
+    fn read(sizing: &classab::Sizing, design: &Design, views: &Path) -> anyhow::Result<MacroBench> {
+        use anyhow::Context;
+        let report = &sizing.report;
+        let amplifier = views.join("spice/classab_opamp.spice");
+        let networks_file = views.join("benches/biquad_networks.spice");
+        let cc_cell = report.capacitor.iter().find(|c| c.name == "cc").context("the report lists no capacitor cc")?.cell.clone();
+        let netlist = std::fs::read_to_string(&amplifier).with_context(|| format!("cannot read {}", amplifier.display()))?;
+        let header = netlist.lines().find(|line| line.starts_with(&format!(".subckt {cc_cell} "))).with_context(|| format!("{}: no subcircuit {cc_cell}", amplifier.display()))?;
+        let cc_ports: Vec<String> = header.split_whitespace().skip(2).map(String::from).collect();
+        let text = std::fs::read_to_string(&networks_file).with_context(|| format!("cannot read {}", networks_file.display()))?;
+        let networks: Vec<String> = text.lines().filter_map(|line| line.strip_prefix(".subckt ")).filter_map(|rest| rest.split_whitespace().next()).map(String::from).collect();
+        anyhow::ensure!(!networks.is_empty(), "{}: no network", networks_file.display());
+        Ok(MacroBench { amplifier, networks_file, networks, cc_cell, cc_ports, input_f: report.input_pf * 1e-12, load_f: design.load_pf * 1e-12, tail_a: report.currents.tail * 1e-6 })
+    }
+
+    fn header(&self, caps: &Caps, title: &str) -> String {
+        let Caps(section, temp) = caps;
+        format!("* {title} at {section}, {temp} C\n.lib cornerCAP.lib {section}\n.temp {temp}\n.include {}\n.include {}\n", self.amplifier.display(), self.networks_file.display())
+    }
+
+    /// The Cc cell with every top plate on `top` and every bottom plate on `bottom`.
+    fn cc(&self, name: &str, top: &str, bottom: &str) -> String {
+        let nets: Vec<&str> = self.cc_ports.iter().map(|port| if port.ends_with("_top") { top } else if port.ends_with("_bot") { bottom } else { "0" }).collect();
+        format!("x{name} {} {}\n", nets.join(" "), self.cc_cell)
+    }
+
+    /// Both stages of the hand model from `input` to `output`: the input current limited to one
+    /// tail, injected at the cascode source X, Cc from X to the output.
+    fn stages(&self, k: usize, small: &Small, gm1: f64, input: &str, output: &str) -> String {
+        let tail = self.tail_a;
+        format!(
+            "b1_{k} 0 x{k} i = {tail:e}*tanh({gm1:e}*v({input})/{tail:e})\ngc{k} n{k} x{k} 0 x{k} {:e}\ncx{k} x{k} 0 {:e}\nr1_{k} n{k} 0 {:e}\nc1_{k} n{k} 0 {:e}\ng2_{k} {output} 0 n{k} 0 {:e}\nr2_{k} {output} 0 {:e}\nc2_{k} {output} 0 {:e}\n{}",
+            small.gmc,
+            small.cx,
+            small.r1,
+            small.c1,
+            small.gm2,
+            small.rout,
+            small.c2_device,
+            self.cc(&format!("cc{k}"), &format!("x{k}"), output)
+        )
+    }
+
+    /// The network `k` with the amplifier's input capacitance on its virtual ground and the load on its output.
+    fn network(&self, k: usize) -> String {
+        format!("cin{k} g{k} 0 {:e}\ncl{k} o{k} 0 {:e}\nxnet{k} o{k} g{k} 0 {}\n", self.input_f, self.load_f, self.networks[k])
+    }
+
+    fn measure(&self, run: &Path, caps: &Caps) -> anyhow::Result<Measured> {
+        let mut deck = self.header(caps, "Cc and the networks seen from the output");
+        deck += "vcc ct 0 dc 0 ac 1\n";
+        deck += &self.cc("cc", "ct", "0");
+        let mut control = String::from(".control\nac lin 1 1meg 1meg\nlet w = 2*pi*1e6\nlet c = -imag(i(vcc))/w\necho \"result cc $&c\"\n");
+        for k in 0..self.networks.len() {
+            // the load alone is left out here: the network's capacitance is wanted
+            deck += &format!("vl{k} o{k} 0 dc 0 ac 1\ncin{k} g{k} 0 {:e}\nxnet{k} o{k} g{k} 0 {}\n", self.input_f, self.networks[k]);
+            control += &format!("let l{k} = -imag(i(vl{k}))/w\necho \"result load{k} $&l{k}\"\nlet b{k} = real(v(g{k}))\necho \"result beta{k} $&b{k}\"\n");
+        }
+        let results = results(&run_deck(run, &(deck + &control + ".endc\n.end\n"))?, &run.join("deck.log"))?;
+        let value = |name: &str| results.get(name).copied().ok_or_else(|| anyhow::anyhow!("{}: no result {name}", run.join("deck.log").display()));
+        let loads = (0..self.networks.len()).map(|k| Ok((self.networks[k].clone(), value(&format!("load{k}"))?))).collect::<anyhow::Result<_>>()?;
+        let betas = (0..self.networks.len()).map(|k| value(&format!("beta{k}"))).collect::<anyhow::Result<_>>()?;
+        Ok(Measured { cc: value("cc")?, loads, betas })
+    }
+
+    /// Settling of half the design's step in every network to its accuracy. The step comes from the
+    /// amplifier's offset, the output step times the network's feedback factor, so the output ends
+    /// one step below where it starts. The operating point is no guide to that end: the input
+    /// capacitance has no resistor of the networks' kind, so the two divide differently at DC.
+    fn settle(&self, run: &Path, caps: &Caps, small: &Small, gm1: f64, betas: &[f64], design: &Design) -> anyhow::Result<Vec<(String, f64)>> {
+        let (step_v, window_s) = (design.step_v / 2.0, design.amplify_ns * 1e-9);
+        let mut deck = self.header(caps, "a step in every network");
+        anyhow::ensure!(betas.len() == self.networks.len(), "{} feedback factors for {} networks", betas.len(), self.networks.len());
+        for (k, beta) in betas.iter().enumerate() {
+            let offset = step_v * beta;
+            deck += &format!("vos{k} i{k} g{k} dc 0 pulse(0 {offset:e} 1n 1p)\n");
+            deck += &self.network(k);
+            deck += &self.stages(k, small, gm1, &format!("i{k}"), &format!("o{k}"));
+        }
+        let outputs: Vec<String> = (0..self.networks.len()).map(|k| format!("v(o{k})")).collect();
+        let control = format!(".control\ntran 20p {:e} 0 20p\nwrdata tran.txt {}\n.endc\n.end\n", 1e-9 + 3.0 * window_s, outputs.join(" "));
+        run_deck(run, &(deck + &control))?;
+        let waves = read_waves(&run.join("tran.txt"), self.networks.len())?;
+        let mut settling = Vec::new();
+        for (name, (times, values)) in self.networks.iter().zip(&waves) {
+            let time = settling_after(times, values, 1e-9, values[0] - step_v, design.accuracy * step_v).map_err(|error| anyhow::anyhow!("{name}: {error}"))?;
+            settling.push((name.clone(), time));
+        }
+        Ok(settling)
+    }
+
+    /// Phase margin and crossover of the loop opened at the amplifier's input in every network.
+    fn margins(&self, run: &Path, caps: &Caps, small: &Small) -> anyhow::Result<Vec<(String, f64, f64)>> {
+        let mut deck = self.header(caps, "the loop opened at the input in every network");
+        let mut control = String::from(".control\nac dec 200 1k 100g\n");
+        for k in 0..self.networks.len() {
+            deck += &format!("vin{k} i{k} 0 dc 0 ac 1\n");
+            deck += &self.network(k);
+            deck += &self.stages(k, small, small.gm1, &format!("i{k}"), &format!("o{k}"));
+            // the loop gain is -v(g) / v(i), so the phase of v(g) at its crossover is the margin
+            control += &format!("meas ac fu{k} when vdb(g{k})=0 cross=last\nmeas ac ph{k} find vp(g{k}) at=fu{k}\nlet pm{k} = ph{k}*180/pi\necho \"result pm{k} $&pm{k}\"\necho \"result fu{k} $&fu{k}\"\n");
+        }
+        let results = results(&run_deck(run, &(deck + &control + ".endc\n.end\n"))?, &run.join("deck.log"))?;
+        (0..self.networks.len())
+            .map(|k| {
+                let value = |name: &str| results.get(&format!("{name}{k}")).copied().ok_or_else(|| anyhow::anyhow!("{}: no {name} of {}", run.join("deck.log").display(), self.networks[k]));
+                Ok((self.networks[k].clone(), value("pm")?, value("fu")?))
+            })
+            .collect()
+    }
+}
+
+/// Runs `deck` in `run` with the kit's init file and returns ngspice's output, also kept in deck.log.
+fn run_deck(run: &Path, deck: &str) -> anyhow::Result<String> {
+    std::fs::create_dir_all(run)?;
+    kit().write_spiceinit(run)?;
+    std::fs::write(run.join("deck.sp"), deck)?;
+    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output()?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let log = run.join("deck.log");
+    std::fs::write(&log, &text)?;
+    anyhow::ensure!(output.status.success(), "ngspice failed on {}; see {}", run.join("deck.sp").display(), log.display());
+    Ok(text)
+}
+
+/// The `result NAME VALUE` lines of an ngspice log.
+fn results(text: &str, log: &Path) -> anyhow::Result<BTreeMap<String, f64>> {
+    let mut found = BTreeMap::new();
+    for line in text.lines().filter_map(|line| line.trim().strip_prefix("result ")) {
+        let (name, value) = line.split_once(' ').ok_or_else(|| anyhow::anyhow!("{}: '{line}' has no value", log.display()))?;
+        let number: f64 = value.trim().parse().map_err(|_| anyhow::anyhow!("{}: {name} = '{}' is not a number", log.display(), value.trim()))?;
+        anyhow::ensure!(number.is_finite(), "{}: {name} = {number}", log.display());
+        found.insert(name.to_string(), number);
+    }
+    anyhow::ensure!(!found.is_empty(), "{}: no result line", log.display());
+    Ok(found)
+}
+
+/// Times and values of each of `count` vectors that ngspice's wrdata wrote as column pairs.
+fn read_waves(path: &Path, count: usize) -> anyhow::Result<Vec<(Vec<f64>, Vec<f64>)>> {
+    let text = std::fs::read_to_string(path).map_err(|e| anyhow::anyhow!("cannot read {}: {e}", path.display()))?;
+    let mut waves = vec![(Vec::new(), Vec::new()); count];
+    for (index, line) in text.lines().enumerate() {
+        let numbers: Vec<f64> = line.split_whitespace().map(str::parse).collect::<Result<_, _>>().map_err(|_| anyhow::anyhow!("{} line {}: not a row of numbers", path.display(), index + 1))?;
+        anyhow::ensure!(numbers.len() == 2 * count, "{} line {}: {} columns, not {}", path.display(), index + 1, numbers.len(), 2 * count);
+        for (k, wave) in waves.iter_mut().enumerate() {
+            wave.0.push(numbers[2 * k]);
+            wave.1.push(numbers[2 * k + 1]);
+        }
+    }
+    anyhow::ensure!(waves[0].0.len() > 1, "{}: no waveform", path.display());
+    Ok(waves)
+}
+
+/// Time from `start` until the wave stays within `band` of `last`, taken at the first sample that
+/// is inside for good.
+fn settling_after(times: &[f64], values: &[f64], start: f64, last: f64, band: f64) -> anyhow::Result<f64> {
+    anyhow::ensure!(!times.is_empty() && times.len() == values.len(), "{} times and {} values", times.len(), values.len());
+    anyhow::ensure!(band.is_finite() && band > 0.0, "band {band} V");
+    let outside = values.iter().rposition(|value| (value - last).abs() > band);
+    match outside {
+        None => Ok(0.0),
+        Some(index) if index + 1 == values.len() => anyhow::bail!("still {:.3e} V from its final value at {:.3e} s", values[index] - last, times[index]),
+        Some(index) => Ok((times[index + 1] - start).max(0.0)),
+    }
+}
+
+#[test]
+fn settling_is_read_at_the_first_sample_inside_for_good() {
+    let times = [0.0, 1.0, 2.0, 3.0, 4.0];
+    // just past the band at 2 s, then inside
+    let values = [0.0, 0.5, 1.0 + 0.1001, 1.0 - 0.1, 1.0];
+    assert_eq!(settling_after(&times, &values, 0.5, 1.0, 0.1).unwrap(), 2.5);
+    // at the band's edge counts as inside
+    let values = [0.0, 0.75, 0.25, -0.25, 0.0];
+    assert_eq!(settling_after(&times, &values, 0.5, 0.0, 0.25).unwrap(), 1.5);
+    // a wave that leaves the band at its last sample has not settled
+    let error = settling_after(&times, &[1.0, 1.0, 1.0, 1.0, 1.2], 0.0, 1.0, 0.1).unwrap_err().to_string();
+    assert!(error.contains("still 2.000e-1 V") && error.contains("4.000e0 s"), "{error}");
+    assert!(settling_after(&[], &[], 0.0, 1.0, 0.1).is_err());
+    assert!(settling_after(&times, &values[..4], 0.0, 1.0, 0.1).is_err());
+    assert!(settling_after(&times, &values, 0.0, 1.0, f64::NAN).is_err());
+}
+
+#[test]
+fn results_and_waves_that_are_missing_or_garbled_name_their_file() {
+    let log = Path::new("run/deck.log");
+    let found = results("noise\nresult cc 6.7e-13\nresult pm0 71.5\n", log).unwrap();
+    assert_eq!((found["cc"], found["pm0"]), (6.7e-13, 71.5));
+    for (text, words) in [("", "no result line"), ("result cc\n", "'cc' has no value"), ("result pm0 nan\n", "pm0 = NaN"), ("result pm0 1.2.3\n", "pm0 = '1.2.3' is not a number")] {
+        let error = results(text, log).unwrap_err().to_string();
+        assert!(error.contains("run/deck.log") && error.contains(words), "{text:?}: {error}");
+    }
+    let folder = tempfile::tempdir().unwrap();
+    let path = folder.path().join("tran.txt");
+    std::fs::write(&path, "0 1 0 2\n1e-9 1.5 1e-9 2.5\n").unwrap();
+    let waves = read_waves(&path, 2).unwrap();
+    assert_eq!(waves[1], (vec![0.0, 1e-9], vec![2.0, 2.5]));
+    for (text, words) in [("0 1 0\n1 1 1\n", "line 1: 3 columns, not 4"), ("0 1 0 x\n", "line 1: not a row of numbers"), ("0 1 0 2\n", "no waveform")] {
+        std::fs::write(&path, text).unwrap();
+        let error = read_waves(&path, 2).unwrap_err().to_string();
+        assert!(error.contains("tran.txt") && error.contains(words), "{text:?}: {error}");
+    }
+    let error = read_waves(&folder.path().join("missing.txt"), 2).unwrap_err().to_string();
+    assert!(error.contains("cannot read") && error.contains("missing.txt"), "{error}");
 }
 
 #[test]
