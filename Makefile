@@ -16,7 +16,7 @@ MILLER := tests/cases/miller_opamp
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p pair_stack
 
-.PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff clean
+.PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff supply-current clean
 
 all: tables size emit
 
@@ -73,9 +73,16 @@ lef: emit
 signoff:
 	signoff run signoff/sc_biquad.toml
 
+# design target on the dc bench's supply current at each of the 27 points of the last sign-off run;
+# a signoff goal sees only each row's worst value, and idd_ua is no row
+IDD_TARGET_UA := 470
+supply-current:
+	python3 benches/dc_points.py build/signoff/sc_biquad --idd-max $(IDD_TARGET_UA)
+
 check: test size emit
 	$(MAKE) guard-rings
 	$(MAKE) signoff
+	$(MAKE) supply-current
 
 clean:
 	rm -rf build
