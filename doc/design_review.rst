@@ -212,3 +212,52 @@ A probe of every subcommand with bad input and a read-back of every drawn cell f
        the frame), ``tests/cells.rs`` (no dummy gate on a signal net); ``cint_bot`` 78.78 fF before and
        70.45 fF after, and ``mos_n``'s ``d`` with ``vss`` 0.869 fF before and 0.651 fF after, from the
        extractions in ``doc/cap_array.md`` and ``doc/mos_layout.md``.
+
+Review of the common-mode loop and the bias
+-------------------------------------------
+
+An independent DC run and integrator bench of the schematic at commit 8b376a4 found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 26 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - **B1** The fold sources were plain mirrors from ``vbp`` and ``ibias`` with the steered mirrors
+       beside them, not the floating current sources of the class-AB paper's Fig. 5, so the fold
+       currents did not follow the supply as the class-AB pair does. The output common mode moved from
+       +0.6 to -17.9 mV with the supply.
+     - medium
+     - Each fold source's gate line is the output of an inverting amplifier: a diode load, a static
+       current from a floating source of the class-AB scheme between the two lines, and a dynamic
+       current from the error amplifier (``doc/sizing.md``, the circuit and where it departs from
+       Fig. 5). The loop adds exactly one inversion, so the output common mode follows ``vcm``.
+     - ``the_output_common_mode_follows_vcm`` (a DC run at two values of ``vcm``), the ``dc`` bench's
+       ``cm_offset_mv`` at all 27 points (-12.0 to -2.0 mV, flat with the supply, at
+       commit 8999c6e), the 10 mV ``vcm`` step of ``tests/vcm_step.rs``, and the ``cm_phase_margin``
+       row on the schematic.
+   * - **B2** The fold sources shared their gate lines with the tails, the replicas and the error
+       amplifier's tail, and a 2 um pmos fold source put about 2 pF on its line. Loaded with that,
+       the steered diodes left 27.9 deg of common-mode margin at ff, 2.7 V, 125 C.
+     - high
+     - The fold sources have lines of their own, 0.5 um long, chosen with the common-mode loop, which
+       the hand model now carries with every pole (``CommonMode`` in ``src/sizing/hand.rs``); the
+       sizing holds it at 60 deg or more at ff, 2.7 V, 125 C. The model gives 64.6, 48.4 and 28.6 deg
+       for 0.5, 1 and 2 um fold sources.
+     - ``common_mode_model_against_the_loop_bench_at_the_hot_corner`` (64.6 deg model, 58.3 deg bench
+       at commit 8999c6e), the ``CommonMode`` unit tests, and the ``cm_phase_margin`` row on the
+       schematic at all 27 points (least 57.83 deg, ff, 2.7 V, -40 C).
+   * - **B3** The supply current was sized at the fast corner from a sum that missed the supply's pull
+       on every mirror: the pmos reference carried 10.8 uA for 10 uA, the outputs 80 uA where 67 uA were
+       expected, and the quiescent current reached 493.8 uA at ff, 3.6 V, -40 C (445 uA predicted).
+     - high
+     - The pmos reference is cascoded, the cascode bias stacks take 5 uA, and the sizing solves a table
+       of every branch at ff, 3.6 V, -40 C from the gm/ID tables (each mirror output at its own VDS, the
+       common-mode loop's balance and the class-AB loop) and holds its sum at 460 uA.
+     - ``make supply-current`` (``benches/dc_points.py``) fails ``make check`` when a point of the
+       ``dc`` bench reads above 470 uA (highest 460.7 uA at commit 8999c6e);
+       ``supply_current_of_the_branch_table_against_the_bench`` (within 1% at tt, 3.3 V, 27 C and ff,
+       3.6 V, -40 C); the branch-by-branch comparison stays open as ``miss:sizing:branch_table``.

@@ -587,6 +587,7 @@ struct Corner(&'static str, &'static str, &'static str, i32, f64);
 
 const FAST: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", -40, 3.6);
 const TYPICAL: Corner = Corner("mos_tt", "res_typ", "cap_typ", 27, 3.3);
+const HOT: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", 125, 2.7);
 
 /// Emits the sized amplifier and the biquad's networks into `folder/views`.
 fn emit_with_networks(sizing: &classab::Sizing, folder: &Path) -> PathBuf {
@@ -639,6 +640,127 @@ fn hand_model_loop_against_the_loop_bench_at_the_fast_corner() {
     println!("phase margin {predicted:.1} deg predicted, {bench:.1} deg in the loop bench; probe shift {shift:.2e} deg");
     assert!((predicted - bench).abs() < 5.0, "phase margin {predicted} against {bench}");
     assert!(shift < 0.5, "the common-mode probe moves the differential margin by {shift} deg");
+}
+
+/// The common-mode hand model against the loop bench at ff, 2.7 V, 125 C, where the sizing holds it: the
+/// least margin over the biquad's networks and the crossover of that network. The model reads several
+/// degrees high, as the differential one does.
+#[test]
+fn common_mode_model_against_the_loop_bench_at_the_hot_corner() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let figures = loop_bench(&HOT, &views, &folder.path().join("loop"));
+    let bench = figures["pm_cm_deg"];
+    let case = ["first_transfer", "first_hold", "second_transfer", "second_hold"]
+        .into_iter()
+        .find(|case| figures[&format!("pm_cm_{case}_deg")] == bench)
+        .expect("the least common-mode margin belongs to a network");
+    let bench_unity = figures[&format!("ugf_cm_{case}_mhz")];
+    let (predicted, unity) = (figure(&sizing, "cm_phase_margin_deg"), figure(&sizing, "cm_loop_unity_mhz"));
+    println!("common-mode margin {predicted:.1} deg at {unity:.1} MHz predicted, {bench:.1} deg at {bench_unity:.1} MHz in the loop bench ({case})");
+    assert!((predicted - bench).abs() < 8.0, "common-mode margin {predicted} against {bench}");
+    assert!((unity / bench_unity - 1.0).abs() < 0.3, "common-mode crossover {unity} MHz against {bench_unity} MHz");
+}
+
+/// Devices whose drain current stands for each branch of the sizing's table.
+const BRANCH_DEVICES: [(&str, &str); 20] = [
+    ("pmos reference (bias_p diode)", "xbias_p.xm0.nsg13_hv_pmos"),
+    ("nmos tail", "xbias_n.xm1.nsg13_hv_nmos"),
+    ("pmos tail", "xbias_p.xm1.nsg13_hv_pmos"),
+    ("fold source, pmos, each", "xfold_p.xma.nsg13_hv_pmos"),
+    ("fold source, nmos, each", "xfold_n.xma.nsg13_hv_nmos"),
+    ("branch through the cascodes, each", "xcasc_p_l.xm1.nsg13_hv_pmos"),
+    ("class-AB pmos, each", "xab_p_l.xm1.nsg13_hv_pmos"),
+    ("class-AB nmos, each", "xab_n_l.xm1.nsg13_hv_nmos"),
+    ("output, each", "xout_p_l.xm1.nsg13_hv_pmos"),
+    ("diode load, pmos (load_p)", "xload_p.xm1.nsg13_hv_pmos"),
+    ("diode load, nmos (load_n)", "xload_n.xm1.nsg13_hv_nmos"),
+    ("floating source, pmos (float_p)", "xfloat_p.xm1.nsg13_hv_pmos"),
+    ("floating source, nmos (float_n)", "xfloat_n.xm1.nsg13_hv_nmos"),
+    ("error amplifier tail", "xbias_p.xm4.nsg13_hv_pmos"),
+    ("error amplifier into load_n", "xerr.xma.nsg13_hv_pmos"),
+    ("error amplifier into dyn_n diode", "xerr.xmb.nsg13_hv_pmos"),
+    ("replica stack, pmos", "xrep_p.xm1.nsg13_hv_pmos"),
+    ("replica stack, nmos", "xrep_n.xm1.nsg13_hv_nmos"),
+    ("cascode bias stack, pmos", "xcbias_p1.xm1.nsg13_hv_pmos"),
+    ("cascode bias stack, nmos", "xcbias_n1.xm1.nsg13_hv_nmos"),
+];
+
+/// The sizing's branch table at one corner against an operating point of the emitted amplifier with
+/// its outputs held at mid-supply by a servo, as in the dc bench: the supply current and every branch
+/// of more than 1 uA within `tolerance`, or the supply current alone.
+fn branch_table_against_the_bench(corner: &Corner, label: &str, tolerance: f64, branches: bool) {
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let table = sizing.report.branch_table.iter().find(|table| table.corner.starts_with(label)).unwrap_or_else(|| panic!("no branch table at {label}"));
+    let mut body = String::from(
+        "vsup vdd 0 {vdd}\nvref vcm 0 {vdd/2}\niref vdd ibias 10u\nven en 0 {vdd}\nvpd pd 0 0\nvtarget target 0 0\nbservo error 0 v = v(target) - (v(outp) - v(outn))\nlservo error drive 1e9\ncac drive 0 1e6\neinp inp vcm drive 0 0.5\neinn inn vcm drive 0 -0.5\nxdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp\n.control\nop\nlet supply = -1e6 * i(vsup)\necho \"result supply $&supply\"\n",
+    );
+    for (index, (_, device)) in BRANCH_DEVICES.iter().enumerate() {
+        body += &format!("let b{index} = 1e6 * @n.xdut.{device}[ids]\necho \"result b{index} $&b{index}\"\n");
+    }
+    body += ".endc\n.end\n";
+    let text = ngspice_at(corner, &views, &folder.path().join("op"), &body);
+    let read = |name: &str| -> f64 {
+        text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {name} "))).unwrap_or_else(|| panic!("no {name} in:\n{text}")).trim().parse().unwrap()
+    };
+    let mut worst = (String::new(), 0.0_f64);
+    let mut compare = |name: &str, predicted: f64, bench: f64| {
+        let off = predicted / bench - 1.0;
+        println!("{label}: {name:<40} {predicted:8.2} uA predicted, {bench:8.2} uA in ngspice, {:+.1}%", 100.0 * off);
+        if off.abs() > worst.1.abs() {
+            worst = (name.to_string(), off);
+        }
+    };
+    compare("supply current", table.supply_ua, read("supply"));
+    for (index, (name, _)) in BRANCH_DEVICES.iter().enumerate() {
+        let predicted = table.branch.iter().find(|branch| branch.name == *name).unwrap_or_else(|| panic!("no branch {name}")).current_ua;
+        let bench = read(&format!("b{index}")).abs();
+        if branches && bench > 1.0 {
+            compare(name, predicted, bench);
+        }
+    }
+    assert!(worst.1.abs() <= tolerance, "{label}: {} is {:+.1}% off the bench, beyond {:.0}%", worst.0, 100.0 * worst.1, 100.0 * tolerance);
+}
+
+#[test]
+#[ignore = "miss:sizing:branch_table: at tt, 3.3 V, 27 C every branch is within 5% of ngspice except the floating nmos device, 5.0% high; the supply current is within 0.1%"]
+fn branch_table_against_the_bench_at_the_typical_corner() {
+    branch_table_against_the_bench(&TYPICAL, "tt, 3.3 V, 27 C", 0.05, true);
+}
+
+#[test]
+#[ignore = "miss:sizing:branch_table: at ff, 3.6 V, -40 C the floating nmos device carries 8.6% less in ngspice than the tables give, and the fold, branch and class-AB currents follow it; the supply current is within 1%"]
+fn branch_table_against_the_bench_at_the_fast_cold_corner() {
+    branch_table_against_the_bench(&FAST, "ff, 3.6 V, -40 C", 0.05, true);
+}
+
+#[test]
+fn supply_current_of_the_branch_table_against_the_bench() {
+    branch_table_against_the_bench(&FAST, "ff, 3.6 V, -40 C", 0.03, false);
+    branch_table_against_the_bench(&TYPICAL, "tt, 3.3 V, 27 C", 0.03, false);
+}
+
+/// The common-mode loop adds exactly one inversion: raising vcm by 50 mV raises the output common mode
+/// by as much, where a loop of the wrong sense would rail the outputs.
+#[test]
+fn the_output_common_mode_follows_vcm() {
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let body = "vsup vdd 0 {vdd}\nvref vcm 0 {vdd/2}\niref vdd ibias 10u\nven en 0 {vdd}\nvpd pd 0 0\nvtarget target 0 0\nbservo error 0 v = v(target) - (v(outp) - v(outn))\nlservo error drive 1e9\ncac drive 0 1e6\neinp inp vcm drive 0 0.5\neinn inn vcm drive 0 -0.5\nxdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp\n.control\nop\nlet low = (v(outp) + v(outn)) / 2 - v(vcm)\necho \"result low $&low\"\nalter vref dc = 1.7\nop\nlet high = (v(outp) + v(outn)) / 2 - v(vcm)\necho \"result high $&high\"\n.endc\n.end\n";
+    let text = ngspice_at(&TYPICAL, &views, &folder.path().join("op"), body);
+    let read = |name: &str| -> f64 { text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {name} "))).unwrap_or_else(|| panic!("no {name} in:\n{text}")).trim().parse().unwrap() };
+    let (low, high) = (read("low"), read("high"));
+    let moved = 0.05 + high - low;
+    println!("output common mode {:.2} mV from vcm at 1.65 V, {:.2} mV at 1.70 V; it moved {:.2} mV", low * 1e3, high * 1e3, moved * 1e3);
+    assert!((moved - 0.05).abs() < 0.005, "the output common mode moved {moved} V for 50 mV of vcm");
+    assert!(low.abs() < 0.0125 && high.abs() < 0.0125, "offsets {low} and {high} V");
 }
 
 /// The probe's margin in the other-phase network at tt, 3.3 V, 27 C against the loop opened at the

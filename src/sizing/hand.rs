@@ -595,4 +595,68 @@ mod tests {
         assert!(miller().check().is_ok());
         assert!(cascoded(0.5e-3).check().is_ok());
     }
+
+    fn common(paths: Vec<Path>) -> CommonMode {
+        CommonMode { stage: cascoded(0.5e-3), gm_error: 100e-6, paths, r_sense: 1e6, c_sense: 0.2e-12, c_average: 0.0 }
+    }
+
+    #[test]
+    fn common_mode_loop_without_poles_is_the_two_stage_loop() {
+        // one path of gain 4 and no averaging loss: gm1 = 4 * 100 uS / 2 = 200 uS at a feedback factor of one
+        let loop_margins = common(vec![Path { gain: 4.0, poles_hz: vec![] }]).margins().unwrap();
+        let stage = TwoStage { gm1: 200e-6, ..cascoded(0.5e-3) };
+        let plain = stage.loop_margins(1.0).unwrap();
+        assert!((loop_margins.phase_margin_deg - plain.phase_margin_deg).abs() < 0.05, "{loop_margins:?} {plain:?}");
+        assert_close!(loop_margins.unity_hz, plain.unity_hz);
+
+        // two paths of gain 1 and 3 add up to the same loop
+        let split = common(vec![Path { gain: 1.0, poles_hz: vec![] }, Path { gain: 3.0, poles_hz: vec![] }]).margins().unwrap();
+        assert!((split.phase_margin_deg - loop_margins.phase_margin_deg).abs() < 1e-6);
+    }
+
+    #[test]
+    fn a_path_pole_at_the_crossover_takes_its_share_of_phase() {
+        let bare = common(vec![Path { gain: 4.0, poles_hz: vec![] }]).margins().unwrap();
+        // a pole far above the crossover on the whole gain costs about crossover / pole in radians
+        let far = 20.0 * bare.unity_hz;
+        let one = common(vec![Path { gain: 4.0, poles_hz: vec![far] }]).margins().unwrap();
+        let cost = bare.phase_margin_deg - one.phase_margin_deg;
+        assert!((cost - (1.0f64 / 20.0).atan().to_degrees()).abs() < 0.3, "{cost}");
+        // on a quarter of the gain it costs about a quarter as much, whichever path comes first
+        for paths in [
+            vec![Path { gain: 1.0, poles_hz: vec![far] }, Path { gain: 3.0, poles_hz: vec![] }],
+            vec![Path { gain: 3.0, poles_hz: vec![] }, Path { gain: 1.0, poles_hz: vec![far] }],
+        ] {
+            let quarter = bare.phase_margin_deg - common(paths).margins().unwrap().phase_margin_deg;
+            assert!((quarter - cost / 4.0).abs() < 0.2, "{quarter} against {cost}");
+        }
+    }
+
+    #[test]
+    fn the_averaged_node_capacitance_costs_phase_below_the_crossover() {
+        let bare = common(vec![Path { gain: 4.0, poles_hz: vec![] }]).margins().unwrap();
+        // equal to both sense capacitors: the gain halves above the zero, which lowers the crossover
+        let loaded = CommonMode { c_average: 0.4e-12, ..common(vec![Path { gain: 4.0, poles_hz: vec![] }]) }.margins().unwrap();
+        assert!(loaded.unity_hz < 0.75 * bare.unity_hz, "{loaded:?} {bare:?}");
+    }
+
+    #[test]
+    fn a_common_mode_loop_without_paths_or_with_a_bad_value_is_refused() {
+        assert!(common(vec![]).margins().unwrap_err().to_string().contains("no path"));
+        let bad = [
+            ("path gain", common(vec![Path { gain: -1.0, poles_hz: vec![] }])),
+            ("path pole", common(vec![Path { gain: 1.0, poles_hz: vec![0.0] }])),
+            ("gm_error", CommonMode { gm_error: f64::NAN, ..common(vec![Path { gain: 1.0, poles_hz: vec![] }]) }),
+            ("c_average", CommonMode { c_average: -1e-15, ..common(vec![Path { gain: 1.0, poles_hz: vec![] }]) }),
+        ];
+        for (name, model) in bad {
+            let error = model.margins().unwrap_err().to_string();
+            assert!(error.starts_with(name), "{name}: {error}");
+        }
+        // a loop gain just below one has no crossover; just above it has
+        let tiny = |gm_error: f64| CommonMode { gm_error, ..common(vec![Path { gain: 1.0, poles_hz: vec![] }]) };
+        let dc = tiny(1.0).loop_gain(0.0).0;
+        assert!(tiny(0.999 / dc).margins().is_err());
+        assert!(tiny(1.001 / dc).margins().is_ok());
+    }
 }

@@ -72,7 +72,9 @@ The class-AB op-amp (`classab_opamp`) is sized from `design/classab_opamp.toml` 
 which `make sized` refreshes and `signoff` holds to a fresh sizing. The amplifier has a schematic and no
 layout yet. `benches/dc.sp` holds the schematic to the `dc_gain` row and `benches/loop.sp`, with
 `benches/loop_figures.py` after each run, to the `phase_margin` and `cm_phase_margin` rows, at all
-27 points. Of its cells,
+27 points. After the sign-off, `make supply-current` (`benches/dc_points.py`) reads the `dc` bench's
+supply current at the 27 points and fails when one is above our 470 uA design target, and prints the
+tables of `idd_ua` and `cm_offset_mv` that `doc/sizing.md` quotes. Of its cells,
 the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor `res_cm` (`Resistor`,
 `doc/resistor_layout.md`), the compensation array `cap_cc` and the common-mode sense array `cap_cm`
 (`CapArray`, `doc/cap_array.md`) are signed off on their own.
@@ -81,13 +83,15 @@ the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor 
 
 ```
 make          # build praxsize, sweep the gm/ID tables and write every view into build/
-make check    # run the tests, then sign off with `signoff run signoff/sc_biquad.toml`
+make check    # run the tests, then sign off with `signoff run signoff/sc_biquad.toml`, then make supply-current
+make supply-current   # the dc bench's supply current at the 27 points of the last sign-off run against 470 uA
 ```
 
 `make sized` refreshes the committed amplifier cells after the sizing changes, `make hand-model` reprints the comparison of `doc/hand_model.md`, and `make tables-timing` times the
 table build with one worker and with every usable core.
 
-`make check` fails when any test or the sign-off fails. The views land in `build/spice/`, `build/gds/` and
+`make check` fails when any test or the sign-off fails, or when a point of the `dc` bench reads above
+470 uA. The views land in `build/spice/`, `build/gds/` and
 `build/lef/`, and nothing under `build/` is committed. The LEF abstracts are also committed in `lef/`, and
 the sign-off requires them to equal the ones just built, so `make lef` refreshes them after a cell changes.
 

@@ -11,19 +11,34 @@ fresh sizing. The step takes about 5 s.
 ## The circuit
 
 Complementary input pairs (`in_n`, `in_p`) fold into pmos and nmos cascodes (`casc_p`, `casc_n`). Between
-the two gate nodes of each side sits the floating class-AB pair (`ab_p`, `ab_n`, the paper's M15 to M18),
-which drives the push-pull output (`out_p`, `out_n`). The gates of the class-AB pair come from two
-replica stacks, an output device copy (`rep_p`, `rep_n`) under a class-AB device copy, so the output's
-quiescent current is a finger ratio of the stack current. Cc (`cap_cc`, one array per side) returns from
-each output to both cascode sources, two thirds to the pmos source and one third to the nmos source,
-because a common-centroid array holds two capacitors in a 2:1 or other unequal ratio only.
+the two gate nodes of each side sits the floating class-AB pair (`ab_p`, `ab_n`), which drives the
+push-pull output (`out_p`, `out_n`). The gates of the class-AB pair come from two replica stacks, an
+output device copy (`rep_p`, `rep_n`) under a class-AB device copy, so the output's quiescent current
+is a finger ratio of the stack current. Cc (`cap_cc`, one array per side) returns from each output to
+both cascode sources, two thirds to the pmos source and one third to the nmos source, because a
+common-centroid array holds two capacitors in a 2:1 or other unequal ratio only.
 
-Each fold node is fed by a fixed source (`src_p`, `src_n`) and a steered one (`dyn_p`, `dyn_n`, the
-paper's M24 and M30). Two `rhigh` resistors (`res_cm`) from `senp` and `senn`, each bypassed by a
-`cap_cmim` array (`cap_cm`), average the outputs. A pmos pair (`err_p`) compares the average with `vcm`.
-Its left drain sets the nmos steered sources directly, and its right drain sets the pmos ones through
-`cm_n`, so both move the gate nodes the same way. `en` low pulls the gate nodes to the rails and ties each
-output to `vcm` through a transmission gate, and `pd` high also pulls both bias lines off.
+Each fold node is fed by one fold source (`fold_p`, `fold_n`, each a matched pair for the two sides).
+The fold sources have gate lines of their own, `vfp` and `vfn`, and each line is the output of an
+inverting amplifier: a diode load (`load_p` from vdd, `load_n` to vss), a static current that both
+loads share, and a dynamic current from the common-mode error amplifier. The static current comes from
+a floating current source of the class-AB control's own scheme, a pmos and an nmos device
+(`float_p`, `float_n`) from `vfp` to `vfn` with their gates on the class-AB lines `vabp` and `vabn`.
+It sees the supply across it as the class-AB pair does, so the fold currents that feed the class-AB
+pair follow the supply as the pair's own devices do.
+
+Two `rhigh` resistors (`res_cm`) from `senp` and `senn`, each bypassed by a `cap_cmim` array
+(`cap_cm`), average the outputs. A pmos pair (`err_p`) compares the average with `vcm`. Its first drain
+goes straight into the nmos diode load, and its second drain into a diode (`dyn_n`) whose mirror output
+pulls on the pmos diode load through a cascode (`casc_dyn`). When the output common mode rises, the first
+current falls and the second rises, so both gate lines fall: the pmos fold sources give more, the nmos
+fold sources take less, both gate nodes rise and the outputs come down. With the loop balanced each
+diode load carries the static current plus half the error current.
+
+The pmos bias line `vbp` is an nmos mirror output of the 10 uA reference under a cascode
+(`casc_ref`), so it carries the reference at every supply. `en` low pulls the gate nodes to the rails
+and ties each output to `vcm` through a transmission gate, and `pd` high also pulls both bias lines and
+both fold gate lines off.
 
 | Port | Direction | Use |
 |---|---|---|
@@ -35,12 +50,53 @@ output to `vcm` through a transmission gate, and `pd` high also pulls both bias 
 | `en`, `pd` | input | amplify when high, power down when high |
 | `vdd`, `vss` | supply | 2.7 to 3.6 V |
 
+### Roles and the paper's devices
+
+The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these devices of it:
+
+| Role | Paper | Notes |
+|---|---|---|
+| `in_n`, `in_p` | the complementary input stage | |
+| `fold_p`, `fold_n` | M7, M8 and M13, M14 | fold sources on their own gate lines |
+| `casc_p`, `casc_n` | the gain stage's cascodes | |
+| `ab_p`, `ab_n` | M15 to M18 | floating class-AB control |
+| `out_p`, `out_n` | M19 to M22 | push-pull outputs |
+| `load_p`, `load_n` | the inverting amplifiers' loads | at the gates of M7, M8 and M13, M14 |
+| `float_p`, `float_n` | M23, M29 | the static floating current source |
+| `dyn_n` output with `casc_dyn` | M24 | dynamic current into the pmos line |
+| `err_p`, first device | M30 | dynamic current into the nmos line |
+| `err_p`, `res_cm`, `cap_cm` | the CMFB blocks of Fig. 6 | a continuous error amplifier |
+| `cap_cc` | C1 to C4 | cascoded Miller compensation |
+| `rep_*`, `cbias_*`, `bias_*`, `casc_ref` | bias | replica and cascode bias stacks |
+| `sw_n`, `sw_p` | the output-stage switches M31 to M38, in part | idle and power-down switches |
+
+### Where ours departs from Fig. 5
+
+- The common-mode feedback is continuous (resistors bypassed by capacitors and one error pair), not the
+  paper's switched-capacitor blocks, because the biquad runs the amplifier in both phases.
+- One floating source carries the static current of both inverting amplifiers, from the pmos line to
+  the nmos line, instead of one source per amplifier. Both lines then see the same static current, so
+  its growth with the supply leaves the two fold currents equal and the common-mode error flat.
+- The nmos line's dynamic current is the error pair's own drain current, not a separate device (M30)
+  driven from a CMFB output. A separate pmos device would need the inverse of the error current, which
+  takes two more mirrors and two more poles in the common-mode loop.
+- The pmos part of the floating source carries almost nothing (0.1 uA). With the fold diodes fast
+  enough for the common-mode loop, their VGS is larger than the outputs' and leaves `float_p` in weak
+  inversion, so `float_n` carries the static current. It is kept so that the source is the class-AB
+  scheme on both lines' terms.
+- The output stage is not switched off between phases (no current-switched outputs yet), so the
+  quiescent current flows in both phases.
+
 The lengths follow from the two loops. The class-AB pair and the outputs are 0.5 um long, because
 their gate and source capacitance sits on the gate nodes, which set the non-dominant poles of the
-differential loop. The steered sources and their diodes are 0.5 um long too, so the mirror pole of the
-common-mode loop lies far above its crossover, while the fixed sources keep 2 um for accuracy. The
-error pair is 2 um long at gm/ID 9, which lowers the common-mode loop gain, and each sense capacitor
-is six units of 3.5 um, the smallest array that holds the 2:1 split.
+differential loop. The fold sources and their diode loads are 0.5 um long too, chosen with the
+common-mode loop: their gate capacitance is the pole of each gate line. With everything else as
+sized, the hand model gives 64.6 deg of common-mode margin at ff, 2.7 V, 125 C with 0.5 um, 48.4 deg
+with 1 um and 28.6 deg with 2 um (`praxsize size` with `l_um.fold` changed, commit 8999c6e). The cost is
+gain: the short fold sources lower the least DC gain from 89.5 dB to 82.8 dB. The floating source takes
+the shortest length from `l_um.float` up at which one 5 um finger does not carry more than the static
+current (2.45 um here). The error pair is 2 um long, which keeps its transconductance and the
+common-mode crossover low, and each sense capacitor is six units of 3.5 um.
 
 ## How each figure is sized
 
@@ -51,8 +107,11 @@ and 0.83 in the hold phase. The lowest sets the speed and the highest the stabil
 
 | Step | Corner | What is chosen |
 |---|---|---|
-| Speed | ss, 2.7 V, 125 C, `cap_wcs`, lowest factor | tail currents for each Cc until slewing plus single-pole settling fits the 40 ns window; slew per side is (It,n + It,p)/(2 Cc) |
+| Speed | ss, 2.7 V, 125 C, `cap_wcs`, lowest factor | tail currents for each Cc until slewing plus single-pole settling fits 37 ns, 3 ns inside the 40 ns window; slew per side is (It,n + It,p)/(2 Cc) |
 | Loop | ff, 3.6 V, -40 C, `cap_bcs`, every network of the biquad | the least Cc and output current whose least phase margin over the networks meets 68 deg with the pole pair's Q at most 1.0, within the supply target |
+| Supply | ff, 3.6 V, -40 C | every branch's current solved from the tables (below); their sum from vdd, reference included, at most 460 uA |
+| Floating source | tt, 3.3 V, 27 C | diode loads for the fold current over the fold ratio (4), the floating source for what the error amplifier's half current leaves |
+| Common-mode loop | ff, 2.7 V, 125 C, `cap_bcs`, `res_bcs`, every network | the hand model's least common-mode margin at least 60 deg, or the sizing stops |
 | Headroom | ss, 2.7 V, -40 C, `vcm` at VDD/2 | every VDS - VDSsat at least 50 mV; the pmos pair's well goes to its source only if its tail starves with the well on `vdd` |
 | Averaging | ff, 2.7 V, 125 C, `res_bcs` | `rhigh` segments for four times the output resistance |
 
@@ -65,50 +124,121 @@ Each network of the biquad has its own feedback factor and load, so the hand mod
 four (two integrators, two phases) and the least phase margin counts. The feedback capacitor in the
 other phase has only the amplifier's input behind it, so the factor is highest (0.81 at `cap_bcs`) and
 the load lightest there. The target is 68 deg, not the specification's 55 deg, because the model reads
-3.6 to 5 deg above the loop bench and the common-mode loop, which the model does not hold, needs the
-rest. The Q bound is 1.0, not 0.7: the pair's Q is about 0.93 in the simulated loop, and the loop
+about 5 deg above the loop bench and the layout's parasitics need the rest. The Q bound is 1.0, not 0.7: the pair's Q is about 0.93 in the simulated loop, and the loop
 bench's gain margin (at least 9.5 dB) and closed-loop peaking (none in the differential loop) show
 what the bound was meant to guard.
 
-The output current is taken from the replica, not from the finger ratio alone. Each output device sits
-at its replica's VGS but has half the supply across it, and at 0.5 um it carries about 20% more per
-finger than the diode-connected replica. The sizing looks this up in the tables at each corner and
-picks the output fingers for the design current at tt, 3.3 V, 27 C.
+The output current is taken from the class-AB loop, not from the finger ratio alone. Each output device
+has half the supply across it, and at 0.5 um it carries about 20% more per finger than the
+diode-connected replica at the same VGS, while the class-AB pair between the gate nodes shares the
+branch current by its own VGS. The sizing solves both at each corner from the tables (the branch
+table below) and picks the output fingers for the design current at tt, 3.3 V, 27 C.
 
 ## Prediction against ngspice
 
-The sizing at commit 3c4acde (`make size`) gives 12 units of Cc (8 to the pmos and 4 to the nmos
-cascode source), 30 uA tails, a 60 uA branch, 75 uA per fold node of which 20 uA are steered, 30 uA
-replicas and 65 uA per output device at tt, 3.3 V, 27 C. The simulated figures come from
-`signoff sim signoff/sc_biquad.toml dc --schematic` on the schematic that `make emit` writes from that
-sizing. The gain prediction is the hand model's gm1 R1 gm2 (ro || R), with R1 the two cascodes' output
-resistances in parallel, at mid-swing.
+The sizing at commit 8999c6e (`make size`) gives 12 units of Cc (8 to the pmos and 4 to the nmos
+cascode source), 30 uA tails, a 60 uA branch, 75 uA per fold source, 19.1 uA per diode load of which
+14.1 uA are static, 10 uA for the error amplifier, 30 uA replicas, 5 uA cascode bias stacks and 65 uA per
+output device at tt, 3.3 V, 27 C. The simulated figures come from `signoff sim signoff/sc_biquad.toml dc
+--schematic` on the schematic that `make emit` writes from that sizing. The gain prediction is the hand
+model's gm1 R1 gm2 (ro || R), with R1 the two cascodes' output resistances in parallel, at mid-swing.
 
 | Figure | Corner | Predicted | ngspice |
 |---|---|---|---|
-| DC gain at mid-swing, averaging included | tt, 3.3 V, 27 C | 97.7 dB | 93.1 dB |
-| DC gain at mid-swing, averaging included | ff, 2.7 V, 125 C, `res_bcs` | 95.4 dB | 90.2 dB |
-| least DC gain over 2.4 Vpp, all 27 points | ff, 2.7 V, 125 C | | 89.5 dB |
-| averaging loss | ff, 2.7 V, 125 C, `res_bcs` | 1.71 dB | |
-| least VDS - VDSsat | ss, 2.7 V, -40 C | 61 mV (`cascode_n`) | 40 mV (`Xcasc_n_r`) |
-| quiescent supply current, reference included | ff, 3.6 V, -40 C | 445 uA | 494 uA |
+| DC gain at mid-swing, averaging included | tt, 3.3 V, 27 C | 92.2 dB | 89.4 dB |
+| DC gain at mid-swing, averaging included | ff, 2.7 V, 125 C, `res_bcs` | 88.9 dB | 83.5 dB |
+| least DC gain over 2.4 Vpp, all 27 points | ff, 2.7 V, 125 C | | 82.8 dB |
+| averaging loss | ff, 2.7 V, 125 C, `res_bcs` | 1.68 dB | |
+| least VDS - VDSsat | ss, 2.7 V, -40 C | 61 mV (`cascode_n`) | 52.2 mV (`Xcasc_n_r`) |
+| least VDS - VDSsat, all 27 points | ss, 2.7 V, 27 C | | 50.9 mV (`Xcasc_n_r`) |
+| quiescent supply current, reference included | ff, 3.6 V, -40 C | 456.1 uA | 460.7 uA |
+| quiescent supply current, reference included | tt, 3.3 V, 27 C | 441.8 uA | 441.9 uA |
+| output common mode against `vcm` | tt, 3.3 V, 27 C | -7.4 mV | -10.2 mV |
 
-The gain prediction is 4.6 to 5.2 dB high. The 0.5 um steered sources on the fold nodes and the
-0.5 um output devices have lower output resistance than the tables give at the VDS the model assumes
-(0.45 V and half the supply), and the model takes each from a single lookup. The `dc_gain` row still
-holds on the schematic at all 27 points with 19.5 dB to spare. The least headroom is 21 mV below the
-prediction, on the same nmos cascode, and 10 mV below our own 50 mV target. The model puts the gate
-node of the nmos output at its VGS for the design current, while in the circuit the output carries more
-and the class-AB loop sits a little lower.
+The gain prediction is 2.8 to 5.4 dB high. The 0.5 um fold sources and output devices have lower
+output resistance than the tables give at the VDS the model assumes (0.45 V and half the supply), and
+the model takes each from a single lookup. The `dc_gain` row holds on the schematic at all 27 points
+with 12.8 dB to spare. The least headroom is on the nmos cascode, 10 mV below the prediction.
 
-The quiescent current is 11% above the prediction. `doc/figures/classab_currents.sp` (at commit
-3c4acde's netlist, ff, 3.6 V, -40 C) shows where. The pmos reference is an nmos mirror output with
-about 2.6 V across it, so it carries 10.8 uA instead of 10 uA, and every pmos current follows it: the
-pmos tail carries 32.6 uA for 30 uA and each fixed pmos source 59.7 uA for 55 uA. The nmos replica
-carries 32.8 uA for 30 uA, and each output 80.0 uA where the sizing expects 67 uA at that corner.
-That leaves 6 uA below the `supply_current` limit before any switching current, and the output common
-mode sits up to 17.9 mV below `vcm` at ff, 3.6 V, -40 C (`cm_offset_mv`), against the 25 mV
-`cm_error` limit. Both are for the `sc` bench.
+## Supply current
+
+The quiescent current is sized where it is highest, at ff, 3.6 V, -40 C, from a table of every
+branch that the sizing report holds (`branch_table`). The table is solved from the gm/ID tables: each
+bias mirror output at its own VDS, the replica and cascode bias stacks, the floating source and the
+diode loads, the common-mode loop's split of the error current that makes both fold nodes pass the
+same branch current, and the class-AB loop in which both output devices carry one current and the
+class-AB pair the branch. The pmos fold sources and outputs count twice. The design target is 460 uA
+there, which leaves room under our 470 uA target for the table's error, and 470 uA in turn leaves
+room under the specification's 500 uA for switching current (6 to 12 uA) and mismatch.
+
+The table against an operating point in ngspice (`cargo test --test classab branch_table --
+--include-ignored --nocapture`, commit 8999c6e's sizing):
+
+| Branch | tt, 3.3 V, 27 C table | ngspice | ff, 3.6 V, -40 C table | ngspice |
+|---|---|---|---|---|
+| supply current, reference included | 441.8 uA | 441.9 uA | 456.1 uA | 460.7 uA |
+| pmos reference | 10.02 | 9.96 | 9.96 | 9.95 |
+| tails, nmos and pmos | 30.11, 30.00 | 30.06, 29.83 | 30.32, 29.85 | 30.41, 29.82 |
+| fold source, each | 74.4 | 72.0 | 68.8 | 65.4 |
+| branch through the cascodes | 59.4 | 57.0 | 53.7 | 50.2 |
+| output device, each | 71.2 | 74.3 | 84.6 | 90.7 |
+| diode loads, pmos and nmos | 18.9, 19.3 | 18.3, 18.7 | 17.5, 17.8 | 16.6, 16.9 |
+| floating source, nmos | 14.0 | 13.3 | 12.5 | 11.5 |
+| error amplifier, into `load_n` and into `dyn_n` | 5.17, 4.83 | 5.21, 4.73 | 5.13, 4.82 | 5.19, 4.75 |
+| replica stacks, pmos and nmos | 31.1, 30.2 | 31.0, 30.0 | 31.7, 30.0 | 31.8, 30.0 |
+| cascode bias stacks | 5.26, 5.03 | 5.26, 5.00 | 5.36, 5.01 | 5.39, 5.00 |
+
+The supply current is within 1% at both corners (`supply_current_of_the_branch_table_against_the_bench`
+holds it within 3%). The branches are not all within 5%: the floating nmos device carries 5.0% less in
+ngspice than the table at tt, 3.3 V, 27 C and 8.6% less at ff, 3.6 V, -40 C, and the diode loads, fold
+sources and branch follow it, while the outputs carry 4 to 7% more because the class-AB pair, at the
+lower branch current, leaves them more VGS. The two roughly cancel in the sum. The floating device is
+2.45 um long and sits with about 1.5 V across it and its source 0.8 V above its body, the least
+covered part of the tables. Both corners stay in the pending list (`miss:sizing:branch_table`), and the
+tests stay in, ignored with their figures.
+
+The supply current at each point of the `dc` bench, before (commit 38263db) and after (commit
+8999c6e), from `python3 benches/dc_points.py` on each run's folder:
+
+| Process | Temperature | 2.7 V before | after | 3.3 V before | after | 3.6 V before | after | 2.7 to 3.6 V before | after |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 C | 445.8 | 418.0 | 471.4 | 441.2 | 484.2 | 452.3 | +38.4 | +34.3 |
+| tt | 27 C | 447.5 | 422.5 | 469.6 | 441.9 | 480.6 | 451.2 | +33.1 | +28.7 |
+| tt | 125 C | 450.2 | 430.1 | 467.9 | 445.2 | 476.9 | 452.4 | +26.7 | +22.3 |
+| ss | -40 C | 437.5 | 411.0 | 462.9 | 434.2 | 475.3 | 445.0 | +37.8 | +33.9 |
+| ss | 27 C | 440.3 | 417.2 | 462.2 | 436.5 | 472.9 | 445.6 | +32.7 | +28.4 |
+| ss | 125 C | 444.2 | 426.2 | 461.8 | 441.3 | 470.6 | 448.4 | +26.3 | +22.2 |
+| ff | -40 C | 454.4 | 425.7 | 480.5 | 449.2 | 493.8 | 460.7 | +39.4 | +35.1 |
+| ff | 27 C | 455.0 | 428.4 | 477.4 | 448.0 | 488.9 | 457.6 | +33.9 | +29.2 |
+| ff | 125 C | 456.4 | 434.4 | 474.4 | 449.6 | 483.7 | 457.0 | +27.3 | +22.7 |
+
+All currents are in uA. Every point now holds the 470 uA target, the highest being 460.7 uA at ff,
+3.6 V, -40 C, and `make supply-current` fails CI when one does not. The current still rises by 5 to 8%
+from 2.7 to 3.6 V. The class-AB pair no longer adds to it, since the floating source raises the branch
+current as the pair's own devices would pass more, but the outputs' own output resistance and the
+branch's growth remain. The cascoded pmos reference carries 9.95 uA for 10 uA at every point (10.84 uA
+before at ff, 3.6 V, -40 C), and the cascode bias stacks now take 5 uA each.
+
+The output common mode against `vcm` (`cm_offset_mv`), after, at commit 8999c6e:
+
+| Process | Temperature | 2.7 V | 3.3 V | 3.6 V |
+|---|---|---|---|---|
+| tt | -40 C | -9.92 | -9.46 | -9.30 |
+| tt | 27 C | -10.69 | -10.22 | -10.06 |
+| tt | 125 C | -6.45 | -5.88 | -5.67 |
+| ss | -40 C | -11.05 | -10.59 | -10.43 |
+| ss | 27 C | -12.00 | -11.54 | -11.37 |
+| ss | 125 C | -9.26 | -8.70 | -8.49 |
+| ff | -40 C | -8.81 | -8.36 | -8.21 |
+| ff | 27 C | -9.32 | -8.86 | -8.71 |
+| ff | 125 C | -2.75 | -2.17 | -1.98 |
+
+The largest is 12.0 mV at ss, 2.7 V, 27 C, under half the 25 mV `cm_error` limit, which we aim at so
+that switching and mismatch have the rest. Before it ran from +6.3 to -17.9 mV and grew with the
+supply. It no longer moves with the supply, since the static current reaches both diode loads alike.
+What remains is the error pair's imbalance that makes up the fold sources' VDS error: the fold
+sources sit at about 0.45 V and their diode loads at their VGS, and the pmos and nmos devices do not
+lose the same share to it.
 
 ## The loop
 
@@ -132,25 +262,53 @@ below about 1 MHz. The loop gain then reads 47.3 dB at -158 deg at 100 kHz inste
 -92 deg, although near the crossover the two readings agree to 1.3 deg
 (`doc/figures/cm_probe_sense_only.sp` at tt, 3.3 V, 27 C against the bench, both at commit 3c4acde).
 
-On the schematic at commit 3c4acde (`signoff sim signoff/sc_biquad.toml loop --schematic`), both
-rows hold at all 27 points:
+On the schematic at commit 8999c6e (`signoff sim signoff/sc_biquad.toml loop --schematic`), both
+rows hold at all 27 points. The least of each before the common-mode loop was rebuilt (commit
+38263db, the same command) is given beside it:
 
-| Figure | Least | Where | Largest |
-|---|---|---|---|
-| `pm_dm_deg` | 62.95 deg | ff, 2.7 V, -40 C | 70.97 deg |
-| `pm_cm_deg` | 55.96 deg | ff, 2.7 V, 125 C | 64.31 deg |
-| `gm_dm_db` | 9.54 dB | ff, 3.6 V, -40 C | 10.91 dB |
-| `gm_cm_db` | 11.65 dB | ff, 2.7 V, -40 C | 13.20 dB |
-| `peak_cm_db` | 0.20 dB | ss, 3.6 V, -40 C | 1.04 dB |
-| `ugf_dm_mhz` | 57.3 MHz | ss, 2.7 V, 125 C | 97.7 MHz |
+| Figure | Least | Where | Largest | Least before |
+|---|---|---|---|---|
+| `pm_dm_deg` | 65.48 deg | ff, 2.7 V, 125 C | 71.86 deg | 62.95 deg (ff, 2.7 V, -40 C) |
+| `pm_cm_deg` | 57.83 deg | ff, 2.7 V, -40 C | 64.67 deg | 56.53 deg (ff, 2.7 V, 125 C) |
+| `gm_dm_db` | 9.11 dB | ff, 2.7 V, -40 C | 11.47 dB | 9.54 dB |
+| `gm_cm_db` | 7.73 dB | ff, 2.7 V, -40 C | 9.63 dB | 11.65 dB |
+| `peak_cm_db` | 0.13 dB | ss, 3.6 V, -40 C | 0.67 dB | 0.20 dB |
+| `ugf_dm_mhz` | 56.3 MHz | ss, 2.7 V, 125 C | 96.8 MHz | 57.3 MHz |
+| `ugf_cm_mhz` | 20.1 MHz | ss, 2.7 V, 125 C | 34.7 MHz | |
 
-The differential loop never peaks (`peak_dm_db` is 0 everywhere), and the least margin is always in
-the phase where only the feedback capacitor stays on the virtual ground. The common-mode margin is
-the thin one, under 1 deg above the row at the hot fast corner, and the layout's parasitics will need
-watching there.
+The `dc_gain` row's least went from 89.50 dB to 82.80 dB (both at ff, 2.7 V, 125 C), the cost of the
+short fold sources. The differential loop never peaks (`peak_dm_db` is 0 everywhere), and the least
+margin is always in the phase where only the feedback capacitor stays on the virtual ground. The
+common-mode margin is the thin one, 2.8 deg above the row at ff, 2.7 V, -40 C, and the layout's
+parasitics on the fold gate lines will need watching there.
 
-The hand model against the bench, per network (`cargo test --test classab hand_model_per_network --
---ignored --nocapture`, commit 3c4acde):
+### The common-mode loop
+
+The hand model carries the common-mode loop (`CommonMode` in `src/sizing/hand.rs`). The error pair's
+current reaches the fold nodes three ways, each with its own gain and poles:
+
+| Path | Gain | Poles |
+|---|---|---|
+| second output, `dyn_n` diode, its mirror and cascode, pmos line | gm(fold_p) / gm(load_p) | `dyn_n` diode node, cascode source, `vfp` |
+| first output straight into the nmos line | gm(fold_n) / (gm(load_n) + gm(float_n)) | `vfn` |
+| nmos line, floating nmos device, pmos line | gm(fold_p) / gm(load_p) times gm(float_n) / (gm(load_n) + gm(float_n)) | `vfn`, `vfp` |
+
+Each gate line's pole is its diode's gm over the gate capacitance of both fold sources, the diode's
+own gate and drain, and the drains that hang on it. The fold currents enter the two-stage model at the
+cascode source, as the input pairs' current does, with each network's load and Cc, and the sense
+network adds the averaging resistors with the capacitors across them and the error pair's gate on the
+averaged node. The loop gain is read on a grid from well below the dominant pole, and the sizing holds
+its least margin over the biquad's networks at 60 deg or more at ff, 2.7 V, 125 C, `cap_bcs`, `res_bcs`.
+
+At commit 8999c6e the model gives 64.6 deg at 26.0 MHz there, where the loop bench reads 58.3 deg at
+21.8 MHz in the same network (the second integrator's transfer phase). `common_mode_model_against_the_loop_bench_at_the_hot_corner`
+in `tests/classab.rs` runs both and holds them within 8 deg and 30%. The model reads 6.3 deg high, more
+than the differential model's 3.6 to 5 deg. It leaves out the floating nmos device's drain on the pmos
+line, the resistors' own capacitance to the substrate, and the inner loop through the input pairs'
+common-mode gain, which the probe's note above describes.
+
+The hand model against the bench, per network, before the common-mode loop was rebuilt
+(`cargo test --test classab hand_model_per_network -- --ignored --nocapture`, commit 3c4acde):
 
 | Network | tt, 3.3 V, 27 C model | tt bench | ff, 3.6 V, -40 C model | ff bench |
 |---|---|---|---|---|
@@ -158,11 +316,11 @@ The hand model against the bench, per network (`cargo test --test classab hand_m
 | second, transfer | 75.3 deg | 71.7 deg | 73.3 deg | 69.7 deg |
 | either, other phase | 72.6 deg | 67.7 deg | 69.8 deg | 64.8 deg |
 
-The model reads 3.6 to 5.0 deg high, and predicts the crossover within 2%. In the sizing report at
-ff, 3.6 V, -40 C the least network has its crossover at 99.5 MHz and a gain margin of 9.6 dB, where
-the bench reads 97.7 MHz and 9.5 dB. The sizing's phase margin,
-69.6 deg, against the bench's 64.8 deg at ff, 3.6 V, -40 C is held under 5 deg by
-`hand_model_loop_against_the_loop_bench_at_the_fast_corner` in `tests/classab.rs`.
+The model read 3.6 to 5.0 deg high there, and predicted the crossover within 2%. At commit 8999c6e the
+sizing report gives 72.0 deg at 98.1 MHz with a gain margin of 10.8 dB at ff, 3.6 V, -40 C, where the
+bench reads 67.3 deg at 96.8 MHz and 9.1 dB. The sizing's phase margin against the bench's at that
+corner is held under 5 deg by `hand_model_loop_against_the_loop_bench_at_the_fast_corner` in
+`tests/classab.rs`.
 
 ### Second method
 
