@@ -307,6 +307,26 @@ than the differential model's 3.6 to 5 deg. It leaves out the floating nmos devi
 line, the resistors' own capacitance to the substrate, and the inner loop through the input pairs'
 common-mode gain, which the probe's note above describes.
 
+### A step of vcm
+
+`benches/vcm_step.sp` closes the amplifier through the second integrator's hold-phase network, steps
+`vcm` alone by 10 mV and `benches/vcm_step_figures.py` reads the output common mode 40 ns later against
+its final value. At commit 8999c6e's sizing (`cargo test --test vcm_step -- --include-ignored
+--nocapture`) the output common mode follows the step exactly (10.05 mV at tt, 3.3 V, 27 C) but
+overshoots to 1.49 times the move at ss, 2.7 V, 125 C and 1.62 times at ff, 3.6 V, -40 C, and still
+holds 43.7% and 41.8% of the move 40 ns after the step (65.0% and 59.2% before the rebuild). Our
+line is 10%, so the case stays open as `miss:sizing:vcm_step_residual`.
+
+The tail is not the common-mode loop's crossover, which at 20 to 35 MHz settles its own part within
+about 15 ns. It is the sense network. The averaged node sees the outputs through the 6-unit
+capacitors at once and through the averaging resistors only slowly, and the error pair's gate loads
+it, so at first the node moves by about two thirds of the output's move. The loop makes the node
+follow `vcm` within its crossover, which takes an output move about 1.5 times the step, and the excess
+then decays with the resistors' time constant against both capacitances, about 140 ns here (R/2 near
+415 kohm against 0.34 pF). A larger sense capacitor or a smaller gate on the averaged node shortens
+the tail, but both raise the common-mode crossover, and lower resistors cost DC gain. The choice is
+left to the sense network's next revision.
+
 The hand model against the bench, per network, before the common-mode loop was rebuilt
 (`cargo test --test classab hand_model_per_network -- --ignored --nocapture`, commit 3c4acde):
 
