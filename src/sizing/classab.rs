@@ -1346,16 +1346,31 @@ fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String)
         bottom_low * 1e6,
         bottom_high * 1e6
     );
-    for _ in 0..36 {
-        let middle = 0.5 * (low + high);
-        let (top, bottom, _) = balance(middle)?;
-        if top > bottom {
-            low = middle;
+    // false position on the excess of the top branch, which falls as the first output takes more
+    let (mut excess_low, mut excess_high) = (top_low - bottom_low, top_high - bottom_high);
+    let mut left = 0.5 * (low + high);
+    let mut stale = 0;
+    for _ in 0..60 {
+        left = if excess_low - excess_high > 0.0 { low + excess_low * (high - low) / (excess_low - excess_high) } else { 0.5 * (low + high) };
+        let (top, bottom, _) = balance(left)?;
+        let excess = top - bottom;
+        if excess.abs() < 1e-12 || high - low < 1e-13 {
+            break;
+        }
+        if excess > 0.0 {
+            (low, excess_low) = (left, excess);
+            if stale == 1 {
+                excess_high /= 2.0;
+            }
+            stale = 1;
         } else {
-            high = middle;
+            (high, excess_high) = (left, excess);
+            if stale == -1 {
+                excess_low /= 2.0;
+            }
+            stale = -1;
         }
     }
-    let left = 0.5 * (low + high);
     let (branch, _, source) = balance(left)?;
     let right = error - left;
     let gm_error = error_pair.gm_id * plan.error / 2.0;

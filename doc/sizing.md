@@ -95,7 +95,7 @@ sized, the hand model gives 64.6 deg of common-mode margin at ff, 2.7 V, 125 C w
 with 1 um and 28.6 deg with 2 um (`praxsize size` with `l_um.fold` changed, commit 8999c6e). The cost is
 gain: the short fold sources lower the least DC gain from 89.5 dB to 82.8 dB. The floating source takes
 the shortest length from `l_um.float` up at which one 5 um finger does not carry more than the static
-current (2.45 um here). The error pair is 2 um long, which keeps its transconductance and the
+current (1.2 um here, one finger of 5.06 um). The error pair is 2 um long, which keeps its transconductance and the
 common-mode crossover low, and each sense capacitor is six units of 3.5 um.
 
 ## How each figure is sized
@@ -192,10 +192,16 @@ The supply current is within 1% at both corners (`supply_current_of_the_branch_t
 holds it within 3%). The branches are not all within 5%: the floating nmos device carries 5.0% less in
 ngspice than the table at tt, 3.3 V, 27 C and 8.6% less at ff, 3.6 V, -40 C, and the diode loads, fold
 sources and branch follow it, while the outputs carry 4 to 7% more because the class-AB pair, at the
-lower branch current, leaves them more VGS. The two roughly cancel in the sum. The floating device is
-2.45 um long and sits with about 1.5 V across it and its source 0.8 V above its body, the least
-covered part of the tables. Both corners stay in the pending list (`miss:sizing:branch_table`), and the
-tests stay in, ignored with their figures.
+lower branch current, leaves them more VGS. The two roughly cancel in the sum. The floating device's
+gate comes from the nmos replica stack and its source from the nmos diode load, all three single 5 um
+fingers at 0.5 um, and the tables, swept on 10 um fingers, give each of them 10 to 15 mV more VGS
+than ngspice does at tt, 3.3 V, 27 C (`praxsize lookup` against an operating point of commit 8999c6e's
+schematic: replica 0.849 V against 0.838 V, class-AB copy 1.018 V against
+1.003 V, diode load 0.800 V against 0.789 V). Net, the floating device's VGS reads 15 mV high, which
+is the 5% at its gm/ID. At the bench's own node voltages the tables give its current within 2.5%. This
+is the narrow-finger error that `miss:tables:narrow_fingers` lists at 1 um fingers, smaller at 5 um but
+not nil. Both corners stay in the pending list (`miss:sizing:branch_table`), and the tests stay in,
+ignored with their figures.
 
 The supply current at each point of the `dc` bench, before (commit 38263db) and after (commit
 8999c6e), from `python3 benches/dc_points.py` on each run's folder:
@@ -322,10 +328,22 @@ about 15 ns. It is the sense network. The averaged node sees the outputs through
 capacitors at once and through the averaging resistors only slowly, and the error pair's gate loads
 it, so at first the node moves by about two thirds of the output's move. The loop makes the node
 follow `vcm` within its crossover, which takes an output move about 1.5 times the step, and the excess
-then decays with the resistors' time constant against both capacitances, about 140 ns here (R/2 near
-415 kohm against 0.34 pF). A larger sense capacitor or a smaller gate on the averaged node shortens
-the tail, but both raise the common-mode crossover, and lower resistors cost DC gain. The choice is
-left to the sense network's next revision.
+then decays with the resistors' time constant against both capacitances, about 125 ns here (R/2 near
+355 kohm against 0.35 pF). A larger sense capacitor or a smaller gate on the averaged node shortens
+the tail, but both raise the common-mode crossover, and lower resistors cost DC gain. Three tries on
+the design file (commit 6979af1, each sized, emitted and run through the loop bench and this bench):
+
+| Change | Model margin | Bench margin, ff, 2.7 V, -40 C | 125 C | Residual, ss | ff |
+|---|---|---|---|---|---|
+| none | 64.6 deg | 57.8 deg | 58.3 deg | 0.437 | 0.418 |
+| `averaging_ratio` 2 | 61.5 deg | 49.9 deg | 48.6 deg | 0.216 | 0.156 |
+| `averaging_ratio` 2, `sense_units` 12 | 60.7 deg | 42.3 deg | 45.6 deg | 0.141 | 0.132 |
+| the same, `cmfb_share` 0.135 (5 uA error current) | 67.3 deg | 52.4 deg | 54.8 deg | 0.154 | 0.139 |
+
+Each lowers the tail but costs more common-mode margin than the row allows, and the model misses the
+cost (it reads 12 to 18 deg high once the pair shrinks), because halving the error current also halves
+the dynamic diode's gm and moves its pole down. The sense network stays as sized, and the choice is
+left to its next revision, with a gain of the error pair set apart from its current.
 
 The hand model against the bench, per network, before the common-mode loop was rebuilt
 (`cargo test --test classab hand_model_per_network -- --ignored --nocapture`, commit 3c4acde):
