@@ -74,7 +74,9 @@ layout yet. `benches/dc.sp` holds the schematic to the `dc_gain` row and `benche
 `benches/loop_figures.py` after each run, to the `phase_margin` and `cm_phase_margin` rows, at all
 27 points. After the sign-off, `make supply-current` (`benches/dc_points.py`) reads the `dc` bench's
 supply current at the 27 points and fails when one is above our 470 uA design target, and prints the
-tables of `idd_ua` and `cm_offset_mv` that `doc/sizing.md` quotes. Of its cells,
+tables of `idd_ua` and `cm_offset_mv` that `doc/sizing.md` quotes. `benches/vcm_step.sp` steps `vcm` by
+10 mV in the biquad's hold network and `benches/vcm_step_figures.py` reads the output common mode's
+residual 40 ns later (`tests/vcm_step.rs`). Of its cells,
 the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor `res_cm` (`Resistor`,
 `doc/resistor_layout.md`), the compensation array `cap_cc` and the common-mode sense array `cap_cm`
 (`CapArray`, `doc/cap_array.md`) are signed off on their own.

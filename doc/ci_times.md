@@ -23,6 +23,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 568b360 | 2 | 3 s | 201 s | 1140 s | 1344 s |
 | 6e8785e | 2 | 2 s | 171 s | 1247 s | 1420 s |
 | fb99e49 | 2 | 2 s | 188 s | 1198 s | 1388 s |
+| 38263db | 2 | 3 s | 225 s | 1299 s | 1527 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -46,6 +47,13 @@ At fb99e49 the sign-off judges 13 drawn cells, with `pair_stack`, `cap_cc` and `
 and took drc 37 s, lvs and pex 31 s each, the spec check 409 s and faults 647 s. Of the tests added
 then, `finger_rows` took 7.2 s (three callgrind runs of a finger row), `miller_opamp` 10.2 s (a
 two-corner Miller bench run through the built binary) and `design_errors` 2.8 s.
+A run at f81fd87 took 1440 s in all; its steps were not recorded.
+At 8999c6e the fold sources moved onto their own gate lines and the sizing solves every branch's
+current, so `praxsize size` takes about 22 s in the debug build, 10.6 s from 7457c7e on (false position
+for the common-mode balance). Each bench's time per run, on one core at 8999c6e's views: the `dc` bench
+8.5 to 13.4 s a point (105 to 124 s for all 27 points on two cores), the `loop` bench about 14 s a
+point, and the `vcm` step of `tests/vcm_step.rs` 1.7 to 2.2 s a run. The `dc` and `loop` benches
+together took 439 s as the spec check on two cores at 38263db.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 
