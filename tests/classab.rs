@@ -311,6 +311,28 @@ fn a_headroom_short_by_ten_millivolts_is_refused() {
 }
 
 #[test]
+fn a_common_mode_margin_just_past_the_target_is_refused() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut design = Design::read(&design_file()).unwrap();
+    let reached = figure(&sized(&design, folder.path()).unwrap(), "cm_phase_margin_deg");
+    design.cm_phase_margin_deg = reached + 0.05;
+    let error = format!("{:#}", sized(&design, folder.path()).err().expect("a common-mode target 0.05 deg past the model must be refused"));
+    assert!(error.contains("common-mode phase margin") && error.contains("ff, 2.7 V, 125 C") && error.contains(&format!("target of {}", design.cm_phase_margin_deg)), "{error}");
+    design.cm_phase_margin_deg = reached - 0.05;
+    assert!(sized(&design, folder.path()).is_ok());
+}
+
+#[test]
+fn a_floating_source_too_small_for_one_finger_is_refused_with_the_lengths_tried() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut design = Design::read(&design_file()).unwrap();
+    // nearly all of each diode load's current from the error amplifier leaves the floating source a trickle
+    design.cmfb_share = 0.9;
+    let error = format!("{:#}", sized(&design, folder.path()).err().expect("a floating source below one finger must be refused"));
+    assert!(error.contains("float_n") && error.contains("every length tried") && error.contains("at 4.95 um"), "{error}");
+}
+
+#[test]
 fn an_unreachable_phase_margin_names_the_target_the_corner_and_the_best_size() {
     let folder = tempfile::tempdir().unwrap();
     let mut design = Design::read(&design_file()).unwrap();

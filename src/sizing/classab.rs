@@ -889,6 +889,7 @@ struct Lines {
     vbnc: f64,
 }
 
+#[allow(clippy::too_many_arguments)]
 fn lines(look: &Look, design: &Design, plan: &Plan, vdd: f64, replica_p: f64, replica_n: f64, cascode_p: f64, cascode_n: f64) -> Result<Lines> {
     let l = &design.l_um;
     let replica_p_sized = Sized { fingers: plan.replica_fingers_p, ..plan.output_p };
@@ -1167,9 +1168,8 @@ fn common_small(design: &Design, look: &Look, plan: &Plan, vdd: f64, r_sense: f6
     let pole_vfn = hz(gm_load_n + gm_float, c_vfn);
     let pole_xe = hz(gm(&xe, right), c_xe);
     let pole_cascode = hz(gm(&cascode, right), c_cascode);
-    let ratio = plan.dynamic.fingers as f64 / plan.dynamic.fingers as f64;
     let paths = vec![
-        LoopPath { gain: ratio * gm_fold_p / gm_load_p, poles_hz: vec![pole_xe, pole_cascode, pole_vfp] },
+        LoopPath { gain: gm_fold_p / gm_load_p, poles_hz: vec![pole_xe, pole_cascode, pole_vfp] },
         LoopPath { gain: gm_fold_n / (gm_load_n + gm_float), poles_hz: vec![pole_vfn] },
         LoopPath { gain: gm_fold_p / gm_load_p * gm_float / (gm_load_n + gm_float), poles_hz: vec![pole_vfn, pole_vfp] },
     ];
@@ -1326,10 +1326,10 @@ fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String)
 
     // the common-mode loop splits the error current so that both fold nodes pass the same branch current
     let (fold_node_p, fold_node_n) = fold_nodes(look, design, plan, &lines_now, vdd, plan.branch)?;
-    let xe_ratio = plan.dynamic.fingers as f64 / plan.dynamic.fingers as f64;
     let balance = |left: f64| -> Result<(f64, f64, Inverting)> {
         let right = error - left;
-        let source = inverting(look, design, plan, &lines_now, vdd, xe_ratio * right, left)?;
+        // the dynamic device copies its diode one to one under its cascode
+        let source = inverting(look, design, plan, &lines_now, vdd, right, left)?;
         let vsg_p = vdd - source.vfp;
         let top = at("fold_p", &plan.fold_p, vsg_p, vdd - fold_node_p, 0.0)? - tail_n / 2.0;
         let bottom = at("fold_n", &plan.fold_n, source.vfn, fold_node_n, 0.0)? - tail_p / 2.0;
@@ -1914,6 +1914,57 @@ unit_um = 5.8
         let garbled = Small { gm1: f64::NAN, ..base };
         let error = least_margin(&biquad, &garbled, garbled.input_f, 1e-12, 1.0, 0.6e-12).unwrap_err().to_string();
         assert!(error.contains("gm1 = NaN"), "{error}");
+    }
+
+    #[test]
+    fn the_fold_ratio_and_the_new_targets_are_checked() {
+        let text = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/design/classab_opamp.toml")).unwrap();
+        let with = |from: &str, to: &str| toml::from_str::<Design>(&text.replace(from, to)).unwrap();
+        assert!(with("fold_ratio = 4", "fold_ratio = 2").check().is_ok());
+        for ratio in [0, 3, 8] {
+            let error = with("fold_ratio = 4", &format!("fold_ratio = {ratio}")).check().unwrap_err().to_string();
+            assert!(error.contains(&format!("fold_ratio = {ratio}")), "{error}");
+        }
+        assert!(with("cascode_bias_ua = 5.0", "cascode_bias_ua = 0.0").check().unwrap_err().to_string().contains("cascode_bias_ua"));
+        assert!(with("cm_phase_margin_deg = 60.0", "cm_phase_margin_deg = -1.0").check().unwrap_err().to_string().contains("cm_phase_margin_deg"));
+        assert!(with("float = 1.0", "float = 0.0").check().unwrap_err().to_string().contains("l_um.float"));
+    }
+
+    #[test]
+    fn the_least_common_margin_of_the_networks_in_either_order() {
+        let arrays = "[[cell]]\nkind = \"cap_array\"\nname = \"a\"\nunits = [16, 5]\nroles = [\"ca\", \"c1\"]\nunit_um = 5.8\n[[cell]]\nkind = \"cap_array\"\nname = \"b\"\nunits = [9, 3]\nroles = [\"c2\", \"c3\"]\nunit_um = 5.8\n";
+        let light = "[[integrator]]\nname = \"light\"\nfeedback = \"ca\"\ntransfer = []\nhold = []\noutput = []\n";
+        let heavy = "[[integrator]]\nname = \"heavy\"\nfeedback = \"ca\"\ntransfer = [\"c1\"]\nhold = [\"c2\"]\noutput = [\"c1\", \"c2\"]\n";
+        let small = Small { gm1: 0.4e-3, r1: 2e8, c1: 0.3e-12, gm2: 1.5e-3, rout: 1e5, c2_device: 0.1e-12, gmc: 1.4e-3, cx: 0.4e-12, input_f: 0.15e-12 };
+        let common = CommonSmall {
+            gm_error: 60e-6,
+            paths: vec![LoopPath { gain: 4.0, poles_hz: vec![300e6, 200e6] }, LoopPath { gain: 3.0, poles_hz: vec![250e6] }],
+            r_sense: 700e3,
+            c_sense: 0.11e-12,
+            c_average: 0.13e-12,
+        };
+        let one = Biquad::parse(&format!("{arrays}{light}{heavy}")).unwrap();
+        let other = Biquad::parse(&format!("{arrays}{heavy}{light}")).unwrap();
+        let first = least_common_margin(&one, &small, &common, 1e-12, 1.0, 0.6e-12).unwrap();
+        let second = least_common_margin(&other, &small, &common, 1e-12, 1.0, 0.6e-12).unwrap();
+        assert_eq!(first, second);
+
+        // each load alone: the least must be the smallest of them, and the loads must differ
+        let margins: Vec<f64> = one
+            .loads(small.input_f, 1e-12, 1.0)
+            .into_iter()
+            .map(|load| {
+                let model = CommonMode { stage: stage_of(&small, load, 0.6e-12), gm_error: common.gm_error, paths: common.paths.clone(), r_sense: common.r_sense, c_sense: common.c_sense, c_average: common.c_average };
+                model.margins().unwrap().phase_margin_deg
+            })
+            .collect();
+        let least = margins.iter().copied().fold(f64::INFINITY, f64::min);
+        let most = margins.iter().copied().fold(0.0, f64::max);
+        assert!(most - least > 1.0, "{margins:?}");
+        assert_eq!(first.phase_margin_deg, least);
+        // a loop that never reaches unity fails rather than reading as a margin
+        let weak = CommonSmall { gm_error: 1e-15, ..common.clone() };
+        assert!(least_common_margin(&one, &small, &weak, 1e-12, 1.0, 0.6e-12).is_err());
     }
 
     #[test]
