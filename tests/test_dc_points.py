@@ -14,7 +14,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import dc_points  # noqa: E402
 
-BASELINE = ROOT / "tests" / "cases" / "dc_points" / "baseline"
+sys.path.insert(0, str(ROOT / "tests" / "fixtures" / "dc_points"))
+import pack  # noqa: E402
+
+# the baseline run's folders, unpacked once from the committed fixture
+UNPACKED = tempfile.TemporaryDirectory()
+BASELINE = Path(UNPACKED.name) / "baseline"
+pack.unpack(ROOT / "tests" / "fixtures" / "dc_points" / "baseline.txt", BASELINE)
 
 FIRST = ("tt", 2.7, -40.0)
 LAST = ("ff", 3.6, 125.0)
