@@ -966,29 +966,38 @@ fn inverting(look: &Look, design: &Design, plan: &Plan, lines: &Lines, vdd: f64,
         excess_high = excess(high)?;
     }
     ensure!(excess_low >= 0.0, "the floating source of the fold sources passes nothing at {}, {} C", look.corner.name(), look.temp_c);
-    // false position, halving the stale end's weight so both ends move
+    let floating = falling_root((low, excess_low), (high, excess_high), excess)
+        .with_context(|| format!("the floating source of the fold sources at {}, {} C", look.corner.name(), look.temp_c))?;
+    pass(floating)
+}
+
+/// Root of a function that falls through zero between `low` and `high`, each given with its value, by
+/// false position that halves the stale end's weight so both ends move.
+fn falling_root(low: (f64, f64), high: (f64, f64), value_at: impl Fn(f64) -> Result<f64>) -> Result<f64> {
+    let ((mut low, mut value_low), (mut high, mut value_high)) = (low, high);
+    ensure!(value_low >= 0.0 && value_high <= 0.0, "no root between {low:e} ({value_low:e}) and {high:e} ({value_high:e})");
     let mut stale = 0;
     for _ in 0..60 {
-        let next = high - excess_high * (high - low) / (excess_high - excess_low);
-        let value = excess(next)?;
-        if value.abs() < 1e-12 || (high - low) < 1e-13 {
-            return pass(next);
+        let next = if value_low > value_high { high - value_high * (high - low) / (value_high - value_low) } else { 0.5 * (low + high) };
+        let value = value_at(next)?;
+        if value.abs() < 1e-12 || high - low < 1e-13 {
+            return Ok(next);
         }
         if value > 0.0 {
-            (low, excess_low) = (next, value);
+            (low, value_low) = (next, value);
             if stale == 1 {
-                excess_high /= 2.0;
+                value_high /= 2.0;
             }
             stale = 1;
         } else {
-            (high, excess_high) = (next, value);
+            (high, value_high) = (next, value);
             if stale == -1 {
-                excess_low /= 2.0;
+                value_low /= 2.0;
             }
             stale = -1;
         }
     }
-    bail!("the floating source of the fold sources does not settle at {}, {} C", look.corner.name(), look.temp_c)
+    bail!("no root found in 60 steps between {low:e} and {high:e}")
 }
 
 /// Sizes the floating source for the fold current at the nominal corner: the diode loads carry the
@@ -1335,7 +1344,7 @@ fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String)
         let bottom = at("fold_n", &plan.fold_n, source.vfn, fold_node_n, 0.0)? - tail_p / 2.0;
         Ok((top, bottom, source))
     };
-    let (mut low, mut high) = (0.0, error);
+    let (low, high) = (0.0, error);
     let (top_low, bottom_low, _) = balance(low)?;
     let (top_high, bottom_high, _) = balance(high)?;
     ensure!(
@@ -1346,31 +1355,12 @@ fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String)
         bottom_low * 1e6,
         bottom_high * 1e6
     );
-    // false position on the excess of the top branch, which falls as the first output takes more
-    let (mut excess_low, mut excess_high) = (top_low - bottom_low, top_high - bottom_high);
-    let mut left = 0.5 * (low + high);
-    let mut stale = 0;
-    for _ in 0..60 {
-        left = if excess_low - excess_high > 0.0 { low + excess_low * (high - low) / (excess_low - excess_high) } else { 0.5 * (low + high) };
+    // the top branch's excess falls as the first output takes more
+    let excess = |left: f64| -> Result<f64> {
         let (top, bottom, _) = balance(left)?;
-        let excess = top - bottom;
-        if excess.abs() < 1e-12 || high - low < 1e-13 {
-            break;
-        }
-        if excess > 0.0 {
-            (low, excess_low) = (left, excess);
-            if stale == 1 {
-                excess_high /= 2.0;
-            }
-            stale = 1;
-        } else {
-            (high, excess_high) = (left, excess);
-            if stale == -1 {
-                excess_low /= 2.0;
-            }
-            stale = -1;
-        }
-    }
+        Ok(top - bottom)
+    };
+    let left = falling_root((low, top_low - bottom_low), (high, top_high - bottom_high), excess).with_context(|| format!("the common-mode balance at {label}"))?;
     let (branch, _, source) = balance(left)?;
     let right = error - left;
     let gm_error = error_pair.gm_id * plan.error / 2.0;
@@ -1965,6 +1955,20 @@ unit_um = 5.8
         // a loop that never reaches unity fails rather than reading as a margin
         let weak = CommonSmall { gm_error: 1e-15, ..common.clone() };
         assert!(least_common_margin(&one, &small, &weak, 1e-12, 1.0, 0.6e-12).is_err());
+    }
+
+    #[test]
+    fn the_falling_root_is_found_and_a_rising_or_failing_function_is_refused() {
+        let line = |x: f64| -> Result<f64> { Ok(1.0 - x) };
+        assert!((falling_root((0.0, 1.0), (3.0, -2.0), line).unwrap() - 1.0).abs() < 1e-9);
+        // a steep curve near one end still converges
+        let steep = |x: f64| -> Result<f64> { Ok((-50.0 * (x - 0.1)).exp() - 1.0) };
+        let root = falling_root((0.0, steep(0.0).unwrap()), (2.0, steep(2.0).unwrap()), steep).unwrap();
+        assert!((root - 0.1).abs() < 1e-9, "{root}");
+        let rising = |x: f64| -> Result<f64> { Ok(x - 1.0) };
+        assert!(falling_root((0.0, -1.0), (3.0, 2.0), rising).unwrap_err().to_string().contains("no root"));
+        let failing = |_: f64| -> Result<f64> { bail!("lookup out of range") };
+        assert!(falling_root((0.0, 1.0), (3.0, -2.0), failing).unwrap_err().to_string().contains("out of range"));
     }
 
     #[test]
