@@ -93,16 +93,17 @@ def sense_scaled(capacitors, resistor_copies):
     return edit
 
 
+# name, edit, and whether the loop bench runs on the edited amplifier too
 VARIANTS = [
-    ("as emitted", baseline),
-    ("step at the error amplifier's vcm input only", step_at_error_input_only),
-    ("step everywhere but the error amplifier", step_everywhere_but_error_input),
-    ("inputs' common mode held, 0.9 differential feedback", input_common_mode_held),
-    ("bias gate lines held by 1 uF", bias_lines_held),
-    ("sense resistors ideal, same value", ideal_sense_resistors),
-    ("vcm through a replica of the sense network", reference_through_a_replica),
-    ("sense capacitors x6, resistors /6", sense_scaled(6, 6)),
-    ("sense capacitors x1, resistors /10", sense_scaled(1, 10)),
+    ("as emitted", baseline, True),
+    ("step at the error amplifier's vcm input only", step_at_error_input_only, False),
+    ("step everywhere but the error amplifier", step_everywhere_but_error_input, False),
+    ("inputs' common mode held, 0.9 differential feedback", input_common_mode_held, False),
+    ("bias gate lines held by 1 uF", bias_lines_held, False),
+    ("sense resistors ideal, same value", ideal_sense_resistors, False),
+    ("vcm through a replica of the sense network", reference_through_a_replica, False),
+    ("sense capacitors x6, resistors /6", sense_scaled(6, 6), False),
+    ("sense capacitors x1, resistors /10", sense_scaled(1, 10), True),
 ]
 
 
@@ -168,6 +169,14 @@ def tail(path):
     return tau, early * math.exp(60e-9 / tau)
 
 
+def common_mode_loop(folder, corner, views, amplifier_path):
+    """Unity frequency (MHz) and phase margin (deg) of the common-mode loop in the hold network."""
+    loop = (ROOT / "benches/loop.sp").read_text().split("\n", 1)[1].replace("$ROOT/build/benches", str(views / "benches"))
+    ngspice(folder, header(corner, amplifier_path) + loop)
+    figures = dict(loop_figures.figures(folder)[0])
+    return figures["ugf_cm_second_hold_mhz"], figures["pm_cm_second_hold_deg"]
+
+
 def main(argv):
     views = Path(argv[1] if len(argv) > 1 else ROOT / "build").resolve()
     amplifier = (views / "spice/classab_opamp.spice").read_text()
@@ -177,12 +186,15 @@ def main(argv):
         for label, corner in CORNERS.items():
             print(f"== {label}")
             notes = {}
-            for index, (name, edit) in enumerate(VARIANTS):
+            for index, (name, edit, with_loop) in enumerate(VARIANTS):
                 folder = work / f"{corner[0]}_{index}"
                 folder.mkdir(parents=True)
                 edited, deck = edit(amplifier, bench, notes)
                 (folder / "classab_opamp.spice").write_text(edited)
                 _, seconds = ngspice(folder, header(corner, folder / "classab_opamp.spice") + deck)
+                if with_loop:
+                    unity, margin = common_mode_loop(folder / "loop", corner, views, folder / "classab_opamp.spice")
+                    print(f"{name}: common-mode loop in the hold network crosses unity at {unity:.1f} MHz with {margin:.1f} deg")
                 data = folder / "vcm_step.data"
                 try:
                     figures = dict(vcm_step_figures.figures(data))
@@ -203,12 +215,6 @@ def main(argv):
                     notes["sense_ohm"] = resistance
                     print(f"sense network: {resistance * 1e-3:.1f} kOhm and {capacitance * 1e15:.1f} fF per side, R C = {resistance * capacitance * 1e9:.1f} ns")
 
-            loop = (ROOT / "benches/loop.sp").read_text().split("\n", 1)[1].replace("$ROOT/build/benches", str(views / "benches"))
-            folder = work / f"{corner[0]}_loop"
-            ngspice(folder, header(corner, views / "spice/classab_opamp.spice") + loop)
-            printed, _ = loop_figures.figures(folder)
-            figures = dict(printed)
-            print(f"common-mode loop in the hold network: unity {figures['ugf_cm_second_hold_mhz']:.1f} MHz, margin {figures['pm_cm_second_hold_deg']:.1f} deg")
     except (StudyError, vcm_step_figures.BenchError, loop_figures.BenchError) as error:
         print(f"vcm_step_paths: {error}", file=sys.stderr)
         return 1
