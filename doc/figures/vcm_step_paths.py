@@ -9,6 +9,7 @@ Usage: python3 doc/figures/vcm_step_paths.py [VIEWS]   (VIEWS defaults to build)
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -40,8 +41,10 @@ def replace(text, old, new):
 
 # each variant edits (amplifier netlist, bench deck, corner) into a new pair
 
-def baseline(amplifier, deck, corner):
-    return amplifier, deck
+def as_emitted(amplifier, deck, corner):
+    # the sense node goes to a second file under the same column names, so the bench's reader takes it
+    written = "wrdata vcm_step.data cm ref"
+    return amplifier, replace(deck, written, written + "\nlet cm = v(xdut.vavg)\nwrdata sense.data cm ref")
 
 
 def step_at_error_input_only(amplifier, deck, corner):
@@ -83,27 +86,34 @@ def reference_through_a_replica(amplifier, deck, corner):
     return replace(amplifier, "Xerr vavg vcm tc3 xe es vdd err_p", replica), deck
 
 
-def sense_scaled(capacitors, resistor_copies):
+def sense_scaled(capacitors, shorter):
+    """Sense capacitors in `capacitors` copies, sense resistor bars `shorter` times shorter."""
     def edit(amplifier, deck, corner):
         extra = "".join(f"Xcs_p{k} vavg senp vavg senp vss cap_cm\nXcs_n{k} vavg senn vavg senn vss cap_cm\n" for k in range(2, capacitors + 1))
         amplifier = replace(amplifier, "Xrs_p senp vavg vss res_cm\n", extra + "Xrs_p senp vavg vss res_cm\n")
         body = amplifier.split(".subckt res_cm", 1)[1].split(".ends res_cm", 1)[0]
-        scaled = "\n".join(line[:-3] + f"m={resistor_copies}" if line.startswith("XR") and not line.startswith("XRD") and " rhigh " in line and line.endswith("m=1") else line for line in body.split("\n"))
+        bars = re.findall(r"^XR\d+ .* rhigh .*$", body, flags=re.M)
+        if not bars:
+            raise StudyError("res_cm no longer holds rhigh bars")
+        scaled = body
+        for bar in bars:
+            length = re.search(r" l=([0-9.]+)u ", bar)
+            scaled = scaled.replace(bar, bar.replace(length.group(0), f" l={float(length.group(1)) / shorter:.6g}u "))
         return amplifier.replace(body, scaled), deck
     return edit
 
 
 # name, edit, and whether the loop bench runs on the edited amplifier too
 VARIANTS = [
-    ("as emitted", baseline, True),
+    ("as emitted", as_emitted, True),
     ("step at the error amplifier's vcm input only", step_at_error_input_only, False),
     ("step everywhere but the error amplifier", step_everywhere_but_error_input, False),
     ("inputs' common mode held, 0.9 differential feedback", input_common_mode_held, False),
     ("bias gate lines held by 1 uF", bias_lines_held, False),
     ("sense resistors ideal, same value", ideal_sense_resistors, False),
     ("vcm through a replica of the sense network", reference_through_a_replica, False),
-    ("sense capacitors x6, resistors /6", sense_scaled(6, 6), False),
-    ("sense capacitors x1, resistors /10", sense_scaled(1, 10), True),
+    ("sense capacitors x6, resistor bars 6 times shorter", sense_scaled(6, 6), False),
+    ("sense resistor bars 10 times shorter", sense_scaled(1, 10), True),
 ]
 
 
@@ -210,6 +220,10 @@ def main(argv):
                 shape = f", tail {fit[0] * 1e9:.1f} ns from {fit[1]:.2f}" if fit else ", no single tail"
                 print(f"{name}: residual {figures['residual_40ns']:.4f}, peak {figures['cm_peak_ratio']:.3f}{shape} ({seconds:.1f} s)")
                 if index == 0:
+                    times, sense, reference = vcm_step_figures.read(folder / "sense.data")
+                    step_time, before, final = times[step_start(reference)], sense[step_start(reference)], sense[-1]
+                    away = [(vcm_step_figures.value_at(times, sense, step_time + t * 1e-9) - final) / (final - before) for t in (10, 20, 40)]
+                    print(f"sense node vavg: {away[0]:+.3f}, {away[1]:+.3f} and {away[2]:+.3f} of its move from its final value 10, 20 and 40 ns after the step")
                     _, common, _ = vcm_step_figures.read(data)
                     resistance, capacitance = sense_network(work / f"{corner[0]}_sense", corner, views, common[0])
                     notes["sense_ohm"] = resistance
