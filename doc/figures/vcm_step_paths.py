@@ -112,7 +112,7 @@ VARIANTS = [
     ("bias gate lines held by 1 uF", bias_lines_held, False),
     ("sense resistors ideal, same value", ideal_sense_resistors, False),
     ("vcm through a replica of the sense network", reference_through_a_replica, False),
-    ("sense capacitors x6, resistor bars 6 times shorter", sense_scaled(6, 6), False),
+    ("sense capacitors x6, resistor bars 6 times shorter", sense_scaled(6, 6), True),
     ("sense resistor bars 10 times shorter", sense_scaled(1, 10), True),
 ]
 
@@ -180,11 +180,11 @@ def tail(path):
 
 
 def common_mode_loop(folder, corner, views, amplifier_path):
-    """Unity frequency (MHz) and phase margin (deg) of the common-mode loop in the hold network."""
+    """Unity frequency (MHz) and phase margin (deg) of the common-mode loop, and the differential margin (deg), in the hold network."""
     loop = (ROOT / "benches/loop.sp").read_text().split("\n", 1)[1].replace("$ROOT/build/benches", str(views / "benches"))
     ngspice(folder, header(corner, amplifier_path) + loop)
     figures = dict(loop_figures.figures(folder)[0])
-    return figures["ugf_cm_second_hold_mhz"], figures["pm_cm_second_hold_deg"]
+    return figures["ugf_cm_second_hold_mhz"], figures["pm_cm_second_hold_deg"], figures["pm_dm_second_hold_deg"]
 
 
 def main(argv):
@@ -203,8 +203,8 @@ def main(argv):
                 (folder / "classab_opamp.spice").write_text(edited)
                 _, seconds = ngspice(folder, header(corner, folder / "classab_opamp.spice") + deck)
                 if with_loop:
-                    unity, margin = common_mode_loop(folder / "loop", corner, views, folder / "classab_opamp.spice")
-                    print(f"{name}: common-mode loop in the hold network crosses unity at {unity:.1f} MHz with {margin:.1f} deg")
+                    unity, margin, differential = common_mode_loop(folder / "loop", corner, views, folder / "classab_opamp.spice")
+                    print(f"{name}: common-mode loop in the hold network crosses unity at {unity:.1f} MHz with {margin:.1f} deg, differential margin {differential:.1f} deg")
                 data = folder / "vcm_step.data"
                 try:
                     figures = dict(vcm_step_figures.figures(data))
