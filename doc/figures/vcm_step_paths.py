@@ -111,7 +111,7 @@ VARIANTS = [
     ("inputs' common mode held, 0.9 differential feedback", input_common_mode_held, False),
     ("bias gate lines held by 1 uF", bias_lines_held, False),
     ("sense resistors ideal, same value", ideal_sense_resistors, False),
-    ("vcm through a replica of the sense network", reference_through_a_replica, False),
+    ("vcm through a replica of the sense network", reference_through_a_replica, True),
     ("sense capacitors x6, resistor bars 6 times shorter", sense_scaled(6, 6), True),
     ("sense resistor bars 10 times shorter", sense_scaled(1, 10), True),
 ]
