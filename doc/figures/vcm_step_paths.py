@@ -60,6 +60,13 @@ def step_everywhere_but_error_input(amplifier, deck, corner):
     return amplifier, replace(deck, step, ".global vcmerr\nverr vcmerr 0 {vdd/2}\n" + step)
 
 
+def in_network(network):
+    def edit(amplifier, deck, corner):
+        placed = "xnp outp inn vcm net_second_hold\nxnn outn inp vcm net_second_hold"
+        return amplifier, replace(deck, placed, placed.replace("net_second_hold", network))
+    return edit
+
+
 def input_common_mode_held(amplifier, deck, corner):
     network = "xnp outp inn vcm net_second_hold\nxnn outn inp vcm net_second_hold"
     held = "einp inp 0 vol='vdd/2 - 0.9*(v(outp)-v(outn))/2'\neinn inn 0 vol='vdd/2 + 0.9*(v(outp)-v(outn))/2'"
@@ -106,6 +113,9 @@ def sense_scaled(capacitors, shorter):
 # name, edit, and whether the loop bench runs on the edited amplifier too
 VARIANTS = [
     ("as emitted", as_emitted, True),
+    ("in net_first_hold", in_network("net_first_hold"), False),
+    ("in net_first_transfer", in_network("net_first_transfer"), False),
+    ("in net_second_transfer", in_network("net_second_transfer"), False),
     ("step at the error amplifier's vcm input only", step_at_error_input_only, False),
     ("step everywhere but the error amplifier", step_everywhere_but_error_input, False),
     ("inputs' common mode held, 0.9 differential feedback", input_common_mode_held, False),
