@@ -2,8 +2,9 @@
 * The amplifier closes its loop through the hold-phase network of build/benches/biquad_networks.spice
 * (praxsize emit), whose 1 ms resistors set the inputs' DC level, so the operating point needs no servo
 * and the run starts settled. Both hold networks are the same circuit; the second integrator's is placed.
-* The run ends 1 us after the step, fourteen time constants of the slowest tail seen (71 ns at ss,
-* 2.7 V, 125 C, from doc/figures/vcm_step_paths.py at 5a6be01). benches/vcm_step_figures.py takes the
+* The run ends 1 us after the step, fourteen time constants of the slowest tail seen, on the amplifier
+* before vcm reached the error pair through a copy of the sense network (71 ns at ss, 2.7 V, 125 C, from
+* doc/figures/vcm_step_paths.py at 5a6be01). benches/vcm_step_figures.py takes the
 * last sample as the final value and refuses a run that still drifts.
 
 .include $ROOT/build/benches/biquad_networks.spice

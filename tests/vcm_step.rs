@@ -81,7 +81,6 @@ fn the_output_common_mode_follows_a_vcm_step_in_the_hold_network() {
 /// The residual 40 ns after the step, as a fraction of the output's move, at the slow hot and the
 /// fast cold corner.
 #[test]
-#[ignore = "miss: residual 0.650 at ss, 2.7 V, 125 C and 0.592 at ff, 3.6 V, -40 C against 0.10 (at a865f3d), from the sense network's zero"]
 fn the_output_common_mode_settles_within_ten_percent_forty_nanoseconds_after_a_vcm_step() {
     let folder = tempfile::tempdir().unwrap();
     let views = sized_views(folder.path());

@@ -645,7 +645,9 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     check_q(q, design.q_max, &stable_corner)?;
     push("pole_pair_q", q, "", stable_corner);
     let hot_corner = corner_label(AVERAGING, design, ", cap_bcs, res_bcs, least of the biquad's networks");
-    let common_hot = common_small(design, &averaging, &plan, design.vdd(AVERAGING.1), resistor_hot, bcs)?;
+    // each averaging resistor's capacitance to the substrate splits between its ends, so the averaged
+    // node carries about one resistor's whole
+    let common_hot = common_small(design, &averaging, &plan, design.vdd(AVERAGING.1), resistor_hot, segments as f64 * rhigh.bcs_hot_farad, bcs)?;
     let common_margins = least_common_margin(&biquad, &hot, &common_hot, load_f, bcs, plan.cc_f_typical * bcs)?;
     push("cm_phase_margin_deg", common_margins.phase_margin_deg, "deg", hot_corner.clone());
     push("cm_loop_unity_mhz", common_margins.unity_hz * 1e-6, "MHz", hot_corner.clone());
@@ -1142,7 +1144,7 @@ pub struct CommonSmall {
 /// nmos path from its first output straight into the nmos diode load's gate line. The floating source
 /// couples the two lines: a fall on the nmos line opens the nmos floating device, whose current also
 /// passes the pmos diode load, so a third path runs through both lines.
-fn common_small(design: &Design, look: &Look, plan: &Plan, vdd: f64, r_sense: f64, cap_scale: f64) -> Result<CommonSmall> {
+fn common_small(design: &Design, look: &Look, plan: &Plan, vdd: f64, r_sense: f64, c_resistor: f64, cap_scale: f64) -> Result<CommonSmall> {
     let l = &design.l_um;
     let operating = operating(look, design, plan, vdd, String::new())?;
     let current = |name: &str| operating.table.branch.iter().find(|branch| branch.name == name).map(|branch| branch.current_ua * 1e-6).with_context(|| format!("no branch {name}"));
@@ -1188,7 +1190,7 @@ fn common_small(design: &Design, look: &Look, plan: &Plan, vdd: f64, r_sense: f6
         paths,
         r_sense,
         c_sense: design.sense_units as f64 * biquad::unit_capacitance(design.sense_unit_um, cap_scale),
-        c_average: gate(&error_a, plan.error_pair.w()),
+        c_average: gate(&error_a, plan.error_pair.w()) + c_resistor,
     })
 }
 
@@ -1556,6 +1558,8 @@ fn headroom(design: &Design, tables: &Tables, plan: &Plan, pmos_body_at_source: 
 struct RhighLine {
     typical_ohm: f64,
     bcs_hot_ohm: f64,
+    /// Capacitance of one segment to the substrate, both ends together, where rhigh is lowest.
+    bcs_hot_farad: f64,
 }
 
 impl RhighLine {
@@ -1563,9 +1567,10 @@ impl RhighLine {
         std::fs::create_dir_all(work).with_context(|| format!("cannot create {}", work.display()))?;
         kit.write_spiceinit(work)?;
         let mut values = Vec::new();
+        let mut capacitance = 0.0;
         for (section, temp_c) in [("res_typ", 27), ("res_bcs", 125)] {
             let deck = format!(
-                "* one rhigh segment at {section}, {temp_c} C (written by praxsize size)\n.lib cornerRES.lib {section}\n.temp {temp_c}\nx1 a 0 0 rhigh w={w_um}u l={l_um}u b=0 m=1\nv1 a 0 dc 1\n.control\nop\nlet r = -1 / i(v1)\necho \"result $&r\"\n.endc\n.end\n"
+                "* one rhigh segment at {section}, {temp_c} C (written by praxsize size)\n.lib cornerRES.lib {section}\n.temp {temp_c}\nx1 a 0 0 rhigh w={w_um}u l={l_um}u b=0 m=1\nv1 a 0 dc 1\nx2 c c 0 rhigh w={w_um}u l={l_um}u b=0 m=1\nv2 c 0 dc 0 ac 1\n.control\nop\nlet r = -1 / i(v1)\necho \"result $&r\"\nac lin 1 1meg 1meg\nlet c = abs(imag(i(v2))) / (2 * pi * 1e6)\necho \"capacitance $&c\"\n.endc\n.end\n"
             );
             let path = work.join(format!("rhigh_{section}.sp"));
             std::fs::write(&path, deck).with_context(|| format!("cannot write {}", path.display()))?;
@@ -1583,18 +1588,22 @@ impl RhighLine {
             let log = work.join(format!("rhigh_{section}.log"));
             std::fs::write(&log, &text)?;
             ensure!(output.status.success(), "ngspice failed on {} ({}); see {}", path.display(), output.status, log.display());
-            let value = text
-                .lines()
-                .filter_map(|line| line.trim().strip_prefix("result "))
-                .next()
-                .with_context(|| format!("no result in {}", log.display()))?
-                .trim()
-                .parse::<f64>()
-                .with_context(|| format!("the result in {} is not a number", log.display()))?;
+            let read = |prefix: &str| -> Result<f64> {
+                text.lines()
+                    .filter_map(|line| line.trim().strip_prefix(prefix))
+                    .next()
+                    .with_context(|| format!("no {}in {}", prefix, log.display()))?
+                    .trim()
+                    .parse::<f64>()
+                    .with_context(|| format!("the {}in {} is not a number", prefix, log.display()))
+            };
+            let value = read("result ")?;
             ensure!(value.is_finite() && value > 0.0, "{}: rhigh measures {value} ohm", log.display());
             values.push(value);
+            capacitance = read("capacitance ")?;
+            ensure!(capacitance.is_finite() && capacitance > 0.0, "{}: rhigh measures {capacitance} F to the substrate", log.display());
         }
-        Ok(RhighLine { typical_ohm: values[0], bcs_hot_ohm: values[1] })
+        Ok(RhighLine { typical_ohm: values[0], bcs_hot_ohm: values[1], bcs_hot_farad: capacitance })
     }
 }
 
@@ -1739,7 +1748,7 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     let well = if plan.pmos_body_at_source { "tailp" } else { "vdd" };
     place("Xin_n", "in_n", &[("ga", "inp"), ("gb", "inn"), ("da", "fpl"), ("db", "fpr"), ("s", "tailn"), ("vss", "vss")]);
     place("Xin_p", "in_p", &[("ga", "inp"), ("gb", "inn"), ("da", "fnl"), ("db", "fnr"), ("s", "tailp"), ("vdd", well)]);
-    place("Xerr", "err_p", &[("ga", "vavg"), ("gb", "vcm"), ("da", "vfn"), ("db", "xe"), ("s", "es"), ("vdd", "vdd")]);
+    place("Xerr", "err_p", &[("ga", "vavg"), ("gb", "vrep"), ("da", "vfn"), ("db", "xe"), ("s", "es"), ("vdd", "vdd")]);
     place("Xfold_p", "fold_p", &[("ga", "vfp"), ("gb", "vfp"), ("da", "fpl"), ("db", "fpr"), ("s", "vdd"), ("vdd", "vdd")]);
     place("Xfold_n", "fold_n", &[("ga", "vfn"), ("gb", "vfn"), ("da", "fnl"), ("db", "fnr"), ("s", "vss"), ("vss", "vss")]);
 
@@ -1757,6 +1766,12 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     cells.push(CellEntry::Resistor { name: "res_cm".into(), w_um: design.resistor_w_um, l_um: design.resistor_segment_um, segments: 0 });
     place("Xrs_p", "res_cm", &[("a", "senp"), ("b", "vavg"), ("vss", "vss")]);
     place("Xrs_n", "res_cm", &[("a", "senn"), ("b", "vavg"), ("vss", "vss")]);
+    // vcm reaches the error pair through a copy of the sense network, so a step of vcm meets the same
+    // lag on both inputs and the outputs follow it without the sense network's slow tail
+    for side in ["a", "b"] {
+        place(&format!("Xcr_{side}"), "cap_cm", &[("csa_top", "vrep"), ("csa_bot", "vcm"), ("csb_top", "vrep"), ("csb_bot", "vcm"), ("vss", "vss")]);
+        place(&format!("Xrr_{side}"), "res_cm", &[("a", "vcm"), ("b", "vrep"), ("vss", "vss")]);
+    }
 
     let capacitors = vec![
         Capacitor { name: "cc".into(), cell: "cap_cc".into(), units: plan.cc_units, unit_um: design.cap_unit_um, typical_pf: plan.cc_f_typical * 1e12 },

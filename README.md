@@ -76,7 +76,7 @@ layout yet. `benches/dc.sp` holds the schematic to the `dc_gain` row and `benche
 supply current at the 27 points and fails when one is above our 470 uA design target, and prints the
 tables of `idd_ua` and `cm_offset_mv` that `doc/sizing.md` quotes. `benches/vcm_step.sp` steps `vcm` by
 10 mV in the biquad's hold network and `benches/vcm_step_figures.py` reads the output common mode's
-residual 40 ns later (`tests/vcm_step.rs`). Of its cells,
+residual 40 ns later, which `tests/vcm_step.rs` holds at 10% at ss, 2.7 V, 125 C and ff, 3.6 V, -40 C. Of its cells,
 the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor `res_cm` (`Resistor`,
 `doc/resistor_layout.md`), the compensation array `cap_cc` and the common-mode sense array `cap_cm`
 (`CapArray`, `doc/cap_array.md`) are signed off on their own.
