@@ -245,11 +245,13 @@ An independent DC run and integrator bench of the schematic at commit 8b376a4 fo
      - high
      - The fold sources have lines of their own, 0.5 um long, chosen with the common-mode loop, which
        the hand model now carries with every pole (``CommonMode`` in ``src/sizing/hand.rs``); the
-       sizing holds it at 60 deg or more at ff, 2.7 V, 125 C. The model gives 64.6, 48.4 and 28.6 deg
-       for 0.5, 1 and 2 um fold sources.
-     - ``common_mode_model_against_the_loop_bench_at_the_hot_corner`` (64.6 deg model, 58.3 deg bench
-       at commit 8999c6e), the ``CommonMode`` unit tests, and the ``cm_phase_margin`` row on the
-       schematic at all 27 points (least 57.83 deg, ff, 2.7 V, -40 C).
+       sizing holds it at 60 deg or more at ff, 2.7 V, 125 C. The model gives 66.7, 53.5 and 31.4 deg
+       for 0.5, 1 and 2 um fold sources. ``vcm`` reaches the error pair through a copy of the sense
+       network, which takes the sense network's slow tail out of a step of ``vcm``.
+     - ``common_mode_model_against_the_loop_bench_at_the_hot_corner`` (66.7 deg model, 59.9 deg bench
+       at commit 061120d), the ``CommonMode`` unit tests, the ``cm_phase_margin`` row on the schematic
+       at all 27 points (least 59.93 deg, ff, 2.7 V, 125 C), and ``tests/vcm_step.rs`` (residual
+       0.039 and 0.032 of the move 40 ns after a 10 mV step, against our 10%).
    * - **B3** The supply current was sized at the fast corner from a sum that missed the supply's pull
        on every mirror: the pmos reference carried 10.8 uA for 10 uA, the outputs 80 uA where 67 uA were
        expected, and the quiescent current reached 493.8 uA at ff, 3.6 V, -40 C (445 uA predicted).

@@ -28,7 +28,9 @@ It sees the supply across it as the class-AB pair does, so the fold currents tha
 pair follow the supply as the pair's own devices do.
 
 Two `rhigh` resistors (`res_cm`) from `senp` and `senn`, each bypassed by a `cap_cmim` array
-(`cap_cm`), average the outputs. A pmos pair (`err_p`) compares the average with `vcm`. Its first drain
+(`cap_cm`), average the outputs. A pmos pair (`err_p`) compares the average with `vcm`, which reaches
+its second gate through a copy of the same network (two more `res_cm` and `cap_cm` from `vcm` to
+`vrep`), so both gates see the same lag. Its first drain
 goes straight into the nmos diode load, and its second drain into a diode (`dyn_n`) whose mirror output
 pulls on the pmos diode load through a cascode (`casc_dyn`). When the output common mode rises, the first
 current falls and the second rises, so both gate lines fall: the pmos fold sources give more, the nmos
@@ -65,7 +67,7 @@ The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these
 | `float_p`, `float_n` | M23, M29 | the static floating current source |
 | `dyn_n` output with `casc_dyn` | M24 | dynamic current into the pmos line |
 | `err_p`, first device | M30 | dynamic current into the nmos line |
-| `err_p`, `res_cm`, `cap_cm` | the CMFB blocks of Fig. 6 | a continuous error amplifier |
+| `err_p`, `res_cm`, `cap_cm` | the CMFB blocks of Fig. 6 | a continuous error amplifier, with a copy of the sense network on its reference input |
 | `cap_cc` | C1 to C4 | cascoded Miller compensation |
 | `rep_*`, `cbias_*`, `bias_*`, `casc_ref` | bias | replica and cascode bias stacks |
 | `sw_n`, `sw_p` | the output-stage switches M31 to M38, in part | idle and power-down switches |
@@ -91,8 +93,8 @@ The lengths follow from the two loops. The class-AB pair and the outputs are 0.5
 their gate and source capacitance sits on the gate nodes, which set the non-dominant poles of the
 differential loop. The fold sources and their diode loads are 0.5 um long too, chosen with the
 common-mode loop: their gate capacitance is the pole of each gate line. With everything else as
-sized, the hand model gives 64.6 deg of common-mode margin at ff, 2.7 V, 125 C with 0.5 um, 48.4 deg
-with 1 um and 28.6 deg with 2 um (`praxsize size` with `l_um.fold` changed, commit 8999c6e). The cost is
+sized, the hand model gives 66.7 deg of common-mode margin at ff, 2.7 V, 125 C with 0.5 um, 53.5 deg
+with 1 um and 31.4 deg with 2 um (`praxsize size` with `l_um.fold` changed, commit 061120d). The cost is
 gain: the short fold sources lower the least DC gain from 89.5 dB to 82.8 dB. The floating source takes
 the shortest length from `l_um.float` up at which one 5 um finger does not carry more than the static
 current (1.2 um here, one finger of 5.06 um). The error pair is 2 um long, which keeps its transconductance and the
@@ -268,24 +270,25 @@ below about 1 MHz. The loop gain then reads 47.3 dB at -158 deg at 100 kHz inste
 -92 deg, although near the crossover the two readings agree to 1.3 deg
 (`doc/figures/cm_probe_sense_only.sp` at tt, 3.3 V, 27 C against the bench, both at commit 3c4acde).
 
-On the schematic at commit 8999c6e (`signoff sim signoff/sc_biquad.toml loop --schematic`), both
+On the schematic at commit 061120d (`signoff sim signoff/sc_biquad.toml loop --schematic`), both
 rows hold at all 27 points. The least of each before the common-mode loop was rebuilt (commit
 38263db, the same command) is given beside it:
 
 | Figure | Least | Where | Largest | Least before |
 |---|---|---|---|---|
 | `pm_dm_deg` | 65.48 deg | ff, 2.7 V, 125 C | 71.86 deg | 62.95 deg (ff, 2.7 V, -40 C) |
-| `pm_cm_deg` | 57.83 deg | ff, 2.7 V, -40 C | 64.67 deg | 56.53 deg (ff, 2.7 V, 125 C) |
+| `pm_cm_deg` | 59.93 deg | ff, 2.7 V, 125 C | 66.25 deg | 56.53 deg (ff, 2.7 V, 125 C) |
 | `gm_dm_db` | 9.11 dB | ff, 2.7 V, -40 C | 11.47 dB | 9.54 dB |
-| `gm_cm_db` | 7.73 dB | ff, 2.7 V, -40 C | 9.63 dB | 11.65 dB |
-| `peak_cm_db` | 0.13 dB | ss, 3.6 V, -40 C | 0.67 dB | 0.20 dB |
+| `gm_cm_db` | 8.65 dB | ff, 2.7 V, -40 C | 10.34 dB | 11.65 dB |
+| `peak_cm_db` | 0.15 dB | ss, 3.6 V, -40 C | 0.72 dB | 0.20 dB |
 | `ugf_dm_mhz` | 56.3 MHz | ss, 2.7 V, 125 C | 96.8 MHz | 57.3 MHz |
-| `ugf_cm_mhz` | 20.1 MHz | ss, 2.7 V, 125 C | 34.7 MHz | |
+| `ugf_cm_mhz` | 18.4 MHz | ss, 2.7 V, 125 C | 30.6 MHz | |
 
 The `dc_gain` row's least went from 89.50 dB to 82.80 dB (both at ff, 2.7 V, 125 C), the cost of the
 short fold sources. The differential loop never peaks (`peak_dm_db` is 0 everywhere), and the least
 margin is always in the phase where only the feedback capacitor stays on the virtual ground. The
-common-mode margin is the thin one, 2.8 deg above the row at ff, 2.7 V, -40 C, and the layout's
+common-mode margin is the thin one, 4.9 deg above the row at ff, 2.7 V, 125 C (57.83 deg at ff,
+2.7 V, -40 C before the copy of the sense network went onto the reference input), and the layout's
 parasitics on the fold gate lines will need watching there.
 
 ### The common-mode loop
@@ -302,48 +305,63 @@ current reaches the fold nodes three ways, each with its own gain and poles:
 Each gate line's pole is its diode's gm over the gate capacitance of both fold sources, the diode's
 own gate and drain, and the drains that hang on it. The fold currents enter the two-stage model at the
 cascode source, as the input pairs' current does, with each network's load and Cc, and the sense
-network adds the averaging resistors with the capacitors across them and the error pair's gate on the
-averaged node. The loop gain is read on a grid from well below the dominant pole, and the sizing holds
+network adds the averaging resistors with the capacitors across them, and on the averaged node the
+error pair's gate and one resistor's capacitance to the substrate, which `praxsize size` measures on
+an `rhigh` segment in ngspice (5.77 fF a 40 um segment at `res_bcs`, 125 C). The pair's gate loads the
+node fully only because the reference input sits behind a copy of the sense network; with the reference
+gate held at `vcm`, the pair's common source would follow and halve it. The loop gain is read on a grid from well below the dominant pole, and the sizing holds
 its least margin over the biquad's networks at 60 deg or more at ff, 2.7 V, 125 C, `cap_bcs`, `res_bcs`.
 
-At commit 8999c6e the model gives 64.6 deg at 26.0 MHz there, where the loop bench reads 58.3 deg at
-21.8 MHz in the same network (the second integrator's transfer phase). `common_mode_model_against_the_loop_bench_at_the_hot_corner`
-in `tests/classab.rs` runs both and holds them within 8 deg and 30%. The model reads 6.3 deg high, more
-than the differential model's 3.6 to 5 deg. It leaves out the floating nmos device's drain on the pmos
-line, the resistors' own capacitance to the substrate, and the inner loop through the input pairs'
-common-mode gain, which the probe's note above describes.
+At commit 061120d the model gives 66.7 deg at 21.6 MHz there, where the loop bench reads 59.9 deg at
+19.8 MHz in the same network (the second integrator's transfer phase).
+`common_mode_model_against_the_loop_bench_at_the_hot_corner` in `tests/classab.rs` runs both and holds
+them within 8 deg and 30%. The model reads 6.8 deg high, more than the differential model's 3.6 to
+5 deg. It leaves out the floating nmos device's drain on the pmos line, the resistors' spread (it lumps
+each resistor's capacitance at its ends), and the inner loop through the input pairs' common-mode gain,
+which the probe's note above describes.
 
 ### A step of vcm
 
 `benches/vcm_step.sp` closes the amplifier through the second integrator's hold-phase network, steps
 `vcm` alone by 10 mV and `benches/vcm_step_figures.py` reads the output common mode 40 ns later against
-its final value. At commit 8999c6e's sizing (`cargo test --test vcm_step -- --include-ignored
---nocapture`) the output common mode follows the step exactly (10.05 mV at tt, 3.3 V, 27 C) but
-overshoots to 1.49 times the move at ss, 2.7 V, 125 C and 1.62 times at ff, 3.6 V, -40 C, and still
-holds 43.7% and 41.8% of the move 40 ns after the step (65.0% and 59.2% before the rebuild). Our
-line is 10%, so the case stays open as `miss:sizing:vcm_step_residual`.
+its final value. `tests/vcm_step.rs` holds that residual at 10% or less at ss, 2.7 V, 125 C and ff,
+3.6 V, -40 C.
 
-The tail is not the common-mode loop's crossover, which at 20 to 35 MHz settles its own part within
-about 15 ns. It is the sense network. The averaged node sees the outputs through the 6-unit
-capacitors at once and through the averaging resistors only slowly, and the error pair's gate loads
-it, so at first the node moves by about two thirds of the output's move. The loop makes the node
-follow `vcm` within its crossover, which takes an output move about 1.5 times the step, and the excess
-then decays with the resistors' time constant against both capacitances, about 125 ns here (R/2 near
-355 kohm against 0.35 pF). A larger sense capacitor or a smaller gate on the averaged node shortens
-the tail, but both raise the common-mode crossover, and lower resistors cost DC gain. Three tries on
-the design file (commit 6979af1, each sized, emitted and run through the loop bench and this bench):
+With `vcm` straight on the error pair's second gate, the residual was 0.650 and 0.592 before the
+common-mode loop was rebuilt (commit a865f3d) and 0.437 and 0.418 after it (commit 8999c6e's sizing,
+`cargo test --test vcm_step -- --include-ignored --nocapture`). The output peaked at 1.5 to 1.9 times
+its move and then decayed with one time constant of 50 to 70 ns. The tail is not the common-mode
+loop's crossover, which at 20 to 35 MHz settles its own part within about 15 ns. It is the sense
+network. The averaged node sees the outputs through the sense capacitors at once and through the
+averaging resistors only slowly, and the error pair's gate and the resistors' own capacitance to the
+substrate load it, so at first the node moves by only part of the output's move. The loop makes the
+node follow `vcm` within its crossover, which takes an output move well beyond the step, and the
+excess decays with the resistors' time constant. A study on the earlier circuit
+(`python3 doc/figures/vcm_step_paths.py` at commit 31b9c06, after `make emit`) found the same residual
+with `vcm` stepped at the error amplifier alone, no move at all with it stepped everywhere else,
+about half of the node's load in the resistors' spread capacitance, and the common-mode margin down to
+44 and 37 deg with bars ten times shorter. The tries on the design file below move the zero and the
+load and show the same trade.
 
-| Change | Model margin | Bench margin, ff, 2.7 V, -40 C | 125 C | Residual, ss | ff |
+| Change (commit 6979af1, `vcm` on the gate) | Model margin | Bench margin, ff, 2.7 V, -40 C | 125 C | Residual, ss | ff |
 |---|---|---|---|---|---|
 | none | 64.6 deg | 57.8 deg | 58.3 deg | 0.437 | 0.418 |
 | `averaging_ratio` 2 | 61.5 deg | 49.9 deg | 48.6 deg | 0.216 | 0.156 |
 | `averaging_ratio` 2, `sense_units` 12 | 60.7 deg | 42.3 deg | 45.6 deg | 0.141 | 0.132 |
 | the same, `cmfb_share` 0.135 (5 uA error current) | 67.3 deg | 52.4 deg | 54.8 deg | 0.154 | 0.139 |
 
-Each lowers the tail but costs more common-mode margin than the row allows, and the model misses the
+Each lowers the tail but costs more common-mode margin than the row allows. The model misses that
 cost (it reads 12 to 18 deg high once the pair shrinks), because halving the error current also halves
-the dynamic diode's gm and moves its pole down. The sense network stays as sized, and the choice is
-left to its next revision, with a gain of the error pair set apart from its current.
+the dynamic diode's gm and moves its pole down.
+
+The sense network stays, and `vcm` now reaches the error pair's second gate through a copy of it, two
+`res_cm` and two `cap_cm` from `vcm` to `vrep`. A step of `vcm` then meets the same lag on both gates,
+and the outputs follow it directly. At commit 061120d (`cargo test --test vcm_step -- --nocapture`), the residual is
+0.039 at ss, 2.7 V, 125 C and 0.032 at ff, 3.6 V, -40 C, the peak 1.04 times the move. The copy also
+loads the second gate as the sense network loads the first, which lifts the common-mode margin on the
+loop bench from 57.83 to 59.93 deg at its least (below, commit 061120d). It costs two more resistors and arrays, about 4800 um2 before routing. The
+doublet stays inside the loop, where it shows as the slow settling of a disturbance at the outputs,
+which the `sc` bench's `cm_error` will judge.
 
 The hand model against the bench, per network, before the common-mode loop was rebuilt
 (`cargo test --test classab hand_model_per_network -- --ignored --nocapture`, commit 3c4acde):
