@@ -1,10 +1,12 @@
 //! Sizing of the class-AB op-amp from the built tables, and the schematic it emits.
 
+mod amplifier;
 mod built_tables;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use amplifier::{ngspice_at, Corner, FAST, HOT, TYPICAL};
 use built_tables::{kit, root, tables};
 use praxsize::gmid::{extreme, Sense};
 use praxsize::sizing::classab::{self, Design, Small, PORTS};
@@ -604,12 +606,6 @@ fn the_dc_bench_judges_the_headroom_of_every_device_that_carries_current() {
     assert_eq!(listed, expected);
 }
 
-/// Process, resistor and capacitor sections, temperature and supply of one corner.
-struct Corner(&'static str, &'static str, &'static str, i32, f64);
-
-const FAST: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", -40, 3.6);
-const TYPICAL: Corner = Corner("mos_tt", "res_typ", "cap_typ", 27, 3.3);
-const HOT: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", 125, 2.7);
 
 /// Emits the sized amplifier and the biquad's networks into `folder/views`.
 fn emit_with_networks(sizing: &classab::Sizing, folder: &Path) -> PathBuf {
@@ -621,21 +617,6 @@ fn emit_with_networks(sizing: &classab::Sizing, folder: &Path) -> PathBuf {
     out
 }
 
-/// Runs `body` in `run` after the corner's lines and the amplifier, and returns ngspice's output.
-fn ngspice_at(corner: &Corner, views: &Path, run: &Path, body: &str) -> String {
-    let Corner(mos, res, cap, temp, vdd) = corner;
-    std::fs::create_dir_all(run).unwrap();
-    kit().write_spiceinit(run).unwrap();
-    let header = format!(
-        "* {mos}, {vdd} V, {temp} C\n.lib cornerMOShv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n.param vdd={vdd} cload=1e-12\n.include {}\n",
-        views.join("spice/classab_opamp.spice").display()
-    );
-    std::fs::write(run.join("deck.sp"), header + body).unwrap();
-    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output().unwrap();
-    let text = String::from_utf8_lossy(&output.stdout).to_string();
-    assert!(output.status.success(), "ngspice failed:\n{text}");
-    text
-}
 
 /// Runs benches/loop.sp at a corner and returns the figures that benches/loop_figures.py prints.
 fn loop_bench(corner: &Corner, views: &Path, run: &Path) -> BTreeMap<String, f64> {

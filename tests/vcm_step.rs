@@ -1,19 +1,14 @@
 //! The output common mode after a 10 mV step on vcm, in the biquad's hold network (benches/vcm_step.sp).
 
+mod amplifier;
 mod built_tables;
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+use amplifier::{ngspice_at, Corner, FAST, SLOW, TYPICAL};
 use built_tables::{kit, root, tables};
 use praxsize::sizing::classab::{self, Design};
-
-/// Process, resistor and capacitor sections, temperature and supply of one corner.
-struct Corner(&'static str, &'static str, &'static str, i32, f64);
-
-const SLOW: Corner = Corner("mos_ss", "res_wcs", "cap_wcs", 125, 2.7);
-const FAST: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", -40, 3.6);
-const TYPICAL: Corner = Corner("mos_tt", "res_typ", "cap_typ", 27, 3.3);
 
 /// Sizes the amplifier from the design file and emits it with the biquad's networks into `folder/views`.
 fn sized_views(folder: &Path) -> PathBuf {
@@ -43,19 +38,10 @@ struct Run {
 /// Runs the deck `bench` in `run` after the corner's lines and the amplifier, then
 /// benches/vcm_step_figures.py on its output.
 fn step_bench(corner: &Corner, views: &Path, run: &Path, bench: &str) -> Run {
-    let Corner(mos, res, cap, temp, vdd) = corner;
-    std::fs::create_dir_all(run).unwrap();
-    kit().write_spiceinit(run).unwrap();
-    let header = format!(
-        "* {mos}, {vdd} V, {temp} C\n.lib cornerMOShv.lib {mos}\n.lib cornerRES.lib {res}\n.lib cornerCAP.lib {cap}\n.temp {temp}\n.param vdd={vdd} cload=1e-12\n.include {}\n",
-        views.join("spice/classab_opamp.spice").display()
-    );
     let body = bench.split_once('\n').unwrap().1.replace("$ROOT/build/benches", &views.join("benches").display().to_string());
-    std::fs::write(run.join("deck.sp"), header + &body).unwrap();
     let start = std::time::Instant::now();
-    let output = std::process::Command::new("ngspice").args(["-b", "deck.sp"]).current_dir(run).env("PDK", "ihp-sg13g2").env("OMP_NUM_THREADS", "1").output().unwrap();
+    ngspice_at(corner, views, run, &body);
     let seconds = start.elapsed().as_secs_f64();
-    assert!(output.status.success(), "ngspice failed:\n{}", String::from_utf8_lossy(&output.stdout));
 
     // the script exits 1 for a residual above its limit and 2 for a run it cannot read
     let figures = std::process::Command::new("python3").arg(root().join("benches/vcm_step_figures.py")).arg(run).output().unwrap();
