@@ -54,6 +54,9 @@ for the common-mode balance). Each bench's time per run, on one core at 8999c6e'
 8.5 to 13.4 s a point (105 to 124 s for all 27 points on two cores), the `loop` bench about 14 s a
 point, and the `vcm` step of `tests/vcm_step.rs` 1.7 to 2.2 s a run. The `dc` and `loop` benches
 together took 439 s as the spec check on two cores at 38263db.
+The run at 1fa5152 (install 3 s, tables 255 s, make check 1347 s, 1605 s in all) failed only the
+rebuilt check, on the LEF abstracts of the cells that the new common-mode loop adds and drops; its
+faults check took 685 s and caught all three, and the spec check took 413 s.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 

@@ -6,7 +6,8 @@ class-AB paper (section IV-A) on thick-oxide devices. It writes the report `buil
 predicted figures with the corner each was sized at) and the cells with the schematic in
 `build/sizing/classab_opamp.cells.toml`. `praxsize emit` reads the committed copy of the latter
 (`sizing/classab_opamp.cells.toml`, refreshed by `make sized`), and `signoff` checks that it still equals a
-fresh sizing. The step takes about 5 s.
+fresh sizing. The step takes about 10 s, most of it in the operating points that the supply target and
+the common-mode loop need.
 
 ## The circuit
 
@@ -30,9 +31,9 @@ pair follow the supply as the pair's own devices do.
 Two `rhigh` resistors (`res_cm`) from `senp` and `senn`, each bypassed by a `cap_cmim` array
 (`cap_cm`), average the outputs. A pmos pair (`err_p`) compares the average with `vcm`, which reaches
 its second gate through a copy of the same network (two more `res_cm` and `cap_cm` from `vcm` to
-`vrep`), so both gates see the same lag. Its first drain
-goes straight into the nmos diode load, and its second drain into a diode (`dyn_n`) whose mirror output
-pulls on the pmos diode load through a cascode (`casc_dyn`). When the output common mode rises, the first
+`vrep`), so both gates see the same lag. The pair's first drain goes straight into the nmos diode
+load, and its second drain into a diode (`dyn_n`) whose mirror output pulls on the pmos diode load
+through a cascode (`casc_dyn`). When the output common mode rises, the first
 current falls and the second rises, so both gate lines fall: the pmos fold sources give more, the nmos
 fold sources take less, both gate nodes rise and the outputs come down. With the loop balanced each
 diode load carries the static current plus half the error current.
