@@ -24,6 +24,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 6e8785e | 2 | 2 s | 171 s | 1247 s | 1420 s |
 | fb99e49 | 2 | 2 s | 188 s | 1198 s | 1388 s |
 | 38263db | 2 | 3 s | 225 s | 1299 s | 1527 s |
+| 4d5062d | 2 | 4 s | 225 s | 1164 s | 1393 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -57,6 +58,8 @@ together took 439 s as the spec check on two cores at 38263db.
 The run at 1fa5152 (install 3 s, tables 255 s, make check 1347 s, 1605 s in all) failed only the
 rebuilt check, on the LEF abstracts of the cells that the new common-mode loop adds and drops; its
 faults check took 685 s and caught all three, and the spec check took 413 s.
+At 4d5062d the spec check took 345 s, faults 562 s for the three copies, drc 39 s and lvs and pex 31 s
+each, and `make supply-current` read all 27 points of the `dc` bench at 470 uA or less.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 
