@@ -1937,10 +1937,7 @@ unit_um = 5.8
 
     #[test]
     fn the_least_common_margin_of_the_networks_in_either_order() {
-        let arrays = "[[cell]]\nkind = \"cap_array\"\nname = \"a\"\nunits = [16, 5]\nroles = [\"ca\", \"c1\"]\nunit_um = 5.8\n[[cell]]\nkind = \"cap_array\"\nname = \"b\"\nunits = [9, 3]\nroles = [\"c2\", \"c3\"]\nunit_um = 5.8\n";
-        let light = "[[integrator]]\nname = \"light\"\nfeedback = \"ca\"\ntransfer = []\nhold = []\noutput = []\n";
-        let heavy = "[[integrator]]\nname = \"heavy\"\nfeedback = \"ca\"\ntransfer = [\"c1\"]\nhold = [\"c2\"]\noutput = [\"c1\", \"c2\"]\n";
-        let small = Small { gm1: 0.4e-3, r1: 2e8, c1: 0.3e-12, gm2: 1.5e-3, rout: 1e5, c2_device: 0.1e-12, gmc: 1.4e-3, cx: 0.4e-12, input_f: 0.15e-12 };
+        let small = small();
         let common = CommonSmall {
             gm_error: 60e-6,
             paths: vec![LoopPath { gain: 4.0, poles_hz: vec![300e6, 200e6] }, LoopPath { gain: 3.0, poles_hz: vec![250e6] }],
@@ -1948,8 +1945,8 @@ unit_um = 5.8
             c_sense: 0.11e-12,
             c_average: 0.13e-12,
         };
-        let one = Biquad::parse(&format!("{arrays}{light}{heavy}")).unwrap();
-        let other = Biquad::parse(&format!("{arrays}{heavy}{light}")).unwrap();
+        let one = Biquad::parse(&format!("{UNEQUAL}{FIRST}{SECOND}")).unwrap();
+        let other = Biquad::parse(&format!("{UNEQUAL}{SECOND}{FIRST}")).unwrap();
         let first = least_common_margin(&one, &small, &common, 1e-12, 1.0, 0.6e-12).unwrap();
         let second = least_common_margin(&other, &small, &common, 1e-12, 1.0, 0.6e-12).unwrap();
         assert_eq!(first, second);
