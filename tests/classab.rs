@@ -816,3 +816,120 @@ fn a_missing_or_garbled_biquad_file_stops_emit_before_any_view() {
         assert!(!out.exists(), "{file}: views were written");
     }
 }
+
+fn hold_fingers(sizing: &classab::Sizing) -> u32 {
+    let device = sizing.report.device.iter().find(|device| device.name == "hold_n").expect("no hold_n in the report");
+    let other = sizing.report.device.iter().find(|device| device.name == "hold_p").expect("no hold_p in the report");
+    assert_eq!(device.fingers, other.fingers, "hold_n and hold_p");
+    device.fingers
+}
+
+#[test]
+fn hold_gates_a_little_short_of_either_target_take_another_finger() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let (fingers, settle, leak) = (hold_fingers(&sizing), figure(&sizing, "hold_settle_ns"), figure(&sizing, "hold_leak_mv"));
+    assert!(settle <= design.hold_ns && leak <= design.hold_error_mv, "{settle} ns, {leak} mV");
+
+    // the settling time
+    design.hold_ns = settle * 0.999;
+    assert_eq!(hold_fingers(&sized(&design, folder.path()).unwrap()), fingers + 1, "hold_ns just under the settling");
+    design.hold_ns = settle * 1.001;
+    assert_eq!(hold_fingers(&sized(&design, folder.path()).unwrap()), fingers, "hold_ns just over the settling");
+
+    // the leakage drop, with time enough to settle into a small error
+    design.hold_ns = 1000.0;
+    design.hold_error_mv = leak * 0.999;
+    assert_eq!(hold_fingers(&sized(&design, folder.path()).unwrap()), fingers + 1, "hold_error_mv just under the leakage drop");
+    design.hold_error_mv = leak * 1.001;
+    assert_eq!(hold_fingers(&sized(&design, folder.path()).unwrap()), fingers, "hold_error_mv just over the leakage drop");
+}
+
+#[test]
+fn hold_targets_out_of_reach_or_out_of_range_are_refused_by_name() {
+    let folder = tempfile::tempdir().unwrap();
+    let mut design = Design::read(&design_file()).unwrap();
+    design.hold_ns = 0.01;
+    let error = format!("{:#}", sized(&design, folder.path()).err().expect("10 ps is out of reach"));
+    assert!(error.contains("hold gates") && error.contains("hold_ns = 0.01"), "{error}");
+
+    let mut design = Design::read(&design_file()).unwrap();
+    design.hold_error_mv = design.swing_vpp / 4.0 * 1e3;
+    let error = format!("{:#}", design.check().unwrap_err());
+    assert!(error.contains("hold_error_mv = 600"), "{error}");
+    design.hold_error_mv = -1.0;
+    let error = format!("{:#}", design.check().unwrap_err());
+    assert!(error.contains("hold_error_mv = -1"), "{error}");
+}
+
+/// The hold gate's resistance from the tables' lowest VDS against an AC run of the two gates at vcm,
+/// and the output devices' leakage against an operating point, each where the sizing reads it.
+#[test]
+fn hold_resistance_and_leakage_against_ngspice() {
+    use amplifier::{LEAKY, SLOW};
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let ohm = figure(&sizing, "hold_kohm") * 1e3;
+
+    let body = "vsup vdd 0 {vdd}\nvref vcm 0 {vdd/2}\nvon on 0 {vdd}\nxn out on vcm 0 hold_n\nxp out 0 vcm vdd hold_p\niac 0 out dc 0 ac 1\n.control\nac lin 1 1k 1k\nlet r = real(v(out))\necho \"result ohm $&r\"\n.endc\n.end\n";
+    let text = ngspice_at(&SLOW, &views, &folder.path().join("hold"), body);
+    let measured: f64 = text.lines().find_map(|line| line.trim().strip_prefix("result ohm ")).unwrap_or_else(|| panic!("no ohm in:\n{text}")).trim().parse().unwrap();
+    println!("hold gates: {:.3} kohm from the tables, {:.3} kohm from ngspice at ss, 2.7 V, 125 C", ohm * 1e-3, measured * 1e-3);
+    assert!((ohm / measured - 1.0).abs() < 0.05, "hold resistance {ohm} ohm from the tables, {measured} ohm in ngspice");
+
+    // each output device off, with half the supply across it
+    let leak_a = figure(&sizing, "hold_leak_mv") * 1e-3 / ohm;
+    let body = "vsup vdd 0 {vdd}\nvdn dn 0 {vdd/2}\nvdp dp 0 {vdd/2}\nxn dn 0 0 0 out_n\nxp dp vdd vdd vdd out_p\n.control\nop\nlet n = abs(i(vdn))\nlet p = abs(i(vdp))\necho \"result n $&n\"\necho \"result p $&p\"\n.endc\n.end\n";
+    let text = ngspice_at(&LEAKY, &views, &folder.path().join("leak"), body);
+    let read = |name: &str| -> f64 { text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {name} "))).unwrap_or_else(|| panic!("no {name} in:\n{text}")).trim().parse().unwrap() };
+    let (leak_n, leak_p) = (read("n"), read("p"));
+    println!("output leakage: {:.3} nA from the tables, {:.3} nA (out_n) and {:.3} nA (out_p) in ngspice at ff, 3.6 V, 125 C", leak_a * 1e9, leak_n * 1e9, leak_p * 1e9);
+    let measured = leak_n.max(leak_p);
+    assert!((leak_a / measured - 1.0).abs() < 0.15, "output leakage {leak_a} A from the tables, {measured} A in ngspice");
+}
+
+/// With `pd` high for 10 us, the reference off and `en` either way, every gate line of the amplifier
+/// sits on the rail that turns its devices off and each output on vcm, so no node is left to leakage.
+/// Gear integration, since the trapezoidal rule rings by microamps in the supply current once the
+/// 200 ns steps of the quiet span begin.
+#[test]
+fn power_down_drives_every_gate_line_to_a_rail() {
+    use amplifier::SLOW_COLD;
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let high = ["vabp", "gpl", "gpr", "vbp", "vbpc", "vfp"];
+    let low = ["vabn", "gnl", "gnr", "ibias", "vbnc", "vfn", "xe"];
+    for en in ["0", "{vdd}"] {
+        let mut body = format!(
+            "vsup vdd 0 {{vdd}}\nvref vcm 0 {{vdd/2}}\niref vdd ibias pwl(0 10u 100n 10u 110n 0)\nven en 0 {en}\nvpd pd 0 pwl(0 0 100n 0 110n {{vdd}})\n\
+             rfp outn inp 1meg\ncfp outn inp 1p\nrip inp vcm 1meg\ncip inp vcm 1p\nrfn outp inn 1meg\ncfn outp inn 1p\nrin inn vcm 1meg\ncin inn vcm 1p\n\
+             xdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp\ncloadp outp 0 1p\ncloadn outn 0 1p\n.option method=gear\n.control\ntran 20n 10.1u\n\
+             let last = length(time) - 1\nlet idd = -i(vsup)[last]\necho \"result idd $&idd\"\n"
+        );
+        for net in high.iter().chain(&low) {
+            body += &format!("let node = v(xdut.{net})[last]\necho \"result {net} $&node\"\n");
+        }
+        body += "let node = max(abs(v(outp)[last] - v(vcm)[last]), abs(v(outn)[last] - v(vcm)[last]))\necho \"result out $&node\"\n.endc\n.end\n";
+        let label = if en == "0" { "en low" } else { "en high" };
+        let text = ngspice_at(&SLOW_COLD, &views, &folder.path().join(if en == "0" { "low" } else { "high" }), &body);
+        let read = |name: &str| -> f64 { text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {name} "))).unwrap_or_else(|| panic!("no {name} in:\n{text}")).trim().parse().unwrap() };
+        let idd = read("idd");
+        println!("{label}: {:.4} uA after 10 us of power-down at ss, 2.7 V, -40 C", idd * 1e6);
+        assert!(idd < 1e-6, "{label}: {idd} A in power-down");
+        let vdd = SLOW_COLD.4;
+        let astray: Vec<String> = high
+            .iter()
+            .map(|net| (net, read(net) - vdd))
+            .chain(low.iter().map(|net| (net, read(net))))
+            .filter(|(_, offset)| offset.abs() > 0.01)
+            .map(|(net, offset)| format!("{net} {:+.3} V off its rail", offset))
+            .collect();
+        assert!(astray.is_empty(), "{label}: {astray:?}");
+        assert!(read("out") < 0.025, "{label}: an output is {} V from vcm", read("out"));
+    }
+}

@@ -88,6 +88,10 @@ pub struct Design {
     pub fold_ratio: u32,
     /// Least common-mode phase margin of the hand model over the biquad's networks.
     pub cm_phase_margin_deg: f64,
+    /// Once the amplifier idles, the hold gates bring each output from the edge of its swing to within
+    /// `hold_error_mv` of vcm in this time, and the output devices' leakage moves it by no more.
+    pub hold_ns: f64,
+    pub hold_error_mv: f64,
     /// Averaging resistor over the output resistance.
     pub averaging_ratio: f64,
     pub resistor_w_um: f64,
@@ -109,6 +113,9 @@ pub const SPEED: (Corner, f64, i32) = (Corner::Ss, 0.0, 125);
 pub const STABILITY: (Corner, f64, i32) = (Corner::Ff, 1.0, -40);
 pub const HEADROOM: (Corner, f64, i32) = (Corner::Ss, 0.0, -40);
 pub const AVERAGING: (Corner, f64, i32) = (Corner::Ff, 0.0, 125);
+/// The hold gates conduct least at the slow corner, and the output devices leak most at the fast one.
+pub const HOLD: (Corner, f64, i32) = (Corner::Ss, 0.0, 125);
+pub const LEAKAGE: (Corner, f64, i32) = (Corner::Ff, 1.0, 125);
 
 impl Design {
     pub fn read(path: &Path) -> Result<Design> {
@@ -154,6 +161,8 @@ impl Design {
             ("gm_id.cascode_bias", g.cascode_bias),
             ("gm_id.fold", g.fold),
             ("cm_phase_margin_deg", self.cm_phase_margin_deg),
+            ("hold_ns", self.hold_ns),
+            ("hold_error_mv", self.hold_error_mv),
             ("l_um.input", l.input),
             ("l_um.cascode", l.cascode),
             ("l_um.class_ab", l.class_ab),
@@ -179,6 +188,12 @@ impl Design {
         ensure!(matches!(self.fold_ratio, 1 | 2 | 4), "fold_ratio = {} must be 1, 2 or 4, since each fold source is drawn in fingers of four", self.fold_ratio);
         ensure!(self.amplify_ns < 500.0 / self.clock_mhz, "amplify_ns = {} does not fit in half a {} MHz period", self.amplify_ns, self.clock_mhz);
         ensure!(self.swing_vpp / 2.0 < self.vdd_min, "swing_vpp = {} does not fit in vdd_min = {}", self.swing_vpp, self.vdd_min);
+        ensure!(
+            self.hold_error_mv * 1e-3 < self.swing_vpp / 4.0,
+            "hold_error_mv = {} must lie inside each output's swing of {} V",
+            self.hold_error_mv,
+            self.swing_vpp / 4.0
+        );
         for (name, value) in positive.iter().filter(|(name, _)| name.starts_with("gm_id.")) {
             ensure!(*value < 30.0, "{name} = {value} lies beyond weak inversion (30 /V at most)");
         }
@@ -417,6 +432,8 @@ struct Plan {
     bias_p: Sized,
     cbias_n: Sized,
     cbias_p: Sized,
+    hold_n: Sized,
+    hold_p: Sized,
     pmos_body_at_source: bool,
     cc_units: u32,
     cc_f_typical: f64,
@@ -623,6 +640,21 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         averaging_loss_db
     ));
 
+    // hold gates for the heaviest output load
+    let hold_load = biquad.output_load(input_f, load_f, wcs) + plan.cc_f_typical * wcs;
+    let hold = size_hold(tables, design, &mut plan, hold_load)?;
+    progress(&format!(
+        "hold gates: {} um a device, {:.2} kohm at {}, {:.1} ns into {:.1} mV against {:.2} pF; leakage {:.3} nA at {}",
+        plan.hold_n.w(),
+        hold.ohm * 1e-3,
+        corner_label(HOLD, design, ""),
+        hold.settle_s * 1e9,
+        design.hold_error_mv,
+        hold.load_f * 1e12,
+        hold.leak_a * 1e9,
+        corner_label(LEAKAGE, design, "")
+    ));
+
     // predictions
     let mut figure = Vec::new();
     let mut push = |name: &str, value: f64, unit: &str, corner: String| figure.push(Figure { name: name.into(), value, unit: unit.into(), corner });
@@ -658,6 +690,9 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
         design.cm_phase_margin_deg
     );
     push("headroom_mv", least * 1e3, "mV", format!("{corner} ({tightest})"));
+    push("hold_kohm", hold.ohm * 1e-3, "kohm", corner_label(HOLD, design, ", output at vcm"));
+    push("hold_settle_ns", hold.settle_s * 1e9, "ns", corner_label(HOLD, design, &format!(", from {} V to {} mV", design.swing_vpp / 4.0, design.hold_error_mv)));
+    push("hold_leak_mv", hold.leak_a * hold.ohm * 1e3, "mV", corner_label(LEAKAGE, design, ", leakage with the slow corner's resistance"));
     push("averaging_loss_db", averaging_loss_db, "dB", corner_label(AVERAGING, design, ", res_bcs"));
     let mut small_tt = None;
     for (at, label) in [((Corner::Tt, -1.0, 27), "tt"), (AVERAGING, "hot")] {
@@ -740,6 +775,81 @@ pub fn size(kit: &Kit, tables: &Tables, design: &Design, design_path: &Path, ngs
     }
     let small_tt = small_tt.expect("the tt corner is the first of the loop above");
     Ok(Sizing { report, cells, small_tt, small_stable: small, small_hot: hot, common_hot, cc_f_typical: plan.cc_f_typical })
+}
+
+/// The hold gates as sized: on-resistance of both devices together, and what it is judged against.
+#[derive(Debug, Clone, Copy)]
+pub struct Hold {
+    pub ohm: f64,
+    pub load_f: f64,
+    pub settle_s: f64,
+    pub leak_a: f64,
+}
+
+/// The most fingers a hold device may take before the sizing gives up.
+const HOLD_FINGERS_MAX: u32 = 64;
+
+/// Conductance per um at zero VDS of a switch that ties an output at `vcm` to `vcm`, with its gate on
+/// the rail that turns it on and its body on its own rail. ID/VDS falls about linearly with VDS in the
+/// triode region, so the tables' two lowest VDS extrapolate it to zero.
+fn switch_siemens_per_um(look: &Look, name: &str, polarity: Polarity, l_um: f64, vdd: f64, vcm: f64) -> Result<f64> {
+    let (low, step) = (crate::gmid::table::VDS_LOW.0, crate::gmid::table::VDS_LOW.2);
+    let (vgs, vsb) = match polarity {
+        Polarity::N => (vdd - vcm, vcm),
+        Polarity::P => (vcm, vdd - vcm),
+    };
+    let chord = |vds: f64| -> Result<f64> { Ok(look.at(name, polarity, l_um, vds, vsb, Bias::Vgs(vgs))?.id_per_um / vds) };
+    let (first, second) = (chord(low)?, chord(low + step)?);
+    Ok(first + (first - second) * low / step)
+}
+
+/// Sizes the hold transmission gate between each output and vcm: the fewest 5 um fingers a device
+/// that bring an output from the edge of its swing to within `hold_error_mv` in `hold_ns`, and hold it
+/// there against the output devices' leakage.
+fn size_hold(tables: &Tables, design: &Design, plan: &mut Plan, load_f: f64) -> Result<Hold> {
+    let l = &design.l_um;
+    let slow = Look { tables, corner: HOLD.0, temp_c: HOLD.2 };
+    let vdd = design.vdd(HOLD.1);
+    let per_finger = super::MIN_FINGER_UM
+        * (switch_siemens_per_um(&slow, "hold_n", Polarity::N, l.switch_n, vdd, vdd / 2.0)?
+            + switch_siemens_per_um(&slow, "hold_p", Polarity::P, l.switch_p, vdd, vdd / 2.0)?);
+    ensure!(per_finger.is_finite() && per_finger > 0.0, "hold gates: the tables give no on-conductance at {}", corner_label(HOLD, design, ""));
+
+    // drains of the off output devices, and their leakage with half the supply across them
+    let leaky = Look { tables, corner: LEAKAGE.0, temp_c: LEAKAGE.2 };
+    let vdd_fast = design.vdd(LEAKAGE.1);
+    let mut leak_a: f64 = 0.0;
+    let mut drain_f = 0.0;
+    for (name, device) in [("output_n", &plan.output_n), ("output_p", &plan.output_p)] {
+        let off = leaky.at(name, device.polarity, device.l_um, vdd_fast / 2.0, 0.0, Bias::Vgs(0.0))?;
+        leak_a = leak_a.max(off.id_per_um * device.w());
+        let held = slow.at(name, device.polarity, device.l_um, vdd / 2.0, 0.0, Bias::Vgs(0.0))?;
+        drain_f += (held.cdd_per_um - held.cgd_per_um) * device.w();
+    }
+    let load_f = load_f + drain_f;
+
+    let swing = design.swing_vpp / 4.0;
+    let error = design.hold_error_mv * 1e-3;
+    for fingers in 1..=HOLD_FINGERS_MAX {
+        let ohm = 1.0 / (per_finger * fingers as f64);
+        let settle_s = ohm * load_f * (swing / error).ln();
+        if settle_s <= design.hold_ns * 1e-9 && leak_a * ohm <= error {
+            plan.hold_n.fingers = fingers;
+            plan.hold_p.fingers = fingers;
+            return Ok(Hold { ohm, load_f, settle_s, leak_a });
+        }
+    }
+    let ohm = 1.0 / (per_finger * HOLD_FINGERS_MAX as f64);
+    bail!(
+        "hold gates: {HOLD_FINGERS_MAX} fingers a device reach {:.1} mV in {:.1} ns against {:.2} pF and leave {:.2} mV of leakage drop, \
+         short of hold_ns = {} or hold_error_mv = {}",
+        design.hold_error_mv,
+        ohm * load_f * (swing / error).ln() * 1e9,
+        load_f * 1e12,
+        leak_a * ohm * 1e3,
+        design.hold_ns,
+        design.hold_error_mv
+    )
 }
 
 /// A pair device: at least four fingers of 5 um, a multiple of four (eight in two rows).
@@ -873,6 +983,8 @@ fn plan(
         bias_p,
         cbias_n,
         cbias_p,
+        hold_n: Sized { polarity: Polarity::N, l_um: l.switch_n, finger_um: super::MIN_FINGER_UM, fingers: 1 },
+        hold_p: Sized { polarity: Polarity::P, l_um: l.switch_p, finger_um: super::MIN_FINGER_UM, fingers: 1 },
         pmos_body_at_source: false,
         cc_units,
         cc_f_typical: cc_units as f64 * unit,
@@ -1650,6 +1762,8 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     let switch_p = Sized { polarity: Polarity::P, l_um: l.switch_p, finger_um: super::MIN_FINGER_UM, fingers: 1 };
     mos(&mut cells, "sw_n", &switch_n, 0.0, false);
     mos(&mut cells, "sw_p", &switch_p, 0.0, false);
+    mos(&mut cells, "hold_n", &plan.hold_n, 0.0, false);
+    mos(&mut cells, "hold_p", &plan.hold_p, 0.0, false);
 
     for (side, out, fold_p, fold_n, top, bottom) in [("l", "outp", "fpl", "fnl", "gpl", "gnl"), ("r", "outn", "fpr", "fnr", "gpr", "gnr")] {
         place(&format!("Xcasc_p_{side}"), "casc_p", &[("d", top), ("g", "vbpc"), ("s", fold_p), ("vdd", "vdd")]);
@@ -1658,20 +1772,32 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
         place(&format!("Xab_n_{side}"), "ab_n", &[("d", top), ("g", "vabn"), ("s", bottom), ("vss", "vss")]);
         place(&format!("Xout_p_{side}"), "out_p", &[("d", out), ("g", top), ("s", "vdd"), ("vdd", "vdd")]);
         place(&format!("Xout_n_{side}"), "out_n", &[("d", out), ("g", bottom), ("s", "vss"), ("vss", "vss")]);
-        // idle and power-down: gate nodes to the rails, the output to vcm
-        place(&format!("Xidle_p_{side}"), "sw_p", &[("d", top), ("g", "en"), ("s", "vdd"), ("vdd", "vdd")]);
-        place(&format!("Xoff_p_{side}"), "sw_p", &[("d", top), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
-        place(&format!("Xidle_n_{side}"), "sw_n", &[("d", bottom), ("g", "enb"), ("s", "vss"), ("vss", "vss")]);
-        place(&format!("Xoff_n_{side}"), "sw_n", &[("d", bottom), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
-        place(&format!("Xhold_n_{side}"), "sw_n", &[("d", out), ("g", "enb"), ("s", "vcm"), ("vss", "vss")]);
-        place(&format!("Xhold_p_{side}"), "sw_p", &[("d", out), ("g", "en"), ("s", "vcm"), ("vdd", "vdd")]);
+        // idle and power-down: both output gates to the rails that turn them off, the output to vcm
+        place(&format!("Xidle_p_{side}"), "sw_p", &[("d", top), ("g", "offb"), ("s", "vdd"), ("vdd", "vdd")]);
+        place(&format!("Xidle_n_{side}"), "sw_n", &[("d", bottom), ("g", "off"), ("s", "vss"), ("vss", "vss")]);
+        place(&format!("Xhold_n_{side}"), "hold_n", &[("d", out), ("g", "off"), ("s", "vcm"), ("vss", "vss")]);
+        place(&format!("Xhold_p_{side}"), "hold_p", &[("d", out), ("g", "offb"), ("s", "vcm"), ("vdd", "vdd")]);
     }
-    for (signal, inverted) in [("en", "enb"), ("pd", "pdb")] {
-        place(&format!("Xinv_n_{signal}"), "sw_n", &[("d", inverted), ("g", signal), ("s", "vss"), ("vss", "vss")]);
-        place(&format!("Xinv_p_{signal}"), "sw_p", &[("d", inverted), ("g", signal), ("s", "vdd"), ("vdd", "vdd")]);
-    }
+    // the class-AB lines follow the output gates, so no class-AB device conducts between them
+    place("Xidle_abp", "sw_p", &[("d", "vabp"), ("g", "offb"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xidle_abn", "sw_n", &[("d", "vabn"), ("g", "off"), ("s", "vss"), ("vss", "vss")]);
+
+    // off = en low or pd high
+    place("Xinv_n_pd", "sw_n", &[("d", "pdb"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+    place("Xinv_p_pd", "sw_p", &[("d", "pdb"), ("g", "pd"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xnand_p_en", "sw_p", &[("d", "off"), ("g", "en"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xnand_p_pd", "sw_p", &[("d", "off"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xnand_n_en", "sw_n", &[("d", "off"), ("g", "en"), ("s", "offs"), ("vss", "vss")]);
+    place("Xnand_n_pd", "sw_n", &[("d", "offs"), ("g", "pdb"), ("s", "vss"), ("vss", "vss")]);
+    place("Xinv_n_off", "sw_n", &[("d", "offb"), ("g", "off"), ("s", "vss"), ("vss", "vss")]);
+    place("Xinv_p_off", "sw_p", &[("d", "offb"), ("g", "off"), ("s", "vdd"), ("vdd", "vdd")]);
+
+    // power-down: the reference and every bias line to the rail that turns its devices off
     place("Xkill_n", "sw_n", &[("d", "ibias"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
     place("Xkill_p", "sw_p", &[("d", "vbp"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xkill_cp", "sw_p", &[("d", "vbpc"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xkill_cn", "sw_n", &[("d", "vbnc"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+    place("Xkill_xe", "sw_n", &[("d", "xe"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
 
     // class-AB replica stacks and cascode bias stacks
     let replicas_p = (plan.replica_p / (plan.branch / 2.0)).round() as u32;

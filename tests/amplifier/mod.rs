@@ -14,6 +14,8 @@ pub const FAST: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", -40, 3.6);
 pub const TYPICAL: Corner = Corner("mos_tt", "res_typ", "cap_typ", 27, 3.3);
 pub const HOT: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", 125, 2.7);
 pub const SLOW: Corner = Corner("mos_ss", "res_wcs", "cap_wcs", 125, 2.7);
+pub const SLOW_COLD: Corner = Corner("mos_ss", "res_wcs", "cap_wcs", -40, 2.7);
+pub const LEAKY: Corner = Corner("mos_ff", "res_bcs", "cap_bcs", 125, 3.6);
 
 /// Runs `body` in `run` after the corner's lines and the amplifier, and returns ngspice's output.
 pub fn ngspice_at(corner: &Corner, views: &Path, run: &Path, body: &str) -> String {
