@@ -559,6 +559,9 @@ fn unlike_the_report(report: &classab::Report, netlist: &str) -> Vec<String> {
     problems
 }
 
+/// Switch cells, off while the amplifier amplifies.
+const SWITCHES: [&str; 4] = ["sw_n", "sw_p", "hold_n", "hold_p"];
+
 /// Devices of the amplifier that carry current, as `instance.device.model` paths below `xdut`.
 fn carrying(netlist: &str) -> Vec<String> {
     let mut cells: std::collections::HashMap<String, Vec<Vec<String>>> = std::collections::HashMap::new();
@@ -582,7 +585,7 @@ fn carrying(netlist: &str) -> Vec<String> {
                 if parts[1] != parts[3] {
                     found.push(format!("{prefix}{}.n{model}", parts[0]));
                 }
-            } else if let Some(child) = parts.last().filter(|c| cells.contains_key(*c) && *c != "sw_n" && *c != "sw_p") {
+            } else if let Some(child) = parts.last().filter(|c| cells.contains_key(*c) && !SWITCHES.contains(&c.as_str())) {
                 walk(cells, child, &format!("{prefix}{}.", parts[0]), found);
             }
         }

@@ -39,9 +39,9 @@ fold sources take less, both gate nodes rise and the outputs come down. With the
 diode load carries the static current plus half the error current.
 
 The pmos bias line `vbp` is an nmos mirror output of the 10 uA reference under a cascode
-(`casc_ref`), so it carries the reference at every supply. `en` low pulls the gate nodes to the rails
-and ties each output to `vcm` through a transmission gate, and `pd` high also pulls both bias lines and
-both fold gate lines off.
+(`casc_ref`), so it carries the reference at every supply. `en` low idles the output stage and `pd`
+high powers the whole amplifier down, both by pulling gates to the rails (see Idle and power-down
+below).
 
 | Port | Direction | Use |
 |---|---|---|
@@ -71,7 +71,7 @@ The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these
 | `err_p`, `res_cm`, `cap_cm` | the CMFB blocks of Fig. 6 | a continuous error amplifier, with a copy of the sense network on its reference input |
 | `cap_cc` | C1 to C4 | cascoded Miller compensation |
 | `rep_*`, `cbias_*`, `bias_*`, `casc_ref` | bias | replica and cascode bias stacks |
-| `sw_n`, `sw_p` | the output-stage switches M31 to M38, in part | idle and power-down switches |
+| `sw_n`, `sw_p`, `hold_n`, `hold_p` | the output-stage switches M31 to M38 | idle and power-down switches on the gate lines, hold gates to `vcm` |
 
 ### Where ours departs from Fig. 5
 
@@ -87,8 +87,10 @@ The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these
   enough for the common-mode loop, their VGS is larger than the outputs' and leaves `float_p` in weak
   inversion, so `float_n` carries the static current. It is kept so that the source is the class-AB
   scheme on both lines' terms.
-- The output stage is not switched off between phases (no current-switched outputs yet), so the
-  quiescent current flows in both phases.
+- The switches that stand for M31 to M38 pull gates to the rails instead of breaking the output
+  stages' current paths, so no switch sits in the signal path. `en` stays high while the biquad runs,
+  which makes them an idle control rather than a switch of every sampling phase, and the quiescent
+  current flows in both phases.
 
 The lengths follow from the two loops. The class-AB pair and the outputs are 0.5 um long, because
 their gate and source capacitance sits on the gate nodes, which set the non-dominant poles of the
@@ -117,6 +119,7 @@ and 0.83 in the hold phase. The lowest sets the speed and the highest the stabil
 | Common-mode loop | ff, 2.7 V, 125 C, `cap_bcs`, `res_bcs`, every network | the hand model's least common-mode margin at least 60 deg, or the sizing stops |
 | Headroom | ss, 2.7 V, -40 C, `vcm` at VDD/2 | every VDS - VDSsat at least 50 mV; the pmos pair's well goes to its source only if its tail starves with the well on `vdd` |
 | Averaging | ff, 2.7 V, 125 C, `res_bcs` | `rhigh` segments for four times the output resistance |
+| Hold gates | ss, 2.7 V, 125 C and ff, 3.6 V, 125 C | the fewest 5 um fingers that bring an idled output from the edge of its swing to 2.5 mV from `vcm` in 100 ns, and hold it there against the output devices' leakage |
 
 Widths come from the tables at tt, 27 C at each role's gm/ID. Mirrors share one finger width and length,
 so every ratio is a finger count, in pairs of fingers as the `Mirror` cell draws them. The rhigh
@@ -248,6 +251,42 @@ supply. It no longer moves with the supply, since the static current reaches bot
 What remains is the error pair's imbalance that makes up the fold sources' VDS error: the fold
 sources sit at about 0.45 V and their diode loads at their VGS, and the pmos and nmos devices do not
 lose the same share to it.
+
+## Idle and power-down
+
+One signal, `off`, is high when `en` is low or `pd` is high (a NAND of `en` and `pd`'s inverse, and
+an inverter for `offb`). With `off` high, `Xidle_p_*` pulls each pmos output gate (`gpl`, `gpr`) to
+`vdd` and `Xidle_n_*` each nmos output gate (`gnl`, `gnr`) to `vss`. The class-AB lines follow:
+`Xidle_abp` pulls `vabp` to `vdd` and `Xidle_abn` pulls `vabn` to `vss`, so no class-AB device
+conducts between the two gate nodes, and the floating source between the fold lines turns off with
+them. Each output is tied to `vcm` by a transmission gate (`hold_n`, `hold_p`). The input pairs, the
+fold sources and the cascodes keep running, so the common-mode loop stays balanced on held outputs,
+and the fold current returns through the cascodes into the pulled gate nodes.
+
+Before this, `en` low pulled only the output gates. `vabn` stayed at its bias, so each `ab_n` device
+turned fully on between the two pull switches: 1634 uA at tt, 3.3 V, 27 C and 2769 uA at ss, 2.7 V,
+-40 C, with `out_p` still on and both outputs at 2.40 V (review runs of the schematic at 8b376a4).
+
+`pd` high also sets `off`, and pulls the reference input `ibias` and the cascode and dynamic lines
+(`vbnc`, `xe`) to `vss`, and `vbp`, `vbpc` and both fold lines to `vdd`. Every gate line then sits on
+the rail that turns its devices off. The nodes left between off devices (the fold nodes, the tails
+and the diode stacks' middle nodes) drive no gate but their own diode's. The biquad's bias powers
+down on the same `pd`, so the reference current is off in power-down.
+
+The hold gates are sized from the tables. At ss, 2.7 V, 125 C the two devices together are 1.59 kohm
+with the output at `vcm`, extrapolated to zero VDS from the tables' two lowest drain voltages. Against
+2.81 pF (the heaviest biquad load and Cc at `cap_wcs`, and the output drains) that settles 0.6 V into
+2.5 mV in 24.5 ns, so one 5 um finger a device is enough. The output devices leak 2.67 nA at ff, 3.6 V,
+125 C with their gates on the rails, 4 uV across the hold gate. `hold_resistance_and_leakage_against_ngspice`
+in `tests/classab.rs` compares both with ngspice: an AC run of the two gates reads 1.560 kohm (2% from
+the tables) and an operating point of each output device 2.93 nA (`out_p`, 9% from the tables).
+
+`power_down_drives_every_gate_line_to_a_rail` runs 10 us of power-down at ss, 2.7 V, -40 C with the
+reference off and `en` either way. Every gate line ends within 10 mV of its rail, each output within
+25 mV of `vcm`, and the supply current is 0.2 nA. The same transient on the netlist of main 99aa255
+left `vabp` at 1.51 V, `vabn` at 1.13 V and `vbpc` at 1.49 V, all held by their own capacitance, and
+drew 437 uA with `en` low and 348 uA with `en` high. The test uses Gear integration: with the
+trapezoidal rule the supply current rings by about 5 uA once the solver takes 200 ns steps.
 
 ## The loop
 
@@ -383,18 +422,21 @@ corner is held under 5 deg by `hand_model_loop_against_the_loop_bench_at_the_fas
 
 At tt, 3.3 V, 27 C in the other-phase network, `doc/figures/loop_open.sp` opens the loop at the
 amplifier's inputs instead: an inductor keeps the DC path, a capacitor brings the drive in, and a
-second amplifier with `en` low (outputs held, input pairs biased) loads the virtual grounds as the
-amplifier's own inputs do. It reads 67.86 deg at 77.4 MHz, against the probe's 67.73 deg at 77.4 MHz,
-0.13 deg apart. Without the replica the virtual grounds lose about 0.17 pF, the feedback factor rises
-towards one, and the reading moves to 64.3 deg at 94.8 MHz. `probe_against_the_loop_opened_at_the_input`
+second amplifier with `en` low loads the virtual grounds as the amplifier's own inputs do. Idled as
+described above, that amplifier holds its outputs at `vcm` with its input pairs biased and draws no
+crowbar current. The deck reads 69.67 deg at 76.3 MHz, against the probe's 69.53 deg, 0.14 deg
+apart. Without the replica the virtual grounds lose about 0.17 pF, the feedback factor rises towards
+one, and the reading moves to 66.39 deg at 93.4 MHz. `probe_against_the_loop_opened_at_the_input`
 in `tests/classab.rs` runs both and holds them within 2 deg.
 
 `doc/figures/pole_fit.py` fits K / (jw (1 + jw/(Q w0) + (jw/w0)^2)) to that loop gain from 0.1 to 3
-times the crossover. The fitted pair is 255 MHz with Q 0.93; the hand model's at the same point is
-283 MHz with Q 0.97. The model places the pair 11% high, which is where its few degrees of extra phase
-margin come from. The fit is checked on synthetic pairs in `tests/test_pole_fit.py`. The decks were
-run as `ngspice -b loop_open.sp` and `python3 pole_fit.py loop_open.data t` in a folder holding the
-kit's `.spiceinit` and the views that `make emit` writes at commit 3c4acde.
+times the crossover. The fitted pair is 266 MHz with Q 0.95; the hand model's at the same point is
+317 MHz with Q 0.91 (`cargo test --test classab hand_model_per_network -- --ignored`). The model
+places the pair 19% high, which is where its few degrees of extra phase margin come from. The fit is
+checked on synthetic pairs in `tests/test_pole_fit.py`. The decks were run as `ngspice -b
+loop_open.sp` and `python3 pole_fit.py loop_open.data t` in a folder holding the kit's `.spiceinit`
+and the views that `make emit` writes at commit 138b5fb, and again with the replica's three lines
+taken out for the reading without it.
 
 ### The common-mode probe leaves the differential loop alone
 
