@@ -286,7 +286,20 @@ reference off and `en` either way. Every gate line ends within 10 mV of its rail
 25 mV of `vcm`, and the supply current is 0.2 nA. The same transient on the netlist of main 99aa255
 left `vabp` at 1.51 V, `vabn` at 1.13 V and `vbpc` at 1.49 V, all held by their own capacitance, and
 drew 437 uA with `en` low and 348 uA with `en` high. The test uses Gear integration: with the
-trapezoidal rule the supply current rings by about 5 uA once the solver takes 200 ns steps.
+trapezoidal rule the supply current rings by about 5 uA once the solver takes 200 ns steps. The
+figures of this section come from the sizing and the tests at commit 138b5fb.
+
+The switches cost the loops nothing. The output gate nodes lost one switch drain each, and the hold
+gates are off while the amplifier runs. `signoff sim signoff/sc_biquad.toml dc loop --schematic` at
+commit 138b5fb reads at all 27 points, against the figures this note gives for the circuit before the
+switches changed (the loop at commit 061120d, the `dc` bench at 8999c6e):
+
+| Row or target | Before | After | Where |
+|---|---|---|---|
+| least `dc_gain` | 82.80 dB | 82.80 dB | ff, 2.7 V, 125 C |
+| least `phase_margin` | 65.48 deg | 65.94 deg | ff, 2.7 V, 125 C |
+| least `cm_phase_margin` | 59.93 deg | 59.98 deg | ff, 2.7 V, 125 C |
+| greatest quiescent current (`dc` bench) | 460.7 uA | 460.7 uA | ff, 3.6 V, -40 C |
 
 ## The loop
 
