@@ -1,0 +1,93 @@
+* modes: supply current and outputs of classab_opamp when active, idle, waking and powered down
+* One transient from the operating point runs the modes in turn: active, en low for idle_span, en high
+* again for wake_span, then pd high for pd_span with the reference off.
+
+.param cload=1e-12
+.param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=2n
+.param t_wake={t_idle + idle_span}
+.param t_pd={t_wake + wake_span}
+.param t_stop={t_pd + pd_span}
+
+vsup vdd 0 {vdd}
+vref vcm 0 {vdd/2}
+iref vdd ibias pwl(0 10u {t_pd} 10u {t_pd + edge} 0)
+ven en 0 pwl(0 {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
+vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd})
+
+* Each corner of this idle source is a breakpoint, so ngspice steps at most one grid apart from the
+* idle window to the end of the wake span and strides through the rest.
+vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
+rgrid grid 0 1k
+
+xdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp
+cloadp outp 0 {cload}
+cloadn outn 0 {cload}
+
+* Feedback factor 0.5 at every frequency (0.44 at high frequency with the input pairs' 0.14 pF).
+* 20 MOhm from each output to vcm draws at most 90 nA, a tenth of the power-down limit, and 0.5 pF
+* adds 0.25 pF to each load. Below about 2 MOhm the operating point fails to converge at some points.
+rfp outp inn 10meg
+cfp outp inn 0.5p
+rgn inn vcm 10meg
+cgn inn vcm 0.5p
+rfn outn inp 10meg
+cfn outn inp 0.5p
+rgp inp vcm 10meg
+cgp inp vcm 0.5p
+
+.nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
+
+* The common mode creeps back through the edge of the wake band at about 0.2 mV/ns, so the default
+* reltol's 1.6 mV would move wake_ns by several ns.
+.option reltol=1e-4
+
+.csparam t_idle = {t_idle}
+.csparam t_wake = {t_wake}
+.csparam t_pd = {t_pd}
+.csparam t_stop = {t_stop}
+.csparam window = {window}
+
+.control
+set num_threads=1
+tran 1n $&t_stop 0 100n
+let idd = -i(vsup)
+
+* active, the last sample before en falls
+let active_count = mean(time le t_idle) * length(time)
+let active_idd_ua = 1e6 * idd[floor(active_count - 0.5)]
+echo "active_idd_ua = $&active_idd_ua"
+
+* idle, at the end of the idle span
+let idle_from = t_wake - window
+let last = length(time) - 1
+let start = time[0, last - 1]
+let end = time[1, last]
+let step = (start ge idle_from) * (end le t_wake) * (end - start)
+let charge = step * (idd[0, last - 1] + idd[1, last]) / 2
+let idle_idd_ua = 1e6 * mean(charge) / mean(step)
+echo "idle_idd_ua = $&idle_idd_ua"
+let idling = (time ge idle_from) * (time le t_wake)
+let error_p = vecmax(idling * abs(v(outp) - v(vcm)))
+let error_n = vecmax(idling * abs(v(outn) - v(vcm)))
+let idle_cm_error_mv = 1e3 * error_p
+if error_n > error_p
+  let idle_cm_error_mv = 1e3 * error_n
+end
+echo "idle_cm_error_mv = $&idle_cm_error_mv"
+
+* wake, from the last sample outside the band before pd rises
+let cm_error = (v(outp) + v(outn)) / 2 - v(vcm)
+let waking = (time ge t_wake) * (time le t_pd)
+let outside = waking * (abs(cm_error) gt 25m)
+let last_outside = vecmax(outside * time)
+let wake_ns = 0
+if last_outside > 0
+  let wake_ns = 1e9 * (last_outside - t_wake)
+end
+echo "wake_ns = $&wake_ns"
+
+* power-down, at the last sample
+let pd_idd_ua = 1e6 * idd[length(idd) - 1]
+echo "pd_idd_ua = $&pd_idd_ua"
+.endc
+.end
