@@ -16,7 +16,7 @@ MILLER := tests/cases/miller_opamp
 # cells that hold an input pair and must sit in a closed tie ring
 GUARDED := pair_n pair_p pair_stack
 
-.PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff supply-current clean
+.PHONY: all tables tables-timing hand-model size sized emit emit-opamp praxsize test guard-rings lef check signoff supply-current modes clean
 
 all: tables size emit
 
@@ -79,10 +79,18 @@ IDD_TARGET_UA := 470
 supply-current:
 	python3 benches/dc_points.py build/signoff/sc_biquad --idd-max $(IDD_TARGET_UA)
 
+# idle and power-down modes at the 27 points, on the layout once it exists: idle current below the
+# active one and idle outputs within the cm_error limit of vcm; power-down current printed only
+MODES_RUN := build/signoff/sc_biquad.sim.modes
+modes:
+	signoff sim signoff/sc_biquad.toml modes --at vdd=2.7,3.3,3.6 --at temp=-40,27,125
+	python3 benches/modes_points.py $(MODES_RUN)
+
 check: test size emit
 	$(MAKE) guard-rings
 	$(MAKE) signoff
 	$(MAKE) supply-current
+	$(MAKE) modes
 
 clean:
 	rm -rf build

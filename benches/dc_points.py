@@ -74,28 +74,28 @@ def point_of(deck):
     return process, vdd, temp
 
 
-def figures_of(log):
+def figures_of(log, figures=FIGURES):
     """The wanted figures that a run printed as 'name = number'."""
     if not log.is_file():
         raise PointsError(f"{log}: no such file")
     values = {}
     for line_number, line in enumerate(log.read_text().splitlines(), start=1):
         match = FIGURE_LINE.match(line.strip())
-        if not match or match.group(1) not in FIGURES:
+        if not match or match.group(1) not in figures:
             continue
         name = match.group(1)
         if name in values:
             raise PointsError(f"{log}, line {line_number}: {name} printed a second time")
         values[name] = parse_number(match.group(2).strip(), f"{log}, line {line_number}, {name}")
-    for name in FIGURES:
+    for name in figures:
         if name not in values:
             raise PointsError(f"{log}: no figure {name}")
     return values
 
 
-def read(run):
-    """Figures at every point of the grid from the folder of one signoff run or sim of the dc bench."""
-    bench = Path(run) / "spec" / "dc"
+def read(run, name="dc", figures=FIGURES):
+    """Figures at every point of the grid from the folder of one signoff run or sim of a bench."""
+    bench = Path(run) / "spec" / name
     if not bench.is_dir():
         raise PointsError(f"{bench}: no such folder")
     points = {}
@@ -103,7 +103,7 @@ def read(run):
         point = point_of(folder / "run.sp")
         if point in points:
             raise PointsError(f"{folder}: {label(point)} was also run in {points[point][0]}")
-        points[point] = (folder, figures_of(folder / "run.log"))
+        points[point] = (folder, figures_of(folder / "run.log", figures))
     missing = [point for point in grid() if point not in points]
     if missing:
         raise PointsError(f"{bench}: no run at {'; '.join(label(point) for point in missing)}")

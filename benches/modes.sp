@@ -23,9 +23,12 @@ xdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp
 cloadp outp 0 {cload}
 cloadn outn 0 {cload}
 
-* Feedback factor 0.5 at every frequency (0.44 at high frequency with the input pairs' 0.14 pF).
-* 20 MOhm from each output to vcm draws at most 90 nA, a tenth of the power-down limit, and 0.5 pF
-* adds 0.25 pF to each load. Below about 2 MOhm the operating point fails to converge at some points.
+* 10 MOhm and 0.5 pF from each output to the other input and from each input to vcm set a feedback
+* factor of 0.5 from DC up (0.44 at high frequency with the input pairs' 0.14 pF). The resistors draw
+* at most 90 nA from an output 1.8 V off vcm, a tenth of the power-down limit, and the capacitors add
+* 0.25 pF to each 1 pF load. Smaller resistors make the operating point hard to find: with 1 MOhm
+* ngspice falls back to its transient operating point at three of the 27 points, with 200 kOhm it
+* fails at two.
 rfp outp inn 10meg
 cfp outp inn 0.5p
 rgn inn vcm 10meg
