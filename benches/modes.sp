@@ -3,7 +3,7 @@
 * again for wake_span, then pd high for pd_span with the reference off.
 
 .param cload=1e-12
-.param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=2n
+.param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=4n
 .param t_wake={t_idle + idle_span}
 .param t_pd={t_wake + wake_span}
 .param t_stop={t_pd + pd_span}
@@ -15,7 +15,8 @@ ven en 0 pwl(0 {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t_wake} 0 {t_wake + edge}
 vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd})
 
 * Each corner of this idle source is a breakpoint, so ngspice steps at most one grid apart from the
-* idle window to the end of the wake span and strides through the rest.
+* idle window to the end of the wake span and strides through the rest. A 2 ns grid moved wake_ns by
+* less than 0.4 ns at three corners and took up to 1.6 times as long.
 vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
 rgrid grid 0 1k
 
