@@ -1,4 +1,4 @@
-"""benches/modes_points.py on the modes bench's 27 runs at 06f3689 and on copies of them with one thing changed."""
+"""benches/modes_points.py on the modes bench's 27 runs at 38bbaca and on copies of them with one thing changed."""
 
 import io
 import re
@@ -97,7 +97,7 @@ class Before(unittest.TestCase):
         points = modes_points.read(BEFORE)
         self.assertEqual(len(points), 27)
         self.assertEqual(points[COLDEST], {"active_idd_ua": 411.029, "idle_idd_ua": 2705.72,
-                                           "idle_cm_error_mv": 1023.26, "wake_ns": 484.6, "pd_idd_ua": 347.856})
+                                           "idle_cm_error_mv": 1023.26, "wake_ns": 484.385, "pd_idd_ua": 347.902})
 
     def test_limits_come_from_the_specification(self):
         self.assertEqual(modes_points.limit_of(LIMITS, "cm_error"), 25.0)
@@ -111,7 +111,7 @@ class Before(unittest.TestCase):
                       "idle_cm_error_mv 1023.26 mV above 25 mV)", err)
         self.assertIn(str(BEFORE / "spec" / "modes"), err)
         self.assertIn("| ss | -40 C | 2705.7 | 1994.4 | 1959.2 |", out)
-        self.assertIn("| greatest `wake_ns` | 484.6 ns | ss, 2.7 V, -40 C |", out)
+        self.assertIn("| greatest `wake_ns` | 484.4 ns | ss, 2.7 V, -40 C |", out)
         self.assertIn("pd_idd_ua above the stretch limit of 1 uA at 26 of 27 points", out)
         self.assertEqual(len([line for line in out.splitlines() if re.match(r"^\| (tt|ss|ff) \|", line)]), 45)
 
