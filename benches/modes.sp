@@ -1,18 +1,20 @@
 * modes: supply current and outputs of classab_opamp when active, idle, waking and powered down
 * One transient from the operating point runs the modes in turn: active, en low for idle_span, en high
-* again for wake_span, then pd high for pd_span with the reference off.
+* again for wake_span, then pd high with the reference off. Each current is averaged over one window at
+* the end of its mode, the power-down one from pd_span after pd rises.
 
 .param cload=1e-12
 .param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=4n
 .param t_wake={t_idle + idle_span}
 .param t_pd={t_wake + wake_span}
-.param t_stop={t_pd + pd_span}
+.param t_read={t_pd + pd_span}
+.param t_stop={t_read + window}
 
 vsup vdd 0 {vdd}
 vref vcm 0 {vdd/2}
 iref vdd ibias pwl(0 10u {t_pd} 10u {t_pd + edge} 0)
-ven en 0 pwl(0 {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
-vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd})
+ven en 0 pwl(0 {vdd} {t_idle - window} {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
+vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_read} {vdd})
 
 * Each corner of this idle source is a breakpoint, so ngspice steps at most one grid apart from the
 * idle window to the end of the wake span and strides through the rest. A 2 ns grid moved wake_ns by
@@ -48,27 +50,34 @@ cgp inp vcm 0.5p
 .csparam t_idle = {t_idle}
 .csparam t_wake = {t_wake}
 .csparam t_pd = {t_pd}
+.csparam t_read = {t_read}
 .csparam t_stop = {t_stop}
 .csparam window = {window}
+.csparam edge = {edge}
 
 .control
 set num_threads=1
 tran 1n $&t_stop 0 100n
 let idd = -i(vsup)
 
-* active, the last sample before en falls
-let active_count = mean(time le t_idle) * length(time)
-let active_idd_ua = 1e6 * idd[floor(active_count - 0.5)]
+* Currents are averaged over each window by the trapezoid rule, because the trapezoidal integration can
+* leave a supply current alternating between two values from one step to the next. The corners of en
+* and pd put a sample on each window's edges, found to within a hundredth of the edge.
+let last = length(time) - 1
+let start = time[0, last - 1]
+let end = time[1, last]
+let middle = (idd[0, last - 1] + idd[1, last]) / 2
+let tolerance = edge / 100
+
+* active, at the end of the active span
+let step = (start ge t_idle - window - tolerance) * (end le t_idle + tolerance) * (end - start)
+let active_idd_ua = 1e6 * mean(step * middle) / mean(step)
 echo "active_idd_ua = $&active_idd_ua"
 
 * idle, at the end of the idle span
 let idle_from = t_wake - window
-let last = length(time) - 1
-let start = time[0, last - 1]
-let end = time[1, last]
-let step = (start ge idle_from) * (end le t_wake) * (end - start)
-let charge = step * (idd[0, last - 1] + idd[1, last]) / 2
-let idle_idd_ua = 1e6 * mean(charge) / mean(step)
+let step = (start ge idle_from - tolerance) * (end le t_wake + tolerance) * (end - start)
+let idle_idd_ua = 1e6 * mean(step * middle) / mean(step)
 echo "idle_idd_ua = $&idle_idd_ua"
 let idling = (time ge idle_from) * (time le t_wake)
 let error_p = vecmax(idling * abs(v(outp) - v(vcm)))
@@ -90,8 +99,9 @@ if last_outside > 0
 end
 echo "wake_ns = $&wake_ns"
 
-* power-down, at the last sample
-let pd_idd_ua = 1e6 * idd[length(idd) - 1]
+* power-down, pd_span after pd rises
+let step = (start ge t_read - tolerance) * (end - start)
+let pd_idd_ua = 1e6 * mean(step * middle) / mean(step)
 echo "pd_idd_ua = $&pd_idd_ua"
 .endc
 .end
