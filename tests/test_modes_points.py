@@ -1,4 +1,4 @@
-"""benches/modes_points.py on the modes bench's 27 runs at 38bbaca and on copies of them with one thing changed."""
+"""benches/modes_points.py on the modes bench's 27 runs at 6db50fe and on copies of them with one thing changed."""
 
 import io
 import re
@@ -96,8 +96,8 @@ class Before(unittest.TestCase):
     def test_every_point_is_read(self):
         points = modes_points.read(BEFORE)
         self.assertEqual(len(points), 27)
-        self.assertEqual(points[COLDEST], {"active_idd_ua": 411.029, "idle_idd_ua": 2705.72,
-                                           "idle_cm_error_mv": 1023.26, "wake_ns": 484.385, "pd_idd_ua": 347.902})
+        self.assertEqual(points[COLDEST], {"active_idd_ua": 411.029, "idle_idd_ua": 2705.73,
+                                           "idle_cm_error_mv": 1023.26, "wake_ns": 484.385, "pd_idd_ua": 347.522})
 
     def test_limits_come_from_the_specification(self):
         self.assertEqual(modes_points.limit_of(LIMITS, "cm_error"), 25.0)
