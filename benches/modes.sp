@@ -17,8 +17,9 @@ ven en 0 pwl(0 {vdd} {t_idle - window} {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t
 vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_read} {vdd})
 
 * Each corner of this idle source is a breakpoint, so ngspice steps at most one grid apart from the
-* idle window to the end of the wake span and strides through the rest. A 2 ns grid moved wake_ns by
-* less than 0.4 ns at three corners and took up to 1.6 times as long.
+* idle window to the end of the wake span and strides through the rest. At 6db50fe a 2 ns step everywhere
+* read wake_ns within 1.9 ns and every current within 0.13% of this deck at all 27 points, in three
+* times the time.
 vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
 rgrid grid 0 1k
 
