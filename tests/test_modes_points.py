@@ -1,4 +1,4 @@
-"""benches/modes_points.py on the modes bench's 27 runs at 6db50fe and on copies of them with one thing changed."""
+"""benches/modes_points.py on the modes bench's 27 runs at 6db50fe, and on passing copies of them with one thing changed."""
 
 import io
 import re
