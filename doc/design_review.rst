@@ -263,3 +263,55 @@ An independent DC run and integrator bench of the schematic at commit 8b376a4 fo
        ``dc`` bench reads above 470 uA (highest 460.7 uA at commit 8999c6e);
        ``supply_current_of_the_branch_table_against_the_bench`` (within 1% at tt, 3.3 V, 27 C and ff,
        3.6 V, -40 C); the branch-by-branch comparison stays open as ``miss:sizing:branch_table``.
+
+Review of the idle and power-down switches
+------------------------------------------
+
+Independent runs of the schematic at commit 8b376a4 (own decks, an ideal 10 uA reference, 1 pF per
+output, senses tied to the outputs) found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 26 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - **S1** ``en`` low made a crowbar instead of an idle. The output gates went to the rails but
+       ``vabn`` stayed at its bias, so the ``ab_n`` devices conducted from the ``idle_p`` switch to the
+       ``idle_n`` switch: 1634 uA at tt, 3.3 V, 27 C and 2769 uA at ss, 2.7 V, -40 C, with ``out_p``
+       still on and both outputs at 2.40 V for a 1.35 V ``vcm``. After ``en`` rose, the output common
+       mode was still 98 mV low 250 ns later.
+     - high
+     - One ``off`` signal (``en`` low or ``pd`` high) pulls both output gates and both class-AB lines
+       to the rails that turn them off, and hold gates sized from the tables tie the outputs to
+       ``vcm`` (``doc/sizing.md``, idle and power-down).
+     - ``make modes`` (``benches/modes.sp``, ``benches/modes_points.py``) fails ``make check`` when a
+       point's idle current is not below its active current or an idle output is more than 25 mV
+       from ``vcm``. At commit eb881e8 it reads 166.6 to 171.4 uA idle against 411.0 to 460.7 uA
+       active, at most 0.0033 mV of idle error, and a wake of at most 47.5 ns; on the netlist before
+       (6db50fe) it failed at all 27 points (up to 2705.7 uA, 1023.26 mV and 484.4 ns).
+       ``tests/test_modes_points.py`` holds both runs and a case just past each limit.
+   * - **S2** ``pd`` high left nodes to leakage: ``vabp`` floated to 1.81 V and ``ab_p`` carried 18 uA
+       at ss, 2.7 V, -40 C with ``en`` low; with ``en`` high ``ab_n`` carried 115 uA a side and the
+       outputs floated. With the reference left on, ``kill_n`` dumped it to ``vss``.
+     - high
+     - ``pd`` sets ``off`` and pulls the reference input, the cascode lines, the dynamic line and
+       both fold lines to the rails that turn their devices off; the biquad's bias powers down on the
+       same ``pd``, so the benches turn the reference off with it.
+     - ``power_down_drives_every_gate_line_to_a_rail`` (10 us of power-down at ss, 2.7 V, -40 C with
+       ``en`` either way: every gate line within 10 mV of its rail, 0.2 nA at commit 138b5fb, against
+       437 and 348 uA on the netlist of 99aa255); the modes bench's ``pd_idd_ua`` at all 27 points
+       (at most 0.033 uA at eb881e8, against the ``pd_current`` stretch row's 1 uA).
+   * - **S3** Switches in series with the output devices cost margin: a review run with 5 um source
+       switches took the differential margin from 62.95 to 52.46 deg at ff, 2.7 V, -40 C and the
+       common-mode margin to 50.16 deg at ff, 2.7 V, 125 C.
+     - medium
+     - No switch sits in series with a device of the signal path: every idle and power-down switch
+       pulls a gate line or holds an output, and the hold gates are off while the amplifier runs.
+     - The ``dc_gain``, ``phase_margin`` and ``cm_phase_margin`` rows on the schematic at all 27
+       points (``signoff sim signoff/sc_biquad.toml dc loop --schematic`` at commit 138b5fb: least
+       82.80 dB, 65.94 deg and 59.98 deg, against 82.80 dB, 65.48 deg and 59.93 deg before), and
+       ``the_dc_bench_judges_the_headroom_of_every_device_that_carries_current``, which leaves out
+       only the switch cells.

@@ -1,4 +1,4 @@
-"""benches/modes_points.py on the modes bench's 27 runs at 6db50fe, and on passing copies of them with one thing changed."""
+"""benches/modes_points.py on the modes bench's 27 runs before (6db50fe) and after (eb881e8) the switches moved to the gate lines, and on passing copies with one thing changed."""
 
 import io
 import re
@@ -24,6 +24,10 @@ LIMITS = ROOT / "signoff" / "sc_biquad.limits.toml"
 UNPACKED = tempfile.TemporaryDirectory()
 BEFORE = Path(UNPACKED.name) / "before"
 pack.unpack(ROOT / "tests" / "fixtures" / "modes_points" / "before.txt", BEFORE, "modes")
+
+# the run on the netlist with the switches on the gate lines
+AFTER = Path(UNPACKED.name) / "after"
+pack.unpack(ROOT / "tests" / "fixtures" / "modes_points" / "after.txt", AFTER, "modes")
 
 FIRST = ("tt", 2.7, -40.0)
 LAST = ("ff", 3.6, 125.0)
@@ -114,6 +118,21 @@ class Before(unittest.TestCase):
         self.assertIn("| greatest `wake_ns` | 484.4 ns | ss, 2.7 V, -40 C |", out)
         self.assertIn("pd_idd_ua above the stretch limit of 1 uA at 26 of 27 points", out)
         self.assertEqual(len([line for line in out.splitlines() if re.match(r"^\| (tt|ss|ff) \|", line)]), 45)
+
+
+class After(unittest.TestCase):
+    def test_every_point_is_read(self):
+        points = modes_points.read(AFTER)
+        self.assertEqual(len(points), 27)
+        self.assertEqual(points[COLDEST], {"active_idd_ua": 411.029, "idle_idd_ua": 166.553,
+                                           "idle_cm_error_mv": 0.00020015, "wake_ns": 24.1436, "pd_idd_ua": 0.000252923})
+
+    def test_the_idled_amplifier_passes(self):
+        code, out, err = run(AFTER)
+        self.assertEqual(code, 0, err)
+        self.assertIn("| greatest `idle_idd_ua` - `active_idd_ua` | -244.5 uA | ss, 2.7 V, -40 C |", out)
+        self.assertIn("| greatest `wake_ns` | 47.5 ns | ff, 3.3 V, 125 C |", out)
+        self.assertIn("pd_idd_ua at most 1 uA at all 27 points", out)
 
 
 class IdleGate(Copy):

@@ -289,6 +289,39 @@ drew 437 uA with `en` low and 348 uA with `en` high. The test uses Gear integrat
 trapezoidal rule the supply current rings by about 5 uA once the solver takes 200 ns steps. The
 figures of this section come from the sizing and the tests at commit 138b5fb.
 
+### The modes bench
+
+`benches/modes.sp` runs one transient through every mode: active from the operating point, `en` low
+for 2 us, `en` high again for 1 us, then `pd` high with the reference off. Each output has 1 pF and
+the amplifier closes a resistive and capacitive loop with a feedback factor of 0.5. `make modes` runs
+it through `signoff sim` at the 27 points and `benches/modes_points.py` fails `make check` when the
+idle supply current is not below the active one at the same point, or an idle output is more than the
+`cm_error` row's 25 mV from `vcm`. At commit eb881e8, against the same run on the netlist before the
+switches changed (6db50fe, the bench alone changed since 99aa255):
+
+| Figure | Before | After |
+|---|---|---|
+| `active_idd_ua`, quiescent current with `en` high | 411.0 to 460.7 uA | 411.0 to 460.7 uA |
+| `idle_idd_ua`, averaged over the last 100 ns of idle | 1179.6 to 2705.7 uA | 166.6 to 171.4 uA |
+| `idle_cm_error_mv`, larger output against `vcm` while idle | up to 1023.26 mV | at most 0.0033 mV |
+| `wake_ns`, output common mode back within 25 mV of `vcm` | 7.4 to 484.4 ns | 20.9 to 47.5 ns |
+| `pd_idd_ua`, 10 us after `pd` rises, reference off | up to 381.4 uA, above 1 uA at 26 points | at most 0.033 uA (ff, 3.6 V, 125 C) |
+
+The idle amplifier still runs its input pairs, fold sources, cascodes and bias, which is the 167 to
+171 uA. Only the output stage and the class-AB lines are off, as in the paper's sampling phase. The
+wake time is longest at 125 C in the fast corner, 47.5 ns at ff, 3.3 V, 125 C, under half of the
+100 ns clock period, so an amplifier woken one period before the biquad needs it has settled. No
+binding row needs it, since `en` stays high while the biquad runs. The power-down current is at most
+0.033 uA, under the 1 uA of the `pd_current` stretch row at every point.
+
+The bench is written for time. A 4 ns breakpoint grid covers the idle window and the wake, and
+elsewhere the step may reach 100 ns. Against the same deck with a 2 ns step everywhere (at 6db50fe,
+on the netlist before the change), the currents agree within 0.13% and `wake_ns` within 1.9 ns. The
+currents are averaged over a window, because the supply current rings from one step to the next once
+the steps grow.
+
+### Rows kept
+
 The switches cost the loops nothing. The output gate nodes lost one switch drain each, and the hold
 gates are off while the amplifier runs. `signoff sim signoff/sc_biquad.toml dc loop --schematic` at
 commit 138b5fb reads at all 27 points, against the figures this note gives for the circuit before the
