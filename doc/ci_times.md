@@ -62,7 +62,8 @@ At 4d5062d the spec check took 345 s, faults 562 s for the three copies, drc 39 
 each, and `make supply-current` read all 27 points of the `dc` bench at 470 uA or less.
 From eb881e8 on, `make check` ends with `make modes`, which runs `benches/modes.sp` through `signoff sim`
 at all 27 points: 107 s on two cores at eb881e8, about 8 s a run (7.9 to 8.9 s a run alone on one core
-at 6db50fe). The same deck with a 2 ns step everywhere took 18 to 20 s a run. The tests added with it,
+at 6db50fe). The same deck with a 2 ns step everywhere took 18 to 20 s a run. On ad89efd's views, three
+points took 6.7 to 8.5 s a run with the bench's steps and 23 to 24 s with a 2 ns step everywhere. The tests added with it,
 `hold_resistance_and_leakage_against_ngspice` and `power_down_drives_every_gate_line_to_a_rail`, take
 about 14 s and 15 s.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,

@@ -316,8 +316,11 @@ binding row needs it, since `en` stays high while the biquad runs. The power-dow
 
 The bench is written for time. A 4 ns breakpoint grid covers the idle window and the wake, and
 elsewhere the step may reach 100 ns. Against the same deck with a 2 ns step everywhere (at 6db50fe,
-on the netlist before the change), the currents agree within 0.13% and `wake_ns` within 1.9 ns. The
-currents are averaged over a window, because the supply current rings from one step to the next once
+on the netlist before the change), the currents agree within 0.13% and `wake_ns` within 1.9 ns. On
+the netlist with the switches (commit ad89efd, ngspice on the emitted views at ss, 2.7 V, -40 C,
+tt, 3.3 V, 27 C and ff, 3.3 V, 125 C) the active and idle currents agree within 0.01 uA, `wake_ns`
+within 0.6 ns (47.52 against 47.40 ns at ff, 3.3 V, 125 C) and the power-down current within 0.0004
+uA, while a run takes 6.7 to 8.5 s against 23 to 24 s. The currents are averaged over a window, because the supply current rings from one step to the next once
 the steps grow.
 
 ### Rows kept
