@@ -25,6 +25,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | fb99e49 | 2 | 2 s | 188 s | 1198 s | 1388 s |
 | 38263db | 2 | 3 s | 225 s | 1299 s | 1527 s |
 | 4d5062d | 2 | 4 s | 225 s | 1164 s | 1393 s |
+| ad89efd | 2 | 4 s | 231 s | 1346 s | 1581 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -66,6 +67,9 @@ at 6db50fe). The same deck with a 2 ns step everywhere took 18 to 20 s a run. On
 points took 6.7 to 8.5 s a run with the bench's steps and 23 to 24 s with a 2 ns step everywhere. The tests added with it,
 `hold_resistance_and_leakage_against_ngspice` and `power_down_drives_every_gate_line_to_a_rail`, take
 about 14 s and 15 s.
+At ad89efd the spec check took 354 s, faults 583 s for the three copies, drc 32 s and lvs and pex 23 s
+each; `make supply-current` read every point at 470 uA or less, and `make modes` passed the idle check
+at all 27 points.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
 
