@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+from wrdata import BenchError, header_and_lines, numbers
+
 # the networks in the order of the deck's amplifiers; the fifth repeats the last without its common-mode probe
 CASES = ["first_transfer", "first_hold", "second_transfer", "second_hold"]
 
@@ -13,38 +15,18 @@ CASES = ["first_transfer", "first_hold", "second_transfer", "second_hold"]
 NO_CROSSOVER_DEG = -180.0
 
 
-class BenchError(Exception):
-    pass
-
-
 def read(path):
-    """Frequencies and complex columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "frequency":
+    """Frequencies and complex columns of a wrdata file of the loop bench."""
+    first, lines = header_and_lines(path)
+    if not first or first[0] != "frequency":
         raise BenchError(f"{path}: no 'frequency' header")
-    header = lines[0][1:]
+    header = first[1:]
     if not header or len(header) % 2 or header[0::2] != header[1::2]:
         raise BenchError(f"{path}: the header does not hold real and imaginary columns in pairs")
     names = header[0::2]
-    frequencies = []
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 1 + len(header):
-            raise BenchError(f"{path}, line {number}: {len(fields)} fields, not {1 + len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path}, line {number}: a value is not finite")
-        if frequencies and values[0] <= frequencies[-1]:
-            raise BenchError(f"{path}, line {number}: the frequency does not rise")
-        frequencies.append(values[0])
-        for index, name in enumerate(names):
-            columns[name].append(complex(values[1 + 2 * index], values[2 + 2 * index]))
+    rows = numbers(path, lines, 1 + len(header), "frequency")
+    frequencies = [values[0] for values in rows]
+    columns = {name: [complex(values[1 + 2 * index], values[2 + 2 * index]) for values in rows] for index, name in enumerate(names)}
     if len(frequencies) < 10:
         raise BenchError(f"{path}: {len(frequencies)} frequencies, fewer than 10")
     return frequencies, columns

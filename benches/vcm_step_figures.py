@@ -1,9 +1,10 @@
 """Residual of the output common mode 40 ns after the vcm step that benches/vcm_step.sp wrote out."""
 
-import math
 import os
 import sys
 from pathlib import Path
+
+from wrdata import BenchError, header_and_lines, numbers
 
 READ_S = 40e-9
 RESIDUAL_LIMIT = 0.10
@@ -18,33 +19,12 @@ SETTLE_FRACTION = 0.01
 LEAST_FOLLOW = 0.5
 
 
-class BenchError(Exception):
-    pass
-
-
 def read(path):
-    """Time, output common mode and reference of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != ["time", "cm", "ref"]:
+    """Time, output common mode and reference of a wrdata file of the vcm step bench."""
+    header, lines = header_and_lines(path)
+    if header != ["time", "cm", "ref"]:
         raise BenchError(f"{path}: the header is not 'time cm ref'")
-    times, common, reference = [], [], []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != 3:
-            raise BenchError(f"{path}, line {number}: {len(fields)} fields, not 3")
-        try:
-            time, cm, ref = (float(field) for field in fields)
-        except ValueError:
-            raise BenchError(f"{path}, line {number}: not a number in '{' '.join(fields)}'") from None
-        if not all(math.isfinite(value) for value in (time, cm, ref)):
-            raise BenchError(f"{path}, line {number}: a value is not finite")
-        if times and time <= times[-1]:
-            raise BenchError(f"{path}, line {number}: the time does not rise")
-        times.append(time)
-        common.append(cm)
-        reference.append(ref)
+    times, common, reference = (list(column) for column in zip(*numbers(path, lines, 3, "time"))) if lines else ([], [], [])
     if len(times) < 10:
         raise BenchError(f"{path}: {len(times)} samples, fewer than 10")
     return times, common, reference
