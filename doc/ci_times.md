@@ -26,6 +26,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 38263db | 2 | 3 s | 225 s | 1299 s | 1527 s |
 | 4d5062d | 2 | 4 s | 225 s | 1164 s | 1393 s |
 | ad89efd | 2 | 4 s | 231 s | 1346 s | 1581 s |
+| 7267b78 | 2 | 3 s | 225 s | 1249 s | 1477 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
