@@ -79,8 +79,9 @@ IDD_TARGET_UA := 470
 supply-current:
 	python3 benches/dc_points.py build/signoff/sc_biquad --idd-max $(IDD_TARGET_UA)
 
-# idle and power-down modes at the 27 points, on the layout once it exists: idle current below the
-# active one and idle outputs within the cm_error limit of vcm; power-down current printed only
+# idle, power-down and back at the 27 points, on the layout once it exists: idle current below the
+# active one and idle outputs within the cm_error limit of vcm; after pd falls, the active supply current
+# and outputs again (a miss fails unless signoff/pending lists it); power-down current printed only
 MODES_RUN := build/signoff/sc_biquad.sim.modes
 modes:
 	signoff sim signoff/sc_biquad.toml modes --at vdd=2.7,3.3,3.6 --at temp=-40,27,125

@@ -1,20 +1,23 @@
-* modes: supply current and outputs of classab_opamp when active, idle, waking and powered down
+* modes: supply current and outputs of classab_opamp when active, idle, waking, powered down and back
 * One transient from the operating point runs the modes in turn: active, en low for idle_span, en high
-* again for wake_span, then pd high with the reference off. Each current is averaged over one window at
-* the end of its mode, the power-down one from pd_span after pd rises.
+* again for wake_span, pd high with the reference off for pd_span and one window, then pd low with the
+* reference back for back_span. Each current is averaged over one window at the end of its mode, the
+* power-down one from pd_span after pd rises.
 
 .param cload=1e-12
 .param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=4n
 .param t_wake={t_idle + idle_span}
 .param t_pd={t_wake + wake_span}
+.param back_span=5u back_grid=1u
 .param t_read={t_pd + pd_span}
-.param t_stop={t_read + window}
+.param t_back={t_read + window}
+.param t_stop={t_back + back_span}
 
 vsup vdd 0 {vdd}
 vref vcm 0 {vdd/2}
-iref vdd ibias pwl(0 10u {t_pd} 10u {t_pd + edge} 0)
+iref vdd ibias pwl(0 10u {t_pd} 10u {t_pd + edge} 0 {t_back} 0 {t_back + edge} 10u)
 ven en 0 pwl(0 {vdd} {t_idle - window} {vdd} {t_idle} {vdd} {t_idle + edge} 0 {t_wake} 0 {t_wake + edge} {vdd})
-vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_read} {vdd})
+vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
 
 * Each corner of this idle source is a breakpoint, so ngspice steps at most one grid apart from the
 * idle window to the end of the wake span and strides through the rest. At 6db50fe a 2 ns step everywhere
@@ -22,6 +25,9 @@ vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_read} {vdd})
 * times the time.
 vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
 rgrid grid 0 1k
+* the same grid through the first back_grid after pd falls, where return_ns is read
+vback back 0 pulse(0 0 {t_back} {grid} {grid} {grid} {3 * grid} {ceil(back_grid / (3 * grid))})
+rback back 0 1k
 
 xdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp
 cloadp outp 0 {cload}
@@ -52,6 +58,7 @@ cgp inp vcm 0.5p
 .csparam t_wake = {t_wake}
 .csparam t_pd = {t_pd}
 .csparam t_read = {t_read}
+.csparam t_back = {t_back}
 .csparam t_stop = {t_stop}
 .csparam window = {window}
 .csparam edge = {edge}
@@ -101,8 +108,36 @@ end
 echo "wake_ns = $&wake_ns"
 
 * power-down, pd_span after pd rises
-let step = (start ge t_read - tolerance) * (end - start)
+let step = (start ge t_read - tolerance) * (end le t_back + tolerance) * (end - start)
 let pd_idd_ua = 1e6 * mean(step * middle) / mean(step)
 echo "pd_idd_ua = $&pd_idd_ua"
+
+* back from power-down: the supply current and both outputs' common and differential mode over the
+* last window, each against its value over the active window
+let cm = (v(outp) + v(outn)) / 2
+let dm = v(outp) - v(outn)
+let cm_middle = (cm[0, last - 1] + cm[1, last]) / 2
+let dm_middle = (dm[0, last - 1] + dm[1, last]) / 2
+let step = (start ge t_idle - window - tolerance) * (end le t_idle + tolerance) * (end - start)
+let active_cm = mean(step * cm_middle) / mean(step)
+let active_dm = mean(step * dm_middle) / mean(step)
+let step = (start ge t_stop - window - tolerance) * (end - start)
+let back_idd_ua = 1e6 * mean(step * middle) / mean(step)
+echo "back_idd_ua = $&back_idd_ua"
+let back_cm_mv = 1e3 * abs(mean(step * cm_middle) / mean(step) - active_cm)
+echo "back_cm_mv = $&back_cm_mv"
+let back_dm_mv = 1e3 * abs(mean(step * dm_middle) / mean(step) - active_dm)
+echo "back_dm_mv = $&back_dm_mv"
+
+* return, from pd falling to the last sample with the output common mode more than 25 mV from vcm or
+* the differential output more than 25 mV from its active value; back_span when it never gets there
+let returning = time ge t_back
+let outside = returning * (((abs(cm - v(vcm)) gt 25m) + (abs(dm - active_dm) gt 25m)) gt 0)
+let last_outside = vecmax(outside * time)
+let return_ns = 0
+if last_outside > 0
+  let return_ns = 1e9 * (last_outside - t_back)
+end
+echo "return_ns = $&return_ns"
 .endc
 .end
