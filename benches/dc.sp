@@ -53,7 +53,8 @@ echo "cm_mid_v = $&vcm_out"
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "idd_ua = $&idd_ua"
 
-* least VDS - VDSsat over every device that carries current; the switches are off by design
+* least VDS - VDSsat over every device that carries current; the switches are off by design, but for
+* the start-up's sense switch, which is on in triode with the start-up pull-up's current
 let least_margin = 10
 set tightest = none
 * the brackets go in variables, since $device[...] would index the variable
@@ -66,7 +67,7 @@ foreach device xab_n_l.xm1.nsg13_hv_nmos xab_n_r.xm1.nsg13_hv_nmos xbias_n.xm0.n
     set tightest = $device
   end
 end
-foreach device xab_p_l.xm1.nsg13_hv_pmos xab_p_r.xm1.nsg13_hv_pmos xbias_p.xm0.nsg13_hv_pmos xbias_p.xm1.nsg13_hv_pmos xbias_p.xm2.nsg13_hv_pmos xbias_p.xm3.nsg13_hv_pmos xbias_p.xm4.nsg13_hv_pmos xcasc_p_l.xm1.nsg13_hv_pmos xcasc_p_r.xm1.nsg13_hv_pmos xcbias_p1.xm1.nsg13_hv_pmos xcbias_p2.xm1.nsg13_hv_pmos xerr.xma.nsg13_hv_pmos xerr.xmb.nsg13_hv_pmos xfloat_p.xm1.nsg13_hv_pmos xfold_p.xma.nsg13_hv_pmos xfold_p.xmb.nsg13_hv_pmos xin_p.xma.nsg13_hv_pmos xin_p.xmb.nsg13_hv_pmos xload_p.xm1.nsg13_hv_pmos xout_p_l.xm1.nsg13_hv_pmos xout_p_r.xm1.nsg13_hv_pmos xrep_ab_p0.xm1.nsg13_hv_pmos xrep_p.xm1.nsg13_hv_pmos
+foreach device xab_p_l.xm1.nsg13_hv_pmos xab_p_r.xm1.nsg13_hv_pmos xbias_p.xm0.nsg13_hv_pmos xbias_p.xm1.nsg13_hv_pmos xbias_p.xm2.nsg13_hv_pmos xbias_p.xm3.nsg13_hv_pmos xbias_p.xm4.nsg13_hv_pmos xcasc_p_l.xm1.nsg13_hv_pmos xcasc_p_r.xm1.nsg13_hv_pmos xcbias_p1.xm1.nsg13_hv_pmos xcbias_p2.xm1.nsg13_hv_pmos xerr.xma.nsg13_hv_pmos xerr.xmb.nsg13_hv_pmos xfloat_p.xm1.nsg13_hv_pmos xfold_p.xma.nsg13_hv_pmos xfold_p.xmb.nsg13_hv_pmos xin_p.xma.nsg13_hv_pmos xin_p.xmb.nsg13_hv_pmos xload_p.xm1.nsg13_hv_pmos xout_p_l.xm1.nsg13_hv_pmos xout_p_r.xm1.nsg13_hv_pmos xrep_ab_p0.xm1.nsg13_hv_pmos xrep_p.xm1.nsg13_hv_pmos xstart_p1.xm1.nsg13_hv_pmos xstart_p2.xm1.nsg13_hv_pmos
   let margin = abs(@n.xdut.$device$ds) - @n.xdut.$device$sat
   if margin < least_margin
     let least_margin = margin

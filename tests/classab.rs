@@ -559,7 +559,7 @@ fn unlike_the_report(report: &classab::Report, netlist: &str) -> Vec<String> {
     problems
 }
 
-/// Switch cells, off while the amplifier amplifies.
+/// Switch cells, off while the amplifier amplifies but for the start-up's sense switch, on in triode.
 const SWITCHES: [&str; 4] = ["sw_n", "sw_p", "hold_n", "hold_p"];
 
 /// Devices of the amplifier that carry current, as `instance.device.model` paths below `xdut`.
@@ -605,7 +605,7 @@ fn the_dc_bench_judges_the_headroom_of_every_device_that_carries_current() {
     let bench = std::fs::read_to_string(root().join("benches/dc.sp")).unwrap();
     let mut listed: Vec<String> = bench.lines().filter_map(|line| line.strip_prefix("foreach device ")).flat_map(|list| list.split_whitespace().map(String::from)).collect();
     listed.sort();
-    assert_eq!(listed.len(), 48);
+    assert_eq!(listed.len(), 50);
     assert_eq!(listed, expected);
 }
 
@@ -671,7 +671,7 @@ fn common_mode_model_against_the_loop_bench_at_the_hot_corner() {
 }
 
 /// Devices whose drain current stands for each branch of the sizing's table.
-const BRANCH_DEVICES: [(&str, &str); 20] = [
+const BRANCH_DEVICES: [(&str, &str); 21] = [
     ("pmos reference (bias_p diode)", "xbias_p.xm0.nsg13_hv_pmos"),
     ("nmos tail", "xbias_n.xm1.nsg13_hv_nmos"),
     ("pmos tail", "xbias_p.xm1.nsg13_hv_pmos"),
@@ -692,6 +692,7 @@ const BRANCH_DEVICES: [(&str, &str); 20] = [
     ("replica stack, nmos", "xrep_n.xm1.nsg13_hv_nmos"),
     ("cascode bias stack, pmos", "xcbias_p1.xm1.nsg13_hv_pmos"),
     ("cascode bias stack, nmos", "xcbias_n1.xm1.nsg13_hv_nmos"),
+    ("start-up pull-up (start_p), through the sense switch", "xstart_p1.xm1.nsg13_hv_pmos"),
 ];
 
 /// The sizing's branch table at one corner against an operating point of the emitted amplifier with
@@ -906,7 +907,7 @@ fn power_down_drives_every_gate_line_to_a_rail() {
     let sizing = sized(&design, folder.path()).unwrap();
     let views = emit_with_networks(&sizing, folder.path());
     let high = ["vabp", "gpl", "gpr", "vbp", "vbpc", "vfp"];
-    let low = ["vabn", "gnl", "gnr", "ibias", "vbnc", "vfn", "xe"];
+    let low = ["vabn", "gnl", "gnr", "ibias", "vbnc", "vfn", "xe", "start"];
     for en in ["0", "{vdd}"] {
         let mut body = format!(
             "vsup vdd 0 {{vdd}}\nvref vcm 0 {{vdd/2}}\niref vdd ibias pwl(0 10u 100n 10u 110n 0)\nven en 0 {en}\nvpd pd 0 pwl(0 0 100n 0 110n {{vdd}})\n\
@@ -935,4 +936,60 @@ fn power_down_drives_every_gate_line_to_a_rail() {
         assert!(astray.is_empty(), "{label}: {astray:?}");
         assert!(read("out") < 0.025, "{label}: an output is {} V from vcm", read("out"));
     }
+}
+
+/// The vbp and vbnc bias loop has a second state that carries no current. With `pd` low the start-up
+/// must leave it by itself at each corner of the specification, in three ways in: held there from the
+/// operating point and released, a supply ramp with `pd` high and the reference off and `pd` falling
+/// 4 us later, and a supply ramp with `pd` low. Each ends with the supply current within 1% of the
+/// operating point's and both outputs' common and differential mode within 2.5 mV of it. The loop is
+/// the modes bench's, whose 10 MOhm and 0.5 pF divider settles as fast as the amplifier.
+#[test]
+fn the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low() {
+    use amplifier::SLOW;
+    let folder = tempfile::tempdir().unwrap();
+    let design = Design::read(&design_file()).unwrap();
+    let sizing = sized(&design, folder.path()).unwrap();
+    let views = emit_with_networks(&sizing, folder.path());
+    let network = "ven en 0 {vdd}\nvref vcm 0 {vdd/2}\nxdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp\ncloadp outp 0 1p\ncloadn outn 0 1p\n\
+                   rfp outp inn 10meg\ncfp outp inn 0.5p\nrgn inn vcm 10meg\ncgn inn vcm 0.5p\nrfn outn inp 10meg\ncfn outn inp 0.5p\nrgp inp vcm 10meg\ncgp inp vcm 0.5p\n\
+                   .nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n.option method=gear\n";
+    let end = "let last = length(time) - 1\nlet idd = -1e6 * i(vsup)[last]\nlet cm = 1e3 * (v(outp)[last] + v(outn)[last]) / 2\nlet dm = 1e3 * (v(outp)[last] - v(outn)[last])\necho \"result end $&idd $&cm $&dm\"\n.endc\n.end\n";
+    let cases = [
+        (
+            "held at vbp = vdd and vbnc = 0 and released",
+            "vsup vdd 0 {vdd}\niref vdd ibias 10u\nvpd pd 0 0\n.ic v(xdut.vbp)={vdd} v(xdut.vbnc)=0\n",
+            ".control\nop\nlet idd = -1e6 * i(vsup)\nlet cm = 1e3 * (v(outp) + v(outn)) / 2\nlet dm = 1e3 * (v(outp) - v(outn))\necho \"result active $&idd $&cm $&dm\"\ntran 10n 5u\n\
+             let start_vbp = v(xdut.vbp)[0] - v(vdd)[0]\nlet start_vbnc = v(xdut.vbnc)[0]\necho \"result held $&start_vbp $&start_vbnc\"\n",
+        ),
+        (
+            "powered up with pd high and the reference off, pd falling 4 us later",
+            "vsup vdd 0 pwl(0 0 1u {vdd})\niref vdd ibias pwl(0 0 5u 0 5.001u 10u)\nvpd pd 0 pwl(0 0 1u {vdd} 5u {vdd} 5.001u 0)\n",
+            ".control\ntran 10n 10u\n",
+        ),
+        ("powered up with pd low", "vsup vdd 0 pwl(0 0 1u {vdd})\niref vdd ibias pwl(0 0 1u 10u)\nvpd pd 0 0\n", ".control\ntran 10n 6u\n"),
+    ];
+    let mut misses = Vec::new();
+    for (corner, name) in [(&TYPICAL, "tt, 3.3 V, 27 C"), (&SLOW, "ss, 2.7 V, 125 C"), (&FAST, "ff, 3.6 V, -40 C")] {
+        let mut active = None;
+        for (index, (case, sources, control)) in cases.iter().enumerate() {
+            let text = ngspice_at(corner, &views, &folder.path().join(format!("{}_{index}", &corner.0[4..])), &format!("{sources}{network}{control}{end}"));
+            let read = |key: &str| -> Vec<f64> {
+                let line = text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {key} "))).unwrap_or_else(|| panic!("{name}, {case}: no {key} in:\n{text}"));
+                line.split_whitespace().map(|value| value.parse().unwrap()).collect()
+            };
+            if index == 0 {
+                active = Some(read("active"));
+                let held = read("held");
+                assert!(held[0].abs() < 0.01 && held[1].abs() < 0.01, "{name}: the transient starts at vbp - vdd = {} V and vbnc = {} V", held[0], held[1]);
+            }
+            let active = active.as_ref().unwrap();
+            let back = read("end");
+            println!("{name}, {case}: {:.2} uA against {:.2} uA, common mode {:+.3} mV and differential {:+.3} mV off", back[0], active[0], back[1] - active[1], back[2] - active[2]);
+            if (back[0] / active[0] - 1.0).abs() > 0.01 || (back[1] - active[1]).abs() > 2.5 || (back[2] - active[2]).abs() > 2.5 {
+                misses.push(format!("{name}, {case}: {:.1} uA against {:.1} uA, outputs {:.1} and {:.1} mV off", back[0], active[0], back[1] - active[1], back[2] - active[2]));
+            }
+        }
+    }
+    assert!(misses.is_empty(), "{misses:#?}");
 }

@@ -1356,6 +1356,17 @@ fn mirrored(look: &Look, name: &str, replica: &Sized, replica_current: f64, devi
     Ok(point.id_per_um * device.w())
 }
 
+/// The start-up pull-up: one finger of the pmos cascode bias stack's devices, placed as a stack of two
+/// under the same gates.
+fn start_pull_up(plan: &Plan) -> Sized {
+    Sized { fingers: 1, ..plan.cbias_p }
+}
+
+/// The start-up pull-up's current for a given current of the pmos cascode bias stack.
+fn start_current(plan: &Plan, cascode_p: f64) -> f64 {
+    cascode_p * start_pull_up(plan).fingers as f64 / plan.cbias_p.fingers as f64
+}
+
 /// Fingers of the bias mirror outputs that feed the replica stacks, an even count.
 fn replica_feed(plan: &Plan, polarity: Polarity) -> u32 {
     let (current, base) = match polarity {
@@ -1538,6 +1549,7 @@ fn operating(look: &Look, design: &Design, plan: &Plan, vdd: f64, label: String)
         ("replica stack, nmos", replica_n, true),
         ("cascode bias stack, pmos", cascode_p, true),
         ("cascode bias stack, nmos", cascode_n, true),
+        ("start-up pull-up (start_p), through the sense switch", start_current(plan, cascode_p), true),
     ];
     // the pmos fold sources and outputs come in two
     let mut supply = 0.0;
@@ -1758,6 +1770,7 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     mos(&mut cells, "float_n", &plan.float_n, plan.floating, false);
     mos(&mut cells, "casc_dyn", &plan.cascode_dynamic, plan.error / 2.0, false);
     mos(&mut cells, "casc_ref", &plan.cascode_reference, plan.ibias, false);
+    mos(&mut cells, "start_p", &start_pull_up(plan), start_current(plan, plan.cascode_bias), false);
     let switch_n = Sized { polarity: Polarity::N, l_um: l.switch_n, finger_um: super::MIN_FINGER_UM, fingers: 1 };
     let switch_p = Sized { polarity: Polarity::P, l_um: l.switch_p, finger_um: super::MIN_FINGER_UM, fingers: 1 };
     mos(&mut cells, "sw_n", &switch_n, 0.0, false);
@@ -1798,6 +1811,17 @@ fn netlist(design: &Design, plan: &Plan) -> Result<((Vec<Device>, Vec<Capacitor>
     place("Xkill_cp", "sw_p", &[("d", "vbpc"), ("g", "pdb"), ("s", "vdd"), ("vdd", "vdd")]);
     place("Xkill_cn", "sw_n", &[("d", "vbnc"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
     place("Xkill_xe", "sw_n", &[("d", "xe"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+    place("Xkill_st", "sw_n", &[("d", "start"), ("g", "pd"), ("s", "vss"), ("vss", "vss")]);
+
+    // start-up of the vbp and vbnc loop, whose other state carries no current: a copy of the pmos
+    // cascode bias stack, fed by the reference alone, pulls the start line up, and a switch from vbp
+    // to the reference's own output (vbpf) beside casc_ref lets the reference into the bias_p diode
+    // until vbnc turns the sense switch on and pulls the start line down. Whatever the start switch
+    // passes is the reference's current, so vbp carries the reference with it on or off.
+    place("Xstart_p1", "start_p", &[("d", "startm"), ("g", "cp"), ("s", "vdd"), ("vdd", "vdd")]);
+    place("Xstart_p2", "start_p", &[("d", "start"), ("g", "vbpc"), ("s", "startm"), ("vdd", "vdd")]);
+    place("Xstart_sense", "sw_n", &[("d", "start"), ("g", "vbnc"), ("s", "vss"), ("vss", "vss")]);
+    place("Xstart_sw", "sw_n", &[("d", "vbp"), ("g", "start"), ("s", "vbpf"), ("vss", "vss")]);
 
     // class-AB replica stacks and cascode bias stacks
     let replicas_p = (plan.replica_p / (plan.branch / 2.0)).round() as u32;

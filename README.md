@@ -79,10 +79,14 @@ tables of `idd_ua` and `cm_offset_mv` that `doc/sizing.md` quotes. `benches/vcm_
 residual 40 ns later, which `tests/vcm_step.rs` holds at 10% at ss, 2.7 V, 125 C and ff, 3.6 V, -40 C.
 `make modes` runs `benches/modes.sp` through `signoff sim` at the 27 points (on the layout once there is
 one) and `benches/modes_points.py` prints its tables. One transient takes the amplifier from active
-through idle (`en` low) and wake to power-down (`pd` high, reference off). The check fails when at any
-point the idle supply current is not below the active one, or an idle output is more than the
-`cm_error` row's 25 mV from `vcm`; the wake time and the power-down current are printed, with the
-points above the `pd_current` stretch row's 1 uA. Of its cells,
+through idle (`en` low) and wake to power-down (`pd` high, reference off) and back (`pd` low, reference
+on). The check fails when at any point the idle supply current is not below the active one, or an idle
+output is more than the `cm_error` row's 25 mV from `vcm`, or, 5 us after `pd` falls, the supply
+current is not within 1% of the active one or the outputs' common or differential mode is more than a
+tenth of that limit from its active value (a miss of the last kind fails unless `signoff/pending` lists
+`miss:modes:pd_return`, and a listed row with nothing failing under it fails too); the wake and return
+times and the power-down current are printed, with the points above the `pd_current` stretch row's
+1 uA. Of its cells,
 the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor `res_cm` (`Resistor`,
 `doc/resistor_layout.md`), the compensation array `cap_cc` and the common-mode sense array `cap_cm`
 (`CapArray`, `doc/cap_array.md`) are signed off on their own.
@@ -93,14 +97,14 @@ the bias mirror `bias_n` (`Mirror`, `doc/mirror_layout.md`), the sense resistor 
 make          # build praxsize, sweep the gm/ID tables and write every view into build/
 make check    # run the tests, then sign off with `signoff run signoff/sc_biquad.toml`, then make supply-current and make modes
 make supply-current   # the dc bench's supply current at the 27 points of the last sign-off run against 470 uA
-make modes    # idle, wake and power-down at the 27 points against the idle check
+make modes    # idle, wake, power-down and back at the 27 points against the idle and return checks
 ```
 
 `make sized` refreshes the committed amplifier cells after the sizing changes, `make hand-model` reprints the comparison of `doc/hand_model.md`, and `make tables-timing` times the
 table build with one worker and with every usable core.
 
 `make check` fails when any test or the sign-off fails, when a point of the `dc` bench reads above
-470 uA, or when a point of the modes bench misses the idle check. The views land in `build/spice/`, `build/gds/` and
+470 uA, or when a point of the modes bench misses the idle or the return check. The views land in `build/spice/`, `build/gds/` and
 `build/lef/`, and nothing under `build/` is committed. The LEF abstracts are also committed in `lef/`, and
 the sign-off requires them to equal the ones just built, so `make lef` refreshes them after a cell changes.
 
