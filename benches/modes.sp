@@ -8,7 +8,7 @@
 .param t_idle=200n idle_span=2u window=100n wake_span=1u pd_span=10u edge=1n grid=4n
 .param t_wake={t_idle + idle_span}
 .param t_pd={t_wake + wake_span}
-.param back_span=5u back_grid=1u
+.param back_span=5u back_grid=1u back_step=8n
 .param t_read={t_pd + pd_span}
 .param t_back={t_read + window}
 .param t_stop={t_back + back_span}
@@ -25,8 +25,10 @@ vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
 * times the time.
 vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
 rgrid grid 0 1k
-* the same grid through the first back_grid after pd falls, where return_ns is read
-vback back 0 pulse(0 0 {t_back} {grid} {grid} {grid} {3 * grid} {ceil(back_grid / (3 * grid))})
+* a grid of back_step through the first back_grid after pd falls, where return_ns is read; on the
+* views of f2e13c8 it reads return_ns within 2 ns of a 2 ns step everywhere at three points, where a
+* 4 ns grid took 40% longer a run and no grid read up to 30 ns short
+vback back 0 pulse(0 0 {t_back} {back_step} {back_step} {back_step} {3 * back_step} {ceil(back_grid / (3 * back_step))})
 rback back 0 1k
 
 xdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp
