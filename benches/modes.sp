@@ -26,8 +26,8 @@ vpd pd 0 pwl(0 0 {t_pd} 0 {t_pd + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
 vgrid grid 0 pulse(0 0 {t_wake - window} {grid} {grid} {grid} {3 * grid} {ceil((window + wake_span) / (3 * grid))})
 rgrid grid 0 1k
 * a grid of back_step through the first back_grid after pd falls, where return_ns is read; on the
-* views of f2e13c8 it reads return_ns within 2 ns of a 2 ns step everywhere at three points, where a
-* 4 ns grid took 40% longer a run and no grid read up to 30 ns short
+* views of f2e13c8 it reads return_ns within 2 ns of a 2 ns step everywhere at three points. At ss,
+* 2.7 V, -40 C a 4 ns grid took 17.5 s a run against 12.2 s, and no grid read 30 ns short.
 vback back 0 pulse(0 0 {t_back} {back_step} {back_step} {back_step} {3 * back_step} {ceil(back_grid / (3 * back_step))})
 rback back 0 1k
 

@@ -315,3 +315,21 @@ output, senses tied to the outputs) found the cases below.
        82.80 dB, 65.94 deg and 59.98 deg, against 82.80 dB, 65.48 deg and 59.93 deg before), and
        ``the_dc_bench_judges_the_headroom_of_every_device_that_carries_current``, which leaves out
        only the switch cells.
+
+Return from power-down
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 26 26
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - **S4** After ``pd`` fell, the ``vbp`` and ``vbnc`` bias loop stayed without current at 24 of 27
+       points.
+     - high
+     - A start-up: a reference-fed copy lifts a switch beside ``casc_ref`` until ``vbnc`` rises.
+     - ``make modes`` return check;
+       ``the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low``.

@@ -939,27 +939,33 @@ fn power_down_drives_every_gate_line_to_a_rail() {
 }
 
 /// The vbp and vbnc bias loop has a second state that carries no current. With `pd` low the start-up
-/// must leave it by itself at each corner of the specification, in three ways in: held there from the
-/// operating point and released, a supply ramp with `pd` high and the reference off and `pd` falling
-/// 4 us later, and a supply ramp with `pd` low. Each ends with the supply current within 1% of the
-/// operating point's and both outputs' common and differential mode within 2.5 mV of it. The loop is
-/// the modes bench's, whose 10 MOhm and 0.5 pF divider settles as fast as the amplifier.
+/// must leave it by itself at each corner of the specification and at ff, 3.6 V, 125 C, where leakage
+/// is greatest, in three ways in: held there from the operating point and released, a supply ramp
+/// with `pd` high and the reference off and `pd` falling 4 us later, and a supply ramp with `pd` low.
+/// Each ends with the supply current within 1% of the operating point's and both outputs' common and
+/// differential mode within 2.5 mV of it. At the operating point the start-up must be off: the start
+/// line within 10 mV of vss and the start switch passing under 1 nA, a ten-thousandth of the
+/// reference. The loop is the modes bench's, whose 10 MOhm and 0.5 pF divider settles as fast as the
+/// amplifier. The start line falls steeply once vbnc turns the sense switch on; at the default reltol
+/// ngspice stops on that edge with a time step too small (held case at ff, 3.6 V, 125 C with Gear
+/// integration, at tt, 3.3 V, 27 C with the trapezoidal rule), so the runs use Gear and 1e-4.
 #[test]
 fn the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low() {
-    use amplifier::SLOW;
+    use amplifier::{LEAKY, SLOW};
     let folder = tempfile::tempdir().unwrap();
     let design = Design::read(&design_file()).unwrap();
     let sizing = sized(&design, folder.path()).unwrap();
     let views = emit_with_networks(&sizing, folder.path());
     let network = "ven en 0 {vdd}\nvref vcm 0 {vdd/2}\nxdut inp inn outp outn outp outn vcm ibias en pd vdd 0 classab_opamp\ncloadp outp 0 1p\ncloadn outn 0 1p\n\
                    rfp outp inn 10meg\ncfp outp inn 0.5p\nrgn inn vcm 10meg\ncgn inn vcm 0.5p\nrfn outn inp 10meg\ncfn outn inp 0.5p\nrgp inp vcm 10meg\ncgp inp vcm 0.5p\n\
-                   .nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n.option method=gear\n";
+                   .nodeset v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}\n.option method=gear reltol=1e-4\n";
     let end = "let last = length(time) - 1\nlet idd = -1e6 * i(vsup)[last]\nlet cm = 1e3 * (v(outp)[last] + v(outn)[last]) / 2\nlet dm = 1e3 * (v(outp)[last] - v(outn)[last])\necho \"result end $&idd $&cm $&dm\"\n.endc\n.end\n";
     let cases = [
         (
             "held at vbp = vdd and vbnc = 0 and released",
             "vsup vdd 0 {vdd}\niref vdd ibias 10u\nvpd pd 0 0\n.ic v(xdut.vbp)={vdd} v(xdut.vbnc)=0\n",
-            ".control\nop\nlet idd = -1e6 * i(vsup)\nlet cm = 1e3 * (v(outp) + v(outn)) / 2\nlet dm = 1e3 * (v(outp) - v(outn))\necho \"result active $&idd $&cm $&dm\"\ntran 10n 5u\n\
+            ".control\nop\nlet idd = -1e6 * i(vsup)\nlet cm = 1e3 * (v(outp) + v(outn)) / 2\nlet dm = 1e3 * (v(outp) - v(outn))\necho \"result active $&idd $&cm $&dm\"\n\
+             let start = v(xdut.start)\nlet leak = @n.xdut.xstart_sw.xm1.nsg13_hv_nmos[ids]\necho \"result running $&start $&leak\"\ntran 10n 5u\n\
              let start_vbp = v(xdut.vbp)[0] - v(vdd)[0]\nlet start_vbnc = v(xdut.vbnc)[0]\necho \"result held $&start_vbp $&start_vbnc\"\n",
         ),
         (
@@ -970,16 +976,21 @@ fn the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low() {
         ("powered up with pd low", "vsup vdd 0 pwl(0 0 1u {vdd})\niref vdd ibias pwl(0 0 1u 10u)\nvpd pd 0 0\n", ".control\ntran 10n 6u\n"),
     ];
     let mut misses = Vec::new();
-    for (corner, name) in [(&TYPICAL, "tt, 3.3 V, 27 C"), (&SLOW, "ss, 2.7 V, 125 C"), (&FAST, "ff, 3.6 V, -40 C")] {
+    for (corner, name) in [(&TYPICAL, "tt, 3.3 V, 27 C"), (&SLOW, "ss, 2.7 V, 125 C"), (&FAST, "ff, 3.6 V, -40 C"), (&LEAKY, "ff, 3.6 V, 125 C")] {
         let mut active = None;
         for (index, (case, sources, control)) in cases.iter().enumerate() {
-            let text = ngspice_at(corner, &views, &folder.path().join(format!("{}_{index}", &corner.0[4..])), &format!("{sources}{network}{control}{end}"));
+            let text = ngspice_at(corner, &views, &folder.path().join(format!("{}_{}_{index}", &corner.0[4..], corner.3)), &format!("{sources}{network}{control}{end}"));
             let read = |key: &str| -> Vec<f64> {
                 let line = text.lines().find_map(|line| line.trim().strip_prefix(&format!("result {key} "))).unwrap_or_else(|| panic!("{name}, {case}: no {key} in:\n{text}"));
                 line.split_whitespace().map(|value| value.parse().unwrap()).collect()
             };
             if index == 0 {
                 active = Some(read("active"));
+                let running = read("running");
+                println!("{name}, running: start line {:.3} mV, start switch {:.3e} A", 1e3 * running[0], running[1]);
+                if running[0].abs() > 0.01 || running[1].abs() > 1e-9 {
+                    misses.push(format!("{name}, running: the start line is at {:.1} mV and the start switch passes {:.2e} A", 1e3 * running[0], running[1]));
+                }
                 let held = read("held");
                 assert!(held[0].abs() < 0.01 && held[1].abs() < 0.01, "{name}: the transient starts at vbp - vdd = {} V and vbnc = {} V", held[0], held[1]);
             }

@@ -39,8 +39,10 @@ fold sources take less, both gate nodes rise and the outputs come down. With the
 diode load carries the static current plus half the error current.
 
 The pmos bias line `vbp` is an nmos mirror output of the 10 uA reference under a cascode
-(`casc_ref`), so it carries the reference at every supply. `en` low idles the output stage and `pd`
-high powers the whole amplifier down, both by pulling gates to the rails (see Idle and power-down
+(`casc_ref`), so it carries the reference at every supply. The cascode's gate is `vbnc`, which
+`bias_p` itself feeds, so the two lines also have a state that carries no current; a start-up takes
+the amplifier out of it whenever `pd` is low (see Start-up below). `en` low idles the output stage and
+`pd` high powers the whole amplifier down, both by pulling gates to the rails (see Idle and power-down
 below).
 
 | Port | Direction | Use |
@@ -72,6 +74,7 @@ The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these
 | `cap_cc` | C1 to C4 | cascoded Miller compensation |
 | `rep_*`, `cbias_*`, `bias_*`, `casc_ref` | bias | replica and cascode bias stacks |
 | `sw_n`, `sw_p`, `hold_n`, `hold_p` | the output-stage switches M31 to M38 | idle and power-down switches on the gate lines, hold gates to `vcm` |
+| `start_p` with two `sw_n` | none | start-up of the `vbp` and `vbnc` bias loop |
 
 ### Where ours departs from Fig. 5
 
@@ -87,6 +90,9 @@ The class-AB paper's Fig. 5 is the circuit asked for. Each role stands for these
   enough for the common-mode loop, their VGS is larger than the outputs' and leaves `float_p` in weak
   inversion, so `float_n` carries the static current. It is kept so that the source is the class-AB
   scheme on both lines' terms.
+- The bias lines have a start-up, which neither the class-AB paper's text nor the lecture slides
+  mention: the cascoded pmos reference line and the nmos cascode line feed each other (The circuit,
+  above), and without it that loop stays without current after a power-down.
 - The switches that stand for M31 to M38 pull gates to the rails instead of breaking the output
   stages' current paths, so no switch sits in the signal path. `en` stays high while the biquad runs,
   which makes them an idle control rather than a switch of every sampling phase, and the quiescent
@@ -157,9 +163,13 @@ model's gm1 R1 gm2 (ro || R), with R1 the two cascodes' output resistances in pa
 | averaging loss | ff, 2.7 V, 125 C, `res_bcs` | 1.68 dB | |
 | least VDS - VDSsat | ss, 2.7 V, -40 C | 61 mV (`cascode_n`) | 52.2 mV (`Xcasc_n_r`) |
 | least VDS - VDSsat, all 27 points | ss, 2.7 V, 27 C | | 50.9 mV (`Xcasc_n_r`) |
-| quiescent supply current, reference included | ff, 3.6 V, -40 C | 456.1 uA | 460.7 uA |
-| quiescent supply current, reference included | tt, 3.3 V, 27 C | 441.8 uA | 441.9 uA |
+| quiescent supply current, reference included | ff, 3.6 V, -40 C | 457.9 uA | 462.5 uA |
+| quiescent supply current, reference included | tt, 3.3 V, 27 C | 443.5 uA | 443.6 uA |
 | output common mode against `vcm` | tt, 3.3 V, 27 C | -7.4 mV | -10.2 mV |
+
+The two quiescent rows are at commit f2e13c8, whose start-up (Start-up, below) adds its copy's 1.75 to
+1.80 uA; `signoff sim signoff/sc_biquad.toml dc loop --schematic` at f2e13c8 reads every other row of
+the table as above.
 
 The gain prediction is 2.8 to 5.4 dB high. The 0.5 um fold sources and output devices have lower
 output resistance than the tables give at the VDS the model assumes (0.45 V and half the supply), and
@@ -178,11 +188,11 @@ there, which leaves room under our 470 uA target for the table's error, and 470 
 room under the specification's 500 uA for switching current (6 to 12 uA) and mismatch.
 
 The table against an operating point in ngspice (`cargo test --test classab branch_table --
---include-ignored --nocapture`, commit 8999c6e's sizing):
+--include-ignored --nocapture`, commit f2e13c8's sizing):
 
 | Branch | tt, 3.3 V, 27 C table | ngspice | ff, 3.6 V, -40 C table | ngspice |
 |---|---|---|---|---|
-| supply current, reference included | 441.8 uA | 441.9 uA | 456.1 uA | 460.7 uA |
+| supply current, reference included | 443.5 uA | 443.6 uA | 457.9 uA | 462.5 uA |
 | pmos reference | 10.02 | 9.96 | 9.96 | 9.95 |
 | tails, nmos and pmos | 30.11, 30.00 | 30.06, 29.83 | 30.32, 29.85 | 30.41, 29.82 |
 | fold source, each | 74.4 | 72.0 | 68.8 | 65.4 |
@@ -193,8 +203,9 @@ The table against an operating point in ngspice (`cargo test --test classab bran
 | error amplifier, into `load_n` and into `dyn_n` | 5.17, 4.83 | 5.21, 4.73 | 5.13, 4.82 | 5.19, 4.75 |
 | replica stacks, pmos and nmos | 31.1, 30.2 | 31.0, 30.0 | 31.7, 30.0 | 31.8, 30.0 |
 | cascode bias stacks | 5.26, 5.03 | 5.26, 5.00 | 5.36, 5.01 | 5.39, 5.00 |
+| start-up copy (`start_p`) | 1.75 | 1.75 | 1.79 | 1.80 |
 
-The supply current is within 1% at both corners (`supply_current_of_the_branch_table_against_the_bench`
+The supply current is within 1.0% at both corners (`supply_current_of_the_branch_table_against_the_bench`
 holds it within 3%). The branches are not all within 5%: the floating nmos device carries 5.0% less in
 ngspice than the table at tt, 3.3 V, 27 C and 8.6% less at ff, 3.6 V, -40 C, and the diode loads, fold
 sources and branch follow it, while the outputs carry 4 to 7% more because the class-AB pair, at the
@@ -209,29 +220,29 @@ is the narrow-finger error that `miss:tables:narrow_fingers` lists at 1 um finge
 not nil. Both corners stay in the pending list (`miss:sizing:branch_table`), and the tests stay in,
 ignored with their figures.
 
-The supply current at each point of the `dc` bench, before (commit 38263db) and after (commit
-8999c6e), from `python3 benches/dc_points.py` on each run's folder:
+The supply current at each point of the `dc` bench, before (commit 38263db) and now (commit f2e13c8),
+from `python3 benches/dc_points.py` on each run's folder:
 
-| Process | Temperature | 2.7 V before | after | 3.3 V before | after | 3.6 V before | after | 2.7 to 3.6 V before | after |
+| Process | Temperature | 2.7 V before | now | 3.3 V before | now | 3.6 V before | now | 2.7 to 3.6 V before | now |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 C | 445.8 | 418.0 | 471.4 | 441.2 | 484.2 | 452.3 | +38.4 | +34.3 |
-| tt | 27 C | 447.5 | 422.5 | 469.6 | 441.9 | 480.6 | 451.2 | +33.1 | +28.7 |
-| tt | 125 C | 450.2 | 430.1 | 467.9 | 445.2 | 476.9 | 452.4 | +26.7 | +22.3 |
-| ss | -40 C | 437.5 | 411.0 | 462.9 | 434.2 | 475.3 | 445.0 | +37.8 | +33.9 |
-| ss | 27 C | 440.3 | 417.2 | 462.2 | 436.5 | 472.9 | 445.6 | +32.7 | +28.4 |
-| ss | 125 C | 444.2 | 426.2 | 461.8 | 441.3 | 470.6 | 448.4 | +26.3 | +22.2 |
-| ff | -40 C | 454.4 | 425.7 | 480.5 | 449.2 | 493.8 | 460.7 | +39.4 | +35.1 |
-| ff | 27 C | 455.0 | 428.4 | 477.4 | 448.0 | 488.9 | 457.6 | +33.9 | +29.2 |
-| ff | 125 C | 456.4 | 434.4 | 474.4 | 449.6 | 483.7 | 457.0 | +27.3 | +22.7 |
+| tt | -40 C | 445.8 | 419.7 | 471.4 | 443.0 | 484.2 | 454.1 | +38.4 | +34.4 |
+| tt | 27 C | 447.5 | 424.2 | 469.6 | 443.6 | 480.6 | 453.0 | +33.1 | +28.7 |
+| tt | 125 C | 450.2 | 431.8 | 467.9 | 446.9 | 476.9 | 454.2 | +26.7 | +22.4 |
+| ss | -40 C | 437.5 | 412.7 | 462.9 | 435.9 | 475.3 | 446.7 | +37.8 | +34.0 |
+| ss | 27 C | 440.3 | 418.9 | 462.2 | 438.2 | 472.9 | 447.3 | +32.7 | +28.5 |
+| ss | 125 C | 444.2 | 427.9 | 461.8 | 443.1 | 470.6 | 450.2 | +26.3 | +22.3 |
+| ff | -40 C | 454.4 | 427.4 | 480.5 | 451.0 | 493.8 | 462.5 | +39.4 | +35.2 |
+| ff | 27 C | 455.0 | 430.1 | 477.4 | 449.7 | 488.9 | 459.4 | +33.9 | +29.2 |
+| ff | 125 C | 456.4 | 436.1 | 474.4 | 451.3 | 483.7 | 458.8 | +27.3 | +22.7 |
 
-All currents are in uA. Every point now holds the 470 uA target, the highest being 460.7 uA at ff,
+All currents are in uA. Every point holds the 470 uA target, the highest being 462.5 uA at ff,
 3.6 V, -40 C, and `make supply-current` fails CI when one does not. The current still rises by 5 to 8%
 from 2.7 to 3.6 V. The class-AB pair no longer adds to it, since the floating source raises the branch
 current as the pair's own devices would pass more, but the outputs' own output resistance and the
 branch's growth remain. The cascoded pmos reference carries 9.95 uA for 10 uA at every point (10.84 uA
 before at ff, 3.6 V, -40 C), and the cascode bias stacks now take 5 uA each.
 
-The output common mode against `vcm` (`cm_offset_mv`), after, at commit 8999c6e:
+The output common mode against `vcm` (`cm_offset_mv`) at commit f2e13c8:
 
 | Process | Temperature | 2.7 V | 3.3 V | 3.6 V |
 |---|---|---|---|---|
@@ -240,10 +251,10 @@ The output common mode against `vcm` (`cm_offset_mv`), after, at commit 8999c6e:
 | tt | 125 C | -6.45 | -5.88 | -5.67 |
 | ss | -40 C | -11.05 | -10.59 | -10.43 |
 | ss | 27 C | -12.00 | -11.54 | -11.37 |
-| ss | 125 C | -9.26 | -8.70 | -8.49 |
-| ff | -40 C | -8.81 | -8.36 | -8.21 |
+| ss | 125 C | -9.25 | -8.70 | -8.49 |
+| ff | -40 C | -8.81 | -8.35 | -8.21 |
 | ff | 27 C | -9.32 | -8.86 | -8.71 |
-| ff | 125 C | -2.75 | -2.17 | -1.98 |
+| ff | 125 C | -2.75 | -2.16 | -1.97 |
 
 The largest is 12.0 mV at ss, 2.7 V, 27 C, under half the 25 mV `cm_error` limit, which we aim at so
 that switching and mismatch have the rest. Before it ran from +6.3 to -17.9 mV and grew with the
@@ -267,11 +278,12 @@ Before this, `en` low pulled only the output gates. `vabn` stayed at its bias, s
 turned fully on between the two pull switches: 1634 uA at tt, 3.3 V, 27 C and 2769 uA at ss, 2.7 V,
 -40 C, with `out_p` still on and both outputs at 2.40 V (review runs of the schematic at 8b376a4).
 
-`pd` high also sets `off`, and pulls the reference input `ibias` and the cascode and dynamic lines
-(`vbnc`, `xe`) to `vss`, and `vbp`, `vbpc` and both fold lines to `vdd`. Every gate line then sits on
-the rail that turns its devices off. The nodes left between off devices (the fold nodes, the tails
-and the diode stacks' middle nodes) drive no gate but their own diode's. The biquad's bias powers
-down on the same `pd`, so the reference current is off in power-down.
+`pd` high also sets `off`, and pulls the reference input `ibias`, the cascode and dynamic lines
+(`vbnc`, `xe`) and the start-up's line `start` to `vss`, and `vbp`, `vbpc` and both fold lines to
+`vdd`. Every gate line then sits on the rail that turns its devices off. The nodes left between off
+devices (the fold nodes, the tails and the diode stacks' middle nodes) drive no gate but their own
+diode's, except `cp`, which also drives the start-up copy, whose other device `vbpc` holds off. The
+biquad's bias powers down on the same `pd`, so the reference current is off in power-down.
 
 The hold gates are sized from the tables. At ss, 2.7 V, 125 C the two devices together are 1.59 kohm
 with the output at `vcm`, extrapolated to zero VDS from the tables' two lowest drain voltages. Against
@@ -289,30 +301,75 @@ drew 437 uA with `en` low and 348 uA with `en` high. The test uses Gear integrat
 trapezoidal rule the supply current rings by about 5 uA once the solver takes 200 ns steps. The
 figures of this section come from the sizing and the tests at commit 138b5fb.
 
+### Start-up
+
+`vbp` is the diode of `bias_p`, fed from the reference mirror's output `vbpf` through `casc_ref`,
+whose gate is `vbnc`; `vbnc` is the `cbias_n` stack, fed by `bias_p`. Each line's current comes
+through the other, so the loop has a second state in which neither carries any, and power-down puts
+it there (`vbp` at `vdd`, `vbnc` at `vss`). Three devices take it out whenever `pd` is low:
+
+- `Xstart_p1` and `Xstart_p2` (`start_p`, one 7.61 um finger of the `cbias_p` devices, 0.5 um long)
+  copy the pmos cascode bias stack under its gates `cp` and `vbpc`, which the reference makes through
+  `bias_n` alone, and pull the line `start` up with a third of the stack's current.
+- `Xstart_sw` (`sw_n`) from `vbp` to `vbpf`, beside `casc_ref`, with its gate on `start`, lets the
+  reference into the `bias_p` diode while `casc_ref` is off, and `bias_p` then feeds `vbnc`.
+- `Xstart_sense` (`sw_n`) with its gate on `vbnc` pulls `start` down once `vbnc` has passed its
+  threshold, which turns the start switch off, and `casc_ref` carries the reference from then on.
+
+The start switch cannot set `vbp`'s current: it and `casc_ref` both lead into `vbpf`, which carries
+what the `bias_n` output takes, the reference's copy. A start switch left partly on would cost the
+cascode, not the current. The copy's current flows through the sense switch all the time, 1.75 uA at
+tt, 3.3 V, 27 C and 1.80 uA at ff, 3.6 V, -40 C, and the sizing counts it as a branch from `vdd`
+(1.75 and 1.79 uA, branch table above). In power-down `Xkill_st` holds `start` at `vss`, and `vbpc` at
+`vdd` turns the copy off.
+
+`the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low` in `tests/classab.rs` holds the
+start-up at tt, 3.3 V, 27 C, ss, 2.7 V, 125 C, ff, 3.6 V, -40 C and ff, 3.6 V, 125 C. Running, the start
+line sits 0.8 to 1.8 mV above `vss` and the start switch passes at most 0.14 fA. From three ways in
+(held at `vbp` = `vdd` and `vbnc` = 0 and released; a supply ramp with `pd` high and the reference
+off, `pd` falling 4 us later; a supply ramp with `pd` low) the amplifier ends within 0.2 uA of its
+operating point's supply current and 0.46 mV of its output common mode (`cargo test --test classab
+the_bias_loop_leaves -- --nocapture` on the netlist of f2e13c8).
+
+After `pd` falls with the reference back, the outputs are within 25 mV of their active common and
+differential mode 316 to 682 ns later over the 27 points (`return_ns` below). The return is quickest
+at ff, 3.3 V, 125 C and slowest at ss, 2.7 V, -40 C, and 5 us after `pd` falls the supply current is
+within 0.002 uA of the active one at every point.
+
 ### The modes bench
 
 `benches/modes.sp` runs one transient through every mode: active from the operating point, `en` low
-for 2 us, `en` high again for 1 us, then `pd` high with the reference off. Each output has 1 pF and
-the amplifier closes a resistive and capacitive loop with a feedback factor of 0.5. `make modes` runs
-it through `signoff sim` at the 27 points and `benches/modes_points.py` fails `make check` when the
-idle supply current is not below the active one at the same point, or an idle output is more than the
-`cm_error` row's 25 mV from `vcm`. At commit eb881e8, against the same run on the netlist before the
-switches changed (6db50fe, the bench alone changed since 99aa255):
+for 2 us, `en` high again for 1 us, `pd` high with the reference off for 10.1 us, then `pd` low with
+the reference back for 5 us. Each output has 1 pF and the amplifier closes a resistive and
+capacitive loop with a feedback factor of 0.5. `make modes` runs it through `signoff sim` at the 27
+points and `benches/modes_points.py` fails `make check` when, at any point, the idle supply current is
+not below the active one, an idle output is more than the `cm_error` row's 25 mV from `vcm`, the
+supply current over the last 100 ns after `pd` falls is not within 1% of the active one, or the
+outputs' common or differential mode there is more than 2.5 mV (a tenth of that limit) from its
+value over the active window. The return check would pass with its misses printed while
+`signoff/pending` lists `miss:modes:pd_return`, and fails when the row stands with nothing failing
+under it. On the netlist of commit f2e13c8, run at 4c70c64 (`make modes`, the run that
+`tests/fixtures/modes_points/after.txt` holds):
 
-| Figure | Before | After |
-|---|---|---|
-| `active_idd_ua`, quiescent current with `en` high | 411.0 to 460.7 uA | 411.0 to 460.7 uA |
-| `idle_idd_ua`, averaged over the last 100 ns of idle | 1179.6 to 2705.7 uA | 166.6 to 171.4 uA |
-| `idle_cm_error_mv`, larger output against `vcm` while idle | up to 1023.26 mV | at most 0.0033 mV |
-| `wake_ns`, output common mode back within 25 mV of `vcm` | 7.4 to 484.4 ns | 20.9 to 47.5 ns |
-| `pd_idd_ua`, 10 us after `pd` rises, reference off | up to 381.4 uA, above 1 uA at 26 points | at most 0.033 uA (ff, 3.6 V, 125 C) |
+| Figure | All 27 points |
+|---|---|
+| `active_idd_ua`, quiescent current with `en` high | 412.7 to 462.5 uA |
+| `idle_idd_ua`, averaged over the last 100 ns of idle | 168.2 to 173.2 uA |
+| `idle_cm_error_mv`, larger output against `vcm` while idle | at most 0.0033 mV |
+| `wake_ns`, output common mode back within 25 mV of `vcm` | 20.9 to 47.6 ns |
+| `pd_idd_ua`, 10 us after `pd` rises, reference off | at most 0.033 uA (ff, 3.6 V, 125 C) |
+| `back_idd_ua`, the last 100 ns of the 5 us after `pd` falls | within 0.002 uA of `active_idd_ua` |
+| `back_cm_mv` and `back_dm_mv`, output modes there against the active window | at most 0.0063 mV and 0.000001 mV |
+| `return_ns`, outputs within 25 mV of both active modes after `pd` falls | 315.5 to 681.9 ns |
 
-The idle amplifier still runs its input pairs, fold sources, cascodes and bias, which is the 167 to
-171 uA. Only the output stage and the class-AB lines are off, as in the paper's sampling phase. The
-wake time is longest at 125 C in the fast corner, 47.5 ns at ff, 3.3 V, 125 C, under half of the
+The idle amplifier still runs its input pairs, fold sources, cascodes and bias, which is the 168 to
+173 uA. Only the output stage and the class-AB lines are off, as in the paper's sampling phase. The
+wake time is longest at 125 C in the fast corner, 47.6 ns at ff, 3.6 V, 125 C, under half of the
 100 ns clock period, so an amplifier woken one period before the biquad needs it has settled. No
 binding row needs it, since `en` stays high while the biquad runs. The power-down current is at most
-0.033 uA, under the 1 uA of the `pd_current` stretch row at every point.
+0.033 uA, under the 1 uA of the `pd_current` stretch row at every point. The same bench on the netlist
+without the start-up (fce54bb, `tests/fixtures/modes_points/dead.txt`) fails the return check at 24
+of the 27 points.
 
 The bench is written for time. A 4 ns breakpoint grid covers the idle window and the wake, and
 elsewhere the step may reach 100 ns. Against the same deck with a 2 ns step everywhere (at 6db50fe,
@@ -321,21 +378,26 @@ the netlist with the switches (commit ad89efd, ngspice on the emitted views at s
 tt, 3.3 V, 27 C and ff, 3.3 V, 125 C) the active and idle currents agree within 0.01 uA, `wake_ns`
 within 0.6 ns (47.52 against 47.40 ns at ff, 3.3 V, 125 C) and the power-down current within 0.0004
 uA, while a run takes 6.7 to 8.5 s against 23 to 24 s. The currents are averaged over a window, because the supply current rings from one step to the next once
-the steps grow.
+the steps grow. An 8 ns grid covers the first 1 us after `pd` falls, where `return_ns` is read. On
+f2e13c8's views at the same three points, against a 2 ns step everywhere, `return_ns` agrees within
+1.9 ns (681.9 against 683.0 ns at ss, 2.7 V, -40 C, 315.5 against 317.4 ns at ff, 3.3 V, 125 C),
+`back_idd_ua` within 0.001 uA and the output modes after the return within 0.0001 mV.
 
 ### Rows kept
 
-The switches cost the loops nothing. The output gate nodes lost one switch drain each, and the hold
-gates are off while the amplifier runs. `signoff sim signoff/sc_biquad.toml dc loop --schematic` at
-commit 138b5fb reads at all 27 points, against the figures this note gives for the circuit before the
-switches changed (the loop at commit 061120d, the `dc` bench at 8999c6e):
+The switches and the start-up cost the loops nothing. The output gate nodes lost one switch drain
+each, the hold gates are off while the amplifier runs, and the start-up adds only the copy's gates to
+`cp` and `vbpc`, the sense switch's gate to `vbnc` and the start switch to `vbp` and `vbpf`. `signoff sim
+signoff/sc_biquad.toml dc loop --schematic` reads at all 27 points, with the switches at commit
+138b5fb and with the start-up at f2e13c8, against the figures this note gives for the circuit before
+the switches changed (the loop at commit 061120d, the `dc` bench at 8999c6e):
 
-| Row or target | Before | After | Where |
-|---|---|---|---|
-| least `dc_gain` | 82.80 dB | 82.80 dB | ff, 2.7 V, 125 C |
-| least `phase_margin` | 65.48 deg | 65.94 deg | ff, 2.7 V, 125 C |
-| least `cm_phase_margin` | 59.93 deg | 59.98 deg | ff, 2.7 V, 125 C |
-| greatest quiescent current (`dc` bench) | 460.7 uA | 460.7 uA | ff, 3.6 V, -40 C |
+| Row or target | Before the switches | With the switches | With the start-up | Where |
+|---|---|---|---|---|
+| least `dc_gain` | 82.80 dB | 82.80 dB | 82.80 dB | ff, 2.7 V, 125 C |
+| least `phase_margin` | 65.48 deg | 65.94 deg | 65.94 deg | ff, 2.7 V, 125 C |
+| least `cm_phase_margin` | 59.93 deg | 59.98 deg | 60.00 deg | ff, 2.7 V, 125 C |
+| greatest quiescent current (`dc` bench) | 460.7 uA | 460.7 uA | 462.5 uA | ff, 3.6 V, -40 C |
 
 ## The loop
 
