@@ -27,6 +27,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | 4d5062d | 2 | 4 s | 225 s | 1164 s | 1393 s |
 | ad89efd | 2 | 4 s | 231 s | 1346 s | 1581 s |
 | 7267b78 | 2 | 3 s | 225 s | 1249 s | 1477 s |
+| 7441683 | 2 | 4 s | 234 s | 1535 s | 1773 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -73,6 +74,14 @@ each; `make supply-current` read every point at 470 uA or less, and `make modes`
 at all 27 points.
 The run at cce36a1 failed only the rebuilt check, on twelve abstracts that the new sizing had changed,
 refreshed at 3c4acde.
+From fce54bb on, the modes bench also lets `pd` fall again and runs 5 us more, and from 4c70c64 an 8 ns
+grid covers the first microsecond of that. `make modes` took 175 s on two cores at 4c70c64, against
+107 s at eb881e8, and a run 10 to 17.5 s alone on one core. The start-up test added at f2e13c8,
+`the_bias_loop_leaves_its_state_of_no_current_whenever_pd_is_low`, runs twelve transients and takes
+about 81 s alone; the `classab` test binary took 158 s in the run at 7441683. In that run the spec
+check took 422 s, faults 661 s for the three copies, drc 43 s and lvs and pex 18 s each.
+The run at 9221f5e (tables 231 s, make check 1501 s, 1736 s in all) failed only the rebuilt check, on
+the LEF of the new `start_p` cell, committed at 7441683.
 
 One `cc_third` copy was timed end to end under `taskset -c 0,1` at dfd01a0: a fresh clone with the patch
 applied, `make emit-opamp` (88 s, nearly all of it compiling praxsize) and the `loop` bench at all 27
