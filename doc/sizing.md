@@ -256,8 +256,9 @@ The output common mode against `vcm` (`cm_offset_mv`) at commit f2e13c8:
 | ff | 27 C | -9.32 | -8.86 | -8.71 |
 | ff | 125 C | -2.75 | -2.16 | -1.97 |
 
-The largest is 12.0 mV at ss, 2.7 V, 27 C, under half the 25 mV `cm_error` limit, which we aim at so
-that switching and mismatch have the rest. Before it ran from +6.3 to -17.9 mV and grew with the
+The largest is 12.0 mV at ss, 2.7 V, 27 C, under half the 25 mV `cm_error` limit, which leaves room
+for switching. Mismatch does not fit in that room: at ss, 2.7 V many mismatch samples put the output
+common mode more than 25 mV from `vcm`. Before it ran from +6.3 to -17.9 mV and grew with the
 supply. It no longer moves with the supply, since the static current reaches both diode loads alike.
 What remains is the error pair's imbalance that makes up the fold sources' VDS error: the fold
 sources sit at about 0.45 V and their diode loads at their VGS, and the pmos and nmos devices do not
