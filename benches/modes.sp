@@ -80,8 +80,8 @@ let middle = (idd[0, last - 1] + idd[1, last]) / 2
 let tolerance = edge / 100
 
 * active, at the end of the active span
-let step = (start ge t_idle - window - tolerance) * (end le t_idle + tolerance) * (end - start)
-let active_idd_ua = 1e6 * mean(step * middle) / mean(step)
+let active_step = (start ge t_idle - window - tolerance) * (end le t_idle + tolerance) * (end - start)
+let active_idd_ua = 1e6 * mean(active_step * middle) / mean(active_step)
 echo "active_idd_ua = $&active_idd_ua"
 
 * idle, at the end of the idle span
@@ -120,9 +120,8 @@ let cm = (v(outp) + v(outn)) / 2
 let dm = v(outp) - v(outn)
 let cm_middle = (cm[0, last - 1] + cm[1, last]) / 2
 let dm_middle = (dm[0, last - 1] + dm[1, last]) / 2
-let step = (start ge t_idle - window - tolerance) * (end le t_idle + tolerance) * (end - start)
-let active_cm = mean(step * cm_middle) / mean(step)
-let active_dm = mean(step * dm_middle) / mean(step)
+let active_cm = mean(active_step * cm_middle) / mean(active_step)
+let active_dm = mean(active_step * dm_middle) / mean(active_step)
 let step = (start ge t_stop - window - tolerance) * (end - start)
 let back_idd_ua = 1e6 * mean(step * middle) / mean(step)
 echo "back_idd_ua = $&back_idd_ua"

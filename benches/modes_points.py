@@ -127,8 +127,8 @@ def report(points):
         ("Output common mode within 25 mV of `vcm` after `en` rises, `wake_ns`:", "wake_ns", 1, "ns"),
         ("Supply current 10 us after `pd` rises, reference off, `pd_idd_ua`:", "pd_idd_ua", 3, "uA"),
         ("Supply current at the end of the span after `pd` falls, reference back, `back_idd_ua`:", "back_idd_ua", 1, "uA"),
-        ("Outputs back within 25 mV of their common and differential mode after `pd` falls, `return_ns`:",
-         "return_ns", 1, "ns"),
+        ("Output common mode within 25 mV of `vcm` and differential output within 25 mV of its active value "
+         "after `pd` falls, `return_ns`:", "return_ns", 1, "ns"),
     ]
     lines = []
     for title, figure, digits, unit in tables:

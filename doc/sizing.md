@@ -332,10 +332,10 @@ off, `pd` falling 4 us later; a supply ramp with `pd` low) the amplifier ends wi
 operating point's supply current and 0.46 mV of its output common mode (`cargo test --test classab
 the_bias_loop_leaves -- --nocapture` on the netlist of f2e13c8).
 
-After `pd` falls with the reference back, the outputs are within 25 mV of their active common and
-differential mode 316 to 682 ns later over the 27 points (`return_ns` below). The return is quickest
-at ff, 3.3 V, 125 C and slowest at ss, 2.7 V, -40 C, and 5 us after `pd` falls the supply current is
-within 0.002 uA of the active one at every point.
+After `pd` falls with the reference back, the output common mode is within 25 mV of `vcm` and the
+differential output within 25 mV of its active value 316 to 682 ns later over the 27 points
+(`return_ns` below). The return is quickest at ff, 3.3 V, 125 C and slowest at ss, 2.7 V, -40 C, and
+5 us after `pd` falls the supply current is within 0.002 uA of the active one at every point.
 
 ### The modes bench
 
@@ -361,7 +361,7 @@ under it. On the netlist of commit f2e13c8, run at 4c70c64 (`make modes`, the ru
 | `pd_idd_ua`, 10 us after `pd` rises, reference off | at most 0.033 uA (ff, 3.6 V, 125 C) |
 | `back_idd_ua`, the last 100 ns of the 5 us after `pd` falls | within 0.002 uA of `active_idd_ua` |
 | `back_cm_mv` and `back_dm_mv`, output modes there against the active window | at most 0.0063 mV and 0.000001 mV |
-| `return_ns`, outputs within 25 mV of both active modes after `pd` falls | 315.5 to 681.9 ns |
+| `return_ns`, output common mode within 25 mV of `vcm` and differential output within 25 mV of its active value after `pd` falls | 315.5 to 681.9 ns |
 
 The idle amplifier still runs its input pairs, fold sources, cascodes and bias, which is the 168 to
 173 uA. Only the output stage and the class-AB lines are off, as in the paper's sampling phase. The
