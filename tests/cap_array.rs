@@ -3,7 +3,7 @@ use std::path::PathBuf;
 use gds21::GdsElement;
 use praxsize::cells::cap_array::{CapArray, Slot, Wire};
 use praxsize::cells::edge;
-use praxsize::kit::layers::{Layer, Metal, Purpose};
+use praxsize::kit::layers::{Cut, Layer, Metal, Purpose};
 use praxsize::kit::{Kit, KIT_NAME};
 use praxsize::views::{self, Cell, CellViews, Pin, Rect};
 
@@ -491,5 +491,82 @@ fn every_top_plate_line_ends_at_its_outermost_jumper_or_at_the_edge() {
         columns.sort();
         columns.dedup();
         assert_eq!(count, columns.len() - 1, "{}: one line in every gap", array.name);
+    }
+}
+
+/// The cuts an array draws, each with the layer below it (the MIM under Vmim) and the metal above it.
+const CUTS: [Cut; 5] = [Cut::Via3, Cut::Via4, Cut::TopVia1, Cut::TopVia2, Cut::Vmim];
+
+/// Cuts among `wires` that do not lie wholly on shapes of their own net on the layer below and on the layer
+/// above them, with the layer that leaves part of the cut bare.
+fn hanging_cuts(wires: &[Wire]) -> Vec<(Rect, Layer)> {
+    let mut hanging = Vec::new();
+    for cut in CUTS {
+        let below = cut.lower().map_or(Layer::Mim, |metal| metal.layer());
+        for wire in wires.iter().filter(|w| w.layer == cut.layer()) {
+            for layer in [below, cut.upper().layer()] {
+                let metal: Vec<Rect> = wires.iter().filter(|w| w.layer == layer && w.net == wire.net).map(|w| w.rect).collect();
+                if covered(&metal, wire.rect) != wire.rect.width() * wire.rect.height() {
+                    hanging.push((wire.rect, layer));
+                }
+            }
+        }
+    }
+    hanging
+}
+
+#[test]
+fn every_cut_lies_wholly_on_its_own_net_below_and_above_it() {
+    let kit = kit();
+    for array in drawn_arrays().into_iter().chain(arrays()) {
+        let wires = array.wiring(&kit).unwrap();
+        for cut in CUTS {
+            assert!(wires.iter().any(|w| w.layer == cut.layer()), "{}: draws no {:?}", array.name, cut);
+        }
+        let hanging = hanging_cuts(&wires);
+        assert!(hanging.is_empty(), "{}: cuts not wholly on their metals: {hanging:?}", array.name);
+    }
+}
+
+/// The Metal5 landings of the ring stacks in cap_cm, where the frame's band alone leaves every TopVia1 partly
+/// bare: without them all ten hang, and with their inner edge one grid step short of the via's edge as well.
+#[test]
+fn a_top_via1_that_leaves_its_metal5_by_one_grid_step_is_found() {
+    let kit = kit();
+    let array = drawn_arrays().into_iter().find(|a| a.name == "cap_cm").unwrap();
+    let wires = array.wiring(&kit).unwrap();
+    let vias: Vec<Rect> = on(&wires, Layer::TopVia1);
+    assert_eq!(vias.len(), 10);
+    let enclosure = kit.nm("TV1_c").unwrap();
+    let outline = wires.iter().map(|w| w.rect).reduce(|a, b| a.union(&b)).unwrap();
+    let middle = (outline.y0 + outline.y1) / 2;
+    let is_landing = |w: &Wire| w.layer == Layer::Metal5 && vias.iter().any(|v| v.grow(enclosure) == w.rect);
+    assert_eq!(wires.iter().filter(|w| is_landing(w)).count(), 10, "one Metal5 landing under every TopVia1");
+
+    let without: Vec<Wire> = wires.iter().filter(|w| !is_landing(w)).cloned().collect();
+    let hanging = hanging_cuts(&without);
+    assert_eq!(hanging.len(), 10);
+    assert!(hanging.iter().all(|(_, layer)| *layer == Layer::Metal5));
+
+    // a landing that ends at the via's own inner edge still holds it; one grid step less does not
+    for (step, expected) in [(0, 0), (kit.grid(), 10)] {
+        let shortened: Vec<Wire> = wires
+            .iter()
+            .map(|w| {
+                if !is_landing(w) {
+                    return w.clone();
+                }
+                let via = vias.iter().find(|v| v.grow(enclosure) == w.rect).unwrap();
+                let mut rect = w.rect;
+                // the inner edge faces the array: up for the south stacks, down for the north ones
+                if via.y1 < middle {
+                    rect.y1 = via.y1 - step;
+                } else {
+                    rect.y0 = via.y0 + step;
+                }
+                Wire { rect, ..w.clone() }
+            })
+            .collect();
+        assert_eq!(hanging_cuts(&shortened).len(), expected, "landing {step} nm short of the via's edge");
     }
 }

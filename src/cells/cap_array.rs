@@ -348,12 +348,17 @@ impl CapArray {
             add(vss, Layer::Metal5, Rect::new(inner.x0, y0, inner.x1, y0 + g.shield));
         }
 
-        // dummy top plates of the ring rows drop onto the frame through TopMetal1 stacks beyond the array
+        // dummy top plates of the ring rows drop onto the frame through TopMetal1 stacks beyond the array; each
+        // stack's TopVia1 stands on a Metal5 landing of its own that joins the frame's band, since the band
+        // alone does not cover the whole via where the units are small
         let south = g.stack_centre_below();
         let north = g.span(&placement) - south;
+        let top_via1 = CutArray::new(kit, Cut::TopVia1)?;
+        let metal5_enclosure = top_via1.enclosure(true)?;
         for column in 0..columns {
             let (cx, _) = g.centre(column, 0);
             for (row, cy) in [(0, south), (top, north)] {
+                add(vss, Layer::Metal5, top_via1.one(cx, cy).grow(metal5_enclosure));
                 for shape in via_stack(kit, Metal::Metal5, Metal::TopMetal2, cx, cy)? {
                     add(vss, shape.layer, shape.rect);
                 }
@@ -646,7 +651,7 @@ impl<'k> Geometry<'k> {
             bail!("a {unit} nm unit cannot hold a TopVia2 on its TopMetal1 pad");
         }
 
-        // the frame reaches out under the TopVia1 of the ring stacks
+        // the frame's outer edge reaches as far out as the Metal5 landings of the ring stacks
         let stack = g.stack_centre_below();
         let reach = -(stack - top_via1.size / 2 - top_via1_plate);
         let (x0, x1) = g.gap(0);

@@ -84,8 +84,10 @@ output.
 | `vss` | west and east | Metal5 | the frame, which also carries the mesh, the dummy plates and the dummy top plates |
 
 The dummy top plates of the first and last rows drop through TopMetal2, TopVia2, TopMetal1 and TopVia1
-onto the frame, just outside the array. The port names come from the design file's `roles`, so an array of
-the damping capacitor gets its own names.
+onto the frame, just outside the array. Each TopVia1 stands on a Metal5 landing of its own, enclosing it by
+TV1.c's 0.1 um, which joins the frame's band. In `cap_cm` the band alone, 0.39 um wide, covers only the
+outer 0.29 um of the 0.42 um via; in `cap_int` and `cap_cc` the landing lies inside the band. The port
+names come from the design file's `roles`, so an array of the damping capacitor gets its own names.
 
 Like the ring cells (`doc/pair_layout.md`), an array draws a `prBoundary` outline, and every shape keeps
 half of its layer's least space from it (`cells::edge`), so an array can be placed edge to edge with another
@@ -157,6 +159,10 @@ Every figure below comes from one run, `make emit` followed by `signoff run sign
 drc,lvs,pex,lef`, and is read from `build/signoff/sc_biquad/netlists/CELL.spice`, the netlist that
 `signoff extract signoff/sc_biquad.toml CELL` also writes. The figures are from commit aa24eb1, and those in
 parentheses are from 8945034, before the edge margin and the risers, where they differ.
+
+The landings under the ring stacks' TopVia1 face only the frame and the dummies. The same run on 59b10d3,
+which has no landings, and on the tree that adds them gives byte for byte the same netlists of all three
+arrays.
 
 Magic does not lump the substrate into `vss` here. The arrays have no substrate tie, so the netlist keeps an
 `untied_substrate` node, tied to ground through 1 mOhm, and gives each net's capacitance to it as a
@@ -241,6 +247,7 @@ one and three A columns a side.
 | below the frame | Metal4 below the frame is an exit, or a `vss` shield between the exits of the two capacitors that crosses no bar |
 | under a dummy | no bottom-plate track runs under a dummy beyond its last unit |
 | tied down | every `vss` Metal4 piece lands on a via |
+| cuts on their metals | every Via3, Via4, TopVia1, TopVia2 and Vmim lies wholly on shapes of its own net on the layer below and the layer above it; in `cap_cm`, without the TopVia1 landings, or with their inner edge one grid step short of the via's edge, all ten ring-stack vias are found |
 | gap lines | every gap line ends at its outermost jumper, its bar or the north edge |
 
 Two more tests in `tests/cells.rs` take the three arrays as the design files size them.
