@@ -28,6 +28,7 @@ Each row of the first table is one run of `.ci/run` on a fresh clone with an emp
 | ad89efd | 2 | 4 s | 231 s | 1346 s | 1581 s |
 | 7267b78 | 2 | 3 s | 225 s | 1249 s | 1477 s |
 | 7441683 | 2 | 4 s | 234 s | 1535 s | 1773 s |
+| 5d921c3 | 2 | 2 s | 116 s | 735 s | 853 s |
 
 From 58ac695 on, the tables step also compiles praxsize (77 to 98 s on two cores), and the sweep itself
 took 94, 97, 90 and 124 s in the first four runs and 104 s at ca48d4c. `make check` then reuses the tables and compiles the tests.
@@ -82,6 +83,10 @@ about 81 s alone; the `classab` test binary took 158 s in the run at 7441683. In
 check took 422 s, faults 661 s for the three copies, drc 43 s and lvs and pex 18 s each.
 The run at 9221f5e (tables 231 s, make check 1501 s, 1736 s in all) failed only the rebuilt check, on
 the LEF of the new `start_p` cell, committed at 7441683.
+The run at 5d921c3 (an AMD EPYC host, two of its eight cores used) took about half the time of the run
+at 7441683 in every step: spec 191 s, faults 302 s, drc 15 s and lvs and pex 14 s each. That commit
+changed only the Metal5 of `cap_cm` and added two short tests, so the host, not the design, made the
+difference.
 
 One `cc_third` copy was timed end to end under `taskset -c 0,1` at dfd01a0: a fresh clone with the patch
 applied, `make emit-opamp` (88 s, nearly all of it compiling praxsize) and the `loop` bench at all 27
