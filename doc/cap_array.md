@@ -161,7 +161,7 @@ drc,lvs,pex,lef`, and is read from `build/signoff/sc_biquad/netlists/CELL.spice`
 parentheses are from 8945034, before the edge margin and the risers, where they differ.
 
 The landings under the ring stacks' TopVia1 face only the frame and the dummies. The same run on 59b10d3,
-which has no landings, and on the tree that adds them gives byte for byte the same netlists of all three
+which has no landings, and on 5d921c3, which adds them, gives byte for byte the same netlists of all three
 arrays.
 
 Magic does not lump the substrate into `vss` here. The arrays have no substrate tie, so the netlist keeps an

@@ -84,9 +84,9 @@ check took 422 s, faults 661 s for the three copies, drc 43 s and lvs and pex 18
 The run at 9221f5e (tables 231 s, make check 1501 s, 1736 s in all) failed only the rebuilt check, on
 the LEF of the new `start_p` cell, committed at 7441683.
 The run at 5d921c3 (an AMD EPYC host, two of its eight cores used) took about half the time of the run
-at 7441683 in every step: spec 191 s, faults 302 s, drc 15 s and lvs and pex 14 s each. That commit
-changed only the Metal5 of `cap_cm` and added two short tests, so the host, not the design, made the
-difference.
+at 7441683 in the tables, spec and faults steps (spec 191 s, faults 302 s), a third in drc (15 s) and
+14 s against 18 s in lvs and pex each. That commit changed only the Metal5 of `cap_cm` and added two
+short tests, so the host, not the design, made the difference.
 
 One `cc_third` copy was timed end to end under `taskset -c 0,1` at dfd01a0: a fresh clone with the patch
 applied, `make emit-opamp` (88 s, nearly all of it compiling praxsize) and the `loop` bench at all 27
